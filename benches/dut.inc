@@ -1,0 +1,24 @@
+* Whole-monitor test fixture
+
+.include ../netlist/nag_droop.spice
+
+* reference
+* 0.6 V from a 200 Ohm source with a 100 pF decoupling capacitor at the pin.
+vref_source vref_in 0 0.6
+rref vref_in vref 200
+cref vref 0 100p
+
+* clock
+* 10 MHz with 1 ns edges through 100 Ohm; phase 1 is the high half.
+vclk_source clk_in 0 pulse(0 {vdd} 50n 1n 1n 49n 100n)
+rclk clk_in clk 100
+
+* rail
+rrail vrail_in vrail 1
+
+* monitor
+xdut vrail vref clk por_n reset_n vdd 0 nag_droop
+
+* reset load
+xload reset_n 0 0 vdd vdd reset_load sky130_fd_sc_hd__inv_2
+cload reset_n 0 20f

@@ -1,0 +1,241 @@
+#!/usr/bin/env python3
+"""Bench measurements"""
+
+import argparse
+import math
+import os
+import pathlib
+import sys
+
+import numpy as np
+
+CLOCK_HZ = 10e6
+NOTCH_HZ = 1e6
+
+
+class MeasureError(Exception):
+    pass
+
+
+def read_wrdata(path, names):
+    """Columns of an ngspice wrdata file written with wr_singlescale and wr_vecnames."""
+    path = pathlib.Path(path)
+    if not path.is_file():
+        raise MeasureError(f"{path}: no such file")
+    lines = path.read_text().splitlines()
+    if not lines:
+        raise MeasureError(f"{path}: empty")
+    header = [word.lower() for word in lines[0].split()]
+    rows = []
+    for number, line in enumerate(lines[1:], start=2):
+        try:
+            row = [float(word) for word in line.split()]
+        except ValueError:
+            raise MeasureError(f"{path}:{number}: not a row of numbers: {line[:60]!r}") from None
+        if len(row) != len(header):
+            raise MeasureError(f"{path}:{number}: {len(row)} columns, the header has {len(header)}")
+        rows.append(row)
+    if len(rows) < 2:
+        raise MeasureError(f"{path}: fewer than two rows")
+    data = np.array(rows)
+    columns = {}
+    for name in ["time", *names]:
+        if name.lower() not in header:
+            raise MeasureError(f"{path}: no column {name} in {' '.join(header)}")
+        columns[name] = data[:, header.index(name.lower())]
+    if np.any(np.diff(columns["time"]) < 0):
+        raise MeasureError(f"{path}: time runs backwards")
+    return columns
+
+
+def crossings(time, value, level, direction):
+    """Times where value crosses level, rising (+1) or falling (-1), interpolated."""
+    above = value > level
+    if direction > 0:
+        index = np.nonzero(~above[:-1] & above[1:])[0]
+    elif direction < 0:
+        index = np.nonzero(above[:-1] & ~above[1:])[0]
+    else:
+        raise ValueError("direction must be +1 or -1")
+    v0, v1 = value[index], value[index + 1]
+    t0, t1 = time[index], time[index + 1]
+    return t0 + (level - v0) * (t1 - t0) / (v1 - v0)
+
+
+def sample(time, value, instants):
+    return np.interp(instants, time, value)
+
+
+def first_after(times, start):
+    later = times[times > start]
+    if not len(later):
+        raise MeasureError(f"no edge after {start * 1e6:.3f} us")
+    return later[0]
+
+
+# Figures
+
+def latency_us(time, rail, reset_n, vdd, trip_level=1.10, after=0.0):
+    """From the rail falling through trip_level to reset_n falling, for the first droop after 'after'."""
+    crossing = first_after(crossings(time, rail, trip_level, -1), after)
+    if reset_n[np.searchsorted(time, crossing)] < vdd / 2:
+        raise MeasureError("reset_n was already low when the rail crossed the trip level")
+    fall = first_after(crossings(time, reset_n, vdd / 2, -1), crossing)
+    return (fall - crossing) * 1e6
+
+
+def trips(time, reset_n, vdd, start, stop):
+    """Falling edges of reset_n between start and stop; reset_n must be high at start."""
+    if stop <= start or stop > time[-1]:
+        raise MeasureError("the counting window lies outside the run")
+    if sample(time, reset_n, start) < vdd / 2:
+        raise MeasureError(f"reset_n is low at {start * 1e6:.3f} us, when counting starts")
+    falls = crossings(time, reset_n, vdd / 2, -1)
+    return int(np.count_nonzero((falls > start) & (falls <= stop)))
+
+
+def hold_clocks(time, clk, below, reset_n, vdd):
+    """Rising clk edges that sampled below low, up to and including the one that raised reset_n last."""
+    rises = crossings(time, reset_n, vdd / 2, +1)
+    if not len(rises):
+        raise MeasureError("reset_n never rises")
+    edges = crossings(time, clk, vdd / 2, +1)
+    edges = edges[edges < rises[-1]]
+    if not len(edges):
+        raise MeasureError("no clock edge before reset_n rises")
+    # Sample just ahead of each edge, as the register does.
+    levels = sample(time, below, edges - 0.2e-9) > vdd / 2
+    count = 0
+    for level in levels[::-1]:
+        if level:
+            break
+        count += 1
+    return count
+
+
+def trip_voltage(time, rail, reset_n, vdd, after):
+    """Rail voltage when reset_n falls after 'after'."""
+    fall = first_after(crossings(time, reset_n, vdd / 2, -1), after)
+    return float(sample(time, rail, fall))
+
+
+def monitor_works(time, rail, reset_n, vdd, events):
+    """Power-up, release, droop, assertion, hold between the thresholds and release, in order.
+
+    events holds the bench's times in seconds: rail_up, droop, recover_low, recover_high, end.
+    Prints each step and returns 1 when every step holds.
+    """
+    half = vdd / 2
+    rises = crossings(time, reset_n, half, +1)
+    falls = crossings(time, reset_n, half, -1)
+    steps = []
+    steps.append(("held low until the rail is up", not np.any(rises < events["rail_up"])))
+    released = rises[(rises > events["rail_up"]) & (rises < events["droop"])]
+    steps.append(("released after the rail rises", len(released) == 1))
+    asserted = falls[(falls > events["droop"]) & (falls < events["droop"] + 1.5e-6)]
+    steps.append(("asserted within 1.5 us of the droop", len(asserted) == 1))
+    between = (time > events["droop"] + 1.5e-6) & (time < events["recover_high"])
+    steps.append(("held low between trip and release thresholds", bool(np.all(reset_n[between] < half))))
+    final = rises[(rises > events["recover_high"]) & (rises < events["end"])]
+    steps.append(("released above the release threshold", len(final) == 1))
+    extra = falls[falls > events["droop"] + 1.5e-6]
+    steps.append(("no further assertion", len(extra) == 0))
+    for text, held in steps:
+        print(f"  {'ok  ' if held else 'FAIL'} {text}", file=sys.stderr)
+    return int(all(held for _, held in steps))
+
+
+def attenuation_db(instants, values, dc_windows, sine_window, frequency=NOTCH_HZ, rail_dc=None, rail_amplitude=None):
+    """Gain at 'frequency' against the gain at DC, from V3 samples of one run.
+
+    dc_windows: two (start, stop, rail volts) segments at different DC rail levels.
+    sine_window: (start, stop) holding a whole number of periods of a sine of rail_amplitude.
+    """
+    means = []
+    for start, stop, _ in dc_windows:
+        chosen = values[(instants >= start) & (instants < stop)]
+        if len(chosen) < 4:
+            raise MeasureError("a DC window holds fewer than four samples")
+        means.append(chosen.mean())
+    rail_step = dc_windows[1][2] - dc_windows[0][2]
+    if rail_step == 0:
+        raise MeasureError("the two DC windows have the same rail level")
+    dc_gain = abs((means[1] - means[0]) / rail_step)
+    start, stop = sine_window
+    mask = (instants >= start) & (instants < stop)
+    chosen, at = values[mask], instants[mask]
+    periods = (stop - start) * frequency
+    if len(chosen) < 8 or abs(periods - round(periods)) > 1e-6:
+        raise MeasureError("the sine window must hold a whole number of periods")
+    phasor = 2 * np.mean((chosen - chosen.mean()) * np.exp(-2j * np.pi * frequency * at))
+    gain = abs(phasor) / rail_amplitude
+    if gain == 0 or dc_gain == 0:
+        raise MeasureError("zero gain")
+    return 20 * math.log10(dc_gain / gain)
+
+
+# Bench entries
+
+def _vdd():
+    try:
+        return float(os.environ["SIGNOFF_VDD"])
+    except (KeyError, ValueError):
+        raise MeasureError("SIGNOFF_VDD is not set to a number") from None
+
+
+def _folder():
+    return pathlib.Path(os.environ.get("SIGNOFF_DIR", "."))
+
+
+def _events(text):
+    try:
+        pairs = [item.split("=") for item in text.split(",")]
+        return {name.strip(): float(value) for name, value in pairs}
+    except ValueError:
+        raise MeasureError(f"events not of the form name=seconds,...: {text!r}") from None
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("bench", choices=["monitor", "droop", "ripple", "threshold", "notch"])
+    parser.add_argument("--data", default=None, help="wrdata file (default BENCH.dat in SIGNOFF_DIR)")
+    parser.add_argument("--events", default="", help="name=seconds,... of the bench's stimulus")
+    args = parser.parse_args(argv)
+    vdd = _vdd()
+    data = args.data or _folder() / f"{args.bench}.dat"
+    events = _events(args.events) if args.events else {}
+    try:
+        if args.bench == "monitor":
+            columns = read_wrdata(data, ["v(vrail)", "v(reset_n)", "v(clk)", "v(xdut.below)"])
+            works = monitor_works(columns["time"], columns["v(vrail)"], columns["v(reset_n)"], vdd, events)
+            clocks = hold_clocks(columns["time"], columns["v(clk)"], columns["v(xdut.below)"], columns["v(reset_n)"], vdd)
+            print(f"works = {works}")
+            print(f"hold_clocks = {clocks}")
+        elif args.bench == "droop":
+            columns = read_wrdata(data, ["v(vrail)", "v(reset_n)"])
+            value = latency_us(columns["time"], columns["v(vrail)"], columns["v(reset_n)"], vdd, after=events["droop"] - 1e-7)
+            print(f"latency_us = {value:.4f}")
+        elif args.bench == "ripple":
+            columns = read_wrdata(data, ["v(reset_n)"])
+            print(f"trips = {trips(columns['time'], columns['v(reset_n)'], vdd, events['count_start'], events['count_stop'])}")
+        elif args.bench == "threshold":
+            columns = read_wrdata(data, ["v(vrail)", "v(reset_n)"])
+            value = trip_voltage(columns["time"], columns["v(vrail)"], columns["v(reset_n)"], vdd, events["ramp"])
+            print(f"trip_v = {value:.5f}")
+        elif args.bench == "notch":
+            columns = read_wrdata(data, ["v(xdut.v3)", "v(xdut.fire)"])
+            instants = crossings(columns["time"], columns["v(xdut.fire)"], vdd / 2, +1)
+            values = sample(columns["time"], columns["v(xdut.v3)"], instants)
+            value = attenuation_db(
+                instants, values,
+                [(events["dc1_start"], events["dc1_stop"], events["dc1_v"]), (events["dc2_start"], events["dc2_stop"], events["dc2_v"])],
+                (events["sine_start"], events["sine_stop"]), rail_amplitude=events["sine_amplitude"])
+            print(f"attenuation_db = {value:.3f}")
+    except KeyError as missing:
+        raise SystemExit(f"measure: the bench gave no event {missing}")
+    except MeasureError as error:
+        raise SystemExit(f"measure: {error}")
+
+
+if __name__ == "__main__":
+    main()

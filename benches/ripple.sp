@@ -1,0 +1,23 @@
+nag-droop ripple immunity
+.include dut.inc
+
+* supplies and power-on reset
+vdd vdd 0 pwl(0 0 1u {vdd})
+vpor por_in 0 pwl(0 0 1.5u 0 1.51u {vdd})
+rpor por_in por_n 1k
+
+* rail
+* Released at 1.20 V first, so a trip point high in its range still releases.
+* From 11 us the mean is 1.15 V with a 100 mV peak-to-peak 1 MHz triangle,
+* and trips are counted from 12 us to 22 us.
+vrail vrail_in 0 pwl(0 1.2 10.5u 1.2 11u 1.15 11.25u 1.2 11.75u 1.1 12.25u 1.2 r=11.25u)
+
+.options reltol=1e-3 method=gear
+.save v(vrail) v(reset_n)
+.control
+tran 1n 22u
+set wr_singlescale
+set wr_vecnames
+wrdata ripple.dat v(vrail) v(reset_n)
+.endc
+.end

@@ -1,0 +1,3 @@
+* StrongARM comparator
+.subckt strongarm inp inn clk outp outn vdd vss
+.ends strongarm

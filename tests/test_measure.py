@@ -1,0 +1,219 @@
+"""Bench measurement tests"""
+
+import math
+import pathlib
+import sys
+
+import numpy as np
+import pytest
+from scipy import signal
+
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[1] / "benches"))
+import measure  # noqa: E402
+
+VDD = 1.8
+STEP = 0.1e-9
+
+
+def clock(time, period=100e-9, delay=50e-9):
+    return np.where(((time - delay) % period) < period / 2, VDD, 0.0) * (time >= delay)
+
+
+def test_crossings_direction_and_place():
+    time = np.arange(0.05e-6, 2e-6, STEP)
+    wave = np.sin(2 * np.pi * 1e6 * time)
+    rising = measure.crossings(time, wave, 0.0, +1)
+    falling = measure.crossings(time, wave, 0.0, -1)
+    assert rising == pytest.approx([1e-6], abs=1e-10)
+    assert falling == pytest.approx([0.5e-6, 1.5e-6], abs=1e-10)
+
+
+def test_latency_known_answer():
+    time = np.arange(0, 3e-6, STEP)
+    rail = np.where(time < 1e-6, 1.2, 1.05)
+    rail[(time >= 1e-6) & (time < 1.01e-6)] = 1.2 - 15 * (time[(time >= 1e-6) & (time < 1.01e-6)] - 1e-6) * 1e6
+    reset_n = np.where(time < 1.7e-6, VDD, 0.0)
+    value = measure.latency_us(time, rail, reset_n, VDD)
+    assert value == pytest.approx(0.7 - 0.00667, abs=0.002)
+
+
+def test_latency_fails_when_already_asserted():
+    time = np.arange(0, 3e-6, STEP)
+    rail = np.where(time < 1e-6, 1.2, 1.05)
+    reset_n = np.where(time < 0.5e-6, VDD, 0.0)
+    with pytest.raises(measure.MeasureError):
+        measure.latency_us(time, rail, reset_n, VDD)
+
+
+def test_trips_counts_falls_in_window():
+    time = np.arange(0, 10e-6, STEP)
+    reset_n = np.full_like(time, VDD)
+    for start in (3e-6, 5e-6, 7e-6):
+        reset_n[(time >= start) & (time < start + 0.5e-6)] = 0.0
+    assert measure.trips(time, reset_n, VDD, 2e-6, 9e-6) == 3
+    assert measure.trips(time, reset_n, VDD, 4e-6, 9e-6) == 2
+
+
+def test_trips_fails_when_low_at_start():
+    time = np.arange(0, 10e-6, STEP)
+    reset_n = np.where(time < 5e-6, 0.0, VDD)
+    with pytest.raises(measure.MeasureError):
+        measure.trips(time, reset_n, VDD, 2e-6, 9e-6)
+
+
+def release_wave(time, clk, low_edges):
+    """below falls before an edge, reset_n rises after the last of 'low_edges' edges sampling it low."""
+    edges = measure.crossings(time, clk, VDD / 2, +1)
+    below = np.full_like(time, VDD)
+    reset_n = np.zeros_like(time)
+    start = 3
+    for count in low_edges:
+        below_low = edges[start] - 30e-9
+        release = edges[start + count - 1] + 5e-9
+        below[time >= below_low] = 0.0
+        reset_n[time >= release] = VDD
+        back = edges[start + count + 5] - 30e-9
+        below[time >= back] = VDD
+        reset_n[time >= back + 60e-9] = 0.0
+        start += count + 10
+    # leave the last release standing
+    below[time >= back] = 0.0
+    reset_n[time >= back + 60e-9] = VDD
+    return below, reset_n
+
+
+def test_hold_clocks_counts_the_last_release():
+    time = np.arange(0, 20e-6, STEP)
+    clk = clock(time)
+    edges = measure.crossings(time, clk, VDD / 2, +1)
+    below = np.where(time < edges[5] - 30e-9, VDD, 0.0)
+    for count in (63, 64, 65):
+        reset_n = np.where(time < edges[5 + count - 1] + 5e-9, 0.0, VDD)
+        assert measure.hold_clocks(time, clk, below, reset_n, VDD) == count
+
+
+def test_hold_clocks_takes_the_last_in_either_order():
+    time = np.arange(0, 40e-6, STEP)
+    clk = clock(time)
+    edges = measure.crossings(time, clk, VDD / 2, +1)
+
+    def two_releases(first, second):
+        below = np.full_like(time, VDD)
+        reset_n = np.zeros_like(time)
+        below[(time > edges[2] - 30e-9) & (time < edges[2 + first + 3] - 30e-9)] = 0.0
+        reset_n[(time > edges[2 + first - 1] + 5e-9) & (time < edges[2 + first + 3])] = VDD
+        begin = 2 + first + 10
+        below[time > edges[begin] - 30e-9] = 0.0
+        reset_n[time > edges[begin + second - 1] + 5e-9] = VDD
+        return below, reset_n
+
+    below, reset_n = two_releases(10, 64)
+    assert measure.hold_clocks(time, clk, below, reset_n, VDD) == 64
+    below, reset_n = two_releases(64, 10)
+    assert measure.hold_clocks(time, clk, below, reset_n, VDD) == 10
+
+
+def test_trip_voltage_on_a_ramp():
+    time = np.arange(0, 20e-6, STEP)
+    rail = 1.14 - 2e3 * time
+    reset_n = np.where(time < 12e-6, VDD, 0.0)
+    assert measure.trip_voltage(time, rail, reset_n, VDD, 1e-6) == pytest.approx(1.116, abs=1e-4)
+
+
+def monitor_case(release_early=False):
+    time = np.arange(0, 50e-6, 1e-9)
+    reset_n = np.zeros_like(time)
+    reset_n[(time > 20e-6) & (time < 24.7e-6)] = VDD
+    if release_early:
+        reset_n[(time > 34e-6) & (time < 35e-6)] = VDD
+    reset_n[time > 43e-6] = VDD
+    rail = np.zeros_like(time)
+    events = {"rail_up": 12e-6, "droop": 24e-6, "recover_low": 27e-6, "recover_high": 36e-6, "end": 50e-6}
+    return time, rail, reset_n, events
+
+
+def test_monitor_works_in_order():
+    time, rail, reset_n, events = monitor_case()
+    assert measure.monitor_works(time, rail, reset_n, VDD, events) == 1
+
+
+def test_monitor_fails_on_release_between_thresholds():
+    time, rail, reset_n, events = monitor_case(release_early=True)
+    assert measure.monitor_works(time, rail, reset_n, VDD, events) == 0
+
+
+def notch_filter(zero_shift):
+    """The target's poles with the notch moved by zero_shift, DC gain 4, inverting."""
+    theta = 2 * np.pi * 0.1 * (1 + zero_shift)
+    numerator = np.array([1.0, -2 * math.cos(theta), 1.0])
+    denominator = np.array([1.0, -1.488, 0.621])
+    numerator *= 4 * denominator.sum() / numerator.sum()
+    return -numerator, denominator
+
+
+def sampled_response(zero_shift):
+    rate = measure.CLOCK_HZ
+    instants = np.arange(0, 30e-6, 1 / rate)
+    rail = np.where(instants < 4e-6, 0.0, 0.03)
+    amplitude = 0.05
+    sine = instants >= 8e-6
+    rail[sine] = amplitude * np.sin(2 * np.pi * measure.NOTCH_HZ * instants[sine])
+    numerator, denominator = notch_filter(zero_shift)
+    values = 0.6 + signal.lfilter(numerator, denominator, rail)
+    windows = [(2e-6, 4e-6, 0.0), (6e-6, 8e-6, 0.03)]
+    return measure.attenuation_db(instants, values, windows, (12e-6, 30e-6), rail_amplitude=amplitude)
+
+
+def analytic_attenuation(zero_shift):
+    numerator, denominator = notch_filter(zero_shift)
+    _, at_notch = signal.freqz(numerator, denominator, worN=[2 * np.pi * 0.1])
+    return 20 * math.log10(4 / abs(at_notch[0]))
+
+
+def test_attenuation_known_answer_for_two_percent_zero_error():
+    value = sampled_response(0.02)
+    print(f"zero shifted 2%: {value:.2f} dB")
+    assert value == pytest.approx(analytic_attenuation(0.02), abs=0.3)
+    assert 33 < value < 37
+
+
+def test_attenuation_tracks_zero_error_both_ways():
+    one = sampled_response(0.01)
+    two = sampled_response(-0.02)
+    print(f"zero shifted 1%: {one:.2f} dB, -2%: {two:.2f} dB")
+    assert one > two + 4
+
+
+def test_attenuation_rejects_partial_periods():
+    instants = np.arange(0, 10e-6, 1e-7)
+    values = np.zeros_like(instants)
+    with pytest.raises(measure.MeasureError):
+        measure.attenuation_db(instants, values, [(0, 1e-6, 0.0), (1e-6, 2e-6, 0.1)], (2e-6, 7.5e-6), rail_amplitude=0.05)
+
+
+def test_read_wrdata_round_trip(tmp_path):
+    path = tmp_path / "bench.dat"
+    path.write_text(" time v(reset_n)\n 0 0\n 1e-9 1.8\n 2e-9 1.8\n")
+    columns = measure.read_wrdata(path, ["v(reset_n)"])
+    assert columns["v(reset_n)"].tolist() == [0, 1.8, 1.8]
+
+
+@pytest.mark.parametrize("text", ["", " time v(reset_n)\n 0 0\n 1e-9 x\n", " time v(reset_n)\n 0 0 0\n 1 1 1\n", " time other\n 0 0\n 1 1\n"])
+def test_read_wrdata_rejects_garbled_input(tmp_path, text):
+    path = tmp_path / "bench.dat"
+    path.write_text(text)
+    with pytest.raises(measure.MeasureError):
+        measure.read_wrdata(path, ["v(reset_n)"])
+
+
+def test_read_wrdata_rejects_missing_file(tmp_path):
+    with pytest.raises(measure.MeasureError):
+        measure.read_wrdata(tmp_path / "absent.dat", ["v(reset_n)"])
+
+
+def test_command_line_fails_without_data(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_VDD", "1.8")
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    with pytest.raises(SystemExit) as stop:
+        measure.main(["droop", "--events", "droop=1e-6"])
+    assert "no such file" in str(stop.value)
