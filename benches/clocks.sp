@@ -44,6 +44,16 @@ meas tran r2_p2b when v(p2b)=$&half rise=1 td=300n
 meas tran r2_p2eb when v(p2eb)=$&half rise=1 td=300n
 meas tran iavg avg i(vdd) from=200n to=400n
 
+* edge times, 10 to 90 percent
+let low = v(vdd)[0]*0.1
+let high = v(vdd)[0]*0.9
+foreach name p1 p1b p2e p2eb
+  meas tran a_{$name} when v({$name})=$&low rise=1 td=200n
+  meas tran b_{$name} when v({$name})=$&high rise=1 td=200n
+  meas tran c_{$name} when v({$name})=$&high fall=1 td=200n
+  meas tran d_{$name} when v({$name})=$&low fall=1 td=200n
+end
+
 * gap from phase 1 to phase 2
 let off1 = max(max(f_p1, f_p1e), max(r_p1b, r_p1eb))
 let on2 = min(min(r_p2, r_p2e), min(f_p2b, f_p2eb))
@@ -70,6 +80,9 @@ let skew = max(skew, max(abs(f_p1e - r_p1eb), abs(r2_p1e - f2_p1eb)))
 let skew = max(skew, max(abs(r_p2 - f_p2b), abs(f2_p2 - r2_p2b)))
 let skew = max(skew, max(abs(r_p2e - f_p2eb), abs(f2_p2e - r2_p2eb)))
 
+let edge = max(max(b_p1 - a_p1, d_p1 - c_p1), max(b_p1b - a_p1b, d_p1b - c_p1b))
+let edge = max(edge, max(max(b_p2e - a_p2e, d_p2e - c_p2e), max(b_p2eb - a_p2eb, d_p2eb - c_p2eb)))
+
 let nonoverlap_ns = min(gap12, gap21)*1e9
 let phase1_ns = width1*1e9
 let phase2_ns = width2*1e9
@@ -78,10 +91,11 @@ let early_phase2_ns = width2e*1e9
 let early_lead_ns = min(lead1, lead2)*1e9
 let early_lead_max_ns = max(lead1, lead2)*1e9
 let skew_ns = skew*1e9
+let edge_ns = edge*1e9
 let fire_delay_ns = (r_fire - f_p1)*1e9
 let fire_high_ns = (f_fire - r_fire + 100n)*1e9
 let idd_ma = -iavg*1e3
-print nonoverlap_ns phase1_ns phase2_ns early_phase1_ns early_phase2_ns early_lead_ns early_lead_max_ns skew_ns fire_delay_ns fire_high_ns idd_ma
+print nonoverlap_ns phase1_ns phase2_ns early_phase1_ns early_phase2_ns early_lead_ns early_lead_max_ns skew_ns edge_ns fire_delay_ns fire_high_ns idd_ma
 .endc
 
 .end

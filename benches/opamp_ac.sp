@@ -1,15 +1,16 @@
 Op-amp open loop and loop gain
 
 vsup vdd 0 {vdd}
+vsupol vddol 0 {vdd}
 vref vref 0 0.6
 
 * bias references
-iba ia 0 10u
-ibb ib 0 10u
-ibc ic 0 10u
+xbias1 ia ib ok1 vdd 0 bias
+xbias2 ic spare ok2 vdd 0 bias
+xspare vref spare_out spare_out spare vdd 0 opamp
 
 * open loop with a DC-only unity feedback
-xol vref inol outol ia vdd 0 opamp
+xol vref inol outol ia vddol 0 opamp
 lol outol inol 1e9
 col inol drive 1
 vdrive drive vref dc 0 ac 1
@@ -35,10 +36,9 @@ iinj_hi 0 fbhi dc 0 ac 0
 
 .control
 op
-print v(outol) v(outlo) v(outhi) v(xol.x) v(xol.tail) v(xol.d1) v(ia)
-print @m.xol.xm1.msky130_fd_pr__pfet_01v8_lvt[gm] @m.xol.xm2.msky130_fd_pr__pfet_01v8_lvt[gds] @m.xol.xm4.msky130_fd_pr__nfet_01v8[gds] @m.xol.xm4.msky130_fd_pr__nfet_01v8[gm] @m.xol.xm6.msky130_fd_pr__nfet_01v8[gm] @m.xol.xm6.msky130_fd_pr__nfet_01v8[gds] @m.xol.xm7.msky130_fd_pr__pfet_01v8_lvt[gds] @m.xol.xm7.msky130_fd_pr__pfet_01v8_lvt[id] @m.xol.xm6.msky130_fd_pr__nfet_01v8[vdsat]
-let idd_ma = -i(vsup)*1e3
-print idd_ma
+let idd_ma = -i(vsupol)*1e3
+let offset_mv = (v(outol) - 0.6)*1e3
+print idd_ma offset_mv
 
 ac dec 40 1k 5g
 let a_db = vdb(outol)
@@ -63,6 +63,8 @@ let i2 = -i(vinj_lo)
 let vb2 = v(inlo)
 let za = vb2/(i1*vb2 + vb1*(1 - i2))
 let t_lo = -(va1 + za*i1)/(za*i1 + vb1)
+let cin_lo = abs(i1/vb1)/(2*pi*frequency)
+meas ac cin_lo_ff find cin_lo at=1e6
 let t_lo_db = db(t_lo)
 let t_lo_ph = 180/pi*cph(t_lo)
 meas ac fc_lo_hz when t_lo_db=0 fall=1

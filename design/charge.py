@@ -1,6 +1,6 @@
 """Two-phase charge equations of a stray-insensitive biquad."""
 
-from dataclasses import dataclass, field
+from dataclasses import dataclass
 
 import numpy as np
 
@@ -58,10 +58,11 @@ class Capacitor:
     voltage: object
     summing: object
     role: str = ""
-    plates: tuple = field(init=False)
+    plates: tuple = None
 
     def __post_init__(self):
-        self.plates = csn_plates(self.csn, self.voltage, self.summing)
+        if self.plates is None:
+            self.plates = csn_plates(self.csn, self.voltage, self.summing)
 
     def node(self, plate, phase):
         return self.plates[plate][phase]
@@ -219,14 +220,18 @@ def step(caps, input_even, input_odd):
     return outputs
 
 
-def fit_biquad(x, y, skip=2):
-    """Least-squares fit of y[n] + a1 y[n-1] + a2 y[n-2] = b0 x[n] + b1 x[n-1] + b2 x[n-2]."""
+def fit_rational(x, y, order=2):
+    """Least-squares fit of y[n] + a1 y[n-1] + ... = b0 x[n] + b1 x[n-1] + ... in z^-1.
+
+    Returns (numerator, denominator, largest equation residual).
+    """
     x = np.asarray(x, dtype=float)
     y = np.asarray(y, dtype=float)
-    rows = range(max(skip, 2), len(x))
-    matrix = np.array([[-y[n - 1], -y[n - 2], x[n], x[n - 1], x[n - 2]] for n in rows])
+    rows = range(order, len(x))
+    matrix = np.array([[-y[n - k] for k in range(1, order + 1)] + [x[n - k] for k in range(order + 1)]
+                       for n in rows])
     target = np.array([y[n] for n in rows])
     solution, *_ = np.linalg.lstsq(matrix, target, rcond=None)
-    residual = np.max(np.abs(matrix @ solution - target)) if len(target) else 0.0
-    a1, a2, b0, b1, b2 = solution
-    return np.array([b0, b1, b2]), np.array([1.0, a1, a2]), residual
+    residual = float(np.max(np.abs(matrix @ solution - target)))
+    denominator = np.concatenate(([1.0], solution[:order]))
+    return solution[order:], denominator, residual

@@ -55,9 +55,9 @@ xs1 fb2 ckb s1 vdd vss clock_phases_nor2
 xs2 fb1 ck s2 vdd vss clock_phases_nor2
 
 * stretch the falling edge to make the late phases
-xd1 s1 d1b vdd vss clock_phases_delay l=0.5
+xd1 s1 d1b vdd vss clock_phases_delay l=0.95
 xd1i d1b d1 vdd vss clock_phases_inv
-xd2 s2 d2b vdd vss clock_phases_delay l=0.5
+xd2 s2 d2b vdd vss clock_phases_delay l=0.95
 xd2i d2b d2 vdd vss clock_phases_inv
 xl1 d1 s1 n1 vdd vss clock_phases_nor2
 xl2 d2 s2 n2 vdd vss clock_phases_nor2
@@ -67,8 +67,8 @@ xe1 vss s1 e1n vdd vss clock_phases_nor2
 xe2 vss s2 e2n vdd vss clock_phases_nor2
 
 * feed the late phases back with the non-overlap delay
-xf1 n1 fb1 vdd vss clock_phases_delay l=0.5
-xf2 n2 fb2 vdd vss clock_phases_delay l=0.5
+xf1 n1 fb1 vdd vss clock_phases_delay l=1.3
+xf2 n2 fb2 vdd vss clock_phases_delay l=1.3
 
 * phase drivers
 xo1 n1 p1 p1b vdd vss clock_phases_driver
@@ -77,8 +77,8 @@ xo1e e1n p1e p1eb vdd vss clock_phases_driver
 xo2e e2n p2e p2eb vdd vss clock_phases_driver
 
 * comparator clock, rising just after p1 falls
-xr1 n1 r1 vdd vss clock_phases_inv wn=0.42 wp=0.84
-xr2 r1 r2 vdd vss clock_phases_inv wn=0.84 wp=1.68
+xr1 n1 r1 vdd vss clock_phases_inv wn=0.42 wp=0.84 l=1.0
+xr2 r1 r2 vdd vss clock_phases_inv wn=0.84 wp=1.68 l=0.5
 xr3 r2 r3 vdd vss clock_phases_inv wn=0.84 wp=1.68
 xr4 r3 fire vdd vss clock_phases_inv wn=2 wp=4
 

@@ -24,7 +24,7 @@ xcore tap v3 vref ib1 ib2 p1 p1b p2 p2b p1e p1eb p2e p2eb clr clrb vdd vss biqua
 
 * comparator
 xstrongarm v3 vref fire outp outn vdd vss strongarm
-xlatch outn outp below below_b vdd vss sr_latch
+xlatch outp outn below below_b vdd vss sr_latch
 
 * reset state machine
 xlogic clk por_n below bias_ok reset_n hold vdd vss reset_hold

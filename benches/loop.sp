@@ -1,0 +1,90 @@
+Op-amp loop gain in both phase configurations
+
+.include ../netlist/biquad_core.spice
+
+* The core's own instance list with both summing nodes brought out, so that a loop
+* can be broken at an op-amp input. A 1 GH choke closes each op-amp at DC only and
+* sets the operating point that the switching would otherwise hold.
+.subckt loop_core vin vref in1 sum1 in2 sum2 ib1 ib2 p1 p1b p2 p2b vdd vss
+xoa1 vref in1 out1 ib1 vdd vss opamp
+xoa2 vref in2 out2 ib2 vdd vss opamp
+xnet vin out1 sum1 out2 sum2 vref p1 p1b p2 p2b p1 p1b p2 p2b vdd vss biquad_network
+xclr1 sum1 out1 vss vdd vdd vss tgate wn=2 wp=4
+xclr2 sum2 out2 vss vdd vdd vss tgate wn=2 wp=4
+ldc1 out1 in1 1e9
+ldc2 out2 in2 1e9
+.ends loop_core
+
+vsup vdd 0 {vdd}
+
+* reference
+vref_source vref_in 0 0.6
+rref vref_in vref 200
+cref vref 0 100p
+
+* divider tap at its Thevenin resistance and anti-alias capacitor
+vtap tap_in 0 0.6
+rtap tap_in vin 12k
+caa vin 0 8.3p
+
+* bias
+xbias_a ib1_a ib2_a ok_a vdd 0 bias
+xbias_b ib1_b ib2_b ok_b vdd 0 bias
+xbias_c ib1_c ib2_c ok_c vdd 0 bias
+xbias_d ib1_d ib2_d ok_d vdd 0 bias
+
+* OA1 in phase 1 and phase 2
+xa vin vref in_a sum_a sum2_a sum2_a ib1_a ib2_a vdd 0 0 vdd vdd 0 loop_core
+vinj_a in_a sum_a dc 0 ac 1
+iinj_a 0 sum_a dc 0 ac 0
+xb vin vref in_b sum_b sum2_b sum2_b ib1_b ib2_b 0 vdd vdd 0 vdd 0 loop_core
+vinj_b in_b sum_b dc 0 ac 1
+iinj_b 0 sum_b dc 0 ac 0
+
+* OA2 in phase 1 and phase 2
+xc vin vref sum1_c sum1_c in_c sum_c ib1_c ib2_c vdd 0 0 vdd vdd 0 loop_core
+vinj_c in_c sum_c dc 0 ac 1
+iinj_c 0 sum_c dc 0 ac 0
+xd vin vref sum1_d sum1_d in_d sum_d ib1_d ib2_d 0 vdd vdd 0 vdd 0 loop_core
+vinj_d in_d sum_d dc 0 ac 1
+iinj_d 0 sum_d dc 0 ac 0
+
+.control
+* Tian's double injection: voltage first, then current
+op
+ac dec 40 10k 3g
+set voltage_plot = $curplot
+alter @vinj_a[acmag] = 0
+alter @vinj_b[acmag] = 0
+alter @vinj_c[acmag] = 0
+alter @vinj_d[acmag] = 0
+alter @iinj_a[acmag] = 1
+alter @iinj_b[acmag] = 1
+alter @iinj_c[acmag] = 1
+alter @iinj_d[acmag] = 1
+ac dec 40 10k 3g
+
+* return ratio and margin of each configuration
+foreach case a b c d
+  let i1 = -{$voltage_plot}.i(vinj_{$case})
+  let vb1 = {$voltage_plot}.v(in_{$case})
+  let va1 = {$voltage_plot}.v(sum_{$case})
+  let i2 = -i(vinj_{$case})
+  let vb2 = v(in_{$case})
+  let za = vb2/(i1*vb2 + vb1*(1 - i2))
+  let ratio = -(va1 + za*i1)/(za*i1 + vb1)
+  let ratio_db = db(ratio)
+  let ratio_deg = 180/pi*cph(ratio)
+  meas ac fc_{$case}_hz when ratio_db=0 fall=1
+  meas ac phase_{$case} find ratio_deg when ratio_db=0 fall=1
+  let pm_{$case} = 180 + phase_{$case}
+  let low_db_{$case} = ratio_db[0]
+  print fc_{$case}_hz pm_{$case} low_db_{$case}
+end
+
+* worse phase of each op-amp
+let opamp1_pm_deg = min(pm_a, pm_b)
+let opamp2_pm_deg = min(pm_c, pm_d)
+print opamp1_pm_deg opamp2_pm_deg
+.endc
+.end

@@ -1,0 +1,208 @@
+"""Physical biquad network and its SPICE include"""
+
+import math
+from dataclasses import dataclass
+
+from charge import EVEN, ODD, SUMMING, OUTPUT_OF
+
+# MIM capacitance of cap_mim_m3_1, sw_cap_mim_ca and sw_cap_mim_dw at nominal
+MIM_FF_PER_UM2 = 2.0
+MIM_DW_UM = 0.15
+MIM_MIN_SIDE_UM = 2.0
+LAYOUT_GRID_UM = 0.005
+RATIO_TOLERANCE = 1e-3
+
+# Switch parasitics per um of width, from the tt models of nfet_01v8 and pfet_01v8.
+# Junctions are taken at zero bias (cj x 0.29 um + cjsw + cjswg) and reduced by the
+# reverse bias at 0.6 V (0.77 for the nfet to vss, 0.70 for the pfet to vdd);
+# gate overlap (cgdo) is added in full and the channel (Cox W L) only when on.
+NFET_SIDE_FF_PER_UM = (1.34 * 0.29 + 0.0367 + 0.238) * 0.77 + 0.245
+PFET_SIDE_FF_PER_UM = (0.738 * 0.29 + 0.0989 + 0.239) * 0.70 + 0.0525
+SIDE_FIXED_FF = 0.0367 * 0.58 * 0.77 + 0.0989 * 0.58 * 0.70
+COX_FF_PER_UM2 = 8.3
+SWITCH_LENGTH_UM = 0.15
+
+PHASE_ENABLE = {(0, EVEN): ("p1", "p1b"), (0, ODD): ("p2", "p2b"),
+                (1, EVEN): ("p1e", "p1eb"), (1, ODD): ("p2e", "p2eb")}
+PORTS = "vin out1 sum1 out2 sum2 vref p1 p1b p2 p2b p1e p1eb p2e p2eb vdd vss"
+
+
+@dataclass
+class Physical:
+    unit_w: float
+    unit_l: float
+    unit_ff: float
+    instances: dict
+    plate_nodes: dict
+    switches: list
+    betas: dict
+    text: str
+
+
+def snap(value, grid=LAYOUT_GRID_UM):
+    return round(value / grid) * grid
+
+
+def mim_ff(w, l):
+    return MIM_FF_PER_UM2 * (w + MIM_DW_UM) * (l + MIM_DW_UM)
+
+
+def side_ff(wn, wp):
+    return NFET_SIDE_FF_PER_UM * wn + PFET_SIDE_FF_PER_UM * wp + SIDE_FIXED_FF
+
+
+def channel_ff(wn, wp):
+    return COX_FF_PER_UM2 * SWITCH_LENGTH_UM * (wn + wp)
+
+
+def fraction_shape(target_ff, unit_side):
+    """Pick w and l on the layout grid for target_ff, inside the unit cell where it fits.
+
+    Among shapes within 0.01% of the target the squarest is taken.
+    """
+    limit = max(unit_side, math.sqrt(target_ff / MIM_FF_PER_UM2) - MIM_DW_UM)
+    candidates = []
+    steps = int(round((limit - MIM_MIN_SIDE_UM) / LAYOUT_GRID_UM))
+    for step in range(steps + 1):
+        l = MIM_MIN_SIDE_UM + step * LAYOUT_GRID_UM
+        w = snap(target_ff / (MIM_FF_PER_UM2 * (l + MIM_DW_UM)) - MIM_DW_UM)
+        if w < MIM_MIN_SIDE_UM or w > limit + 1e-9:
+            continue
+        candidates.append((abs(mim_ff(w, l) / target_ff - 1), abs(w - l), w, l))
+    if not candidates:
+        raise ValueError(f"no capacitor shape for {target_ff:.2f} fF")
+    close = [item for item in candidates if item[0] < 1e-4]
+    error, _, w, l = min(close, key=lambda item: item[1]) if close else min(candidates)
+    return w, l
+
+
+def capacitor_instances(units, unit_w, unit_l, unit_actual):
+    """Whole unit instances plus at most one fractional instance, ratio exact to 0.1%."""
+    minimum = mim_ff(MIM_MIN_SIDE_UM, MIM_MIN_SIDE_UM) / unit_actual
+    whole = int(math.floor(units + 1e-6))
+    fraction = units - whole
+    if fraction < 1e-6:
+        fraction = 0.0
+    elif fraction < minimum:
+        # Fold a sliver into one larger instance to keep it above the minimum plate size.
+        whole -= 1
+        fraction += 1.0
+    shapes = [(unit_w, unit_l)] * whole
+    if fraction:
+        shapes.append(fraction_shape(fraction * unit_actual, unit_l))
+    built = sum(mim_ff(w, l) for w, l in shapes) / unit_actual
+    if abs(built / units - 1) > RATIO_TOLERANCE:
+        raise ValueError(f"capacitor of {units:.4f} units built as {built:.4f}")
+    return {"units": whole, "fraction": fraction, "shapes": shapes, "built_units": built}
+
+
+def build(caps, settings, source="design/target.toml"):
+    network, switch, parasitics = settings["network"], settings["switch"], settings["parasitics"]
+    unit_ff = network["unit_ff"]
+    side = snap(math.sqrt(unit_ff / MIM_FF_PER_UM2) - MIM_DW_UM)
+    unit_actual = mim_ff(side, side)
+
+    # Lay out the capacitors and their switches
+    instances, plate_nodes, switches = {}, {}, []
+    for cap in caps:
+        instances[cap.name] = capacitor_instances(cap.value, side, side, unit_actual)
+        value_ff = cap.value * unit_ff
+        nodes = []
+        for plate, suffix in ((0, "bot"), (1, "top")):
+            even, odd = cap.plates[plate]
+            if even == odd:
+                nodes.append(even)
+                continue
+            internal = f"{cap.name.lower()}_{suffix}"
+            nodes.append(internal)
+            for phase, target in ((EVEN, even), (ODD, odd)):
+                scale = switch["r_on_ohm"] * value_ff * 1e-15 / (switch["tau_ns"] * 1e-9)
+                wn = max(switch["wn_min"], math.ceil(scale * switch["wn_ref"] / switch["grid_um"] - 1e-9) * switch["grid_um"])
+                wp = wn * switch["wp_ref"] / switch["wn_ref"]
+                r_on = switch["r_on_ohm"] * switch["wn_ref"] / wn
+                enable, enable_bar = PHASE_ENABLE[(plate, phase)]
+                switches.append({
+                    "name": f"xsw_{internal}_{target}", "a": internal, "b": target,
+                    "enable": enable, "enable_bar": enable_bar, "phase": phase, "plate": plate,
+                    "cap": cap.name, "wn": round(wn, 3), "wp": round(wp, 3),
+                    "tau_ns": r_on * value_ff * 1e-6,
+                    "tau_fast_ns": switch["r_on_fast_ohm"] * switch["wn_ref"] / wn * value_ff * 1e-6,
+                })
+        plate_nodes[cap.name] = tuple(nodes)
+
+    betas = feedback_factors(caps, unit_ff, switches, parasitics)
+    text = spice_text(caps, instances, plate_nodes, switches, parasitics, unit_ff, side, source)
+    return Physical(side, side, unit_actual, instances, plate_nodes, switches, betas, text)
+
+
+def feedback_factors(caps, unit_ff, switches, parasitics):
+    """Feedback factor of each op-amp in each phase, with estimated summing-node parasitics."""
+    result = {}
+    by_cap = {cap.name: cap for cap in caps}
+    for number, summing in enumerate(SUMMING, start=1):
+        output = OUTPUT_OF[summing]
+        for phase in (EVEN, ODD):
+            feedback = load = 0.0
+            transfer = False
+            parasitic = (parasitics["opamp_input_ff"] + parasitics["wire_ff"]
+                         + side_ff(parasitics["clear_wn"], parasitics["clear_wp"]))
+            for cap in caps:
+                value = cap.value * unit_ff
+                for plate in (0, 1):
+                    if cap.plates[plate][phase] != summing:
+                        continue
+                    load += value
+                    if cap.plates[1 - plate][phase] == output:
+                        feedback += value
+                    if cap.plates[plate][EVEN] != cap.plates[plate][ODD]:
+                        transfer = True
+                    else:
+                        parasitic += parasitics["top_plate_fraction"] * value
+            for item in switches:
+                if item["b"] != summing:
+                    continue
+                parasitic += side_ff(item["wn"], item["wp"])
+                if item["phase"] != phase:
+                    continue
+                # An on switch joins its plate node to the summing node
+                parasitic += channel_ff(item["wn"], item["wp"]) + side_ff(item["wn"], item["wp"])
+                parasitic += parasitics["top_plate_fraction"] * by_cap[item["cap"]].value * unit_ff
+                for other in switches:
+                    if other["a"] == item["a"] and other is not item:
+                        parasitic += side_ff(other["wn"], other["wp"])
+            result[(f"OA{number}", phase)] = {
+                "beta": feedback / (load + parasitic), "ideal": feedback / load if load else 0.0,
+                "feedback_ff": feedback, "total_ff": load + parasitic, "parasitic_ff": parasitic,
+                "transfer": transfer,
+            }
+    return result
+
+
+def spice_text(caps, instances, plate_nodes, switches, parasitics, unit_ff, side, source):
+    lines = [
+        f"* Generated by design/synthesize.py from {source}. Do not edit; rerun the generator.",
+        "",
+        "* ACF biquad capacitors and switches",
+        f"* unit capacitor {unit_ff:.1f} fF, cap_mim_m3_1 w = l = {side:.3f} um",
+        "* c0 (the capm top plate) faces the summing node, c1 (metal3) the driven side.",
+        f".subckt biquad_network {PORTS}",
+    ]
+    for cap in caps:
+        bottom, top = plate_nodes[cap.name]
+        record = instances[cap.name]
+        lines += ["", f"* {cap.name}: {cap.value:.4f} units, switching network type {cap.csn}, {cap.role}"]
+        for index, (w, l) in enumerate(record["shapes"], start=1):
+            lines.append(f"xc{cap.name.lower()}_{index} {top} {bottom} sky130_fd_pr__cap_mim_m3_1 w={w:.3f} l={l:.3f}")
+        for item in (s for s in switches if s["cap"] == cap.name):
+            lines.append(f"{item['name']} {item['a']} {item['b']} {item['enable']} {item['enable_bar']} "
+                         f"vdd vss tgate wn={item['wn']:.2f} wp={item['wp']:.2f}")
+    lines += [
+        "",
+        "* estimated wire load",
+        "* Routing over the capacitor array to each op-amp input, an estimate until the core is drawn.",
+        f"cwire_sum1 sum1 vss {parasitics['wire_ff']:.1f}f",
+        f"cwire_sum2 sum2 vss {parasitics['wire_ff']:.1f}f",
+        ".ends biquad_network",
+        "",
+    ]
+    return "\n".join(lines)

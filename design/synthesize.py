@@ -1,0 +1,630 @@
+#!/usr/bin/env python3
+"""Biquad capacitor synthesis"""
+
+import argparse
+import json
+import math
+import sys
+import tomllib
+from dataclasses import dataclass, field
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+
+import charge  # noqa: E402
+import netlist  # noqa: E402
+from charge import (EVEN, ODD, INPUT, OUT1, OUT2, SUM1, SUM2,  # noqa: E402
+                    Capacitor, NetworkError)
+
+ROOT = Path(__file__).resolve().parent.parent
+DEFAULT_TARGET = ROOT / "design" / "target.toml"
+DEFAULT_SPICE = ROOT / "netlist" / "biquad_network.spice"
+
+# Implementation defaults, used where the target file has no such section
+DEFAULTS = {
+    "network": {"unit_ff": 200.0, "swing_tolerance": 0.15},
+    "switch": {"r_on_ohm": 5700.0, "r_on_fast_ohm": 1400.0, "wn_ref": 1.0, "wp_ref": 2.0,
+               "tau_ns": 2.0, "wn_min": 0.42, "grid_um": 0.05},
+    "parasitics": {"opamp_input_ff": 100.0, "wire_ff": 15.0, "top_plate_fraction": 0.01,
+                   "clear_wn": 2.0, "clear_wp": 4.0},
+}
+BUDGET_KEYS = ("total_units", "spread", "switched_input_pf", "beta_transfer")
+FILTER_KEYS = {
+    "lowpass_notch": ("notch_hz", "pole_hz", "pole_q", "dc_gain", "sample_hz"),
+    "z": ("numerator", "denominator", "sample_hz"),
+}
+STABILITY_MARGIN = 1e-6
+ROOT_TOLERANCE = 1e-3
+
+
+class TargetError(ValueError):
+    pass
+
+
+@dataclass
+class Target:
+    numerator: np.ndarray
+    denominator: np.ndarray
+    sample_hz: float
+    notch_hz: float = None
+    settings: dict = field(default_factory=dict)
+    budget: dict = field(default_factory=dict)
+    source: str = ""
+
+    @property
+    def source_name(self):
+        path = Path(self.source)
+        try:
+            return str(path.resolve().relative_to(ROOT))
+        except ValueError:
+            return path.name
+
+
+# Target file
+
+def _number(table, key, where):
+    if key not in table:
+        raise TargetError(f"{where}: missing key '{key}'")
+    value = table[key]
+    if isinstance(value, bool) or not isinstance(value, (int, float)):
+        raise TargetError(f"{where}: '{key}' must be a number, got {value!r}")
+    if not math.isfinite(value):
+        raise TargetError(f"{where}: '{key}' must be finite, got {value!r}")
+    return float(value)
+
+
+def _numbers(table, key, where, length):
+    if key not in table:
+        raise TargetError(f"{where}: missing key '{key}'")
+    values = table[key]
+    if not isinstance(values, list) or len(values) != length:
+        raise TargetError(f"{where}: '{key}' must be a list of {length} numbers")
+    return np.array([_number({key: value}, key, where) for value in values])
+
+
+def lowpass_notch(notch_hz, pole_hz, pole_q, dc_gain, sample_hz):
+    """Prewarped bilinear transform of k (s^2 + wz^2) / (s^2 + s wp/Q + wp^2)."""
+    c = 2.0 * sample_hz
+    wz = c * math.tan(math.pi * notch_hz / sample_hz)
+    wp = c * math.tan(math.pi * pole_hz / sample_hz)
+    gain = dc_gain * wp ** 2 / wz ** 2
+    numerator = gain * np.array([c * c + wz ** 2, 2 * wz ** 2 - 2 * c * c, c * c + wz ** 2])
+    denominator = np.array([c * c + c * wp / pole_q + wp ** 2, 2 * wp ** 2 - 2 * c * c,
+                            c * c - c * wp / pole_q + wp ** 2])
+    return numerator / denominator[0], denominator / denominator[0]
+
+
+def load_target(path):
+    path = Path(path)
+    try:
+        with open(path, "rb") as handle:
+            data = tomllib.load(handle)
+    except FileNotFoundError:
+        raise TargetError(f"{path}: no such target file") from None
+    except tomllib.TOMLDecodeError as error:
+        raise TargetError(f"{path}: not valid TOML ({error})") from None
+
+    # Read the filter
+    where = f"{path.name} [filter]"
+    if "filter" not in data:
+        raise TargetError(f"{path.name}: missing section [filter]")
+    table = data["filter"]
+    response = table.get("response")
+    if response not in FILTER_KEYS:
+        raise TargetError(f"{where}: 'response' must be one of {', '.join(FILTER_KEYS)}, got {response!r}")
+    sample_hz = _number(table, "sample_hz", where)
+    if sample_hz <= 0:
+        raise TargetError(f"{where}: 'sample_hz' must be positive")
+    notch_hz = None
+    if response == "lowpass_notch":
+        values = {key: _number(table, key, where) for key in FILTER_KEYS[response]}
+        for key in ("notch_hz", "pole_hz", "pole_q"):
+            if values[key] <= 0:
+                raise TargetError(f"{where}: '{key}' must be positive")
+        for key in ("notch_hz", "pole_hz"):
+            if values[key] >= sample_hz / 2:
+                raise TargetError(f"{where}: '{key}' must be below half of sample_hz")
+        if values["dc_gain"] == 0:
+            raise TargetError(f"{where}: 'dc_gain' must not be zero")
+        numerator, denominator = lowpass_notch(**values)
+        notch_hz = values["notch_hz"]
+    else:
+        numerator = _numbers(table, "numerator", where, 3)
+        denominator = _numbers(table, "denominator", where, 3)
+        if denominator[0] == 0:
+            raise TargetError(f"{where}: the first denominator coefficient must not be zero")
+        numerator, denominator = numerator / denominator[0], denominator / denominator[0]
+        if "notch_hz" in table:
+            notch_hz = _number(table, "notch_hz", where)
+
+    # Refuse poles on or outside the unit circle
+    poles = np.roots(denominator)
+    if np.any(np.abs(poles) >= 1 - STABILITY_MARGIN):
+        listing = ", ".join(f"{abs(p):.4f}" for p in poles)
+        raise TargetError(f"{where}: unstable target, pole magnitudes {listing} (must be below 1)")
+    if notch_hz is None:
+        zeros = np.roots(numerator) if numerator[0] != 0 else np.array([])
+        on_circle = [z for z in zeros if abs(abs(z) - 1) < 1e-6 and z.imag > 0]
+        if on_circle:
+            notch_hz = float(np.angle(on_circle[0]) / (2 * np.pi) * sample_hz)
+
+    # Read the implementation settings
+    settings = {}
+    for section, defaults in DEFAULTS.items():
+        given = data.get(section, {})
+        if not isinstance(given, dict):
+            raise TargetError(f"{path.name}: [{section}] must be a table")
+        unknown = set(given) - set(defaults)
+        if unknown:
+            raise TargetError(f"{path.name} [{section}]: unknown key(s) {', '.join(sorted(unknown))}")
+        settings[section] = {key: _number(given, key, f"{path.name} [{section}]") if key in given else value
+                             for key, value in defaults.items()}
+    budget = {}
+    if "budget" in data:
+        given = data["budget"]
+        unknown = set(given) - set(BUDGET_KEYS)
+        if unknown:
+            raise TargetError(f"{path.name} [budget]: unknown key(s) {', '.join(sorted(unknown))}")
+        budget = {key: _number(given, key, f"{path.name} [budget]") for key in given}
+    return Target(numerator, denominator, sample_hz, notch_hz, settings, budget, str(path))
+
+
+# ACF network
+
+def acf_network(numerator, denominator):
+    """Initial ACF capacitor values with B = D = 1 (thesis Tables 3.4 to 3.6, network 7).
+
+    The delay-free input term comes from the unswitched capacitor I (I = J,
+    switching network type 5), so no input branch samples the tap in phase 2.
+    """
+    gamma, epsilon, delta = numerator
+    _, alpha, beta = denominator
+    if beta <= 0:
+        raise NetworkError("ACF needs complex or same-sign real poles (z^-2 coefficient above 0)")
+    damping = (1 - beta) / beta
+    loop = (1 + alpha + beta) / beta
+    if loop <= 0:
+        raise NetworkError("ACF cannot realise a pole at or beyond z = 1")
+    gamma, epsilon, delta = np.array([gamma, epsilon, delta]) / beta
+    if gamma > 0:
+        raise NetworkError("ACF gives an inverting delay-free term, so the z^0 coefficient must be negative")
+    if delta > 1e-12 * abs(gamma):
+        raise NetworkError("the z^-2 coefficient must be negative or zero, because no branch may sample the tap in phase 2")
+    unswitched = -delta
+    switched = -gamma - unswitched
+    if switched < -1e-9 * abs(gamma):
+        raise NetworkError("the z^-2 coefficient is larger than the z^0 coefficient, which needs an input sample in phase 2")
+
+    # Split the loop product between A and C, A = 1 before swing scaling
+    a_value, c_value = 1.0, loop
+    through_a = unswitched + (-gamma) - epsilon
+    g_value = max(through_a, 0.0) / a_value
+    x_value = max(-through_a, 0.0) / a_value
+
+    caps = [
+        Capacitor("B", 1.0, 5, OUT2, SUM2, "OA2 integrating"),
+        Capacitor("F", damping, 1, OUT2, SUM2, "OA2 damping"),
+        Capacitor("A", a_value, 3, OUT1, SUM2, "V2 into OA2"),
+        Capacitor("I", unswitched, 5, INPUT, SUM2, "input, delay-free and delayed (I = J)"),
+        Capacitor("D", 1.0, 5, OUT1, SUM1, "OA1 integrating"),
+        Capacitor("C", c_value, 1, OUT2, SUM1, "V3 into OA1"),
+        Capacitor("G", g_value, 1, INPUT, SUM1, "input into OA1"),
+        Capacitor("X", x_value, 2, INPUT, SUM1, "input into OA1, phase 2"),
+        Capacitor("I2", switched, 1, INPUT, SUM2, "input, delay-free only"),
+    ]
+    return [cap for cap in caps if cap.value > 1e-12 * max(1.0, abs(gamma))]
+
+
+def copy_caps(caps):
+    return [Capacitor(c.name, c.value, c.csn, c.voltage, c.summing, c.role, c.plates) for c in caps]
+
+
+def driven_by(cap, node):
+    return node in (cap.plates[0] + cap.plates[1])
+
+
+def group_of(cap):
+    nodes = set(cap.plates[1]) | set(cap.plates[0])
+    touched = nodes & {SUM1, SUM2}
+    return touched.pop() if len(touched) == 1 else "both"
+
+
+# Scaling
+
+def peak_gains(caps, points=4001):
+    """Peak |V2| and |V3| over 0 to f_s/2 for a continuous input, at each phase end."""
+    ratio = np.linspace(0.0, 0.5, points)
+    response = charge.phasor_response(caps, ratio, "continuous")
+    return {key: float(np.max(np.abs(value))) for key, value in response.items()}
+
+
+def scale_v2(caps, factor):
+    """Scale V2 by `factor` (thesis Table 3.7, method 1): every capacitor driven by V2 is divided."""
+    scaled = copy_caps(caps)
+    for cap in scaled:
+        if driven_by(cap, OUT1):
+            cap.value /= factor
+    return scaled
+
+
+def normalise_groups(caps):
+    """Scale each virtual-ground group so that its smallest capacitor is 1 (thesis section 3.6.2)."""
+    scaled = copy_caps(caps)
+    groups = {}
+    for cap in scaled:
+        groups.setdefault(group_of(cap), []).append(cap)
+    if "both" in groups:
+        smallest = min(cap.value for cap in scaled)
+        for cap in scaled:
+            cap.value /= smallest
+        return scaled
+    for members in groups.values():
+        smallest = min(cap.value for cap in members)
+        for cap in members:
+            cap.value /= smallest
+    return scaled
+
+
+def total(caps):
+    return sum(cap.value for cap in caps)
+
+
+def spread(caps):
+    values = [cap.value for cap in caps]
+    return max(values) / min(values)
+
+
+def merit(caps):
+    """Figure of merit of the thesis section 3.7: normalised total capacitance plus spread."""
+    return total(caps) + spread(caps)
+
+
+# Switching-network equivalences
+
+def merged_type(first, second):
+    """Switching network that replaces a pair of basic ones (thesis Table 4.1), or None."""
+    if first.csn > second.csn:
+        first, second = second, first
+    same_sum = first.summing == second.summing
+    same_volt = first.voltage == second.voltage
+    kinds = (first.csn, second.csn)
+    if same_sum and kinds == (1, 3):
+        if same_volt:
+            return 6, first.voltage, first.summing
+        return 11, (first.voltage, second.voltage), first.summing
+    if same_sum and kinds == (2, 4):
+        if same_volt:
+            return None
+        return 12, (first.voltage, second.voltage), first.summing
+    if same_sum and same_volt and kinds == (1, 2):
+        return 8, first.voltage, first.summing
+    if same_sum and same_volt and kinds == (3, 4):
+        return 9, first.voltage, first.summing
+    if same_volt and not same_sum and kinds == (1, 2):
+        return 14, first.voltage, (first.summing, second.summing)
+    if same_volt and not same_sum and kinds == (3, 4):
+        return 15, first.voltage, (first.summing, second.summing)
+    return None
+
+
+def candidate_pairs(caps):
+    pairs = []
+    for i, first in enumerate(caps):
+        for second in caps[i + 1:]:
+            if first.csn in (1, 2, 3, 4) and second.csn in (1, 2, 3, 4):
+                result = merged_type(first, second)
+                if result is None:
+                    continue
+                merged = Capacitor(first.name + second.name, 1.0, result[0], result[1], result[2],
+                                   f"{first.name} and {second.name} merged")
+                try:
+                    charge.check_sampling([merged])
+                    charge.check_stray_insensitive([merged])
+                except NetworkError:
+                    continue
+                pairs.append((first, second, merged))
+    return pairs
+
+
+def apply_merge(caps, first, second, merged):
+    """Replace a pair by the merged network plus the remainder (thesis section 4.4.1, case 1)."""
+    small, large = sorted((first, second), key=lambda cap: cap.value)
+    result = []
+    for cap in caps:
+        if cap is first:
+            merged = Capacitor(merged.name, small.value, merged.csn, merged.voltage, merged.summing, merged.role)
+            result.append(merged)
+        elif cap is second:
+            continue
+        else:
+            result.append(cap)
+    remainder = large.value - small.value
+    if remainder > 1e-9 * large.value:
+        result.append(Capacitor(large.name, remainder, large.csn, large.voltage, large.summing, large.role))
+    return result
+
+
+def transformation_type(first, second):
+    difference = abs(first.value - second.value)
+    if difference <= 1e-9 * max(first.value, second.value):
+        return 1
+    return 2 if difference >= 1.0 - 1e-9 else 3
+
+
+def apply_equivalences(caps, log):
+    """Apply transformations of types 1 and 2 first, then profitable ones of type 3."""
+    caps = normalise_groups(caps)
+    scaled = {"total": total(caps), "spread": spread(caps), "count": len(caps)}
+    log.append(f"scaled network: C_T = {scaled['total']:.2f}, spread = {scaled['spread']:.2f}, "
+               f"{scaled['count']} capacitors")
+    for wanted in ((1,), (2,), (3,)):
+        changed = True
+        while changed:
+            changed = False
+            for first, second, merged in candidate_pairs(caps):
+                kind = transformation_type(first, second)
+                if kind not in wanted:
+                    continue
+                trial = normalise_groups(apply_merge(caps, first, second, merged))
+                if kind == 3 and merit(trial) >= merit(caps):
+                    log.append(f"type 3 transformation of ({first.name}, {second.name}) rejected: "
+                               f"C_T + spread would rise from {merit(caps):.2f} to {merit(trial):.2f}")
+                    continue
+                log.append(f"type {kind} transformation: ({first.name}, {second.name}) -> "
+                           f"switching network type {merged.csn}")
+                caps = trial
+                changed = True
+                break
+    log.append(f"after equivalences: C_T = {total(caps):.2f}, spread = {spread(caps):.2f}, "
+               f"{len(caps)} capacitors")
+    return caps, scaled
+
+
+def synthesise(numerator, denominator, swing_tolerance=0.0):
+    """Return (capacitors in units, log, summary) for the ACF network."""
+    log = []
+    initial = acf_network(numerator, denominator)
+    log.append("initial ACF values (B = D = 1): " +
+               ", ".join(f"{c.name} = {c.value:.4f}" for c in initial))
+
+    # Equalise the peak swing of both op-amps
+    peaks = peak_gains(initial)
+    v3_peak = peaks[(OUT2, EVEN)]
+    v2_peak = max(peaks[(OUT1, EVEN)], peaks[(OUT1, ODD)])
+    equal = v3_peak / v2_peak
+    factors = [equal]
+
+    # Offer scalings within the swing tolerance that make a mergeable pair equal
+    base = normalise_groups(scale_v2(initial, equal))
+    for first, second, _ in candidate_pairs(base):
+        exponents = [1 if driven_by(cap, OUT1) else 0 for cap in (first, second)]
+        if group_of(first) != group_of(second) or exponents[0] == exponents[1]:
+            continue
+        ratio = first.value / second.value
+        factor = equal * ratio ** (1.0 / (exponents[0] - exponents[1]))
+        if abs(factor / equal - 1) <= swing_tolerance + 1e-12:
+            factors.append(factor)
+
+    trials = []
+    for factor in factors:
+        trial_log = [f"V2 scaled by {factor:.4f} ({100 * (factor / equal - 1):+.1f}% from equal swing)"]
+        caps, scaled = apply_equivalences(scale_v2(initial, factor), trial_log)
+        trials.append((merit(caps), factor, caps, scaled, trial_log))
+        log.extend(trial_log)
+    _, factor, caps, scaled, _ = min(trials, key=lambda trial: trial[0])
+    log.append(f"kept V2 scale {factor:.4f}, lowest C_T + spread")
+    summary = {"v3_peak": v3_peak, "v2_peak": v2_peak * factor, "swing_ratio": factor / equal,
+               "scaled_total": scaled["total"], "scaled_spread": scaled["spread"],
+               "total": total(caps), "spread": spread(caps)}
+    return caps, log, summary
+
+
+# Checks
+
+def verify(caps, numerator, denominator, periods=400, seed=7):
+    """Step the charge equations with a continuous input and fit H(z) from V3 at the end of phase 1."""
+    charge.check_stray_insensitive(caps)
+    charge.check_sampling(caps)
+    rng = np.random.default_rng(seed)
+
+    # Build a smooth continuous input and take it at both half-period instants
+    times = np.arange(periods) * 1.0
+    tones = rng.uniform(0.01, 0.49, 12)
+    phases = rng.uniform(0, 2 * np.pi, 12)
+    weights = rng.uniform(0.2, 1.0, 12)
+
+    def tap(t):
+        return np.sum(weights[:, None] * np.sin(2 * np.pi * tones[:, None] * t + phases[:, None]), axis=0)
+
+    outputs = charge.step(caps, tap(times), tap(times - 0.5))
+    fitted_num, fitted_den, residual = charge.fit_rational(tap(times), outputs[(OUT2, EVEN)])
+    # Check that V3 at the end of phase 1 ignores the tap at the end of phase 2
+    ratio = np.linspace(0.01, 0.49, 25)
+    odd_only = charge.phasor_response(caps, ratio, 0.0 * ratio)[(OUT2, EVEN)]
+    odd_gain = float(np.max(np.abs(charge.phasor_response(caps, ratio, 1.0)[(OUT2, EVEN)] - odd_only)))
+    return {
+        "numerator": fitted_num, "denominator": fitted_den, "residual": residual,
+        "pole_error": root_error(np.roots(fitted_den), np.roots(denominator)),
+        "zero_error": root_error(np.roots(fitted_num), np.roots(numerator)),
+        "gain_error": abs(fitted_num[0] / numerator[0] - 1),
+        "odd_input_gain": odd_gain,
+    }
+
+
+def root_error(found, wanted):
+    """Largest relative distance between matched roots."""
+    found, wanted = list(found), list(wanted)
+    if len(found) != len(wanted):
+        return float("inf")
+    worst = 0.0
+    for root in wanted:
+        distances = [abs(candidate - root) for candidate in found]
+        position = int(np.argmin(distances))
+        worst = max(worst, distances[position] / max(abs(root), 1e-12))
+        found.pop(position)
+    return worst
+
+
+def notch_depth(numerator, denominator, error):
+    """Depth in dB at the nominal notch when the notch zero angle is off by `error` (relative), worse sign."""
+    zeros = np.roots(numerator)
+    upper = [z for z in zeros if z.imag > 0]
+    if not upper:
+        raise NetworkError("the target has no complex zero pair to misplace")
+    angle = float(np.angle(upper[0]))
+    radius = float(abs(upper[0]))
+    depths = []
+    for sign in (1, -1):
+        moved = radius * np.exp(1j * angle * (1 + sign * error))
+        shifted = numerator[0] * np.real(np.poly([moved, np.conj(moved)]))
+        at_notch = np.polyval(shifted[::-1], np.exp(-1j * angle)) / np.polyval(denominator[::-1], np.exp(-1j * angle))
+        at_dc = np.sum(shifted) / np.sum(denominator)
+        depths.append(-20 * math.log10(abs(at_notch) / abs(at_dc)))
+    return min(depths)
+
+
+# Report
+
+def describe_nodes(cap):
+    def plate(nodes):
+        even, odd = nodes
+        return even if even == odd else f"{even} in phase 1, {odd} in phase 2"
+    return {"bottom": plate(cap.plates[0]), "top": plate(cap.plates[1])}
+
+
+def format_polynomial(coefficients):
+    terms = [f"{coefficients[0]:.4f}"]
+    for power, value in enumerate(coefficients[1:], start=1):
+        terms.append(f"{'+' if value >= 0 else '-'} {abs(value):.4f} z^-{power}")
+    return " ".join(terms)
+
+
+def run(target, spice_path=None, json_path=None, out=print):
+    out(f"Target {target.source_name}")
+    numerator, denominator = target.numerator, target.denominator
+    out(f"  H(z) = ({format_polynomial(numerator)}) / ({format_polynomial(denominator)})")
+    poles = np.roots(denominator)
+    out(f"  poles |z| = {abs(poles[0]):.5f} at {abs(np.angle(poles[0])) / (2 * np.pi) * target.sample_hz / 1e3:.1f} kHz, "
+        f"DC gain {np.sum(numerator) / np.sum(denominator):+.4f}")
+
+    settings = target.settings
+    caps, log, summary = synthesise(numerator, denominator, settings["network"]["swing_tolerance"])
+
+    # Print the charge equations of the final network
+    out("Charge equations (units of the smallest capacitor, thesis contributions):")
+    for line in charge.format_equations(charge.charge_equations(caps)):
+        out("  " + line)
+    out("Synthesis steps:")
+    for line in log:
+        out("  " + line)
+    out(f"  peak |V3| = {summary['v3_peak']:.3f}, peak |V2| = {summary['v2_peak']:.3f} "
+        f"(V2 swing {100 * (summary['swing_ratio'] - 1):+.1f}% from equal)")
+
+    check = verify(caps, numerator, denominator)
+    out(f"Time-domain check (continuous input, both half periods): pole error {check['pole_error']:.2e}, "
+        f"zero error {check['zero_error']:.2e}, gain error {check['gain_error']:.2e}, "
+        f"phase-2 input gain {check['odd_input_gain']:.1e}")
+    if max(check["pole_error"], check["zero_error"], check["gain_error"]) > ROOT_TOLERANCE or check["odd_input_gain"] > 1e-9:
+        raise NetworkError("the synthesised network does not realise the target")
+
+    # Size the physical network
+    physical = netlist.build(caps, settings, target.source_name)
+    unit_ff = settings["network"]["unit_ff"]
+    out(f"Capacitors (unit {unit_ff:.1f} fF, {physical.unit_w:.3f} x {physical.unit_l:.3f} um):")
+    out(f"  {'name':5s} {'units':>8s} {'fF':>8s} {'type':>5s}  instances  nodes")
+    for cap in caps:
+        nodes = describe_nodes(cap)
+        instances = physical.instances[cap.name]
+        shape = f"{instances['units']} + {instances['fraction']:.4f}" if instances["fraction"] else f"{instances['units']}"
+        out(f"  {cap.name:5s} {cap.value:8.4f} {cap.value * unit_ff:8.1f} {cap.csn:5d}  {shape:9s}  "
+            f"bottom {nodes['bottom']}; top {nodes['top']}")
+    c_total, c_spread = total(caps), spread(caps)
+    switched_input = sum(cap.value for cap in caps if INPUT in cap.plates[0] and cap.plates[0][0] != cap.plates[0][1])
+    fixed_input = sum(cap.value for cap in caps if cap.plates[0] == (INPUT, INPUT))
+    out(f"C_T = {c_total:.2f} units ({c_total * unit_ff / 1000:.2f} pF)")
+    out(f"spread = {c_spread:.2f}")
+    out(f"switched input capacitance = {switched_input * unit_ff / 1000:.3f} pF, "
+        f"unswitched input capacitance = {fixed_input * unit_ff / 1000:.3f} pF")
+
+    out("Switches (R_on x C at the slow corner):")
+    for switch in physical.switches:
+        out(f"  {switch['name']:22s} {switch['a']:8s} {switch['b']:8s} {switch['enable']:5s} "
+            f"wn={switch['wn']:.2f} wp={switch['wp']:.2f}  {switch['tau_ns']:.2f} ns")
+
+    out("Feedback factor with estimated summing-node parasitics:")
+    betas = physical.betas
+    for (amplifier, phase), record in betas.items():
+        out(f"  {amplifier} {charge.PHASE_LABEL[phase]:16s} beta = {record['beta']:.3f} "
+            f"(ideal {record['ideal']:.3f}; feedback {record['feedback_ff']:.0f} fF, total {record['total_ff']:.0f} fF, "
+            f"parasitic {record['parasitic_ff']:.0f} fF){'  transfer' if record['transfer'] else ''}")
+
+    depths = {}
+    if target.notch_hz:
+        for error in (0.01, 0.02):
+            depths[error] = notch_depth(numerator, denominator, error)
+            out(f"notch depth with the zero misplaced by {100 * error:.0f}% = {depths[error]:.1f} dB")
+
+    # Hold the result to the budget of the target file
+    misses = []
+    limits = target.budget
+    if "total_units" in limits and c_total > limits["total_units"]:
+        misses.append(f"C_T {c_total:.2f} over {limits['total_units']}")
+    if "spread" in limits and c_spread > limits["spread"]:
+        misses.append(f"spread {c_spread:.2f} over {limits['spread']}")
+    if "switched_input_pf" in limits and switched_input * unit_ff / 1000 > limits["switched_input_pf"]:
+        misses.append(f"switched input {switched_input * unit_ff / 1000:.3f} pF over {limits['switched_input_pf']}")
+    if "beta_transfer" in limits:
+        for (amplifier, phase), record in betas.items():
+            if record["transfer"] and record["beta"] < limits["beta_transfer"]:
+                misses.append(f"{amplifier} beta {record['beta']:.3f} under {limits['beta_transfer']}")
+    out("budget: " + ("met" if not misses else "MISSED: " + "; ".join(misses)))
+
+    result = {
+        "target": target.source_name,
+        "numerator": list(map(float, numerator)), "denominator": list(map(float, denominator)),
+        "unit_ff": unit_ff, "total_units": c_total, "spread": c_spread,
+        "scaled_total_units": summary["scaled_total"], "scaled_spread": summary["scaled_spread"],
+        "v2_swing_ratio": summary["swing_ratio"],
+        "switched_input_pf": switched_input * unit_ff / 1000,
+        "capacitors": [
+            {"name": cap.name, "units": cap.value, "ff": cap.value * unit_ff, "csn_type": cap.csn,
+             "role": cap.role, "nodes": describe_nodes(cap),
+             "netlist_nodes": list(physical.plate_nodes[cap.name]),
+             "instances": physical.instances[cap.name]}
+            for cap in caps],
+        "switches": physical.switches,
+        "beta": [{"opamp": amplifier, "phase": 1 if phase == EVEN else 2, **record}
+                 for (amplifier, phase), record in betas.items()],
+        "notch_depth_db": {f"{100 * error:.0f}%": value for error, value in depths.items()},
+        "check": {key: (list(map(float, value)) if isinstance(value, np.ndarray) else value)
+                  for key, value in check.items()},
+        "budget_misses": misses,
+    }
+    if json_path:
+        Path(json_path).write_text(json.dumps(result, indent=2) + "\n")
+        out(f"wrote {json_path}")
+    if spice_path:
+        Path(spice_path).write_text(physical.text)
+        out(f"wrote {spice_path}")
+    return result
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="Synthesise the ACF biquad capacitors from a target.")
+    parser.add_argument("--target", default=str(DEFAULT_TARGET))
+    parser.add_argument("--json", default=None)
+    parser.add_argument("--spice", default=str(DEFAULT_SPICE))
+    args = parser.parse_args(argv)
+    try:
+        target = load_target(args.target)
+        result = run(target, args.spice, args.json)
+    except (TargetError, NetworkError) as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 2
+    return 3 if result["budget_misses"] else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,345 @@
+"""Biquad synthesis tests"""
+
+import json
+import re
+import subprocess
+import sys
+import warnings
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+CASES = ROOT / "tests" / "cases"
+sys.path.insert(0, str(ROOT / "design"))
+
+import charge  # noqa: E402
+import synthesize  # noqa: E402
+from charge import EVEN, ODD, GROUND, INPUT, OUT1, OUT2, SUM1, SUM2, Capacitor  # noqa: E402
+
+TOLERANCE = 1e-3
+
+# Lowpass notch of the thesis section 3.8 and its Table 3.8 figures
+THESIS_PUBLISHED = {"PFF": (33.9, 11.5), "ACF": (34.9, 11.5)}
+
+
+def report(capsys, text):
+    with capsys.disabled():
+        print(f"\n  {text}", end="")
+
+
+@pytest.fixture(scope="module")
+def design():
+    target = synthesize.load_target(synthesize.DEFAULT_TARGET)
+    lines = []
+    result = synthesize.run(target, out=lines.append)
+    caps, _, summary = synthesize.synthesise(target.numerator, target.denominator,
+                                             target.settings["network"]["swing_tolerance"])
+    return {"target": target, "result": result, "caps": caps, "summary": summary, "lines": lines}
+
+
+def smooth_input(periods, seed):
+    rng = np.random.default_rng(seed)
+    tones = rng.uniform(0.01, 0.49, 10)
+    phases = rng.uniform(0, 2 * np.pi, 10)
+
+    def tap(t):
+        return np.sum(np.sin(2 * np.pi * tones[:, None] * t + phases[:, None]), axis=0)
+    return tap
+
+
+def fitted_errors(numerator, denominator, x, y):
+    found_num, found_den, residual = charge.fit_rational(x, y)
+    return (synthesize.root_error(np.roots(found_den), np.roots(denominator)),
+            synthesize.root_error(np.roots(found_num), np.roots(numerator)),
+            abs(found_num[0] / numerator[0] - 1), residual)
+
+
+# Target
+
+def test_notch_target_matches_architecture(capsys):
+    target = synthesize.load_target(synthesize.DEFAULT_TARGET)
+    report(capsys, f"numerator {np.round(target.numerator, 4)}, denominator {np.round(target.denominator, 4)}")
+    assert np.allclose(target.numerator, [-1.396, 2.259, -1.396], atol=1e-3)
+    assert np.allclose(target.denominator, [1.0, -1.488, 0.621], atol=1e-3)
+    dc_gain = np.sum(target.numerator) / np.sum(target.denominator)
+    assert dc_gain == pytest.approx(-4.0, rel=1e-9)
+
+    # Check the floor above the notch at z = -1
+    floor = np.polyval(target.numerator, -1) / np.polyval(target.denominator, -1) / dc_gain
+    assert 20 * np.log10(abs(floor)) == pytest.approx(-7.8, abs=0.1)
+
+
+# Charge equations
+
+def test_held_input_rebuilds_target(design, capsys):
+    target, caps = design["target"], design["caps"]
+    rng = np.random.default_rng(11)
+    even = rng.standard_normal(300)
+    odd = np.concatenate(([0.0], even[:-1]))
+    outputs = charge.step(caps, even, odd)
+    pole, zero, gain, residual = fitted_errors(target.numerator, target.denominator, even, outputs[(OUT2, EVEN)])
+    report(capsys, f"held input: pole error {pole:.1e}, zero error {zero:.1e}, gain error {gain:.1e}")
+    assert max(pole, zero, gain) < TOLERANCE
+    assert residual < 1e-9
+
+
+def test_continuous_input_rebuilds_target(design, capsys):
+    target, caps = design["target"], design["caps"]
+    tap = smooth_input(300, 5)
+    times = np.arange(300.0)
+    outputs = charge.step(caps, tap(times), tap(times - 0.5))
+    pole, zero, gain, _ = fitted_errors(target.numerator, target.denominator, tap(times), outputs[(OUT2, EVEN)])
+    report(capsys, f"continuous input: pole error {pole:.1e}, zero error {zero:.1e}, gain error {gain:.1e}")
+    assert max(pole, zero, gain) < TOLERANCE
+
+    # Perturb only the phase-2 samples; V3 at the end of phase 1 must not move
+    other = charge.step(caps, tap(times), tap(times - 0.5) + np.random.default_rng(3).standard_normal(300))
+    assert np.max(np.abs(other[(OUT2, EVEN)] - outputs[(OUT2, EVEN)])) < 1e-9
+    assert np.max(np.abs(other[(OUT2, ODD)] - outputs[(OUT2, ODD)])) > 0.1
+
+
+@pytest.mark.parametrize("name, factor", [("G", 2.0), ("C", 0.5), ("I", -1.0), ("FA", 2.0)])
+def test_wrong_capacitor_is_caught(design, name, factor, capsys):
+    target = design["target"]
+    caps = synthesize.copy_caps(design["caps"])
+    changed = [cap for cap in caps if cap.name == name]
+    assert changed, f"no capacitor {name}"
+    changed[0].value *= factor
+    check = synthesize.verify(caps, target.numerator, target.denominator)
+    worst = max(check["pole_error"], check["zero_error"], check["gain_error"])
+    report(capsys, f"{name} x {factor}: worst root or gain error {worst:.3f}")
+    assert worst > 10 * TOLERANCE
+
+
+def test_swapped_phase_is_caught(design):
+    target = design["target"]
+    caps = [Capacitor(c.name, c.value, 3, c.voltage, c.summing) if c.name == "C" else c
+            for c in synthesize.copy_caps(design["caps"])]
+    with pytest.raises(charge.NetworkError, match="samples V3 at the end of phase 2"):
+        synthesize.verify(caps, target.numerator, target.denominator)
+
+
+def test_charge_equations_match_thesis_form(design):
+    equations = charge.charge_equations(design["caps"])
+    values = {cap.name: cap.value for cap in design["caps"]}
+    even2 = equations[(SUM2, EVEN)]
+    assert even2[(OUT2, EVEN, False)] == pytest.approx(values["B"] + values["FA"])
+    assert even2[(OUT2, ODD, True)] == pytest.approx(-values["B"])
+    assert even2[(OUT1, ODD, True)] == pytest.approx(-values["FA"])
+    assert even2[(INPUT, EVEN, False)] == pytest.approx(values["I"])
+    assert even2[(INPUT, ODD, True)] == pytest.approx(-values["I"])
+    odd1 = equations[(SUM1, ODD)]
+    assert set(odd1) == {(OUT1, ODD, False), (OUT1, EVEN, True)}
+
+
+def test_bilinear_integrator(capsys):
+    # Crossed input capacitor (Laker, section IV, Fig. 17): output changes in phase 2 only
+    c1, c2 = 0.7, 2.0
+    crossed = Capacitor("C1", c1, 0, None, None, plates=((INPUT, SUM1), (GROUND, INPUT)))
+    caps = [crossed, Capacitor("C2", c2, 5, OUT1, SUM1), Capacitor("B", 1.0, 5, OUT2, SUM2)]
+    with pytest.raises(charge.NetworkError):
+        charge.check_stray_insensitive(caps)
+
+    # Hold the input from phase 2 through the next phase 1 (eq. 35)
+    rng = np.random.default_rng(23)
+    odd = rng.standard_normal(200)
+    outputs = charge.step(caps, odd, odd)
+    numerator, denominator, residual = charge.fit_rational(odd, outputs[(OUT1, ODD)], order=1)
+    report(capsys, f"held: numerator {np.round(numerator, 6)}, denominator {np.round(denominator, 6)}")
+    assert residual < 1e-9
+    assert numerator == pytest.approx([-c1 / c2, -c1 / c2], abs=1e-9)
+    assert denominator == pytest.approx([1.0, -1.0], abs=1e-9)
+
+    # Without the hold it is no longer a first-order bilinear integrator
+    even = rng.standard_normal(200)
+    outputs = charge.step(caps, even, odd)
+    _, _, residual = charge.fit_rational(odd, outputs[(OUT1, ODD)], order=1)
+    assert residual > 1e-2
+
+    # The phasor solution agrees with eq. 36a
+    ratio = np.array([0.03, 0.11, 0.27])
+    z = np.exp(2j * np.pi * ratio)
+    response = charge.phasor_response(caps, ratio, np.exp(1j * np.pi * ratio))[(OUT1, ODD)]
+    expected = -(c1 / c2) * (1 + 1 / z) / (1 - 1 / z)
+    assert np.allclose(response / np.exp(1j * np.pi * ratio), expected, rtol=1e-9)
+
+
+@pytest.mark.parametrize("numerator, names", [
+    ([-1.0, 0.3, -0.5], {"I", "I2", "G"}),
+    ([-0.5, 1.5, -0.2], {"I", "X", "XI2"}),
+])
+def test_general_numerators(numerator, names, capsys):
+    numerator = np.array(numerator)
+    denominator = np.array([1.0, -1.488, 0.621])
+    caps, _, _ = synthesize.synthesise(numerator, denominator, 0.0)
+    check = synthesize.verify(caps, numerator, denominator)
+    found = {cap.name for cap in caps}
+    report(capsys, f"{numerator}: {sorted(found)}, zero error {check['zero_error']:.1e}")
+    assert names <= found
+    assert max(check["pole_error"], check["zero_error"], check["gain_error"]) < TOLERANCE
+
+
+def test_unrealisable_numerator():
+    with pytest.raises(charge.NetworkError, match="phase 2"):
+        synthesize.acf_network(np.array([-0.5, 0.3, -1.0]), np.array([1.0, -1.488, 0.621]))
+
+
+# Thesis example
+
+def test_thesis_lowpass_notch(capsys):
+    target = synthesize.load_target(CASES / "thesis_lowpass_notch.toml")
+    caps, log, summary = synthesize.synthesise(target.numerator, target.denominator, 0.0)
+    check = synthesize.verify(caps, target.numerator, target.denominator)
+    assert max(check["pole_error"], check["zero_error"], check["gain_error"]) < TOLERANCE
+
+    rows = [("ACF scaled", summary["scaled_total"], summary["scaled_spread"], THESIS_PUBLISHED["ACF"]),
+            ("ACF with equivalences", summary["total"], summary["spread"], THESIS_PUBLISHED["ACF"]),
+            ("ACF with equivalences", summary["total"], summary["spread"], THESIS_PUBLISHED["PFF"])]
+    misses = []
+    for label, c_total, c_spread, (published_total, published_spread) in rows:
+        report(capsys, f"{label}: C_T {c_total:.2f} (published {published_total}), "
+                       f"spread {c_spread:.2f} (published {published_spread})")
+        if c_total > published_total + 0.05:
+            misses.append(f"{label} C_T {c_total:.2f} over {published_total}")
+    for miss in misses:
+        warnings.warn(f"listed miss: {miss}")
+    assert summary["total"] + summary["spread"] <= summary["scaled_total"] + summary["scaled_spread"] + 1e-9
+
+
+# Budgets
+
+def test_budget_and_capacitor_values(design, capsys):
+    result = design["result"]
+    report(capsys, f"C_T {result['total_units']:.2f} units, spread {result['spread']:.2f}, "
+                   f"switched input {result['switched_input_pf']:.3f} pF")
+    assert result["budget_misses"] == []
+    assert 1.0 <= result["spread"] <= 10.0
+    assert result["total_units"] <= 40.0
+    assert result["switched_input_pf"] <= 1.2
+    assert min(cap["units"] for cap in result["capacitors"]) == pytest.approx(1.0)
+    assert {cap["name"] for cap in result["capacitors"]} >= {"B", "D", "C", "G", "I"}
+
+
+def test_beta_bounded(design, capsys):
+    result = design["result"]
+    values = {cap["name"]: cap["ff"] for cap in result["capacitors"]}
+    for record in result["beta"]:
+        report(capsys, f"{record['opamp']} phase {record['phase']}: beta {record['beta']:.3f} "
+                       f"(ideal {record['ideal']:.3f}, parasitic {record['parasitic_ff']:.0f} fF)")
+        assert 0 < record["beta"] < record["ideal"] <= 1.0
+        assert record["parasitic_ff"] > 100.0
+        if record["transfer"]:
+            assert record["beta"] >= 0.25
+    transfer = {record["opamp"]: record for record in result["beta"] if record["transfer"]}
+    assert set(transfer) == {"OA1", "OA2"}
+
+    # Read the same figures from the printed report
+    printed = [line for line in design["lines"] if "beta =" in line]
+    assert len(printed) == 4
+    for line in printed:
+        value = float(re.search(r"beta = ([\d.]+)", line).group(1))
+        assert 0 < value < 1
+        if line.rstrip().endswith("transfer"):
+            assert value >= 0.25
+
+    # Known answers for the ideal feedback factors in phase 1
+    oa2 = (values["B"] + values["FA"]) / (values["B"] + values["FA"] + values["I"])
+    oa1 = values["D"] / (values["D"] + values["C"] + values["G"])
+    assert transfer["OA2"]["ideal"] == pytest.approx(oa2, rel=1e-9)
+    assert transfer["OA1"]["ideal"] == pytest.approx(oa1, rel=1e-9)
+
+
+def test_notch_depth(design, capsys):
+    target = design["target"]
+    one = synthesize.notch_depth(target.numerator, target.denominator, 0.01)
+    two = synthesize.notch_depth(target.numerator, target.denominator, 0.02)
+    report(capsys, f"notch depth {one:.1f} dB at 1%, {two:.1f} dB at 2%")
+    assert one == pytest.approx(40.0, abs=1.5)
+    assert two == pytest.approx(35.0, abs=1.5)
+    assert 5.0 < one - two < 7.0
+    printed = [float(value) for value in re.findall(r"misplaced by \d% = ([\d.]+) dB", "\n".join(design["lines"]))]
+    assert printed == pytest.approx([one, two], abs=0.05)
+
+
+# Outputs
+
+def test_generated_netlist(design, tmp_path, capsys):
+    result = design["result"]
+    text = (tmp_path / "network.spice")
+    target = synthesize.load_target(synthesize.DEFAULT_TARGET)
+    synthesize.run(target, spice_path=text, out=lambda line: None)
+    lines = text.read_text().splitlines()
+    assert lines[0].startswith("* Generated by design/synthesize.py")
+    assert "Do not edit" in lines[0]
+    assert (".subckt biquad_network vin out1 sum1 out2 sum2 vref p1 p1b p2 p2b p1e p1eb p2e p2eb vdd vss"
+            in lines)
+    assert not any(re.search(r"\bm\s*=", line) for line in lines if not line.startswith("*"))
+
+    # Count instances per capacitor and their total size
+    for cap in result["capacitors"]:
+        instances = [line for line in lines if line.startswith(f"xc{cap['name'].lower()}_")]
+        expected = cap["instances"]["units"] + (1 if cap["instances"]["fraction"] else 0)
+        assert len(instances) == expected, cap["name"]
+        size = 0.0
+        for line in instances:
+            w = float(re.search(r"w=([\d.]+)", line).group(1))
+            l = float(re.search(r"l=([\d.]+)", line).group(1))
+            size += 2.0 * (w + 0.15) * (l + 0.15)
+        unit = 2.0 * (9.85 + 0.15) ** 2
+        assert size / unit == pytest.approx(cap["units"], rel=1e-3), cap["name"]
+        report(capsys, f"{cap['name']}: {len(instances)} instances, {size:.1f} fF")
+
+    # Every switch is a tgate within its time constant
+    switches = [line for line in lines if line.startswith("xsw_")]
+    assert switches and all(" tgate " in line for line in switches)
+    assert all(item["tau_ns"] <= 2.0 for item in result["switches"])
+    early = [item for item in result["switches"] if item["plate"] == 1]
+    assert early and all(item["enable"].endswith("e") for item in early)
+    late = [item for item in result["switches"] if item["plate"] == 0]
+    assert all(not item["enable"].endswith("e") for item in late)
+
+
+def test_cli_json(tmp_path, capsys):
+    json_path = tmp_path / "design.json"
+    spice_path = tmp_path / "network.spice"
+    completed = subprocess.run(
+        [sys.executable, str(ROOT / "design" / "synthesize.py"), "--json", str(json_path),
+         "--spice", str(spice_path)], capture_output=True, text=True, check=False)
+    assert completed.returncode == 0, completed.stderr
+    assert re.search(r"^C_T = \d+\.\d+ units", completed.stdout, re.M)
+    assert re.search(r"^spread = \d+\.\d+", completed.stdout, re.M)
+    data = json.loads(json_path.read_text())
+    for cap in data["capacitors"]:
+        assert {"name", "units", "ff", "csn_type", "nodes", "netlist_nodes"} <= set(cap)
+        assert cap["ff"] == pytest.approx(cap["units"] * data["unit_ff"])
+        assert len(cap["netlist_nodes"]) == 2
+    report(capsys, f"{len(data['capacitors'])} capacitors in the JSON")
+
+
+def test_rounded_coefficients(capsys):
+    target = synthesize.load_target(CASES / "rounded_hz.toml")
+    result = synthesize.run(target, out=lambda line: None)
+    report(capsys, f"rounded H(z): C_T {result['total_units']:.2f}, spread {result['spread']:.2f}")
+    assert result["check"]["pole_error"] < TOLERANCE
+    assert result["total_units"] == pytest.approx(14.17, abs=0.1)
+
+
+@pytest.mark.parametrize("case, message", [
+    ("unstable_poles.toml", "unstable target"),
+    ("missing_key.toml", "missing key 'pole_q'"),
+    ("non_numeric.toml", "'pole_hz' must be a number"),
+    ("non_numeric_list.toml", "'numerator' must be a number"),
+    ("garbled.toml", "not valid TOML"),
+    ("does_not_exist.toml", "no such target file"),
+])
+def test_bad_target(case, message, tmp_path, capsys):
+    spice_path = tmp_path / "network.spice"
+    completed = subprocess.run(
+        [sys.executable, str(ROOT / "design" / "synthesize.py"), "--target", str(CASES / case),
+         "--spice", str(spice_path)], capture_output=True, text=True, check=False)
+    report(capsys, f"{case}: exit {completed.returncode}, {completed.stderr.strip()}")
+    assert completed.returncode != 0
+    assert message in completed.stderr
+    assert not spice_path.exists()
