@@ -12,6 +12,8 @@ xm1 d1 inn tail tail sky130_fd_pr__pfet_01v8_lvt w=200 l=1 nf=20 ad=29 as=31.9 p
 xm2 x inp tail tail sky130_fd_pr__pfet_01v8_lvt w=200 l=1 nf=20 ad=29 as=31.9 pd=205.8 ps=226.38
 
 * mirror load
+* Low-threshold devices keep the pair's drains low enough for saturation at ff and
+* 125 C, where the pair's tail falls to about 0.9 V.
 xm3 d1 d1 vss vss sky130_fd_pr__nfet_01v8_lvt w=32 l=2 nf=4 ad=4.64 as=6.96 pd=33.16 ps=49.74
 xm4 x d1 vss vss sky130_fd_pr__nfet_01v8_lvt w=32 l=2 nf=4 ad=4.64 as=6.96 pd=33.16 ps=49.74
 
@@ -20,6 +22,8 @@ xm6 out x vss vss sky130_fd_pr__nfet_01v8_lvt w=84 l=0.5 nf=12 ad=12.18 as=14.21
 xm7 out ib vdd vdd sky130_fd_pr__pfet_01v8_lvt w=140 l=0.7 nf=28 ad=20.3 as=21.75 pd=148.12 ps=158.7
 
 * compensation
+* The nulling resistor is the bias resistor's type, so R x gm of the output stage
+* holds over corners.
 xrz out cz vss sky130_fd_pr__res_high_po w=1.41 l=6
 xcc cz x sky130_fd_pr__cap_mim_m3_1 w=17 l=17
 

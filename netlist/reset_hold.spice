@@ -6,8 +6,10 @@
 .subckt reset_hold clk por_n below bias_ok reset_n hold vdd vss
 
 * inputs
+* One threshold for both levels: a band between them gives an unknown state,
+* and Icarus counts both 0 to X and X to 1 as rising edges.
 aadc [clk por_n below bias_ok] [clk_d por_n_d below_d bias_ok_d] reset_hold_in
-.model reset_hold_in adc_bridge in_low={0.45*vdd} in_high={0.55*vdd} rise_delay=10p fall_delay=10p
+.model reset_hold_in adc_bridge in_low={0.5*vdd} in_high={0.5*vdd} rise_delay=10p fall_delay=10p
 
 * state machine
 alogic [clk_d por_n_d below_d bias_ok_d] [reset_n_d hold_d] reset_hold_rtl
