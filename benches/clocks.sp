@@ -21,16 +21,12 @@ cfire fire 0 30f
 
 .control
 save vdd clk p1 p1b p2 p2b p1e p1eb p2e p2eb fire i(vdd)
-tran 20p 420n
+tran 50p 420n
 let half = v(vdd)[0]/2
 echo "clocks: measuring the period from 200 ns"
 
 * find every edge around both phase changes
-foreach name p1 p1e p2 p2e fire
-  meas tran r_{$name} when v({$name})=$&half rise=1 td=200n
-  meas tran f_{$name} when v({$name})=$&half fall=1 td=200n
-end
-foreach name p1b p1eb p2b p2eb
+foreach name p1 p1e p2 p2e fire p1b p1eb p2b p2eb
   meas tran r_{$name} when v({$name})=$&half rise=1 td=200n
   meas tran f_{$name} when v({$name})=$&half fall=1 td=200n
 end

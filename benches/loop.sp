@@ -51,9 +51,16 @@ iinj_d 0 sum_d dc 0 ac 0
 
 .control
 * Tian's double injection: voltage first, then current
+* Write both runs for benches/opamp_measure.py, which forms the return ratio. Complex
+* vectors go out as explicit real and imaginary columns, because wrdata would
+* otherwise write both parts under one name.
+set wr_singlescale
+set wr_vecnames
 op
 ac dec 40 10k 3g
-set voltage_plot = $curplot
+foreach case a b c d
+  wrdata loop_voltage_{$case}.dat real(i(vinj_{$case})) imag(i(vinj_{$case})) real(v(in_{$case})) imag(v(in_{$case})) real(v(sum_{$case})) imag(v(sum_{$case}))
+end
 alter @vinj_a[acmag] = 0
 alter @vinj_b[acmag] = 0
 alter @vinj_c[acmag] = 0
@@ -63,28 +70,9 @@ alter @iinj_b[acmag] = 1
 alter @iinj_c[acmag] = 1
 alter @iinj_d[acmag] = 1
 ac dec 40 10k 3g
-
-* return ratio and margin of each configuration
 foreach case a b c d
-  let i1 = -{$voltage_plot}.i(vinj_{$case})
-  let vb1 = {$voltage_plot}.v(in_{$case})
-  let va1 = {$voltage_plot}.v(sum_{$case})
-  let i2 = -i(vinj_{$case})
-  let vb2 = v(in_{$case})
-  let za = vb2/(i1*vb2 + vb1*(1 - i2))
-  let ratio = -(va1 + za*i1)/(za*i1 + vb1)
-  let ratio_db = db(ratio)
-  let ratio_deg = 180/pi*cph(ratio)
-  meas ac fc_{$case}_hz when ratio_db=0 fall=1
-  meas ac phase_{$case} find ratio_deg when ratio_db=0 fall=1
-  let pm_{$case} = 180 + phase_{$case}
-  let low_db_{$case} = ratio_db[0]
-  print fc_{$case}_hz pm_{$case} low_db_{$case}
+  wrdata loop_current_{$case}.dat real(i(vinj_{$case})) imag(i(vinj_{$case})) real(v(in_{$case})) imag(v(in_{$case}))
 end
-
-* worse phase of each op-amp
-let opamp1_pm_deg = min(pm_a, pm_b)
-let opamp2_pm_deg = min(pm_c, pm_d)
-print opamp1_pm_deg opamp2_pm_deg
+echo "loop: both injection runs written to loop_voltage_*.dat and loop_current_*.dat"
 .endc
 .end

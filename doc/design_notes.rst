@@ -1,0 +1,78 @@
+Design notes
+============
+
+These notes record the choices that differ from the plan in the architecture
+document, and every design failure met so far with its cause and fix. Figures
+name the run that produced them. All of them are schematic simulations unless
+stated otherwise.
+
+Filter synthesis
+----------------
+
+``make design`` realises the target with the ACF network of the Bermudez
+thesis (Table 3.2, network 7). With the thesis's letters OA2, whose output V3
+the comparator reads, carries B, F, A and the unswitched input capacitor I
+(I = J, switching-network type 5), and OA1 carries D, C and G.
+
+V2 is allowed to swing 10.8% above V3 instead of exactly equal. F then equals
+A, and the two merge into one type-11 capacitor FA (a type-1 transformation of
+section 4.4). C_T falls from 15.58 to 14.17 units and one capacitor goes. With
+exactly equal swing the only merge on offer (type 3) would raise C_T plus
+spread from 19.6 to 101.7, so the tool rejects it. The result is C_T = 14.17
+units of 200 fF and a spread of 4.00, well inside the budget of 40 and 10.
+
+In the ACF network with phase 1 as the even phase, both op-amps transfer
+charge in phase 1, and OA1 settles behind OA2 because C samples V3 while OA2 is
+still moving. OA1's highest feedback factor (0.63 with the measured op-amp
+input capacitance) occurs in phase 2, not in phase 1 as the plan assumed. The
+loop bench covers both phases, so the margin is checked either way.
+
+Each switch meets R_on x C of 2 ns on its own, but a transfer path has two
+switches in series, so the path constant is 3.8 to 4 ns. The settling bench
+includes the real switches, so this is measured rather than budgeted.
+
+The op-amp input capacitance measured 0.26 to 0.38 pF, against the 0.1 pF
+first assumed in ``design/target.toml``. The target now uses 0.3 pF, which
+lowers the printed feedback factors (OA1 0.295 and OA2 0.330 in the transfer
+phase) without changing the capacitors.
+
+Design failures
+---------------
+
+Logic input bridge counting two edges a clock
+   The monitor bench at tt released reset_n after 32 clock edges instead of
+   64. The adc_bridge at the state machine's inputs had separate low and high
+   thresholds, so every clock edge passed through an unknown state, and
+   Icarus takes both 0 to X and X to 1 as rising edges. The bridge now has a
+   single threshold at vdd/2.
+
+Fractional capacitor shapes
+   The first fractional capacitors came out elongated (13.3 x 4.6 um) and did
+   not fit the unit cell. Their shape is now limited to the cell, taking the
+   squarest one within 0.01% of the value. A whole unit also came out as
+   "0 + 1.0000" from a floating-point floor, so whole units are now counted
+   with a tolerance of 1e-6.
+
+Op-amp gain at ff, 125 C
+   The input pair's tail fell to 0.9 V while the NMOS mirror and an output
+   device of mismatched current density held the pair's drains at 0.84 V, so
+   the pair went into triode and the gain fell to 31 to 48 dB. A low-threshold
+   mirror and an output device of matched current density restored 57 dB.
+
+Op-amp crossover at ss, -40 C
+   The first input pair (W = 50 um, L = 2 um) ran in strong inversion and the
+   loop crossover at ss was 34 MHz. A wide pair in weak inversion (W = 200 um,
+   L = 1 um), a compensation capacitor cut to 0.58 pF and a shorter bias
+   resistor brought it to 41 MHz.
+
+bias_ok glitch during the supply ramp
+   During the first 5 us of the vdd ramp bias_ok followed vdd up to about
+   0.9 V with the core still off, because the weak pull-up on the sense node
+   lags. A 98 fF capacitor from the sense node to vdd and a detector inverter
+   biased toward its pull-down hold it low.
+
+Op-amp offset over budget
+   OA1's input offset sigma was 1.62 mV with a W = 24 um, L = 1.5 um mirror.
+   A W = 32 um, L = 2 um mirror brought it to 1.44 mV (20 samples at tt).
+   The kit's lvt PMOS mismatch makes the pair alone 1.54 mV at 100 um^2, so
+   the pair is 200 um^2, twice the area in the plan.
