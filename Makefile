@@ -7,7 +7,7 @@ TYPICAL := tt_027C_1v80
 CORNERS := tt_027C_1v80 ss_n40C_1v62 ff_125C_1v98
 MONITOR_BENCHES := monitor droop ripple notch current
 
-.PHONY: all design rtl typ corners mc test check clean
+.PHONY: all design rtl typ corners mc review test check clean
 
 all: design rtl
 
@@ -35,6 +35,10 @@ corners: rtl
 
 mc: rtl
 	signoff sim $(CONFIG) threshold --corner $(TYPICAL) --samples 20
+
+# design-review variants on patched copies
+review: rtl
+	scripts/review_runs.sh
 
 test:
 	$(PYTHON) -m pytest -q tests

@@ -17,7 +17,7 @@ copy=""
 trap '[ -n "$copy" ] && rm -rf "$copy"' EXIT
 
 usage() {
-  echo "usage: scripts/review_runs.sh [PATCH BENCH [CORNER]]" >&2
+  echo "usage: scripts/review_runs.sh [PATCH|none BENCH [CORNER]]" >&2
   exit 2
 }
 
@@ -25,7 +25,7 @@ run_case() {
   local name=$1 bench=$2 corner=$3
   local patch_file=$root/tests/cases/$name.patch
   local kept=$root/build/review/$name
-  if [ ! -f "$patch_file" ]; then
+  if [ "$name" != none ] && [ ! -f "$patch_file" ]; then
     echo "review $name: no patch $patch_file" >&2
     return 1
   fi
@@ -35,9 +35,11 @@ run_case() {
   echo "review $name: copying the project to $copy"
   rsync -a --exclude /build/ --exclude /.git/ --exclude __pycache__ --exclude .pytest_cache "$root"/ "$copy"/ || return 1
 
-  # apply the variant
-  echo "review $name: applying tests/cases/$name.patch"
-  patch -p1 -d "$copy" --forward --no-backup-if-mismatch < "$patch_file" || return 1
+  # apply the variant, or none for the unchanged design
+  if [ "$name" != none ]; then
+    echo "review $name: applying tests/cases/$name.patch"
+    patch -p1 -d "$copy" --forward --no-backup-if-mismatch < "$patch_file" || return 1
+  fi
   make -C "$copy" --no-print-directory rtl > /dev/null || return 1
 
   # run one bench at one corner

@@ -1,0 +1,123 @@
+Design review
+=============
+
+The plan was reviewed before any circuit was designed, by working concrete
+cases through it by hand. A second reading of the plan and the specification
+added two more cases (rows 11 and 12). Each finding below is kept with the
+test or run that now covers it and the result of that run. Results are from
+schematic simulations through ``signoff``; the run is named in the last
+column. A finding whose test is not built yet is listed in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 24 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Test or run, and result
+   * - 1
+     - The settling budget used a feedback factor of 0.5. The unswitched input
+       capacitor on OA2's summing node holds it at 0.42 at most, about 0.33
+       with parasitics, so 0.1% settling takes 48 to 59 ns at 70 MHz.
+     - high
+     - ACF network only. The op-amp is sized for a loop crossover of at least
+       40 MHz at ss_n40C_1v62 (41 MHz measured). ``make design`` prints the
+       feedback factor of each op-amp in each phase with parasitics.
+     - ``settling`` bench at every corner, both edges, largest step (RESULT_SETTLING).
+       The synthesis test bounds the printed factors (at least 0.25 in the
+       transfer phase); ``make design`` prints 0.295 and 0.330.
+   * - 2
+     - Phase margin checked in the transfer phase alone. A higher feedback
+       factor in the other phase lowers the margin.
+     - medium
+     - The op-amp is designed for 60 degrees at a feedback factor of 0.8. The
+       synthesis showed that OA1's high-factor phase is phase 2.
+     - ``loop`` bench with the switch states of both phases, the smaller margin
+       of each op-amp (RESULT_LOOP).
+   * - 3
+     - The ripple bench released at a 1.15 V mean. A trip point at 1.12 V puts
+       release at 1.15 V, reset never releases, and zero trips tests nothing.
+     - medium
+     - Release at 1.20 V first, then move the mean to 1.15 V and start the
+       ripple. The measurement fails unless reset_n is high when counting
+       starts (tested in ``tests/test_measure.py``).
+     - ``ripple`` bench at every corner (RESULT_RIPPLE). A copy with the trip tap
+       moved to 1.125 V (RESULT_TRIP_TAP).
+   * - 4
+     - A notch needs a delay-free input term. The plan also claimed that OA2
+       holds V3 through phase 2, which is wrong because V3 follows the tap
+       through the unswitched capacitor.
+     - high if wrong
+     - The unswitched input capacitor I (type 5) gives the direct term. V3 is
+       read only at the end of phase 1, and no capacitor samples V3 at the end
+       of phase 2.
+     - The synthesis test steps the charge equations with a continuous input
+       taken at both half-period instants: poles and zeros within 1e-14 of the
+       target (passes). ``notch`` bench at every corner (RESULT_NOTCH).
+   * - 5
+     - The notch figure depends on where V3 is read. A late aperture gives a
+       floor near -35 dB.
+     - low
+     - The notch bench reads V3 at the rising edge of the StrongARM clock,
+       0.3 ns after phase 1 ends.
+     - The measurement's known-answer test with the zero shifted 2% reads
+       35.1 dB (passes).
+   * - 6
+     - The threshold budget left out OA1's offset gain of 1.25 at the tap and
+       the loading of the tap by the switched input capacitance. 3 sigma came
+       to 20.7 mV plus 15 mV systematic.
+     - medium
+     - Divider at 25 uA on res_high_po 1.41 um wide, switched input capacitance
+       0.80 pF, OA1 offset sigma 1.44 mV (20 samples), comparator offset sigma
+       2.28 mV (20 samples).
+     - ``threshold`` bench, 20 mismatch samples at tt (RESULT_THRESHOLD). The
+       model's prediction of the spread is not built yet.
+   * - 7
+     - Latency moves in 100 ns clock steps, so a correct model can miss 15%
+       agreement when a small threshold difference flips the crossing sample.
+     - medium
+     - The model will step the same sampled equations at the bench's clock
+       phase, and both sides average four droop edges 25 ns apart.
+     - ``agreement`` bench: not built yet (pending).
+   * - 8
+     - At power-up the op-amps are unbiased until the bias starts. An unbiased
+       V3 reads as a healthy rail, so reset_n can release with the rail at 0 V.
+     - medium-high
+     - Clear switches across both integrating capacitors while por_n is low,
+       and reset_hold counts only with bias_ok high.
+     - ``monitor`` bench from a 0 V rail with por_n released at 1.4 V of the
+       supply ramp, at every corner (RESULT_MONITOR). A copy with the bias
+       start-up held off for 8 us (RESULT_HELD_OFF).
+   * - 9
+     - hold_clocks measured as a time reads 63.5 periods against exactly 64.
+     - low
+     - hold_clocks counts the rising clk edges that sampled below low, up to and
+       including the one that raised reset_n.
+     - The ``monitor`` bench prints an integer (RESULT_HOLD). The measurement's
+       tests cover 63, 64 and 65 edges. The RTL bench is not built yet
+       (pending).
+   * - 10
+     - The plan's notch numbers were optimistic, and the latency table counted
+       the anti-alias RC twice.
+     - low
+     - Zero within 1% for 40 dB.
+     - ``make design`` prints 40.7 dB at 1% and 34.6 dB at 2% zero error.
+   * - 11
+     - Trip threshold and notch are bound to the extracted core, but the plan
+       has only a schematic configuration. 3 fF of layout coupling from a
+       phase line onto G's switched plate adds up to 19 mV of trip error at the
+       rail.
+     - high
+     - The drawn core gets a configuration of kind analog with DRC and LVS,
+       and the threshold and notch benches then run on its extracted netlist.
+     - Not built yet (pending).
+   * - 12
+     - No row checks that release is 30 mV above trip. A mux stuck on the trip
+       tap releases at 1.115 V and still passes every row.
+     - medium
+     - The monitor bench recovers first to 1.115 V for 90 clocks, where reset_n
+       must stay low, and then to 1.145 V, where it must release. ``works``
+       needs both.
+     - ``monitor`` bench (RESULT_MONITOR).
