@@ -76,3 +76,27 @@ Op-amp offset over budget
    A W = 32 um, L = 2 um mirror brought it to 1.44 mV (20 samples at tt).
    The kit's lvt PMOS mismatch makes the pair alone 1.54 mV at 100 um^2, so
    the pair is 200 um^2, twice the area in the plan.
+
+StrongARM kickback on V3
+   With the comparator's 80 um input pair the trip point read 1.117 V at tt
+   in the threshold bench, 17 mV high, and the monitor bench failed to
+   release at 1.145 V. V3 sampled just before the comparator clock put the
+   filter's own trip point at 1.103 V, but 0.25 ns after the clock V3 jumped
+   44 mV (84 mV at ff, 125 C) while the decision was being made. The tail's
+   rise couples through the pair's gate capacitance into both inputs, and
+   only V3, driven by OA2, moves, because the reference is decoupled. Equal
+   1 kOhm and 1 pF sections at both comparator inputs make the kick common
+   mode.
+
+First StrongARM input pair
+   A pfet_01v8 pair at L = 0.5 um did not decide within 24 ns at
+   ss_n40C_1v62, because the device carries only 0.07 uA/um at |Vgs| = 1 V
+   there. A pfet_01v8_lvt pair at 8/0.5 um decided, but its offset sigma was
+   6.8 mV. The pair is now pfet_01v8 at 80/0.15 um with larger latch
+   devices, for 2.28 mV (20 samples at tt).
+
+Clock phases overlapping
+   The first generator, with L = 0.5 um delay stages, gave 0.68 ns of
+   non-overlap at tt and raised fire 0.15 ns before p1 fell. Longer delay
+   stages (L = 0.95 um for the early-phase lead, 1.3 um in the feedback) and
+   two long-channel stages at the head of the fire path fixed both.

@@ -10,6 +10,16 @@
 * when inp is below inn.
 .subckt strongarm inp inn clk outp outn vdd vss
 
+* input isolation
+* Equal RC sections on both inputs make the tail's kick common mode. Without them
+* the kick lands on V3, behind OA2's few hundred ohms, but hardly on the decoupled
+* reference, and the trip point moved 17 mV up at tt. 1 kOhm and 1 pF settle in
+* 1 ns, well inside the end of phase 1.
+xrinp inp inp_iso vss sky130_fd_pr__res_high_po w=1.41 l=3.1
+xrinn inn inn_iso vss sky130_fd_pr__res_high_po w=1.41 l=3.1
+xcinp inp_iso vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22
+xcinn inn_iso vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22
+
 * invert the clock for the tail and reset switches
 xckn ckb clk vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xckp ckb clk vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
@@ -18,8 +28,8 @@ xckp ckb clk vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 
 xtail tail ckb vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58
 
 * input pair
-xinp xp inp tail vdd sky130_fd_pr__pfet_01v8 w=80 l=0.15 ad=23.2 as=23.2 pd=160.58 ps=160.58
-xinn xn inn tail vdd sky130_fd_pr__pfet_01v8 w=80 l=0.15 ad=23.2 as=23.2 pd=160.58 ps=160.58
+xinp xp inp_iso tail vdd sky130_fd_pr__pfet_01v8 w=80 l=0.15 ad=23.2 as=23.2 pd=160.58 ps=160.58
+xinn xn inn_iso tail vdd sky130_fd_pr__pfet_01v8 w=80 l=0.15 ad=23.2 as=23.2 pd=160.58 ps=160.58
 
 * cross-coupled latch
 xlpp op on xp vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
