@@ -8,14 +8,14 @@ vpor por_in 0 pwl(0 0 {10u*1.4/vdd} 0 {10u*1.4/vdd+10n} 1.4 10u {vdd})
 rpor por_in por_n 1k
 
 * rail
-* Up at 12 us, droop at 24 us, back to 1.115 V (between the thresholds) for
-* 90 clocks from 27 us, then to 1.145 V at 36 us.
-vrail vrail_in 0 pwl(0 0 12u 0 14u 1.2 24u 1.2 24.01u 1.05 27u 1.05 27.1u 1.115 36u 1.115 36.1u 1.145)
+* Up at 11 us, droop at 22 us, back to 1.115 V (between the thresholds) for
+* 90 clocks from 24.6 us, then to 1.145 V at 33.6 us.
+vrail vrail_in 0 pwl(0 0 11u 0 13u 1.2 22u 1.2 22.01u 1.05 24.5u 1.05 24.6u 1.115 33.6u 1.115 33.7u 1.145)
 
 .options reltol=1e-3 method=gear
 .save v(vrail) v(reset_n) v(clk) v(xdut.below)
 .control
-tran 1n 46u
+tran 1n 42u
 set wr_singlescale
 set wr_vecnames
 wrdata monitor.dat v(vrail) v(reset_n) v(clk) v(xdut.below)

@@ -7,15 +7,15 @@ vpor por_in 0 pwl(0 0 1.5u 0 1.51u {vdd})
 rpor por_in por_n 1k
 
 * rail
-* DC at 1.25 V, then 1.20 V from 13 us, then a 50 mV 1 MHz sine on 1.20 V
-* from 16 us. The rail stays above the release threshold throughout.
-vrail vrail_dc 0 pwl(0 1.25 13u 1.25 13.01u 1.2)
-vsine vrail_in vrail_dc sin(0 0.05 1meg 16u)
+* DC at 1.25 V, then 1.20 V from 11 us, then a 50 mV 1 MHz sine on 1.20 V
+* from 13.5 us. The rail stays above the release threshold throughout.
+vrail vrail_dc 0 pwl(0 1.25 11u 1.25 11.01u 1.2)
+vsine vrail_in vrail_dc sin(0 0.05 1meg 13.5u)
 
 .options reltol=1e-3 method=gear
 .save v(xdut.v3) v(xdut.fire) v(reset_n)
 .control
-tran 1n 28u
+tran 1n 23.5u
 set wr_singlescale
 set wr_vecnames
 wrdata notch.dat v(xdut.v3) v(xdut.fire) v(reset_n)

@@ -8,14 +8,14 @@ rpor por_in por_n 1k
 
 * rail
 * Released at 1.20 V first, so a trip point high in its range still releases.
-* From 11 us the mean is 1.15 V with a 100 mV peak-to-peak 1 MHz triangle,
-* and trips are counted from 12 us to 22 us.
-vrail vrail_in 0 pwl(0 1.2 10.5u 1.2 11u 1.15 11.25u 1.2 11.75u 1.1 12.25u 1.2 r=11.25u)
+* From 9.5 us the mean is 1.15 V with a 100 mV peak-to-peak 1 MHz triangle,
+* and trips are counted from 10.5 us to 20.5 us.
+vrail vrail_in 0 pwl(0 1.2 9u 1.2 9.5u 1.15 9.75u 1.2 10.25u 1.1 10.75u 1.2 r=9.75u)
 
 .options reltol=1e-3 method=gear
 .save v(vrail) v(reset_n)
 .control
-tran 1n 22u
+tran 1n 20.5u
 set wr_singlescale
 set wr_vecnames
 wrdata ripple.dat v(vrail) v(reset_n)

@@ -100,3 +100,30 @@ Clock phases overlapping
    non-overlap at tt and raised fire 0.15 ns before p1 fell. Longer delay
    stages (L = 0.95 um for the early-phase lead, 1.3 um in the feedback) and
    two long-channel stages at the head of the fire path fixed both.
+
+Simulation time
+---------------
+
+Every bench runs on one thread. The table gives the time of one run of each
+bench in the sign-off run of 2026-12-23 (eight runs side by side on eight
+cores), per microsecond of simulated time. The whole-monitor benches cost 14
+to 17 s per simulated microsecond, a little over the plan's 10 to 15 s.
+
+======== ================ ============= ============= =============
+Bench    Simulated time   tt (s/us)     ss (s/us)     ff (s/us)
+======== ================ ============= ============= =============
+monitor  46 us            15.2          16.2          15.3
+droop    14 us            16.0          16.7          15.0
+ripple   22 us            15.3          16.1          14.4
+notch    28 us            16.0          17.4          14.8
+current  8 us             14.4
+threshold about 23 us     15 to 21 a sample (20 samples at tt)
+settling 1.4 us           23.6          24.3          22.9
+loop     AC only          1 s a run
+startup  30 us            under 1 s a run (bias and op-amp loads only)
+======== ================ ============= ============= =============
+
+That run took 34 minutes on eight cores (219 minutes of CPU), with the 20
+threshold samples taking the first 17. The benches now start their stimulus
+as soon as the monitor has released, about 8 us after the supply ramp, which
+shortens them by 9 to 18%.
