@@ -17,7 +17,7 @@ class MeasureError(Exception):
     pass
 
 
-def read_wrdata(path, names):
+def read_wrdata(path, names, scale="time"):
     """Columns of an ngspice wrdata file written with wr_singlescale and wr_vecnames."""
     path = pathlib.Path(path)
     if not path.is_file():
@@ -26,6 +26,8 @@ def read_wrdata(path, names):
     if not lines:
         raise MeasureError(f"{path}: empty")
     header = [word.lower() for word in lines[0].split()]
+    if len(set(header)) != len(header):
+        raise MeasureError(f"{path}: repeated column names; write complex vectors as real() and imag()")
     rows = []
     for number, line in enumerate(lines[1:], start=2):
         try:
@@ -38,13 +40,15 @@ def read_wrdata(path, names):
     if len(rows) < 2:
         raise MeasureError(f"{path}: fewer than two rows")
     data = np.array(rows)
+    if not np.all(np.isfinite(data)):
+        raise MeasureError(f"{path}: holds a value that is not finite")
     columns = {}
-    for name in ["time", *names]:
+    for name in [scale, *names]:
         if name.lower() not in header:
             raise MeasureError(f"{path}: no column {name} in {' '.join(header)}")
         columns[name] = data[:, header.index(name.lower())]
-    if np.any(np.diff(columns["time"]) < 0):
-        raise MeasureError(f"{path}: time runs backwards")
+    if np.any(np.diff(columns[scale]) < 0):
+        raise MeasureError(f"{path}: {scale} runs backwards")
     return columns
 
 
@@ -176,14 +180,14 @@ def attenuation_db(instants, values, dc_windows, sine_window, frequency=NOTCH_HZ
 
 # Bench entries
 
-def _vdd():
+def supply_volts():
     try:
         return float(os.environ["SIGNOFF_VDD"])
     except (KeyError, ValueError):
         raise MeasureError("SIGNOFF_VDD is not set to a number") from None
 
 
-def _folder():
+def run_folder():
     return pathlib.Path(os.environ.get("SIGNOFF_DIR", "."))
 
 
@@ -201,8 +205,8 @@ def main(argv=None):
     parser.add_argument("--data", default=None, help="wrdata file (default BENCH.dat in SIGNOFF_DIR)")
     parser.add_argument("--events", default="", help="name=seconds,... of the bench's stimulus")
     args = parser.parse_args(argv)
-    vdd = _vdd()
-    data = args.data or _folder() / f"{args.bench}.dat"
+    vdd = supply_volts()
+    data = args.data or run_folder() / f"{args.bench}.dat"
     events = _events(args.events) if args.events else {}
     try:
         if args.bench == "monitor":

@@ -8,7 +8,7 @@ import sys
 
 import numpy as np
 
-from measure import MeasureError, crossings, first_after
+from measure import MeasureError, crossings, first_after, read_wrdata, run_folder, supply_volts
 
 TOLERANCE = 1e-3
 EDGES_PER_PHASE = 8
@@ -18,41 +18,6 @@ RELEASE = 0.27e-6
 
 # Loop bench configurations of each op-amp (OA1 and OA2, each in phase 1 and phase 2)
 CONFIGURATIONS = {"opamp1": ("a", "b"), "opamp2": ("c", "d")}
-
-
-def read_columns(path, scale, names):
-    """Columns of an ngspice wrdata file written with wr_singlescale and wr_vecnames."""
-    path = pathlib.Path(path)
-    if not path.is_file():
-        raise MeasureError(f"{path}: no such file")
-    lines = path.read_text().splitlines()
-    if not lines:
-        raise MeasureError(f"{path}: empty")
-    header = [word.lower() for word in lines[0].split()]
-    if len(set(header)) != len(header):
-        raise MeasureError(f"{path}: repeated column names; write complex vectors as real() and imag()")
-    rows = []
-    for number, line in enumerate(lines[1:], start=2):
-        try:
-            row = [float(word) for word in line.split()]
-        except ValueError:
-            raise MeasureError(f"{path}:{number}: not a row of numbers: {line[:60]!r}") from None
-        if len(row) != len(header):
-            raise MeasureError(f"{path}:{number}: {len(row)} columns, the header has {len(header)}")
-        rows.append(row)
-    if len(rows) < 2:
-        raise MeasureError(f"{path}: fewer than two rows")
-    data = np.array(rows)
-    if not np.all(np.isfinite(data)):
-        raise MeasureError(f"{path}: holds a value that is not finite")
-    columns = {}
-    for name in [scale, *names]:
-        if name.lower() not in header:
-            raise MeasureError(f"{path}: no column {name} in {' '.join(header)}")
-        columns[name] = data[:, header.index(name.lower())]
-    if np.any(np.diff(columns[scale]) < 0):
-        raise MeasureError(f"{path}: {scale} runs backwards")
-    return columns
 
 
 # Settling
@@ -173,8 +138,8 @@ def loop_figures(folder, configurations=CONFIGURATIONS):
         for case in cases:
             names = [f"{part}({vector})" for vector in (f"i(vinj_{case})", f"v(in_{case})", f"v(sum_{case})")
                      for part in ("real", "imag")]
-            voltage = read_columns(folder / f"loop_voltage_{case}.dat", "frequency", names)
-            current = read_columns(folder / f"loop_current_{case}.dat", "frequency", names[:4])
+            voltage = read_wrdata(folder / f"loop_voltage_{case}.dat", names, scale="frequency")
+            current = read_wrdata(folder / f"loop_current_{case}.dat", names[:4], scale="frequency")
             if len(voltage["frequency"]) != len(current["frequency"]) or \
                     not np.allclose(voltage["frequency"], current["frequency"], rtol=1e-9):
                 raise MeasureError(f"case {case}: the two injection runs have different frequencies")
@@ -198,17 +163,6 @@ def loop_figures(folder, configurations=CONFIGURATIONS):
 
 # Bench entries
 
-def _vdd():
-    try:
-        return float(os.environ["SIGNOFF_VDD"])
-    except (KeyError, ValueError):
-        raise MeasureError("SIGNOFF_VDD is not set to a number") from None
-
-
-def _folder():
-    return pathlib.Path(os.environ.get("SIGNOFF_DIR", "."))
-
-
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("bench", choices=["settling", "loop"])
@@ -218,9 +172,9 @@ def main(argv=None):
     args = parser.parse_args(argv)
     try:
         if args.bench == "settling":
-            half = _vdd() / 2
-            data = args.data or _folder() / "settling.dat"
-            columns = read_columns(data, "time", ["v(xcore.out1)", "v(out2)", "v(vref)", "v(p1)", "v(p2)", "v(p1e)", "v(p2e)"])
+            half = supply_volts() / 2
+            data = args.data or run_folder() / "settling.dat"
+            columns = read_wrdata(data, ["v(xcore.out1)", "v(out2)", "v(vref)", "v(p1)", "v(p2)", "v(p1e)", "v(p2e)"])
             time = columns["time"]
             phases = {"phase1": (columns["v(p2)"], columns["v(p1e)"]), "phase2": (columns["v(p1)"], columns["v(p2e)"])}
             figures = {}
@@ -228,7 +182,7 @@ def main(argv=None):
                 out = columns[node] - columns["v(vref)"]
                 figures[f"{amplifier}_ns"] = settling_ns(time, out, phases, half, args.release, amplifier)
         else:
-            figures = loop_figures(pathlib.Path(args.data) if args.data else _folder())
+            figures = loop_figures(pathlib.Path(args.data) if args.data else run_folder())
     except MeasureError as error:
         raise SystemExit(f"opamp_measure: {error}")
     for name, value in figures.items():

@@ -126,4 +126,6 @@ startup  30 us            under 1 s a run (bias and op-amp loads only)
 That run took 34 minutes on eight cores (219 minutes of CPU), with the 20
 threshold samples taking the first 17. The benches now start their stimulus
 as soon as the monitor has released, about 8 us after the supply ramp, which
-shortens them by 9 to 18%.
+shortens them by 9 to 18%. With those schedules the sign-off run on commit
+14b2316 took 28 minutes on eight cores (181 minutes of CPU), and every figure
+stayed within 0.2 dB or 0.1 mV of the longer run.

@@ -5,8 +5,8 @@ The plan was reviewed before any circuit was designed, by working concrete
 cases through it by hand. A second reading of the plan and the specification
 added two more cases (rows 11 and 12). Each finding below is kept with the
 test or run that now covers it and the result of that run. Results are from
-schematic simulations through ``signoff``; the run is named in the last
-column. A finding whose test is not built yet is listed in ``signoff/pending``.
+schematic simulations from the sign-off run on commit 14b2316 unless the
+last column names another run. A finding whose test is not built yet is listed in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -25,7 +25,7 @@ column. A finding whose test is not built yet is listed in ``signoff/pending``.
      - ACF network only. The op-amp is sized for a loop crossover of at least
        40 MHz at ss_n40C_1v62 (41 MHz measured). ``make design`` prints the
        feedback factor of each op-amp in each phase with parasitics.
-     - ``settling`` bench at every corner, both edges, largest step (RESULT_SETTLING).
+     - ``settling`` bench at every corner, both edges, largest step (OA1 27.0, 35.4 and 21.8 ns, OA2 29.6, 36.1 and 30.4 ns at tt, ss and ff, all within 40 ns).
        The synthesis test bounds the printed factors (at least 0.25 in the
        transfer phase); ``make design`` prints 0.295 and 0.330.
    * - 2
@@ -35,7 +35,7 @@ column. A finding whose test is not built yet is listed in ``signoff/pending``.
      - The op-amp is designed for 60 degrees at a feedback factor of 0.8. The
        synthesis showed that OA1's high-factor phase is phase 2.
      - ``loop`` bench with the switch states of both phases, the smaller margin
-       of each op-amp (RESULT_LOOP).
+       of each op-amp (OA1 85.5, 90.2 and 80.9 degrees, OA2 79.3, 80.0 and 77.1 degrees at tt, ss and ff).
    * - 3
      - The ripple bench released at a 1.15 V mean. A trip point at 1.12 V puts
        release at 1.15 V, reset never releases, and zero trips tests nothing.
@@ -43,8 +43,8 @@ column. A finding whose test is not built yet is listed in ``signoff/pending``.
      - Release at 1.20 V first, then move the mean to 1.15 V and start the
        ripple. The measurement fails unless reset_n is high when counting
        starts (tested in ``tests/test_measure.py``).
-     - ``ripple`` bench at every corner (RESULT_RIPPLE). A copy with the trip tap
-       moved to 1.125 V (RESULT_TRIP_TAP).
+     - ``ripple`` bench at every corner (0 trips at tt, ss and ff). A copy with the trip tap
+       moved to 1.125 V (0 trips at tt, reset_n released before counting; ``make review``, 2026-12-23).
    * - 4
      - A notch needs a delay-free input term. The plan also claimed that OA2
        holds V3 through phase 2, which is wrong because V3 follows the tap
@@ -55,7 +55,7 @@ column. A finding whose test is not built yet is listed in ``signoff/pending``.
        of phase 2.
      - The synthesis test steps the charge equations with a continuous input
        taken at both half-period instants: poles and zeros within 1e-14 of the
-       target (passes). ``notch`` bench at every corner (RESULT_NOTCH).
+       target (passes). ``notch`` bench at every corner (46.1, 38.8 and 45.6 dB at tt, ss and ff).
    * - 5
      - The notch figure depends on where V3 is read. A late aperture gives a
        floor near -35 dB.
@@ -72,7 +72,7 @@ column. A finding whose test is not built yet is listed in ``signoff/pending``.
      - Divider at 25 uA on res_high_po 1.41 um wide, switched input capacitance
        0.80 pF, OA1 offset sigma 1.44 mV (20 samples), comparator offset sigma
        2.28 mV (20 samples).
-     - ``threshold`` bench, 20 mismatch samples at tt (RESULT_THRESHOLD). The
+     - ``threshold`` bench, 20 mismatch samples at tt (mean 1.1001 V, sigma 3.9 mV, 3 sigma from 1.088 to 1.112 V). The
        model's prediction of the spread is not built yet.
    * - 7
      - Latency moves in 100 ns clock steps, so a correct model can miss 15%
@@ -88,14 +88,14 @@ column. A finding whose test is not built yet is listed in ``signoff/pending``.
      - Clear switches across both integrating capacitors while por_n is low,
        and reset_hold counts only with bias_ok high.
      - ``monitor`` bench from a 0 V rail with por_n released at 1.4 V of the
-       supply ramp, at every corner (RESULT_MONITOR). A copy with the bias
-       start-up held off for 8 us (RESULT_HELD_OFF).
+       supply ramp, at every corner (works at tt, ss and ff). A copy with the bias
+       start-up held off for 8 us (HELDOFF).
    * - 9
      - hold_clocks measured as a time reads 63.5 periods against exactly 64.
      - low
      - hold_clocks counts the rising clk edges that sampled below low, up to and
        including the one that raised reset_n.
-     - The ``monitor`` bench prints an integer (RESULT_HOLD). The measurement's
+     - The ``monitor`` bench prints an integer (64 at tt, ss and ff). The measurement's
        tests cover 63, 64 and 65 edges. The RTL bench is not built yet
        (pending).
    * - 10
@@ -120,4 +120,4 @@ column. A finding whose test is not built yet is listed in ``signoff/pending``.
      - The monitor bench recovers first to 1.115 V for 90 clocks, where reset_n
        must stay low, and then to 1.145 V, where it must release. ``works``
        needs both.
-     - ``monitor`` bench (RESULT_MONITOR).
+     - ``monitor`` bench (works at tt, ss and ff).

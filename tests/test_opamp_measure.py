@@ -174,7 +174,7 @@ def test_settling_takes_out_the_drift(tmp_path, monkeypatch, capsys):
     taus = {"phase1": flat(3e-9), "phase2": flat(3e-9)}
     settling_file(tmp_path / "settling.dat", (amplitudes, taus), (amplitudes, taus))
     drifting = run(["settling"], monkeypatch, capsys, tmp_path)["opamp1_ns"]
-    columns = opamp_measure.read_columns(tmp_path / "settling.dat", "time", SETTLING_COLUMNS[1:])
+    columns = opamp_measure.read_wrdata(tmp_path / "settling.dat", SETTLING_COLUMNS[1:])
     time, out = columns["time"], columns["v(xcore.out1)"] - columns["v(vref)"]
     windows = opamp_measure.phase_windows(time, columns["v(p2)"], columns["v(p1e)"], VDD / 2, RELEASE)
     kept = opamp_measure.largest_step(time, out, windows)
@@ -326,11 +326,11 @@ def test_loop_fails_on_a_missing_run(tmp_path, monkeypatch, capsys):
     (" frequency real(v(in_b))\n 1 0\n 2 0\n", "no column"),
     (" frequency real(v(in_a))\n 2 0\n 1 0\n", "runs backwards"),
 ])
-def test_read_columns_rejects_garbled_input(tmp_path, text, message):
+def test_read_wrdata_rejects_garbled_frequency_data(tmp_path, text, message):
     path = tmp_path / "loop.dat"
     path.write_text(text)
     with pytest.raises(MeasureError, match=message):
-        opamp_measure.read_columns(path, "frequency", ["real(v(in_a))"])
+        opamp_measure.read_wrdata(path, ["real(v(in_a))"], scale="frequency")
 
 
 def test_settling_fails_on_a_missing_file(tmp_path, monkeypatch, capsys):

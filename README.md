@@ -3,39 +3,39 @@
 nag-droop is a clocked brown-out monitor for the 1.2 V buck rail of a power-management chip, in SKY130. It pulls `reset_n` low within 1.5 us of a droop through 1.10 V, ignores the buck's 1 MHz ripple, and holds reset for 64 clocks after the rail recovers above 1.13 V. A stray-insensitive switched-capacitor lowpass-notch biquad of Fleischer-Laker form sits between the divider and the comparator, so the ripple is notched out before the decision is made. The IP runs from 1.62 to 1.98 V at -40 to 125 C, from a 10 MHz clock and a 0.6 V reference.
 
 ```
-            res_high_po string         tap mux        biquad_core (ACF, 10 MHz)
- vrail ──┬── 66 units ──┬─ trip 36/66 ──┐
-         │              └─ release 35/66┴─ tap ─┬─ G, I ─ OA1 ─ C, FA ─ OA2 ─ v3 ──┐
-         │                     ▲ hold      C_aa ═╡   (MIM capacitors, TG switches)  │
- vref ───┴─ op-amp common mode, capacitor ground, comparator reference ───────────┤
- clk ──── clock_phases ── p1 p2 (early, complements) ── switches;  fire ── strongarm(v3, vref)
- por_n ── filter clear                                                 └─ sr_latch ── below
- bias ─── op-amp currents, bias_ok ─────────────────────────────────── reset_hold (SV) ── reset_n
-                                                                            └── hold ──▲
+ vrail ── res_high_po string, 66 units ─┬─ trip tap 36/66 ─────┐
+                                        └─ release tap 35/66 ──┴─ mux (hold) ── tap ══ C_aa
+ tap ─┬─ G (switched) ──────► OA1 (D) ── v1 ── FA (switched) ─┐
+      └─ I (unswitched) ──────────────────────────────────────┴─► OA2 (B) ── v3 ── C (switched) ─► OA1
+ v3, vref ── strongarm (fire) ── sr_latch ── below ── reset_hold (SystemVerilog) ─┬─ reset_n
+                                                                                  └─ hold ─► mux
+ clk ─── clock_phases ── p1, p2, early phases, fire
+ bias ── op-amp currents, bias_ok ─► reset_hold
+ por_n ─ clear switches across D and B, asynchronous clear of reset_hold
 ```
 
 ## Results
 
-Every figure below is a schematic simulation of the whole circuit on transistors (no layout is drawn yet), from the sign-off run `signoff run signoff/nag_droop.toml` made by `make check` on RUN_NAME. The limits are the specification's.
+Every figure below is a schematic simulation of the whole circuit on transistors (no layout is drawn yet), from the sign-off run `signoff run signoff/nag_droop.toml` made by `make check` on commit 14b2316 (2026-12-23, 8 cores, 28 minutes). The limits are the specification's.
 
 | Row | Limit | tt 1.8 V 27 C | ss 1.62 V -40 C | ff 1.98 V 125 C |
 |---|---|---|---|---|
-| Trip threshold, 3 sigma of 20 samples at tt | 1.07 to 1.13 V | TRIP | | |
-| Latency, 1.20 to 1.05 V in 10 ns | at most 1.5 us (0.8 stretch) | LAT_TT | LAT_SS | LAT_FF |
-| False trips, 1.15 V with 100 mV p-p ripple | 0 | TRIPS_TT | TRIPS_SS | TRIPS_FF |
-| Notch at 1 MHz | at least 26 dB (40 stretch) | NOTCH_TT | NOTCH_SS | NOTCH_FF |
-| OA1 settling to 0.1% | at most 40 ns | S1_TT | S1_SS | S1_FF |
-| OA2 settling to 0.1% | at most 40 ns | S2_TT | S2_SS | S2_FF |
-| OA1 phase margin, worse phase | at least 55 deg | PM1_TT | PM1_SS | PM1_FF |
-| OA2 phase margin, worse phase | at least 55 deg | PM2_TT | PM2_SS | PM2_FF |
-| Supply current, divider excluded | at most 3.0 mA | IDD | | |
-| Main function (monitor bench) | works | WORKS_TT | WORKS_SS | WORKS_FF |
-| Reset hold | 64 clocks | HOLD_TT | HOLD_SS | HOLD_FF |
-| Bias start-up after a 10 us ramp | at most 5 us | UP_TT | UP_SS | UP_FF |
+| Trip threshold, 3 sigma of 20 samples at tt | 1.07 to 1.13 V | 1.088 to 1.112 V | | |
+| Latency, 1.20 to 1.05 V in 10 ns | at most 1.5 us (0.8 stretch) | 0.644 us | 0.744 us | 0.644 us |
+| False trips, 1.15 V with 100 mV p-p ripple | 0 | 0 | 0 | 0 |
+| Notch at 1 MHz | at least 26 dB (40 stretch) | 46.1 dB | 38.8 dB | 45.6 dB |
+| OA1 settling to 0.1% | at most 40 ns | 27.0 ns | 35.4 ns | 21.8 ns |
+| OA2 settling to 0.1% | at most 40 ns | 29.6 ns | 36.1 ns | 30.4 ns |
+| OA1 phase margin, worse phase | at least 55 deg | 85.5 deg | 90.2 deg | 80.9 deg |
+| OA2 phase margin, worse phase | at least 55 deg | 79.3 deg | 80.0 deg | 77.1 deg |
+| Supply current, divider excluded | at most 3.0 mA | 1.13 mA | | |
+| Main function (monitor bench) | works | 1 | 1 | 1 |
+| Reset hold | 64 clocks | 64 | 64 | 64 |
+| Bias start-up after a 10 us ramp | at most 5 us | 0 us | 0 us | 0 us |
 | Model agreement | at most 15% | not built | not built | not built |
 | Logic bench, reset test, flow | 0 failures, 0 unknowns, 0 violations, slack at least 0 | not built | | |
 
-The threshold samples have a mean of TRIP_MEAN and a sigma of TRIP_SIGMA. The start-up figure is 0 because the bias is within 5% of its final current before the supply ramp ends. The notch misses its 40 dB stretch goal at ss (NOTCH_SS), and the 0.8 us latency stretch goal is met at every corner. Rows not yet met or not yet built are listed in `signoff/pending`, which CI prints.
+The threshold samples have a mean of 1.1001 V and a sigma of 3.9 mV. The start-up figure is 0 because the bias is within 5% of its final current before the supply ramp ends. The notch misses its 40 dB stretch goal at ss (38.8 dB), and the 0.8 us latency stretch goal is met at every corner. Rows not yet met or not yet built are listed in `signoff/pending`, which CI prints.
 
 ## Commands
 
@@ -48,3 +48,26 @@ The threshold samples have a mean of TRIP_MEAN and a sigma of TRIP_SIGMA. The st
 You need the chip machine's tools on the path: ngspice 45 with d_cosim and Icarus (`ivlng`), Icarus Verilog, and the sign-off command `signoff`. Python 3.11 needs numpy, scipy and pytest (`.ci/run` installs them).
 
 `signoff` is the project's sign-off tool. Only a run whose last line reads `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item is listed in `signoff/pending`, with its reason.
+
+## Ports
+
+| Port | Direction | Range | Function |
+|---|---|---|---|
+| vdd | supply | 1.62 to 1.98 V | every block, logic included |
+| vss | ground | 0 V | |
+| vrail | analog input | 0 to 1.4 V | monitored rail, 25 uA into the divider at 1.2 V |
+| vref | analog input | 0.6 V | comparator reference, op-amp common mode and capacitor ground |
+| clk | digital input | 10 MHz | switches, comparator and state machine |
+| por_n | digital input | | asynchronous clear from the chip's power-on reset, low asserts reset and clears the filter |
+| reset_n | digital output | | low below the trip point and for 64 clocks after the rail passes the release point |
+
+## Files
+
+| Folder | Contents |
+|---|---|
+| `design/` | the biquad synthesis (`synthesize.py`) and its target |
+| `netlist/` | one block a file as a SPICE subcircuit, `nag_droop.spice` at the top; `biquad_network.spice` and `divider.spice` are generated by the scripts named in their first lines |
+| `rtl/` | the reset state machine, run in ngspice through d_cosim on Icarus |
+| `benches/` | the ngspice decks and their measurement scripts |
+| `signoff/` | the sign-off configuration, the locked limits and the pending list |
+| `doc/` | design notes and the design review |
