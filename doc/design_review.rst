@@ -89,7 +89,7 @@ last column names another run. A finding whose test is not built yet is listed i
        and reset_hold counts only with bias_ok high.
      - ``monitor`` bench from a 0 V rail with por_n released at 1.4 V of the
        supply ramp, at every corner (works at tt, ss and ff). A copy with the bias
-       start-up held off for 8 us (HELDOFF).
+       start-up held off for 8 us (``make review`` at tt: the core starts at 8.01 us, bias_ok rises at 8.04 us, reset_n first rises at 19.75 us after the rail is up, works and 64 clocks. por_n is released at 7.78 us in this bench, so the hold-off overlaps it by only 0.26 us).
    * - 9
      - hold_clocks measured as a time reads 63.5 periods against exactly 64.
      - low
