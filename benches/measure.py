@@ -123,10 +123,10 @@ def trip_voltage(time, rail, reset_n, vdd, after):
     return float(sample(time, rail, fall))
 
 
-def monitor_works(time, rail, reset_n, vdd, events):
+def monitor_works(time, reset_n, vdd, events):
     """Power-up, release, droop, assertion, hold between the thresholds and release, in order.
 
-    events holds the bench's times in seconds: rail_up, droop, recover_low, recover_high, end.
+    events holds the bench's times in seconds: rail_up, droop, recover_high and end.
     Prints each step and returns 1 when every step holds.
     """
     half = vdd / 2
@@ -149,7 +149,7 @@ def monitor_works(time, rail, reset_n, vdd, events):
     return int(all(held for _, held in steps))
 
 
-def attenuation_db(instants, values, dc_windows, sine_window, frequency=NOTCH_HZ, rail_dc=None, rail_amplitude=None):
+def attenuation_db(instants, values, dc_windows, sine_window, rail_amplitude, frequency=NOTCH_HZ):
     """Gain at 'frequency' against the gain at DC, from V3 samples of one run.
 
     dc_windows: two (start, stop, rail volts) segments at different DC rail levels.
@@ -210,8 +210,8 @@ def main(argv=None):
     events = _events(args.events) if args.events else {}
     try:
         if args.bench == "monitor":
-            columns = read_wrdata(data, ["v(vrail)", "v(reset_n)", "v(clk)", "v(xdut.below)"])
-            works = monitor_works(columns["time"], columns["v(vrail)"], columns["v(reset_n)"], vdd, events)
+            columns = read_wrdata(data, ["v(reset_n)", "v(clk)", "v(xdut.below)"])
+            works = monitor_works(columns["time"], columns["v(reset_n)"], vdd, events)
             clocks = hold_clocks(columns["time"], columns["v(clk)"], columns["v(xdut.below)"], columns["v(reset_n)"], vdd)
             print(f"works = {works}")
             print(f"hold_clocks = {clocks}")

@@ -127,19 +127,18 @@ def monitor_case(release_early=False):
     if release_early:
         reset_n[(time > 34e-6) & (time < 35e-6)] = VDD
     reset_n[time > 43e-6] = VDD
-    rail = np.zeros_like(time)
-    events = {"rail_up": 12e-6, "droop": 24e-6, "recover_low": 27e-6, "recover_high": 36e-6, "end": 50e-6}
-    return time, rail, reset_n, events
+    events = {"rail_up": 12e-6, "droop": 24e-6, "recover_high": 36e-6, "end": 50e-6}
+    return time, reset_n, events
 
 
 def test_monitor_works_in_order():
-    time, rail, reset_n, events = monitor_case()
-    assert measure.monitor_works(time, rail, reset_n, VDD, events) == 1
+    time, reset_n, events = monitor_case()
+    assert measure.monitor_works(time, reset_n, VDD, events) == 1
 
 
 def test_monitor_fails_on_release_between_thresholds():
-    time, rail, reset_n, events = monitor_case(release_early=True)
-    assert measure.monitor_works(time, rail, reset_n, VDD, events) == 0
+    time, reset_n, events = monitor_case(release_early=True)
+    assert measure.monitor_works(time, reset_n, VDD, events) == 0
 
 
 def notch_filter(zero_shift):
