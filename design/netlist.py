@@ -77,19 +77,25 @@ def fraction_shape(target_ff, unit_side):
 
 
 def capacitor_instances(units, unit_w, unit_l, unit_actual):
-    """Whole unit instances plus at most one fractional instance, ratio exact to 0.1%."""
+    """Whole unit instances plus one or two equal fractional instances, ratio exact to 0.1%."""
     minimum = mim_ff(MIM_MIN_SIDE_UM, MIM_MIN_SIDE_UM) / unit_actual
+    if units < minimum:
+        raise ValueError(f"capacitor of {units:.4f} units is below the smallest plate "
+                         f"({minimum:.4f} units of {unit_actual:.1f} fF)")
     whole = int(math.floor(units + 1e-6))
     fraction = units - whole
+    pieces = 1
     if fraction < 1e-6:
         fraction = 0.0
-    elif fraction < minimum:
-        # Fold a sliver into one larger instance to keep it above the minimum plate size.
+    elif fraction < minimum and whole:
+        # Share a sliver and one whole unit between two pieces, so that each stays
+        # above the smallest plate and still fits a unit cell.
         whole -= 1
         fraction += 1.0
+        pieces = 2
     shapes = [(unit_w, unit_l)] * whole
     if fraction:
-        shapes.append(fraction_shape(fraction * unit_actual, unit_l))
+        shapes += [fraction_shape(fraction / pieces * unit_actual, unit_l)] * pieces
     built = sum(mim_ff(w, l) for w, l in shapes) / unit_actual
     if abs(built / units - 1) > RATIO_TOLERANCE:
         raise ValueError(f"capacitor of {units:.4f} units built as {built:.4f}")

@@ -615,12 +615,16 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description="Synthesise the ACF biquad capacitors from a target.")
     parser.add_argument("--target", default=str(DEFAULT_TARGET))
     parser.add_argument("--json", default=None)
-    parser.add_argument("--spice", default=str(DEFAULT_SPICE))
+    parser.add_argument("--spice", default=None,
+                        help="SPICE include to write; the product netlist is written by default only for the default target")
     args = parser.parse_args(argv)
+    spice = args.spice
+    if spice is None and Path(args.target).resolve() == Path(DEFAULT_TARGET).resolve():
+        spice = str(DEFAULT_SPICE)
     try:
         target = load_target(args.target)
-        result = run(target, args.spice, args.json)
-    except (TargetError, NetworkError) as error:
+        result = run(target, spice, args.json)
+    except (TargetError, NetworkError, ValueError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 2
     return 3 if result["budget_misses"] else 0

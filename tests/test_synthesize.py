@@ -343,3 +343,45 @@ def test_bad_target(case, message, tmp_path, capsys):
     assert completed.returncode != 0
     assert message in completed.stderr
     assert not spice_path.exists()
+
+
+# Capacitor shapes and the product netlist
+
+def test_high_q_target_shapes_every_capacitor(tmp_path, capsys):
+    json_path = tmp_path / "high_q.json"
+    spice_path = tmp_path / "high_q.spice"
+    completed = subprocess.run(
+        [sys.executable, str(ROOT / "design" / "synthesize.py"), "--target", str(CASES / "high_q_notch.toml"),
+         "--json", str(json_path), "--spice", str(spice_path)], capture_output=True, text=True, check=False)
+    assert completed.returncode == 0, completed.stderr
+    data = json.loads(json_path.read_text())
+    unit_side = data["capacitors"][0]["instances"]["shapes"][0][0]
+    for cap in data["capacitors"]:
+        instances = cap["instances"]
+        assert instances["built_units"] == pytest.approx(cap["units"], rel=1e-3)
+        assert all(w <= unit_side + 1e-9 and l <= unit_side + 1e-9 for w, l in instances["shapes"])
+    split = [cap for cap in data["capacitors"] if 1 < cap["instances"]["fraction"] < 2]
+    report(capsys, f"high-Q notch: {len(split)} capacitors with a sliver shared between two pieces")
+    assert split
+    lines = spice_path.read_text().splitlines()
+    assert sum(" sky130_fd_pr__cap_mim_m3_1 " in line for line in lines if line.startswith("xc")) == sum(
+        len(cap["instances"]["shapes"]) for cap in data["capacitors"])
+
+
+def test_trial_target_leaves_product_netlist(tmp_path, capsys):
+    product = ROOT / "netlist" / "biquad_network.spice"
+    before = product.read_text()
+    completed = subprocess.run(
+        [sys.executable, str(ROOT / "design" / "synthesize.py"), "--target", str(CASES / "high_q_notch.toml"),
+         "--json", str(tmp_path / "trial.json")], capture_output=True, text=True, check=False)
+    report(capsys, f"trial target: exit {completed.returncode}")
+    assert completed.returncode == 0, completed.stderr
+    assert "biquad_network.spice" not in completed.stdout
+    assert product.read_text() == before
+
+
+def test_capacitor_below_smallest_plate():
+    sys.path.insert(0, str(ROOT / "design"))
+    import netlist
+    with pytest.raises(ValueError, match="below the smallest plate"):
+        netlist.capacitor_instances(0.02, 9.85, 9.85, 200.0)
