@@ -43,9 +43,23 @@ review: rtl
 test:
 	$(PYTHON) -m pytest -q tests
 
-# the test command: unit tests, then the whole sign-off
-check: design rtl test
-	signoff run $(CONFIG)
+# drawn biquad core
+.PHONY: layout pex
+KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
+
+layout: design
+	$(KLAYOUT_PYTHON) layout/biquad_core.py
+	$(PYTHON) scripts/lvs_schematic.py
+
+pex: layout
+	signoff extract signoff/biquad_core.toml biquad_core
+	$(PYTHON) -m pytest -q -s tests/test_phase_coupling.py
+
+# the test command: unit tests, then the whole sign-off of every configuration
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
+check: design rtl pex test
+	status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
 
 clean:
 	rm -rf build

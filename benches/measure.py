@@ -201,7 +201,7 @@ def _events(text):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("bench", choices=["monitor", "droop", "ripple", "threshold", "notch"])
+    parser.add_argument("bench", choices=["monitor", "droop", "ripple", "threshold", "notch", "core"])
     parser.add_argument("--data", default=None, help="wrdata file (default BENCH.dat in SIGNOFF_DIR)")
     parser.add_argument("--events", default="", help="name=seconds,... of the bench's stimulus")
     args = parser.parse_args(argv)
@@ -226,10 +226,11 @@ def main(argv=None):
             columns = read_wrdata(data, ["v(vrail)", "v(reset_n)"])
             value = trip_voltage(columns["time"], columns["v(vrail)"], columns["v(reset_n)"], vdd, events["ramp"])
             print(f"trip_v = {value:.5f}")
-        elif args.bench == "notch":
-            columns = read_wrdata(data, ["v(xdut.v3)", "v(xdut.fire)"])
-            instants = crossings(columns["time"], columns["v(xdut.fire)"], vdd / 2, +1)
-            values = sample(columns["time"], columns["v(xdut.v3)"], instants)
+        elif args.bench in ("notch", "core"):
+            output, fire = ("v(xdut.v3)", "v(xdut.fire)") if args.bench == "notch" else ("v(v3)", "v(fire)")
+            columns = read_wrdata(data, [output, fire])
+            instants = crossings(columns["time"], columns[fire], vdd / 2, +1)
+            values = sample(columns["time"], columns[output], instants)
             value = attenuation_db(
                 instants, values,
                 [(events["dc1_start"], events["dc1_stop"], events["dc1_v"]), (events["dc2_start"], events["dc2_stop"], events["dc2_v"])],

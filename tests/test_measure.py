@@ -216,3 +216,35 @@ def test_command_line_fails_without_data(tmp_path, monkeypatch):
     with pytest.raises(SystemExit) as stop:
         measure.main(["droop", "--events", "droop=1e-6"])
     assert "no such file" in str(stop.value)
+
+
+def write_core_run(path, sine_gain):
+    time = np.arange(0, 20e-6, 2e-9)
+    fire = np.where((time % 100e-9) >= 50e-9, 1.8, 0.0)
+    level = np.where(time < 5e-6, 0.0, 0.03)
+    v3 = 0.6 - 4 * level
+    sine = time >= 8e-6
+    v3[sine] = 0.6 - 4 * 0.03 + sine_gain * 0.02 * np.sin(2 * np.pi * 1e6 * time[sine])
+    rows = "\n".join(f" {t:.9e} {v:.9e} {f:.3e}" for t, v, f in zip(time, v3, fire))
+    path.write_text(" time v(v3) v(fire)\n" + rows + "\n")
+
+
+@pytest.mark.parametrize("sine_gain, expected", [(0.04, 40.0), (0.4, 20.0)])
+def test_core_command_known_answer(tmp_path, monkeypatch, capsys, sine_gain, expected):
+    write_core_run(tmp_path / "core.dat", sine_gain)
+    monkeypatch.setenv("SIGNOFF_VDD", "1.8")
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    measure.main(["core", "--events", "dc1_start=3e-6,dc1_stop=5e-6,dc1_v=0,dc2_start=6e-6,dc2_stop=8e-6,dc2_v=0.03,"
+                  "sine_start=10e-6,sine_stop=18e-6,sine_amplitude=0.02"])
+    printed = capsys.readouterr().out
+    value = float(printed.split("attenuation_db =")[1])
+    assert value == pytest.approx(expected, abs=0.05)
+
+
+def test_core_command_fails_on_notch_columns(tmp_path, monkeypatch):
+    (tmp_path / "core.dat").write_text(" time v(xdut.v3) v(xdut.fire)\n 0 0.6 0\n 1e-9 0.6 1.8\n")
+    monkeypatch.setenv("SIGNOFF_VDD", "1.8")
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    with pytest.raises(SystemExit) as stop:
+        measure.main(["core", "--events", "dc1_start=0"])
+    assert "no column v(v3)" in str(stop.value)

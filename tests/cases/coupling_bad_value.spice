@@ -1,0 +1,4 @@
+* A capacitor whose value is not a number
+.subckt core sum1 p1e p1eb vss
+C0 sum1 p1e 0..3fF
+.ends
