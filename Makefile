@@ -53,6 +53,7 @@ layout: design
 
 pex: layout
 	signoff extract signoff/biquad_core.toml biquad_core
+	$(PYTHON) scripts/merge_fingers.py build/extracted/biquad_core.spice build/extracted/biquad_core_merged.spice
 	$(PYTHON) -m pytest -q -s tests/test_phase_coupling.py
 
 # the test command: unit tests, then the whole sign-off of every configuration
