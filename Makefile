@@ -6,6 +6,8 @@ CONFIG := signoff/nag_droop.toml
 TYPICAL := tt_027C_1v80
 CORNERS := tt_027C_1v80 ss_n40C_1v62 ff_125C_1v98
 MONITOR_BENCHES := monitor droop ripple notch current
+comma := ,
+space := $(subst ,, )
 
 .PHONY: all design rtl typ corners mc review test check clean
 
@@ -21,20 +23,19 @@ build/rtl/reset_hold.vvp: rtl/reset_hold.sv
 	mkdir -p build/rtl
 	iverilog -g2012 -o $@ $<
 
-# whole monitor at typical
+# whole monitor at typical, schematic core
 typ: rtl
-	signoff sim $(CONFIG) droop --corner $(TYPICAL)
-	signoff sim $(CONFIG) ripple --corner $(TYPICAL)
+	signoff sim $(CONFIG) droop ripple --corner $(TYPICAL) --schematic -j 2
 
-corners: rtl
-	for corner in $(CORNERS); do \
-	  for bench in $(MONITOR_BENCHES) settling loop startup; do \
-	    signoff sim $(CONFIG) $$bench --corner $$corner || exit 1; \
-	  done; \
-	done
+# every bench at every corner, drawn core extracted, no mismatch
+corners: rtl pex
+	signoff sim $(CONFIG) $(MONITOR_BENCHES) threshold settling loop startup --corner $(subst $(space),$(comma),$(CORNERS)) \
+	  --samples 0 -j 8 --out build/corners
 
-mc: rtl
-	signoff sim $(CONFIG) threshold --corner $(TYPICAL) --samples 20
+# threshold over 20 mismatch samples at every corner, notch over 20 at typical
+mc: rtl pex
+	signoff sim benches/mismatch.toml threshold --corner $(subst $(space),$(comma),$(CORNERS)) --samples 20 -j 8 --out build/mc/threshold
+	signoff sim benches/mismatch.toml notch --corner $(TYPICAL) --samples 20 -j 8 --out build/mc/notch
 
 # design-review variants on patched copies
 review: rtl
@@ -52,7 +53,7 @@ layout: design
 	$(PYTHON) scripts/lvs_schematic.py
 
 pex: layout
-	signoff extract signoff/biquad_core.toml biquad_core
+	signoff extract -D core_netlist= signoff/biquad_core.toml biquad_core
 	$(PYTHON) scripts/merge_fingers.py build/extracted/biquad_core.spice build/extracted/biquad_core_merged.spice
 	$(PYTHON) -m pytest -q -s tests/test_phase_coupling.py
 

@@ -7,18 +7,19 @@ vpor por_in 0 pwl(0 0 1.5u 0 1.51u {vdd})
 rpor por_in por_n 1k
 
 * rail
-* Released at 1.20 V, stepped to 1.125 V at 9 us, then falling at 2 mV/us from 10 us.
-vrail vrail_in 0 pwl(0 1.2 9u 1.2 9.1u 1.125 10u 1.125 38u 1.069)
+* Released at 1.20 V (reset_n rises by 8.05 us at every corner), stepped to 1.12 V
+* at 8.5 us, then falling at 2 mV/us from 9 us.
+vrail vrail_in 0 pwl(0 1.2 8.5u 1.2 8.6u 1.12 9u 1.12 37u 1.064)
 
 * end of run
 * The run stops once reset_n falls after the ramp has started.
-btrip tripped 0 v={(time > 10u && v(reset_n) < 0.5*vdd) ? 1 : 0}
+btrip tripped 0 v={(time > 9u && v(reset_n) < 0.5*vdd) ? 1 : 0}
 
 .options reltol=1e-3 method=gear
 .save v(vrail) v(reset_n) v(tripped)
 .control
 stop when v(tripped) > 0.5
-tran 1n 38u
+tran 1n 37u
 set wr_singlescale
 set wr_vecnames
 wrdata threshold.dat v(vrail) v(reset_n)

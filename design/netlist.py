@@ -55,8 +55,13 @@ def channel_ff(wn, wp):
     return COX_FF_PER_UM2 * SWITCH_LENGTH_UM * (wn + wp)
 
 
-def fraction_shape(target_ff, unit_side):
-    """Pick w and l on the layout grid for target_ff, inside the unit cell where it fits.
+def edge_ff(w, l, edge_ff_per_um):
+    return edge_ff_per_um * 2 * (w + l)
+
+
+def fraction_shape(target_ff, unit_side, edge_ff_per_um=0.0):
+    """Pick w and l on the layout grid for target_ff, device and plate edge together,
+    inside the unit cell where it fits.
 
     Among shapes within 0.01% of the target the squarest is taken.
     """
@@ -65,10 +70,12 @@ def fraction_shape(target_ff, unit_side):
     steps = int(round((limit - MIM_MIN_SIDE_UM) / LAYOUT_GRID_UM))
     for step in range(steps + 1):
         l = MIM_MIN_SIDE_UM + step * LAYOUT_GRID_UM
-        w = snap(target_ff / (MIM_FF_PER_UM2 * (l + MIM_DW_UM)) - MIM_DW_UM)
+        w = snap((target_ff - MIM_FF_PER_UM2 * MIM_DW_UM * (l + MIM_DW_UM) - 2 * edge_ff_per_um * l)
+                 / (MIM_FF_PER_UM2 * (l + MIM_DW_UM) + 2 * edge_ff_per_um))
         if w < MIM_MIN_SIDE_UM or w > limit + 1e-9:
             continue
-        candidates.append((abs(mim_ff(w, l) / target_ff - 1), abs(w - l), w, l))
+        built = mim_ff(w, l) + edge_ff(w, l, edge_ff_per_um)
+        candidates.append((abs(built / target_ff - 1), abs(w - l), w, l))
     if not candidates:
         raise ValueError(f"no capacitor shape for {target_ff:.2f} fF")
     close = [item for item in candidates if item[0] < 1e-4]
@@ -76,18 +83,34 @@ def fraction_shape(target_ff, unit_side):
     return w, l
 
 
-def capacitor_instances(units, unit_w, unit_l, unit_actual):
-    """Whole unit instances plus one or two equal fractional instances, ratio exact to 0.1%."""
-    minimum = mim_ff(MIM_MIN_SIDE_UM, MIM_MIN_SIDE_UM) / unit_actual
-    if units < minimum:
+def capacitor_instances(units, unit_w, unit_l, unit_actual, edge_ff_per_um=0.0, parallel_ff=0.0):
+    """Whole unit instances plus one or two equal fractional instances, ratio exact to 0.1%.
+
+    Every piece carries a plate-to-plate fringe in proportion to its capm perimeter on top
+    of the device, and parallel_ff of routing may lie across the whole capacitor. The
+    fractional pieces are sized so that devices, fringe and routing together keep the
+    capacitor in proportion to a unit with its own fringe.
+    """
+    if edge_ff_per_um < 0 or parallel_ff < 0:
+        raise ValueError(f"plate edge ({edge_ff_per_um} fF/um) and parallel routing ({parallel_ff} fF) "
+                         "must not be negative")
+    unit_total = unit_actual + edge_ff(unit_w, unit_l, edge_ff_per_um)
+    smallest = (mim_ff(MIM_MIN_SIDE_UM, MIM_MIN_SIDE_UM)
+                + edge_ff(MIM_MIN_SIDE_UM, MIM_MIN_SIDE_UM, edge_ff_per_um))
+    if units * unit_total - parallel_ff < smallest:
         raise ValueError(f"capacitor of {units:.4f} units is below the smallest plate "
-                         f"({minimum:.4f} units of {unit_actual:.1f} fF)")
+                         f"({smallest / unit_total:.4f} units of {unit_total:.1f} fF with "
+                         f"{parallel_ff:.1f} fF of routing)")
     whole = int(math.floor(units + 1e-6))
     fraction = units - whole
     pieces = 1
     if fraction < 1e-6:
         fraction = 0.0
-    elif fraction < minimum and whole:
+    # Routing across a whole number of units is taken out of a unit made fractional.
+    if parallel_ff > 0 and not fraction:
+        whole -= 1
+        fraction += 1.0
+    if fraction and fraction * unit_total - parallel_ff < smallest and whole:
         # Share a sliver and one whole unit between two pieces, so that each stays
         # above the smallest plate and still fits a unit cell.
         whole -= 1
@@ -95,11 +118,23 @@ def capacitor_instances(units, unit_w, unit_l, unit_actual):
         pieces = 2
     shapes = [(unit_w, unit_l)] * whole
     if fraction:
-        shapes += [fraction_shape(fraction / pieces * unit_actual, unit_l)] * pieces
-    built = sum(mim_ff(w, l) for w, l in shapes) / unit_actual
+        piece_ff = (fraction * unit_total - parallel_ff) / pieces
+        shapes += [fraction_shape(piece_ff, unit_l, edge_ff_per_um)] * pieces
+    device = sum(mim_ff(w, l) for w, l in shapes)
+    edge = sum(edge_ff(w, l, edge_ff_per_um) for w, l in shapes)
+    built = (device + edge + parallel_ff) / unit_total
     if abs(built / units - 1) > RATIO_TOLERANCE:
         raise ValueError(f"capacitor of {units:.4f} units built as {built:.4f}")
-    return {"units": whole, "fraction": fraction, "shapes": shapes, "built_units": built}
+    return {"units": whole, "fraction": fraction, "shapes": shapes, "built_units": built,
+            "device_ff": device, "edge_ff": edge, "parallel_ff": parallel_ff}
+
+
+def feedback_wire(cap, parasitics):
+    """Estimated routing from a summing node to its own op-amp output, across cap."""
+    for number, summing in enumerate(SUMMING, start=1):
+        if cap.plates == ((OUTPUT_OF[summing],) * 2, (summing,) * 2):
+            return parasitics[f"feedback_wire{number}_ff"]
+    return 0.0
 
 
 def build(caps, settings, source="design/target.toml"):
@@ -110,8 +145,15 @@ def build(caps, settings, source="design/target.toml"):
 
     # Lay out the capacitors and their switches
     instances, plate_nodes, switches = {}, {}, []
+    wired = set()
     for cap in caps:
-        instances[cap.name] = capacitor_instances(cap.value, side, side, unit_actual)
+        # Take the feedback routing out of one capacitor only, if several are in parallel.
+        parallel = feedback_wire(cap, parasitics)
+        if cap.plates in wired:
+            parallel = 0.0
+        wired.add(cap.plates)
+        instances[cap.name] = capacitor_instances(cap.value, side, side, unit_actual,
+                                                  parasitics["plate_edge_ff_per_um"], parallel)
         value_ff = cap.value * unit_ff
         nodes = []
         for plate, suffix in ((0, "bot"), (1, "top")):
@@ -205,9 +247,20 @@ def spice_text(caps, instances, plate_nodes, switches, parasitics, unit_ff, side
     lines += [
         "",
         "* estimated wire load",
-        "* Routing over the capacitor array to each op-amp input, an estimate until the core is drawn.",
+        "* Routing over the capacitor array to each op-amp input and to its output, and the",
+        "* plate edge fringe of each capacitor's pieces, as the extracted core has them.",
         f"cwire_sum1 sum1 vss {parasitics['wire_ff']:.1f}f",
         f"cwire_sum2 sum2 vss {parasitics['wire_ff']:.1f}f",
+    ]
+    for number, summing in enumerate(SUMMING, start=1):
+        value = parasitics[f"feedback_wire{number}_ff"]
+        if value > 0:
+            lines.append(f"cwire_{summing}_{OUTPUT_OF[summing]} {summing} {OUTPUT_OF[summing]} {value:.2f}f")
+    for cap in caps:
+        bottom, top = plate_nodes[cap.name]
+        if instances[cap.name]["edge_ff"] > 0:
+            lines.append(f"cedge_{cap.name.lower()} {top} {bottom} {instances[cap.name]['edge_ff']:.2f}f")
+    lines += [
         ".ends biquad_network",
         "",
     ]

@@ -28,8 +28,11 @@ DEFAULTS = {
     "switch": {"r_on_ohm": 5700.0, "r_on_fast_ohm": 1400.0, "wn_ref": 1.0, "wp_ref": 2.0,
                "tau_ns": 2.0, "wn_min": 0.42, "grid_um": 0.05},
     "parasitics": {"opamp_input_ff": 100.0, "wire_ff": 15.0, "top_plate_fraction": 0.01,
-                   "clear_wn": 2.0, "clear_wp": 4.0},
+                   "clear_wn": 2.0, "clear_wp": 4.0, "plate_edge_ff_per_um": 0.0,
+                   "feedback_wire1_ff": 0.0, "feedback_wire2_ff": 0.0},
 }
+# Keys that a target must give once it has the section, because they move the capacitor ratios
+REQUIRED = {"parasitics": ("plate_edge_ff_per_um", "feedback_wire1_ff", "feedback_wire2_ff")}
 BUDGET_KEYS = ("total_units", "spread", "switched_input_pf", "beta_transfer")
 FILTER_KEYS = {
     "lowpass_notch": ("notch_hz", "pole_hz", "pole_q", "dc_gain", "sample_hz"),
@@ -159,6 +162,9 @@ def load_target(path):
         unknown = set(given) - set(defaults)
         if unknown:
             raise TargetError(f"{path.name} [{section}]: unknown key(s) {', '.join(sorted(unknown))}")
+        if section in data:
+            for key in REQUIRED.get(section, ()):
+                _number(given, key, f"{path.name} [{section}]")
         settings[section] = {key: _number(given, key, f"{path.name} [{section}]") if key in given else value
                              for key, value in defaults.items()}
     budget = {}
@@ -168,6 +174,9 @@ def load_target(path):
         if unknown:
             raise TargetError(f"{path.name} [budget]: unknown key(s) {', '.join(sorted(unknown))}")
         budget = {key: _number(given, key, f"{path.name} [budget]") for key in given}
+    for key in REQUIRED["parasitics"]:
+        if settings["parasitics"][key] < 0:
+            raise TargetError(f"{path.name} [parasitics]: '{key}' must not be negative")
     return Target(numerator, denominator, sample_hz, notch_hz, settings, budget, str(path))
 
 

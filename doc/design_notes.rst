@@ -101,6 +101,23 @@ Clock phases overlapping
    stages (L = 0.95 um for the early-phase lead, 1.3 um in the feedback) and
    two long-channel stages at the head of the fire path fixed both.
 
+Notch lost in the extracted core
+   The extracted core notched 40.0, 32.4 and 39.9 dB at tt, ss and ff,
+   against 46.6, 37.2 and 46.2 dB on the schematic. With the extracted
+   parasitics added one at a time to the schematic core at tt, the
+   capacitors' own extra capacitance cost most of it. Routing of 4.7 fF from sum1 to out1 and 2.4 fF from sum2
+   to out2 lies across D and B (41.5 dB alone), and every piece has a fringe
+   between its plates of 0.22 fF per um of capm perimeter (44.4 dB alone),
+   which is larger in proportion on a small fractional piece. The extra
+   summing-node wiring and the small couplings onto the summing nodes cost
+   0.2 and 0.7 dB. The synthesis now sizes the fractional pieces so that
+   devices, fringe and routing together keep every ratio
+   (plate_edge_ff_per_um, feedback_wire1_ff and feedback_wire2_ff in the
+   target), and the network carries both as estimated loads. The extracted
+   core now notches 44.1, 34.5 and 44.5 dB at tt, ss and ff. The schematic
+   core with the new loads gives 46.3 dB at tt and 37.2 dB at ss, so the ss
+   shortfall against 40 dB is not set by the layout.
+
 Simulation time
 ---------------
 

@@ -277,19 +277,32 @@ def test_generated_netlist(design, tmp_path, capsys):
             in lines)
     assert not any(re.search(r"\bm\s*=", line) for line in lines if not line.startswith("*"))
 
-    # Count instances per capacitor and their total size
+    # Count instances per capacitor and their total size, plate edge fringe included
+    edge = target.settings["parasitics"]["plate_edge_ff_per_um"]
+    assert edge > 0
+    unit = 2.0 * (9.85 + 0.15) ** 2 + edge * 4 * 9.85
+    wires = {("sum1", "out1"): target.settings["parasitics"]["feedback_wire1_ff"],
+             ("sum2", "out2"): target.settings["parasitics"]["feedback_wire2_ff"]}
+    assert all(value > 0 for value in wires.values())
+    for (summing, output), value in wires.items():
+        assert f"cwire_{summing}_{output} {summing} {output} {value:.2f}f" in lines
     for cap in result["capacitors"]:
         instances = [line for line in lines if line.startswith(f"xc{cap['name'].lower()}_")]
         expected = cap["instances"]["units"] + (1 if cap["instances"]["fraction"] else 0)
         assert len(instances) == expected, cap["name"]
-        size = 0.0
+        size = fringe = 0.0
         for line in instances:
             w = float(re.search(r"w=([\d.]+)", line).group(1))
             l = float(re.search(r"l=([\d.]+)", line).group(1))
             size += 2.0 * (w + 0.15) * (l + 0.15)
-        unit = 2.0 * (9.85 + 0.15) ** 2
-        assert size / unit == pytest.approx(cap["units"], rel=1e-3), cap["name"]
-        report(capsys, f"{cap['name']}: {len(instances)} instances, {size:.1f} fF")
+            fringe += edge * 2 * (w + l)
+        bottom, top = cap["netlist_nodes"]
+        load = [line for line in lines if line.startswith(f"cedge_{cap['name'].lower()} ")]
+        assert load == [f"cedge_{cap['name'].lower()} {top} {bottom} {fringe:.2f}f"], cap["name"]
+        parallel = wires.get((top, bottom), 0.0)
+        assert cap["instances"]["parallel_ff"] == parallel, cap["name"]
+        assert (size + fringe + parallel) / unit == pytest.approx(cap["units"], rel=1e-3), cap["name"]
+        report(capsys, f"{cap['name']}: {len(instances)} instances, {size:.1f} fF and {fringe:.1f} fF of plate edge")
 
     # Every switch is a tgate within its time constant
     switches = [line for line in lines if line.startswith("xsw_")]
@@ -332,6 +345,10 @@ def test_rounded_coefficients(capsys):
     ("non_numeric.toml", "'pole_hz' must be a number"),
     ("non_numeric_list.toml", "'numerator' must be a number"),
     ("garbled.toml", "not valid TOML"),
+    ("missing_plate_edge.toml", "missing key 'plate_edge_ff_per_um'"),
+    ("non_numeric_plate_edge.toml", "'plate_edge_ff_per_um' must be a number"),
+    ("negative_plate_edge.toml", "'plate_edge_ff_per_um' must not be negative"),
+    ("missing_feedback_wire.toml", "missing key 'feedback_wire2_ff'"),
     ("does_not_exist.toml", "no such target file"),
 ])
 def test_bad_target(case, message, tmp_path, capsys):
@@ -385,3 +402,35 @@ def test_capacitor_below_smallest_plate():
     import netlist
     with pytest.raises(ValueError, match="below the smallest plate"):
         netlist.capacitor_instances(0.02, 9.85, 9.85, 200.0)
+
+
+def test_fraction_sized_for_plate_edge_and_routing(capsys):
+    sys.path.insert(0, str(ROOT / "design"))
+    import netlist
+
+    # Known answer: half of a 208.67 fF unit, about 6.0 fF of it the piece's own edge
+    record = netlist.capacitor_instances(1.5, 9.85, 9.85, 200.0, 0.22)
+    w, l = record["shapes"][-1]
+    device = netlist.mim_ff(w, l)
+    report(capsys, f"1.5 units at 0.22 fF/um: fraction {w:.3f} x {l:.3f} um, device {device:.2f} fF")
+    assert len(record["shapes"]) == 2
+    assert device == pytest.approx(98.30, rel=2e-3)
+    assert record["edge_ff"] == pytest.approx(0.22 * 2 * (9.85 + 9.85 + w + l))
+    assert record["built_units"] == pytest.approx(1.5, rel=1e-3)
+
+    # Known answer with 4.7 fF of routing across the capacitor, and across whole units
+    routed = netlist.capacitor_instances(1.5, 9.85, 9.85, 200.0, 0.22, 4.7)
+    assert netlist.mim_ff(*routed["shapes"][-1]) == pytest.approx(93.75, rel=2e-3)
+    assert routed["built_units"] == pytest.approx(1.5, rel=1e-3)
+    whole = netlist.capacitor_instances(2.0, 9.85, 9.85, 200.0, 0.22, 4.7)
+    assert len(whole["shapes"]) == 2 and whole["units"] == 1
+    assert netlist.mim_ff(*whole["shapes"][-1]) == pytest.approx(195.4, rel=2e-3)
+
+    # Check the plain ratio without the fringe and refuse a negative one
+    plain = netlist.capacitor_instances(1.5, 9.85, 9.85, 200.0)
+    assert netlist.mim_ff(*plain["shapes"][-1]) == pytest.approx(100.0, rel=2e-3)
+    assert plain["edge_ff"] == 0.0
+    with pytest.raises(ValueError, match="must not be negative"):
+        netlist.capacitor_instances(1.5, 9.85, 9.85, 200.0, -0.22)
+    with pytest.raises(ValueError, match="must not be negative"):
+        netlist.capacitor_instances(1.5, 9.85, 9.85, 200.0, 0.22, -4.7)

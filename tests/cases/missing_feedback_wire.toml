@@ -1,0 +1,13 @@
+# Lowpass notch whose parasitics leave out the OA2 feedback routing
+
+[filter]
+response = "lowpass_notch"
+notch_hz = 1.0e6
+pole_hz = 650.0e3
+pole_q = 0.85
+dc_gain = -4.0
+sample_hz = 10.0e6
+
+[parasitics]
+plate_edge_ff_per_um = 0.22
+feedback_wire1_ff = 4.7

@@ -1,0 +1,12 @@
+# Lowpass notch whose parasitics leave out the plate edge fringe
+
+[filter]
+response = "lowpass_notch"
+notch_hz = 1.0e6
+pole_hz = 650.0e3
+pole_q = 0.85
+dc_gain = -4.0
+sample_hz = 10.0e6
+
+[parasitics]
+wire_ff = 70.0
