@@ -101,6 +101,25 @@ Clock phases overlapping
    stages (L = 0.95 um for the early-phase lead, 1.3 um in the feedback) and
    two long-channel stages at the head of the fire path fixed both.
 
+Synthesis crash on a sliver
+   A valid high-Q target (pole Q 30, f_s / f_p 12.5, f_z / f_p 1.25) stopped
+   ``make design`` with a traceback, because a sliver under the smallest plate
+   was folded into one piece of 1.014 units, which fits no unit cell. Such a
+   sliver is now shared with one whole unit between two equal pieces, a value
+   below the smallest plate stops the tool with a message, and the product's
+   netlist is written only for the default target or an explicit ``--spice``.
+   The target is kept as ``tests/cases/high_q_notch.toml``.
+
+Layout rules met while drawing
+   The first op-amp cell failed LVS because each half of the input pair was
+   drawn as 40 fingers instead of 20. DRC then flagged via2 under the Miller
+   capacitor's capm and dummy gate contacts too close to p-diffusion. In the
+   core, Magic flagged a via4 over a capm contact, so the top-plate jumpers
+   leave out via3 under their via4, and a met3 branch off the vref ring beside
+   a dummy plate broke met3.3c, so vref reaches each op-amp input through met2.
+   Two transmission gates with touching boundaries fail Magic's nwell.1, so
+   the switches are placed at least 0.3 um apart.
+
 Notch lost in the extracted core
    The extracted core notched 40.0, 32.4 and 39.9 dB at tt, ss and ff,
    against 46.6, 37.2 and 46.2 dB on the schematic. With the extracted
@@ -117,6 +136,63 @@ Notch lost in the extracted core
    core now notches 44.1, 34.5 and 44.5 dB at tt, ss and ff. The schematic
    core with the new loads gives 46.3 dB at tt and 37.2 dB at ss, so the ss
    shortfall against 40 dB is not set by the layout.
+
+Drawn core
+----------
+
+``make layout`` draws ``biquad_core`` with ``layout/biquad_core.py`` from the
+capacitor list of ``make design``, and ``make pex`` extracts it with
+``signoff extract`` and checks its phase coupling. The core is 185 x 142 um
+(26,305 um^2). The capacitor array is a 4 x 4 grid of the synthesised pieces
+inside a ring of 20 dummy units whose plates are both tied to vref. The three
+fractional pieces take the centre slots, and the whole units of each capacitor
+sit on mirrored slots, so that every capacitor's centroid lies within 0.31 of a
+slot pitch of the array centre. Top plates are jumped on met5 to met4 tracks,
+and sum1 and sum2 run on met4 over the array. Bottom plates drop on met3 to met2
+tracks and leave the array on the left. The six top-plate switches sit in a row
+above the array with the early phases beside it, and the six bottom-plate
+switches sit in a column on the left with the late phases. Each phase rail runs
+beside its complement.
+
+The two op-amps are one cell (``layout/opamp.py``, 54.9 x 47.4 um). The input
+pair is two rows of ABBA fingers, the second row mirrored, with shorted dummy
+fingers at both ends and its own n-well tied to the tail. The mirror pair is
+interdigitated (AABBBBAA), and the op-amp sits in a p-tap guard ring tied to
+vss. The Miller capacitor and the nulling resistor are drawn beside the output
+stage.
+
+``signoff run signoff/biquad_core.toml`` finds no DRC error in the kit's
+KLayout deck or in Magic's full rules, and LVS matches. LVS reads a copy of the
+core's schematic that ``scripts/lvs_schematic.py`` writes into ``build/lvs``
+without the estimated wire capacitors, because the tool refuses ideal
+elements. The simulated schematics keep them.
+
+Net coupling from each phase minus its complement, read from the extracted
+netlist by ``tests/test_phase_coupling.py`` (``make pex``), stays far inside
+the 1 fF budget:
+
+========== ======== ======== ========= =========
+Net        p1 - p1b p2 - p2b p1e - p1eb p2e - p2eb
+========== ======== ======== ========= =========
+sum1       0.000    0.000    -0.054    0.000
+sum2       0.000    0.000    -0.023    0.000
+g_top      0.000    0.000    +0.035    +0.009
+c_top      0.000    0.000    +0.052    +0.037
+fa_top     0.000    0.000    +0.052    +0.037
+========== ======== ======== ========= =========
+
+The figures are in fF. The early phases couple only at the switches, where each
+gate line runs beside its complement.
+
+Magic extracts every finger as a device of its own, 246 MOS devices in the core
+against 60 in the schematic. The whole monitor then took about twice the CPU
+time per simulated microsecond (12.5 against 5.7 minutes for the notch bench at
+tt, both runs on a loaded machine). ``scripts/merge_fingers.py`` joins
+parallel fingers into nf devices with their junction areas summed and drops
+dummies whose four terminals are one net, and every extracted capacitance is
+kept. The configurations simulate that netlist (``extracted`` in both), and
+the sign-off checks that it matches the schematic. The notch bench reads
+40.316 dB on it against 40.309 dB on Magic's netlist, in half the time.
 
 Simulation time
 ---------------
