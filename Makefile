@@ -6,8 +6,10 @@ CONFIG := signoff/nag_droop.toml
 TYPICAL := tt_027C_1v80
 CORNERS := tt_027C_1v80 ss_n40C_1v62 ff_125C_1v98
 MONITOR_BENCHES := monitor droop ripple notch current
+PASSIVE_CROSSINGS := ss_n40C_1v62_rc_low,ff_125C_1v98_rc_high
+CROSSING_BENCHES := opamp_ac loop settling comparator clocks startup droop ripple
 
-.PHONY: all design rtl typ corners mc review test check clean
+.PHONY: all design rtl typ corners crossings mc review test check clean
 
 all: design rtl
 
@@ -32,6 +34,10 @@ corners: rtl
 	    signoff sim $(CONFIG) $$bench --corner $$corner || exit 1; \
 	  done; \
 	done
+
+# passives against transistors, outside the sign-off run
+crossings: rtl
+	signoff sim benches/crossings.toml $(CROSSING_BENCHES) --corner $(PASSIVE_CROSSINGS) -j 3
 
 mc: rtl
 	signoff sim $(CONFIG) threshold --corner $(TYPICAL) --samples 20

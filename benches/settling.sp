@@ -15,7 +15,6 @@ cref vref 0 100p
 vclk_source clk_in 0 pulse(0 {vdd} 50n 0.5n 0.5n 49.5n 100n)
 rclk clk_in clk 100
 xphases clk p1 p1b p2 p2b p1e p1eb p2e p2eb fire vdd 0 clock_phases
-cfire fire 0 30f
 
 * clear, released in phase 2 at 0.27 us
 vclr_source clr_in 0 pwl(0 {vdd} 0.27u {vdd} 0.2705u 0)
@@ -34,7 +33,11 @@ caa vin 0 8.3p
 * core and bias
 xbias ib1 ib2 bias_ok vdd 0 bias
 xcore vin out2 vref ib1 ib2 p1 p1b p2 p2b p1e p1eb p2e p2eb clr clrb vdd 0 biquad_core
-cload out2 0 20f
+
+* OA2's next stage, as in the monitor
+xstrongarm out2 vref fire outp outn vdd 0 strongarm
+xlatch outp outn below below_b vdd 0 sr_latch
+cwire_v3 out2 0 10f
 
 .control
 save vref p1 p2 p1e p2e xcore.out1 out2

@@ -101,6 +101,219 @@ Clock phases overlapping
    stages (L = 0.95 um for the early-phase lead, 1.3 um in the feedback) and
    two long-channel stages at the head of the fire path fixed both.
 
+Op-amp loads in the block benches
+---------------------------------
+
+OA2 drives V3, and V3 carries the 10 fF wire and the comparator with its
+1 kOhm and 1 pF input section. The ``loop`` and ``settling`` benches now load
+OA2 with that stage itself (``strongarm`` with its ``sr_latch``, inn at vref)
+and the wire, in place of the 20 fF that ``settling`` used before and nothing
+in ``loop``. In ``settling`` the comparator is clocked by ``fire`` of the
+clock generator, as in the monitor. In ``loop`` its clock is held at the level
+that it has in the phase under test (low in phase 1, high in phase 2). OA1
+drives only the network, so its load in both benches was already the real
+one.
+
+The table gives both benches before and after the change, each from
+``signoff sim signoff/nag_droop.toml loop --corner NAME`` and
+``signoff sim signoff/nag_droop.toml settling --corner NAME``.
+
+====================== ============= ============= ============= =============
+Figure                 tt before     tt after      ss after      ff after
+====================== ============= ============= ============= =============
+OA1 phase margin       85.5 deg      85.5 deg      90.2 deg      80.9 deg
+OA2 phase margin       79.3 deg      74.5 deg      75.4 deg      72.5 deg
+OA1 settling           27.0 ns       27.6 ns       35.4 ns       24.7 ns
+OA2 settling           29.6 ns       32.4 ns       35.6 ns       32.1 ns
+====================== ============= ============= ============= =============
+
+Before the change the ss figures were 90.2 deg, 80.0 deg, 35.4 ns and
+36.1 ns, and the ff figures 80.9 deg, 77.1 deg, 21.8 ns and 30.4 ns. OA1
+settles later at ff (21.8 to 24.7 ns) because C samples V3 in phase 1 while
+OA2 is still moving. Every row still holds at all three corners.
+
+Crossings of the ranges
+-----------------------
+
+The sign-off corners put the passives at the extreme that matches the
+transistors. The crossings run each block's shortest bench where the ranges
+cross. They live in ``benches/crossings.toml``, which includes the locked
+limits, so every binding row is judged at the crossing corners as well.
+``make crossings`` runs the two passives crossings. You run one bench at one
+crossing with ``signoff sim benches/crossings.toml BENCH --corner NAME``.
+
+===================== ======= ======= ====== ===============================
+Corner                Process Temp    Supply Passives
+===================== ======= ======= ====== ===============================
+ss_n40C_1v62          ss      -40 C   1.62 V high (the sign-off corner)
+ff_125C_1v62          ff      125 C   1.62 V low
+ss_n40C_1v62_rc_low   ss      -40 C   1.62 V low
+ff_125C_1v98_rc_high  ff      125 C   1.98 V high
+===================== ======= ======= ====== ===============================
+
+Every bench ran once at each corner. The droop and ripple figures at
+ss_n40C_1v62 are those of the sign-off run in the README.
+
+============================ ============ ============ ============ ============
+Figure                       ss -40 C     ff 125 C     ss -40 C     ff 125 C
+                             1.62 V       1.62 V       1.62 V, RC   1.98 V, RC
+                                                       low          high
+============================ ============ ============ ============ ============
+opamp_ac DC gain             63.6 dB      57.8 dB      64.1 dB      59.7 dB
+opamp_ac unity gain          136 MHz      238 MHz      213 MHz      199 MHz
+opamp_ac margin, beta 0.8    74.1 deg     58.3 deg     61.4 deg     71.8 deg
+opamp_ac offset              0.82 mV      -1.07 mV     0.68 mV      -0.52 mV
+opamp_ac supply current      0.32 mA      0.82 mA      0.50 mA      0.59 mA
+loop OA1 phase margin        90.2 deg     80.0 deg     82.7 deg     89.0 deg
+loop OA2 phase margin        75.4 deg     69.5 deg     70.5 deg     79.3 deg
+settling OA1                 35.4 ns      25.8 ns      29.4 ns      30.9 ns
+settling OA2                 35.6 ns      30.8 ns      45.4 ns      32.9 ns
+comparator decision, 1 mV    1.57 ns      0.68 ns      1.58 ns      0.52 ns
+comparator kickback          4.1 mV       14.3 mV      5.2 mV       17.3 mV
+clocks non-overlap           3.13 ns      2.76 ns      3.13 ns      2.02 ns
+clocks shorter phase         46.3 ns      47.1 ns      46.3 ns      47.9 ns
+clocks fire after p1         0.37 ns      0.43 ns      0.37 ns      0.31 ns
+startup ready                0 us         0 us         0 us         0 us
+startup bias current         8.2 uA       19.9 uA      12.9 uA      13.2 uA
+droop latency                0.744 us     0.644 us     0.644 us     0.744 us
+ripple false trips           0            0            0            0
+============================ ============ ============ ============ ============
+
+Every block works at every crossing, and every binding row holds except OA2
+settling at ss_n40C_1v62_rc_low (45.4 ns against 40 ns). The comparator
+offset reads 0.005 mV at every corner, which is the search step without
+mismatch, and its output stays latched through each clock.
+
+The fast and hot case at low supply is ff_125C_1v98 with the supply at
+1.62 V, since the passives of that corner are already low. Its op-amp rows
+are own rows of the sign-off run (``settling_opamp1_low_supply`` and the
+three like it) on ``settling`` and ``loop``, where they read 25.8 ns,
+30.8 ns, 80.0 deg and 69.5 deg.
+
+OA2 settling at ss, -40 C, 1.62 V with the passives low
+   OA2 does not enter the 0.1% band in the phase that follows the step to
+   about 1 V, and the figure is the end of the phase. The op-amp is not the
+   cause. Its DC gain at that corner is 64 dB at a 1 V output, and 63 dB
+   even at 1.2 V, its loop crossover is 66 MHz with 70 deg of margin, and a
+   wider current source and output device (1.5 times) left the figure at
+   45.4 ns. The run fails the same way at 1.8 V (44.9 ns) and at 27 C
+   (45.3 ns), so neither headroom nor bias current is the cause, and the
+   output moves at under 0.02 V/ns, far from slewing. The cause is the
+   transmission gates of the network. The 0.6/1.2 um gate measures 10 kOhm
+   at 0.6 V but 0.47 MOhm at 0.8 V and 1.2 MOhm at 0.9 V at ss, -40 C,
+   1.62 V, because the NMOS sees body effect and the PMOS too little gate
+   drive. In the failing phase the bottom plate of FA is still 28 mV from
+   V3 at the end of phase 1 and that of C 190 mV. With the passives high the
+   largest step happens to end at 1.1 V with FA's plate at 1.45 V, where the
+   PMOS conducts, so that corner passes at 35.6 ns, but C's plate is still
+   53 mV short there too. With low-threshold devices in the gate (a trial
+   copy of ``tgate`` only) the figure falls to 29.8 ns with the passives low
+   and 33.2 ns with them high. The switches are sized by ``make design``
+   from an on-resistance taken at 0.6 V only, so the mend belongs to the
+   switch or its sizing, over the 0.3 to 1.1 V range of the budget, and not
+   to the op-amp or the bias. In normal operation V3 stays near or below
+   vref, where the gates conduct. The step to 1 V needs a rail near 0.8 V,
+   far below the trip point.
+
+Start-up beyond the 10 us ramp
+------------------------------
+
+The locked start-up row ramps the supply in 10 us, and the bias is within
+its band before the ramp ends. The ``startup_stress`` bench adds three
+copies of the bias with both op-amps as its load, each on its own supply: a
+100 ns ramp, a 1 ms ramp, and a 10 us ramp followed by a dip to 1.0 V for
+5 us and back. ``benches/startup_measure.py`` takes the final bias current
+from the last 10 us of the run and prints two figures. ``ready_us`` is the
+worst time from the supply rising through 1.62 V (10 mV under the final
+supply where that is 1.62 V) to the bias within 5% of its final current for
+at least 1 us. ``ok_outside_us`` is the longest time, from the supply first
+rising through 1.62 V, that bias_ok is high while the bias is outside 5%.
+Both are own rows at ss_n40C_1v62 and ff_125C_1v98, from
+``signoff sim signoff/nag_droop.toml startup_stress --corner NAME``.
+
+========================== ============ ============
+Figure                     ss -40 C     ff 125 C
+                           1.62 V       1.98 V
+========================== ============ ============
+final bias current         8.20 uA      21.7 uA
+ready, 100 ns ramp         0.03 us      0.004 us
+ready, 1 ms ramp           0 us         57.1 us
+ready, after the dip       0 us         0.56 us
+bias_ok outside, 100 ns    0.013 us     0.004 us
+bias_ok outside, 1 ms      0 us         57.1 us
+bias_ok outside, dip       5.13 us      5.72 us
+bias in the dip at 1.0 V   3.99 uA      8.73 uA
+========================== ============ ============
+
+The start-up branch kicks on every ramp and after the dip, and the bias is
+back within 5% at most 0.56 us after the supply returns. Two faults remain
+in the bias and are not mended.
+
+The bias current depends on the supply. At ff, 125 C it is 19.8 uA at
+1.62 V, 8.7% under its value at 1.98 V, and it enters the 5% band only at
+1.73 V. On the 1 ms ramp that takes 57 us, so ``startup_stress_ready``
+fails at ff. At ss, -40 C the bias is within 5% from 1.45 V of supply.
+
+bias_ok tells that the core conducts, not that its current is right. It
+rises at 0.70 V of supply at ss with 0.19 uA in the core, stays high
+through the dip to 1.0 V with the bias at 49% (ss) and 40% (ff) of its
+final current, and stays high while the bias climbs from 1.62 V to 1.73 V
+at ff. ``startup_stress_flag`` therefore fails at both corners. The locked
+10 us ramp shows the same, with bias_ok high at 5 to 6 us and the bias in
+its band only at 8.4 to 9.3 us.
+
+Notch depth at ss
+-----------------
+
+The notch reads 38.8 dB at ss_n40C_1v62 against 46.1 dB at tt and 45.6 dB at
+ff. The ``notch_nodes`` bench is the notch bench with the whole notch path
+written out (the tap, both summing nodes, OA1's output, V3, the clock phases
+and the bottom plates of FA, C and G). Its script
+``benches/notch_residual.py`` fits the 1 MHz component of V3 at the
+comparator instant, and that of each node 1 ns before p1 falls, over the
+sine window, and refers each to the tap. The table comes from
+``signoff sim benches/crossings.toml notch_nodes --corner NAME`` at the
+three sign-off corners. The op-amp DC gain comes from ``opamp_ac`` in the
+same configuration, and the loop crossover from ``loop`` (case c).
+
+========================================== ============ ============ ============
+Figure                                     ss           tt           ff
+========================================== ============ ============ ============
+tap amplitude                              16.9 mV      20.3 mV      22.1 mV
+V3 residual at the comparator instant      1.05 mV      0.49 mV      0.52 mV
+V3 residual phase against the tap          -101 deg     -124 deg     -148 deg
+sum2 at the end of phase 1                 0.20 mV      0.15 mV      0.12 mV
+sum2 phase against the tap                 81 deg       82 deg       82 deg
+sum2 error as a lag of the tap             1.91 ns      1.20 ns      0.85 ns
+largest bottom-plate error                 8 uV         5 uV         20 uV
+OA2 loop crossover in phase 1              42 MHz       64 MHz       80 MHz
+early phase lead of p1                     2.43 ns      1.63 ns      1.33 ns
+fire after p1 falls                        0.51 ns      0.46 ns      0.44 ns
+op-amp DC gain                             63.6 dB      63.6 dB      57.3 dB
+========================================== ============ ============ ============
+
+Finite op-amp gain is not the cause, because the DC gain is the same at ss
+and tt and lowest at ff, where the notch is deep. Incomplete settling is not
+the cause either. At the end of every phase the bottom plates of FA, C and G
+are within 8 uV of the node they follow at ss, and OA1's summing node moves
+by 31 uV. V3 and OA1's output stay between 0.38 and 0.45 V, where the
+switches conduct well. Charge injection would follow the signal level and
+lie in phase with the tap, but the ss residual lies in quadrature with it,
+which marks a timing error.
+
+The tap reaches OA2 continuously through the unswitched I, while G is frozen
+when p1e falls and V3 is read when fire rises. OA2 tracks the tap through I
+with a lag set by its loop crossover, so its summing node is off at the end
+of phase 1 by the tap's slope times 1.9 ns at ss, against 1.2 ns at tt.
+Referred to V3 (divided by OA2's feedback factor of 0.33), that error alone
+gives 0.61 mV of the 1.05 mV at ss, in the same phase. The rest (0.44 mV) is
+in quadrature too and is consistent with the longer early-phase lead at ss,
+so the direct path sees the tap about 2.9 ns after G is frozen, against
+2.1 ns at tt. The notch at ss is therefore set by timing on the direct path,
+mostly OA2's slower tracking. A faster OA2 in phase 1 at ss or a shorter
+early-phase lead would deepen it. Neither is made, because the 40 dB row is
+a stretch aim.
+
 Simulation time
 ---------------
 

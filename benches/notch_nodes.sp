@@ -1,0 +1,25 @@
+nag-droop notch residual by node
+.include dut.inc
+
+* supplies and power-on reset
+vdd vdd 0 pwl(0 0 1u {vdd})
+vpor por_in 0 pwl(0 0 1.5u 0 1.51u {vdd})
+rpor por_in por_n 1k
+
+* rail
+* DC at 1.25 V, then 1.20 V from 11 us, then a 50 mV 1 MHz sine on 1.20 V
+* from 13.5 us. The rail stays above the release threshold throughout.
+vrail vrail_dc 0 pwl(0 1.25 11u 1.25 11.01u 1.2)
+vsine vrail_in vrail_dc sin(0 0.05 1meg 13.5u)
+
+.options reltol=1e-3 method=gear
+.save v(xdut.v3) v(xdut.fire) v(xdut.p1) v(xdut.p1e) v(xdut.p2) v(xdut.tap) v(xdut.xcore.sum1) v(xdut.xcore.sum2) v(xdut.xcore.out1) v(xdut.xcore.xnet.fa_bot) v(xdut.xcore.xnet.c_bot) v(xdut.xcore.xnet.g_bot)
+.control
+tran 1n 23.5u
+
+* Write the notch path for benches/notch_residual.py.
+set wr_singlescale
+set wr_vecnames
+wrdata notch_nodes.dat v(xdut.v3) v(xdut.fire) v(xdut.p1) v(xdut.p1e) v(xdut.p2) v(xdut.tap) v(xdut.xcore.sum1) v(xdut.xcore.sum2) v(xdut.xcore.out1) v(xdut.xcore.xnet.fa_bot) v(xdut.xcore.xnet.c_bot) v(xdut.xcore.xnet.g_bot)
+.endc
+.end
