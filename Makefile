@@ -8,8 +8,10 @@ CORNERS := tt_027C_1v80 ss_n40C_1v62 ff_125C_1v98
 MONITOR_BENCHES := monitor droop ripple notch current
 comma := ,
 space := $(subst ,, )
+PASSIVE_CROSSINGS := ss_n40C_1v62_rc_low,ff_125C_1v98_rc_high
+CROSSING_BENCHES := opamp_ac loop settling comparator clocks startup droop ripple
 
-.PHONY: all design rtl typ corners mc review test check clean
+.PHONY: all design rtl typ corners crossings mc review test check clean
 
 all: design rtl
 
@@ -36,6 +38,10 @@ corners: rtl pex
 mc: rtl pex
 	signoff sim benches/mismatch.toml threshold --corner $(subst $(space),$(comma),$(CORNERS)) --samples 20 -j 8 --out build/mc/threshold
 	signoff sim benches/mismatch.toml notch --corner $(TYPICAL) --samples 20 -j 8 --out build/mc/notch
+
+# passives against transistors, outside the sign-off run
+crossings: rtl
+	signoff sim benches/crossings.toml $(CROSSING_BENCHES) --corner $(PASSIVE_CROSSINGS) -j 3
 
 # design-review variants on patched copies
 review: rtl
