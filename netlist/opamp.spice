@@ -28,8 +28,11 @@ xrz out cz vss sky130_fd_pr__res_high_po w=1.41 l=6
 xcc cz x sky130_fd_pr__cap_mim_m3_1 w=17 l=17
 
 * wire loads (estimated)
-cw_tail tail vss 5f
-cw_x x vss 5f
-cw_d1 d1 vss 3f
-cw_out out vss 10f
+* Totals of each net in the extraction of the drawn op-amp. The tail carries the
+* pair's own n-well. x also couples 25 fF to cz, in parallel with the Miller capacitor.
+cw_tail tail vss 178f
+cw_x x vss 69f
+cw_x_cz x cz 25f
+cw_d1 d1 vss 63f
+cw_out out vss 45f
 .ends opamp
