@@ -3,10 +3,11 @@ Design review
 
 The plan was reviewed before any circuit was designed, by working concrete
 cases through it by hand. A second reading of the plan and the specification
-added two more cases (rows 11 and 12). Each finding below is kept with the
-test or run that now covers it and the result of that run. Results are from
+added two more cases (rows 11 and 12). A review of the first cut, rerun from a
+clean clone and read as netlists and waveforms, added rows 13 to 21. Each finding below is kept with the
+test or run that now covers it and the result of that run. Results of rows 1 to 12 are from
 schematic simulations from the sign-off run on commit 14b2316 unless the
-last column names another run. A finding whose test is not built yet is listed in ``signoff/pending``.
+last column names another run. Rows 13 to 21 name their own runs. A finding whose test is not built yet is listed in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -112,7 +113,9 @@ last column names another run. A finding whose test is not built yet is listed i
      - high
      - The drawn core gets a configuration of kind analog with DRC and LVS,
        and the threshold and notch benches then run on its extracted netlist.
-     - Not built yet (pending).
+     - ``signoff run signoff/biquad_core.toml``: no DRC error, LVS match,
+       ``core_notch`` met at every corner. Every whole-monitor row of
+       ``signoff/nag_droop.toml`` simulates the extracted core (README).
    * - 12
      - No row checks that release is 30 mV above trip. A mux stuck on the trip
        tap releases at 1.115 V and still passes every row.
@@ -121,3 +124,89 @@ last column names another run. A finding whose test is not built yet is listed i
        must stay low, and then to 1.145 V, where it must release. ``works``
        needs both.
      - ``monitor`` bench (works at tt, ss and ff).
+
+   * - 13
+     - OA2 drives the V3 wire and the comparator's 1 kOhm and 1 pF input
+       sections, but the ``loop`` bench left it unloaded and ``settling``
+       loaded it with 20 fF. With the comparator as its load the margin fell
+       from 79.3 to 74.5 degrees at tt.
+     - medium
+     - Both benches load OA2 with ``strongarm`` and ``sr_latch`` themselves
+       and the 10 fF V3 wire. OA1 drives only the network, which both
+       benches already held.
+     - ``loop`` and ``settling`` at every corner ({LOOP_SETTLING}).
+   * - 14
+     - The threshold ran its 20 samples at tt only, so a systematic shift at
+       ss or ff was never seen. A nominal 1.122 V at ss passes a plain 1.07
+       to 1.13 V row while its 3 sigma band does not.
+     - medium
+     - An own row holds the nominal threshold at ss and ff between 1.082 and
+       1.118 V (1.07 V plus and 1.13 V minus the 11.7 mV 3 sigma of tt). The
+       20-sample runs at ss and ff are ``make mc`` records.
+     - ``trip_threshold_nominal_corners`` ({THRESHOLD_CORNERS}). ``make mc``
+       records in the design notes.
+   * - 15
+     - At ss, -40 C, 1.62 V with res and cap low, OA2 does not settle within
+       the phase after the settling bench's step to about 1 V (45.4 ns).
+     - high
+     - Not mended. The cause is the network's 0.6/1.2 um transmission gates
+       at out2, which measure 0.47 to 1.2 MOhm between 0.8 and 0.9 V at that
+       crossing. V3 sits near vref at the trip point, where they conduct.
+       Low-threshold switches gave 29.8 ns in a trial copy.
+     - ``make crossings`` (45.4 ns), listed in ``signoff/pending``. Every
+       other crossing run holds its row (design notes).
+   * - 16
+     - The start-up figure is clipped at zero because the bias settles before
+       the 10 us ramp ends, so a start-up branch that fails to kick is never
+       seen.
+     - medium
+     - An own bench with a 100 ns ramp, a 1 ms ramp and a dip to 1.0 V for
+       5 us, timed from the supply passing 1.62 V, and a second figure for
+       ``bias_ok`` high while the bias is outside 5%.
+     - ``startup_stress`` at ss and ff. The branch kicks in every case, but
+       both rows miss: the bias at ff is 8.7% lower at 1.62 V than at 1.98 V,
+       and ``bias_ok`` stays high in the dip. Listed in ``signoff/pending``.
+   * - 17
+     - The synthesis died with a traceback on a valid target with pole Q 30,
+       and it wrote the product's netlist for any target.
+     - medium
+     - A sliver is shared with one whole unit between two pieces, a value
+       under the smallest plate stops with a message, and the netlist is
+       written only for the default target or an explicit ``--spice``.
+     - ``tests/test_synthesize.py`` with ``tests/cases/high_q_notch.toml``
+       (passes).
+   * - 18
+     - Net phase coupling onto sum1, sum2 or a switched top plate moves the
+       trip point by about 6 mV per fF, and the notch row is blind to a DC
+       shift.
+     - medium
+     - At most 1 fF of net coupling. Each phase runs beside its complement,
+       outside the array.
+     - ``tests/test_phase_coupling.py`` on the extracted netlist (worst
+       0.054 fF, ``make pex``). The threshold row runs on the extracted core.
+   * - 19
+     - The core's schematic holds estimated wire capacitors, and the sign-off
+       LVS refuses ideal elements.
+     - medium
+     - ``scripts/lvs_schematic.py`` writes a copy without them into
+       ``build/lvs``. Every simulated schematic keeps its loads.
+     - ``signoff run signoff/biquad_core.toml`` (LVS match).
+   * - 20
+     - The extracted core lost about 6 dB of notch (40.0, 32.4 and 39.9 dB
+       at tt, ss and ff). Fringe between the plates of every piece and
+       routing across D and B move the capacitor ratios by up to 1%.
+     - medium
+     - The synthesis sizes the fractional pieces so that device, fringe and
+       routing keep every ratio, and the network carries both as estimated
+       loads.
+     - ``core_notch`` on the extracted core ({CORE_NOTCH}).
+   * - 21
+     - CI ran 183 CPU minutes before any extracted run. The extracted core as
+       Magic writes it, with every finger a device, doubled the CPU time of
+       every whole-monitor run.
+     - high
+     - Faults are aimed at short checks (LVS and ``loop``). The fingers of the
+       extracted core are joined into nf devices with every capacitance
+       kept, and the threshold bench starts its ramp 1 us earlier from
+       1.12 V, which cuts it by 15% with the same figure.
+     - {CI_TIME}

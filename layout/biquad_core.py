@@ -11,10 +11,10 @@ import klayout.db as db
 HERE = pathlib.Path(__file__).resolve().parent
 ROOT = HERE.parent
 sys.path.insert(0, str(HERE))
-from devices import LAYERS, grow, label, snap, tgate, um  # noqa: E402
+from devices import LAYERS, cuts, grow, label, snap, tgate, um  # noqa: E402
+from devices import rect as box  # noqa: E402
 from opamp import opamp  # noqa: E402
 
-LAYER = dict(LAYERS, via4=(71, 44), met5=(72, 20))
 
 # array pitch parts
 PLATE = 0.2             # met3 bottom plate beyond capm, as devices.mim draws it
@@ -33,26 +33,6 @@ SUPPLY = 0.8            # met1 supply rails
 PHASE_ORDER = [("p1e", "p1eb"), ("p2e", "p2eb")]
 BOTTOM_PHASE_ORDER = [("p1", "p1b"), ("p2", "p2b")]
 PORTS = "vin out2 vref ib1 ib2 p1 p1b p2 p2b p1e p1eb p2e p2eb clr clrb vdd vss".split()
-
-
-def box(cell, layer, x1, y1, x2, y2):
-    index = cell.layout().layer(*LAYER[layer])
-    shape = (snap(min(x1, x2)), snap(min(y1, y2)), snap(max(x1, x2)), snap(max(y1, y2)))
-    cell.shapes(index).insert(db.Box(*[um(value) for value in shape]))
-    return shape
-
-
-def cuts(cell, name, area, size, space):
-    """Centred array of square cuts inside an area, at least one."""
-    x1, y1, x2, y2 = area
-    pitch = size + space
-    nx = max(1, int((x2 - x1 - size) / pitch + 1e-6) + 1)
-    ny = max(1, int((y2 - y1 - size) / pitch + 1e-6) + 1)
-    x0 = snap((x1 + x2 - (nx - 1) * pitch - size) / 2)
-    y0 = snap((y1 + y2 - (ny - 1) * pitch - size) / 2)
-    for i in range(nx):
-        for j in range(ny):
-            box(cell, name, x0 + i * pitch, y0 + j * pitch, x0 + i * pitch + size, y0 + j * pitch + size)
 
 
 # cut size, spacing, enclosure by the metal below and above
@@ -576,7 +556,7 @@ def build(layout, design):
     # check the port labels
     texts = set()
     for layer in ("met1", "met2", "met3", "met4"):
-        index = layout.find_layer(LAYER[layer][0], 5)
+        index = layout.find_layer(LAYERS[layer][0], 5)
         if index is not None:
             texts |= {shape.text_string for shape in top.shapes(index).each() if shape.is_text()}
     if texts != set(PORTS):

@@ -40,7 +40,7 @@ run_case() {
     echo "review $name: applying tests/cases/$name.patch"
     patch -p1 -d "$copy" --forward --no-backup-if-mismatch < "$patch_file" || return 1
   fi
-  make -C "$copy" --no-print-directory rtl > /dev/null || return 1
+  make -C "$copy" --no-print-directory rtl pex > /dev/null || return 1
 
   # run one bench at one corner
   echo "review $name: signoff sim $config $bench --corner $corner"
