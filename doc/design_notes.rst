@@ -354,6 +354,81 @@ at ff. ``startup_stress_flag`` therefore fails at both corners. The locked
 10 us ramp shows the same, with bias_ok high at 5 to 6 us and the bias in
 its band only at 8.4 to 9.3 us.
 
+Bias supply sensitivity attempts
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Each attempt below changes ``netlist/bias.spice`` only, on a copy, and is run with
+``signoff sim signoff/nag_droop.toml startup startup_stress --corner
+tt_027C_1v80,ss_n40C_1v62,ff_125C_1v98 -j 3``. The bias current is ``ibias_ua``
+of the ``startup`` bench at each corner's own supply, against 8.20 uA (ss),
+12.76 uA (tt) and 21.71 uA (ff) before the change. The locked ``bias_startup``
+row stays at 0 us at tt, ss and ff in every attempt.
+
+1. Longer channels. The NMOS devices go from W/L = 4/2 to 8/4 um (xmn2 32/4 um),
+   and the PMOS pair from 4/2 to 32/8 um. The wider PMOS lowers its overdrive,
+   so xmp1 stays saturated at the low end of the supply. The PMOS size does not
+   set the current of a beta multiplier, and doubling the NMOS length at the
+   same W/L moves it by about 1%. At ff the current at 1.62 V is 0.970 of its
+   value at 1.98 V, against 0.917 before. The start-up overshoot on the 100 ns
+   ramp now takes 0.38 us to settle, because the gate capacitance is larger.
+2. Supply detector. A divider puts half of vdd on an NMOS that is a quarter of
+   xmn1, against a PMOS that is a quarter of xmp2. bias_ok now also needs the
+   supply above about twice nb, and it rises through a long pull-up into a
+   10 x 10 um capacitor. It falls in the dip, but one sample with bias_ok at 0.63 V at the
+   bottom of the dip counts at ss (trapezoidal ringing on the small output
+   nodes), and at ff the flag rises 0.1 us before the 100 ns ramp settles.
+3. Last gate driven by the detector. bias_ok is a NOR of the detector and the
+   delayed flag, the detector devices are half of xmn1 and xmp2, the delay
+   capacitor is 16 x 16 um, and the output nodes carry small capacitors that
+   damp the ringing. Both rows are met, but the detector trips at 1.62 V at
+   ff, so bias_ok would stay low there at 1.62 V.
+4. Divider at 0.53 without a lower capacitor. The ff trip falls to 1.53 V, and
+   the capacitor on the upper leg speeds up the detector in the dip. Both rows
+   are met, but bias_ok falls in the same sample in which the bias leaves its
+   band at all three corners.
+5. Divider at 0.52, a 16 x 16 um upper capacitor, an 18 x 18 um delay
+   capacitor, and xrs shortened from 32 to 31.8 um to centre the current.
+   It is kept as the review variant ``tests/cases/bias_supply_detector.patch``
+   (``make review``) and is not in the netlist.
+
+======= ============ ============ ============ ============ =====================
+Attempt Ready, ss    Ready, ff    Flag, ss     Flag, ff     Current ss / tt / ff
+======= ============ ============ ============ ============ =====================
+before  0.031 us     57.12 us     5.126 us     57.12 us     0 / 0 / 0%
+1       0.377 us     0.386 us     5.120 us     5.301 us     -0.8 / -1.4 / -0.9%
+2       0.416 us     0.442 us     0.004 us     0.122 us     -0.8 / -1.4 / -0.9%
+3       0.458 us     0.475 us     0 us         0 us         -0.8 / -1.4 / -0.9%
+4       0.455 us     0.467 us     0 us         0 us         -0.8 / -1.4 / -0.9%
+5       0.463 us     0.465 us     0 us         0 us         +0.1 / -0.4 / +0.3%
+======= ============ ============ ============ ============ =====================
+
+Ready is ``startup_stress.ready_us`` (at most 5 us) and flag is
+``startup_stress.ok_outside_us`` (at most 0 us). With the fifth version the
+detector lets bias_ok rise on the 1 ms ramp at 1.48 V (ss and tt) and
+1.57 V (ff), with the bias at 98%, 97% and 96% of its final current. In the dip
+bias_ok falls 8 ns (ss), 12 ns (tt) and 21 ns (ff) before the bias leaves its
+band, which is about one of the bench's samples at ss. On the 100 ns ramp it
+rises 1.8 us (ss), 0.67 us (tt) and 0.29 us (ff) after the bias is within 5%.
+bias_ok stays under 35 mV whenever vdd is below 1.4 V, so it is never high
+before the core conducts.
+
+On the locked 10 us ramp bias_ok now rises at 11.4 us (ss), 9.8 us (tt) and
+9.0 us (ff), against 5 to 6 us before. The monitor bench's rail passes the
+release point at about 12.9 us, so the 64-clock hold should still count from
+the rail. With ``--at vdd=1.62`` bias_ok rises at ff and tt as well, and at ss
+with ``--at vdd=1.98``. The detector and flag add 19 uA to the supply current
+at tt (1111 uA against 1092 uA in the ``startup`` bench).
+
+The fifth version is not adopted yet, for three reasons. The detector trips at
+1.57 V at ff, 54 mV under the lowest supply, and its trip point has not been
+run over mismatch or at the passives crossings, where a sample that trips
+above 1.62 V would hold reset for good. No whole-monitor bench has run with it.
+The later bias_ok also moves the release of every bench that ramps vdd in 1 us,
+and the threshold bench steps the rail to 1.12 V 0.45 us after the latest
+release seen so far. Both start-up stress rows stay in ``signoff/pending``
+until those runs are made.
+
+
 Notch depth at ss
 -----------------
 

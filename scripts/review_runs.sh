@@ -11,6 +11,7 @@ corner=tt_027C_1v80
 cases=(
   "trip_tap_1v125 ripple"
   "bias_startup_held_off monitor"
+  "bias_supply_detector startup_stress"
 )
 
 copy=""
