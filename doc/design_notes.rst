@@ -481,31 +481,58 @@ mostly OA2's slower tracking. A faster OA2 in phase 1 at ss or a shorter
 early-phase lead would deepen it. Neither is made, because the 40 dB row is
 a stretch aim.
 
+Corners and mismatch
+--------------------
+
+``make corners`` runs every bench of ``signoff/nag_droop.toml`` at tt, ss and
+ff without mismatch, which is the same set of runs that the sign-off run makes
+for its rows. Its figures are those of the README, from the sign-off run on
+commit 6972964, and every row is met at every corner there. ``make corners``
+itself was not run as a separate command in this revision.
+
+``make mc`` ran on commit 7fe3fad with the extracted core. Its threshold runs
+are the sign-off bench with 20 fixed-seed samples at each corner, and the 20
+samples at tt gave the same 20 trip points as the sign-off run of 6972964,
+whose whole-monitor netlists are the same. The sigma is the sample standard
+deviation, as the sign-off computes it.
+
+============ ========= ========== ======== ======================= ===================
+Corner       Nominal   Mean       Sigma    Mean +- 3 sigma         Least to greatest
+============ ========= ========== ======== ======================= ===================
+tt 1.8 V     1.0993 V  1.0986 V   3.83 mV  1.0871 to 1.1101 V      1.0901 to 1.1065 V
+ss 1.62 V    1.1011 V  1.1004 V   4.01 mV  1.0884 to 1.1124 V      1.0909 to 1.1087 V
+ff 1.98 V    1.0949 V  1.0941 V   4.19 mV  1.0815 to 1.1067 V      1.0865 to 1.1017 V
+============ ========= ========== ======== ======================= ===================
+
+Every band lies inside the specification's 1.07 to 1.13 V, with the least
+margin at ss (6 mV to the upper limit) and ff (11.5 mV to the lower). The ff
+nominal sits 4.4 mV below tt, and the own row at ss and ff holds the nominal
+between 1.082 and 1.118 V in every CI run.
+
+{NOTCH_MC}
+
 Simulation time
 ---------------
 
-Every bench runs on one thread. The table gives the time of one run of each
-bench in the sign-off run of 2026-12-23 (eight runs side by side on eight
-cores), per microsecond of simulated time. The whole-monitor benches cost 14
-to 17 s per simulated microsecond, a little over the plan's 10 to 15 s.
+Every bench runs on one thread. A whole-monitor run spends its time at the
+clock edges. In a 4 us droop run at tt (``rusage all``), 540 of the 620
+timepoints of each clock period fall in the 8 ns after the two edges, where
+the clock generator's chains, the switches and the comparator move one after
+another, and the steps between edges are held at 1 ns by the transient's step.
+28% of the timepoints were rejected, there were 3.5 Newton iterations a
+timepoint, and device evaluation took 67% of the time against 6% for the
+matrix solution. Tolerances do not help. ``chgtol=1e-13`` halves the
+timepoints but moves V3 by 0.8 mV and the notch by 1 dB, ``reltol=2e-3`` moves
+V3 by 0.1 mV at a similar count, and ``vntol`` and ``trtol`` change nothing.
+The per-run cost therefore rests on the device count and on the simulated
+time.
 
-======== ================ ============= ============= =============
-Bench    Simulated time   tt (s/us)     ss (s/us)     ff (s/us)
-======== ================ ============= ============= =============
-monitor  46 us            15.2          16.2          15.3
-droop    14 us            16.0          16.7          15.0
-ripple   22 us            15.3          16.1          14.4
-notch    28 us            16.0          17.4          14.8
-current  8 us             14.4
-threshold about 23 us     15 to 21 a sample (20 samples at tt)
-settling 1.4 us           23.6          24.3          22.9
-loop     AC only          1 s a run
-startup  30 us            under 1 s a run (bias and op-amp loads only)
-======== ================ ============= ============= =============
+Two changes keep the cost down. Magic's extraction of the core holds 246 MOS
+fingers against 60 devices in the schematic, which doubled the time of every
+whole-monitor run, so the fingers are joined into nf devices before the runs
+(Drawn core, above). The threshold bench now steps to 1.12 V at 8.5 us and
+ramps from 9 us, 0.5 us after the latest release seen at any corner, which
+ends the run 3.5 us earlier (19.35 against 22.85 us at tt) with the same
+trip point to 0.01 mV (1.09928 V in both, extracted core at tt).
 
-That run took 34 minutes on eight cores (219 minutes of CPU), with the 20
-threshold samples taking the first 17. The benches now start their stimulus
-as soon as the monitor has released, about 8 us after the supply ramp, which
-shortens them by 9 to 18%. With those schedules the sign-off run on commit
-14b2316 took 28 minutes on eight cores (181 minutes of CPU), and every figure
-stayed within 0.2 dB or 0.1 mV of the longer run.
+{CPU_TABLE}

@@ -134,7 +134,7 @@ last column names another run. Rows 13 to 21 name their own runs. A finding whos
      - Both benches load OA2 with ``strongarm`` and ``sr_latch`` themselves
        and the 10 fF V3 wire. OA1 drives only the network, which both
        benches already held.
-     - ``loop`` and ``settling`` at every corner ({LOOP_SETTLING}).
+     - ``loop`` and ``settling`` at every corner (sign-off run of 6972964: OA2 margin 73.0, 74.2 and 71.1 degrees and settling 32.1, 37.4 and 31.8 ns at tt, ss and ff, the settling on the extracted core).
    * - 14
      - The threshold ran its 20 samples at tt only, so a systematic shift at
        ss or ff was never seen. A nominal 1.122 V at ss passes a plain 1.07
@@ -143,7 +143,7 @@ last column names another run. Rows 13 to 21 name their own runs. A finding whos
      - An own row holds the nominal threshold at ss and ff between 1.082 and
        1.118 V (1.07 V plus and 1.13 V minus the 11.7 mV 3 sigma of tt). The
        20-sample runs at ss and ff are ``make mc`` records.
-     - ``trip_threshold_nominal_corners`` ({THRESHOLD_CORNERS}). ``make mc``
+     - ``trip_threshold_nominal_corners`` (1.1011 V at ss and 1.0949 V at ff, sign-off run of 6972964). ``make mc``
        records in the design notes.
    * - 15
      - At ss, -40 C, 1.62 V with res and cap low, OA2 does not settle within
@@ -199,7 +199,7 @@ last column names another run. Rows 13 to 21 name their own runs. A finding whos
      - The synthesis sizes the fractional pieces so that device, fringe and
        routing keep every ratio, and the network carries both as estimated
        loads.
-     - ``core_notch`` on the extracted core ({CORE_NOTCH}).
+     - ``core_notch`` on the extracted core (44.1, 34.5 and 44.5 dB at tt, ss and ff, sign-off run of 6972964; the whole monitor reads 44.7, 36.1 and 44.4 dB).
    * - 21
      - CI ran 183 CPU minutes before any extracted run. The extracted core as
        Magic writes it, with every finger a device, doubled the CPU time of

@@ -16,26 +16,34 @@ nag-droop is a clocked brown-out monitor for the 1.2 V buck rail of a power-mana
 
 ## Results
 
-Every figure below is a schematic simulation of the whole circuit on transistors (no layout is drawn yet), from the sign-off run `signoff run signoff/nag_droop.toml` made by `make check` on commit 14b2316 (2026-12-23, 8 cores, 28 minutes). The limits are the specification's.
+Every figure below comes from the sign-off runs that `.ci/run` made on a clean clone of commit 6972964 (2026-12-24): `signoff run signoff/biquad_core.toml` and `signoff run signoff/nag_droop.toml`. The limits are the specification's. The source column says what was simulated. "Extracted" means the whole monitor on transistors with the biquad core taken from its extracted layout (C only, fingers joined by `scripts/merge_fingers.py`) and every other block from its schematic. `signoff` prints these rows as "met on the schematic", because the blocks around the core have no layout. "Core, extracted" is the extracted core alone, and "schematic" means no layout at all. Later commits change documents, review patches and the layout script's helpers, with the same drawn geometry.
 
-| Row | Limit | tt 1.8 V 27 C | ss 1.62 V -40 C | ff 1.98 V 125 C |
-|---|---|---|---|---|
-| Trip threshold, 3 sigma of 20 samples at tt | 1.07 to 1.13 V | 1.088 to 1.112 V | | |
-| Latency, 1.20 to 1.05 V in 10 ns | at most 1.5 us (0.8 stretch) | 0.644 us | 0.744 us | 0.644 us |
-| False trips, 1.15 V with 100 mV p-p ripple | 0 | 0 | 0 | 0 |
-| Notch at 1 MHz | at least 26 dB (40 stretch) | 46.1 dB | 38.8 dB | 45.6 dB |
-| OA1 settling to 0.1% | at most 40 ns | 27.0 ns | 35.4 ns | 21.8 ns |
-| OA2 settling to 0.1% | at most 40 ns | 29.6 ns | 36.1 ns | 30.4 ns |
-| OA1 phase margin, worse phase | at least 55 deg | 85.5 deg | 90.2 deg | 80.9 deg |
-| OA2 phase margin, worse phase | at least 55 deg | 79.3 deg | 80.0 deg | 77.1 deg |
-| Supply current, divider excluded | at most 3.0 mA | 1.13 mA | | |
-| Main function (monitor bench) | works | 1 | 1 | 1 |
-| Reset hold | 64 clocks | 64 | 64 | 64 |
-| Bias start-up after a 10 us ramp | at most 5 us | 0 us | 0 us | 0 us |
-| Model agreement | at most 15% | not built | not built | not built |
-| Logic bench, reset test, flow | 0 failures, 0 unknowns, 0 violations, slack at least 0 | not built | | |
+| Row | Limit | Source | tt 1.8 V 27 C | ss 1.62 V -40 C | ff 1.98 V 125 C |
+|---|---|---|---|---|---|
+| Trip threshold, 3 sigma of 20 samples at tt | 1.07 to 1.13 V | extracted | 1.0871 to 1.1101 V | | |
+| Trip threshold, nominal at the extremes (own row) | 1.082 to 1.118 V | extracted | | 1.1011 V | 1.0949 V |
+| Latency, 1.20 to 1.05 V in 10 ns | at most 1.5 us (0.8 stretch) | extracted | 0.644 us | 0.744 us | 0.644 us |
+| False trips, 1.15 V with 100 mV p-p ripple | 0 | extracted | 0 | 0 | 0 |
+| Notch at 1 MHz | at least 26 dB (40 stretch) | extracted | 44.7 dB | 36.1 dB | 44.4 dB |
+| Notch of the core alone (`core_notch`) | at least 26 dB | core, extracted | 44.1 dB | 34.5 dB | 44.5 dB |
+| OA1 settling to 0.1% | at most 40 ns | extracted | 27.5 ns | 36.2 ns | 20.1 ns |
+| OA2 settling to 0.1% | at most 40 ns | extracted | 32.1 ns | 37.4 ns | 31.8 ns |
+| OA1 phase margin, worse phase | at least 55 deg | schematic | 82.4 deg | 87.3 deg | 78.1 deg |
+| OA2 phase margin, worse phase | at least 55 deg | schematic | 73.0 deg | 74.2 deg | 71.1 deg |
+| Supply current, divider excluded | at most 3.0 mA | extracted | 1.13 mA | | |
+| Main function (monitor bench) | works | extracted | 1 | 1 | 1 |
+| Reset hold | 64 clocks | extracted | 64 | 64 | 64 |
+| Bias start-up after a 10 us ramp | at most 5 us | schematic | 0 us | 0 us | 0 us |
+| ff at 1.62 V (own rows): settling OA1, OA2, margin OA1, OA2 | 40 ns, 55 deg | extracted, schematic | | | 25.2 ns, 31.0 ns, 77.3 deg, 68.1 deg |
+| Start-up stress, bias ready (own row) | at most 5 us | schematic | | 0.031 us | 57.1 us (missed) |
+| Start-up stress, bias_ok outside 5% (own row) | 0 us | schematic | | 5.13 us (missed) | 57.1 us (missed) |
+| Core DRC, LVS | 0 errors, match | core layout | 0, match | | |
+| Model agreement | at most 15% | | not built | not built | not built |
+| Logic bench, reset test, flow | 0 failures, 0 unknowns, 0 violations, slack at least 0 | | not built | | |
 
-The threshold samples have a mean of 1.1001 V and a sigma of 3.9 mV. The start-up figure is 0 because the bias is within 5% of its final current before the supply ramp ends. The notch misses its 40 dB stretch goal at ss (38.8 dB), and the 0.8 us latency stretch goal is met at every corner. Rows not yet met or not yet built are listed in `signoff/pending`, which CI prints.
+The threshold samples have a mean of 1.0986 V and a sigma of 3.83 mV. The start-up figure of the locked row is 0 because the bias is within 5% of its final current before the supply ramp ends, so the stress bench ramps in 100 ns and 1 ms and dips to 1.0 V as well. Both of its rows miss, and a candidate bias that meets them is recorded in `doc/design_notes.rst`. The notch misses its 40 dB stretch goal at ss, and the 0.8 us latency stretch goal is met at every corner. Both planted faults are caught: the open bottom plates fail LVS, and the shrunken Miller capacitor fails `phase_margin_opamp1`. Rows not yet met or not yet built are listed in `signoff/pending`, which CI prints. The mismatch records of `make mc` and the crossings of `make crossings` are in `doc/design_notes.rst`.
+
+![biquad core layout](doc/biquad_core_layout.png)
 
 ## Commands
 
