@@ -509,7 +509,12 @@ margin at ss (6 mV to the upper limit) and ff (11.5 mV to the lower). The ff
 nominal sits 4.4 mV below tt, and the own row at ss and ff holds the nominal
 between 1.082 and 1.118 V in every CI run.
 
-{NOTCH_MC}
+The notch over 20 fixed-seed samples at tt (``benches/mismatch.toml``, same
+``make mc`` run) has a mean of 44.77 dB and a sigma of 0.52 dB, so the mean
+less 3 sigma is 43.22 dB. The samples lie between 43.80 and 45.83 dB, against
+44.66 dB without mismatch, so MIM ratio mismatch moves the zero far less than
+the 5.5% that would bring the notch down to 26 dB. ``make mc`` took 112
+minutes on 8 cores (570 minutes of CPU), partly beside the sign-off run.
 
 Simulation time
 ---------------
@@ -535,4 +540,29 @@ ramps from 9 us, 0.5 us after the latest release seen at any corner, which
 ends the run 3.5 us earlier (19.35 against 22.85 us at tt) with the same
 trip point to 0.01 mV (1.09928 V in both, extracted core at tt).
 
-{CPU_TABLE}
+The table gives the share of each bench in the whole-monitor sign-off run of
+commit 6972964 (``.ci/run`` on a clean clone, 8 cores), from the time between
+the start and the end of each run. ``make mc`` ran beside it, so 16 runs
+shared the 8 cores and every run took about 2.6 times its time on a quiet
+machine (42 s per simulated us for the threshold bench against 16 s). The
+whole ``.ci/run`` took 74 minutes and 267 minutes of CPU there.
+
+============== ====== ============== ========= ===========
+Bench          Runs   Simulated time Share     s/us, loaded
+============== ====== ============== ========= ===========
+threshold      22     434 us         60%       42.3
+monitor        3      126 us         12%       30.3
+notch          3      70.5 us        11%       46.9
+ripple         3      61.5 us        9%        45.6
+droop          3      36 us          5%        41.0
+settling       4      5.6 us         1.5%      84
+current        1      8 us           1.3%
+other          9                     0.5%
+============== ====== ============== ========= ===========
+
+The core's own configuration adds three ``core`` runs of 17.5 us (about 2
+minutes each on a quiet machine), DRC, LVS and the two faults take under a
+minute, and the unit tests 20 s. At 16 s per simulated us the whole run comes
+to about 200 minutes of CPU, over the 135 minutes aimed at. The 20 threshold
+samples are 60% of it, because each sample must power up, release after 64
+clocks and ramp 20 mV at 2 mV/us. The overrun is listed in ``signoff/pending``.
