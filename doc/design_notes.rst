@@ -540,29 +540,29 @@ ramps from 9 us, 0.5 us after the latest release seen at any corner, which
 ends the run 3.5 us earlier (19.35 against 22.85 us at tt) with the same
 trip point to 0.01 mV (1.09928 V in both, extracted core at tt).
 
-The table gives the share of each bench in the whole-monitor sign-off run of
-commit 6972964 (``.ci/run`` on a clean clone, 8 cores), from the time between
-the start and the end of each run. ``make mc`` ran beside it, so 16 runs
-shared the 8 cores and every run took about 2.6 times its time on a quiet
-machine (42 s per simulated us for the threshold bench against 16 s). The
-whole ``.ci/run`` took 74 minutes and 267 minutes of CPU there.
+The table gives the time of each bench in the whole-monitor sign-off run that
+``.ci/run`` made on a clean clone of commit e30f202 with nothing else running
+(8 cores, one run a core), summed over its runs. The whole ``.ci/run`` took
+33.8 minutes and 219 minutes of CPU. An earlier run of commit 6972964 with
+``make mc`` beside it took 74 minutes and 267 minutes of CPU, with the same
+figures.
 
-============== ====== ============== ========= ===========
-Bench          Runs   Simulated time Share     s/us, loaded
-============== ====== ============== ========= ===========
-threshold      22     434 us         60%       42.3
-monitor        3      126 us         12%       30.3
-notch          3      70.5 us        11%       46.9
-ripple         3      61.5 us        9%        45.6
-droop          3      36 us          5%        41.0
-settling       4      5.6 us         1.5%      84
-current        1      8 us           1.3%
-other          9                     0.5%
-============== ====== ============== ========= ===========
+============== ====== ============== =========== ========= ==========
+Bench          Runs   Simulated time CPU minutes Share     s/us
+============== ====== ============== =========== ========= ==========
+threshold      22     434 us         130.1       62%       18.0
+monitor        3      126 us         31.6        15%       15.1
+notch          3      70.5 us        17.6        8.4%      15.0
+ripple         3      61.5 us        15.5        7.4%      15.2
+droop          3      36 us          10.6        5.0%      17.6
+settling       4      5.6 us         2.4         1.2%      26.1
+current        1      8 us           1.9         0.9%
+other          9                     0.7         0.3%
+============== ====== ============== =========== ========= ==========
 
-The core's own configuration adds three ``core`` runs of 17.5 us (about 2
-minutes each on a quiet machine), DRC, LVS and the two faults take under a
-minute, and the unit tests 20 s. At 16 s per simulated us the whole run comes
-to about 200 minutes of CPU, over the 135 minutes aimed at. The 20 threshold
-samples are 60% of it, because each sample must power up, release after 64
-clocks and ramp 20 mV at 2 mV/us. The overrun is listed in ``signoff/pending``.
+The core's own configuration adds three ``core`` runs of 17.5 us (7.6 minutes
+in all, 8.6 s per simulated us), DRC, LVS and the two faults take under a
+minute, and the unit tests 12 s. The whole run is over the 135 minutes of CPU
+aimed at. The 20 threshold samples are 62% of it, because each sample must
+power up, release after 64 clocks and ramp 20 mV at 2 mV/us. The overrun is
+listed in ``signoff/pending``.

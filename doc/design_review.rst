@@ -209,4 +209,4 @@ last column names another run. Rows 13 to 21 name their own runs. A finding whos
        extracted core are joined into nf devices with every capacitance
        kept, and the threshold bench starts its ramp 1 us earlier from
        1.12 V, which cuts it by 15% with the same figure.
-     - ``.ci/run`` on commit 6972964: 267 CPU minutes in 74 minutes with ``make mc`` beside it, about 200 CPU minutes on a quiet machine (design notes). Over 135, listed in ``signoff/pending``.
+     - ``.ci/run`` on a clean clone of commit e30f202: 219 CPU minutes in 33.8 minutes on 8 cores, the threshold samples 62% of it (design notes). Over 135, listed in ``signoff/pending``.

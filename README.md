@@ -16,7 +16,7 @@ nag-droop is a clocked brown-out monitor for the 1.2 V buck rail of a power-mana
 
 ## Results
 
-Every figure below comes from the sign-off runs that `.ci/run` made on a clean clone of commit 6972964 (2026-12-24): `signoff run signoff/biquad_core.toml` and `signoff run signoff/nag_droop.toml`. The limits are the specification's. The source column says what was simulated. "Extracted" means the whole monitor on transistors with the biquad core taken from its extracted layout (C only, fingers joined by `scripts/merge_fingers.py`) and every other block from its schematic. `signoff` prints these rows as "met on the schematic", because the blocks around the core have no layout. "Core, extracted" is the extracted core alone, and "schematic" means no layout at all. Later commits change documents, review patches and the layout script's helpers, with the same drawn geometry.
+Every figure below comes from the sign-off runs that `.ci/run` made on a clean clone of commit 6972964 (2026-12-24): `signoff run signoff/biquad_core.toml` and `signoff run signoff/nag_droop.toml`. The run of commit e30f202 gave the same figures in 33.8 minutes on 8 cores (219 minutes of CPU). The limits are the specification's. The source column says what was simulated. "Extracted" means the whole monitor on transistors with the biquad core taken from its extracted layout (C only, fingers joined by `scripts/merge_fingers.py`) and every other block from its schematic. `signoff` prints these rows as "met on the schematic", because the blocks around the core have no layout. "Core, extracted" is the extracted core alone, and "schematic" means no layout at all. Later commits change documents, review patches and the layout script's helpers, with the same drawn geometry.
 
 | Row | Limit | Source | tt 1.8 V 27 C | ss 1.62 V -40 C | ff 1.98 V 125 C |
 |---|---|---|---|---|---|
