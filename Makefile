@@ -47,6 +47,24 @@ crossings: rtl
 review: rtl
 	scripts/review_runs.sh
 
+# error and noise model from block simulations at every corner
+.PHONY: model datasheet
+model: design
+	signoff sim $(CONFIG) model --corner $(subst $(space),$(comma),$(CORNERS)) -j 3 --out build/model
+
+# datasheet tables and curves from the last sign-off run
+RUN_LABEL ?= $(shell git rev-parse --short HEAD)
+datasheet: design
+	$(PYTHON) scripts/datasheet.py --run build/signoff/nag_droop --core-run build/signoff/biquad_core --label "commit $(RUN_LABEL)"
+
+# state machine testbench and reset test, and the OpenROAD flow
+.PHONY: logic flow
+logic: rtl
+	$(PYTHON) benches/logic.py
+
+flow:
+	$(PYTHON) benches/flow.py
+
 test:
 	$(PYTHON) -m pytest -q tests
 
@@ -66,8 +84,16 @@ pex: layout
 # the test command: unit tests, then the whole sign-off of every configuration
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
+# The drawn core's sign-off runs beside the whole monitor's, whose simulations
+# leave cores idle while its DRC, LVS and extraction run on one; its log follows.
 check: design rtl pex test
-	status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
+	mkdir -p build/check
+	status=0; \
+	( signoff run signoff/biquad_core.toml > build/check/biquad_core.log 2>&1; echo $$? > build/check/biquad_core.status ) & \
+	for config in $(filter-out signoff/biquad_core.toml,$(CONFIGS)); do signoff run $$config || status=1; done; \
+	wait; cat build/check/biquad_core.log; \
+	[ "$$(cat build/check/biquad_core.status)" = 0 ] || status=1; \
+	exit $$status
 
 clean:
 	rm -rf build

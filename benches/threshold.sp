@@ -8,8 +8,8 @@ rpor por_in por_n 1k
 
 * rail
 * Released at 1.20 V (reset_n rises by 8.05 us at every corner), stepped to 1.12 V
-* at 8.5 us, then falling at 2 mV/us from 9 us.
-vrail vrail_in 0 pwl(0 1.2 8.5u 1.2 8.6u 1.12 9u 1.12 37u 1.064)
+* at 8.5 us, then falling at 3 mV/us from 9 us.
+vrail vrail_in 0 pwl(0 1.2 8.5u 1.2 8.6u 1.12 9u 1.12 28u 1.063)
 
 * end of run
 * The run stops once reset_n falls after the ramp has started.
@@ -19,7 +19,7 @@ btrip tripped 0 v={(time > 9u && v(reset_n) < 0.5*vdd) ? 1 : 0}
 .save v(vrail) v(reset_n) v(tripped)
 .control
 stop when v(tripped) > 0.5
-tran 1n 37u
+tran 1n 28u
 set wr_singlescale
 set wr_vecnames
 wrdata threshold.dat v(vrail) v(reset_n)

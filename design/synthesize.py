@@ -600,6 +600,7 @@ def run(target, spice_path=None, json_path=None, out=print):
         "capacitors": [
             {"name": cap.name, "units": cap.value, "ff": cap.value * unit_ff, "csn_type": cap.csn,
              "role": cap.role, "nodes": describe_nodes(cap),
+             "plates": {"bottom": list(cap.plates[0]), "top": list(cap.plates[1])},
              "netlist_nodes": list(physical.plate_nodes[cap.name]),
              "instances": physical.instances[cap.name]}
             for cap in caps],

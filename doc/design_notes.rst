@@ -137,6 +137,28 @@ Notch lost in the extracted core
    core with the new loads gives 46.3 dB at tt and 37.2 dB at ss, so the ss
    shortfall against 40 dB is not set by the layout.
 
+Logic path lowered by ngspice
+   The first agreement run held reset_n low for the whole 37.6 us at tt, and
+   the bench found it only at its first droop. ngspice lowers the case of the
+   path in a d_cosim model's sim_args, so Icarus could not open the logic in a
+   run folder named after the corner (``tt_027C_1v80``), and ngspice went on
+   with a state machine of no inputs and no outputs after printing only
+   warnings. The bench now copies the logic into its run folder under a
+   lower-case relative name and fails on any "unable to open" or
+   "mismatched XSPICE/co-simulator" line in the log.
+
+Own ngspice init in a command bench
+   The agreement bench first wrote its own ``.spiceinit`` with one thread into
+   its run folder. That file replaced the one that signoff provides, which
+   also sets ``ngbehavior=hsa``, and the kit's models then stopped at ss with
+   "Pclm is not positive" in the bias block. The bench writes no init of its
+   own, so every run uses signoff's.
+
+Comparator search step
+   The comparator's trim search in the model's block simulations moved the
+   offset by 1.4 mV when its transient step was 0.1 ns. At 20 ps and 10 ps the
+   offsets agree, so the search runs at 20 ps.
+
 Drawn core
 ----------
 

@@ -12,6 +12,7 @@ cases=(
   "trip_tap_1v125 ripple"
   "bias_startup_held_off monitor"
   "bias_supply_detector startup_stress"
+  "agreement_edges_50ns agreement"
 )
 
 copy=""

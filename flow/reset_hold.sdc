@@ -1,0 +1,21 @@
+# reset_hold constraints
+
+current_design reset_hold
+
+create_clock -name clk -period 100 [get_ports clk]
+set_clock_uncertainty 0.25 [get_clocks clk]
+
+# The comparator latch changes below near the falling clk edge, half a period
+# ahead of the sampling edge, so its window is centred on 50 ns.
+set_input_delay -clock clk -max 55 [get_ports below]
+set_input_delay -clock clk -min 45 [get_ports below]
+
+# por_n and bias_ok come from the power-on reset and the bias block with no
+# relation to clk, so they carry no timing path.
+set_false_path -from [get_ports {por_n bias_ok}]
+
+set_output_delay -clock clk -max 20 [get_ports {reset_n hold}]
+set_output_delay -clock clk -min 0 [get_ports {reset_n hold}]
+
+set_load 0.01 [all_outputs]
+set_driving_cell -lib_cell sky130_fd_sc_hd__inv_2 -pin Y [all_inputs]

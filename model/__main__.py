@@ -1,0 +1,83 @@
+"""Model command line"""
+
+import argparse
+import json
+import math
+import sys
+from pathlib import Path
+
+from .circuit import ModelError
+from .inputs import load_design, load_parameters
+from .predict import DEFAULT_DROOPS, MONTE_CARLO_SAMPLES, SEED, predict
+
+DIGITS = {"notch_db": 2, "dc_gain_v_per_v": 5, "threshold_sigma_mv": 3}
+
+
+def droop_list(text):
+    try:
+        values = [float(item) for item in text.split(",")]
+    except ValueError:
+        raise argparse.ArgumentTypeError(f"not a list of times: {text!r}") from None
+    if not values or not all(math.isfinite(value) and value >= 0 for value in values):
+        raise argparse.ArgumentTypeError(f"droop times must be non-negative numbers: {text!r}")
+    return values
+
+
+def formatted(name, value):
+    if name in DIGITS:
+        return f"{value:.{DIGITS[name]}f}"
+    if name.endswith("_v"):
+        return f"{value:.5f}"
+    if name.endswith("_us"):
+        return f"{value:.4f}"
+    return f"{value:.2f}"
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m model", description="Sampled-data model of the monitor.")
+    parser.add_argument("--design", required=True, help="synthesis JSON (build/design/biquad.json)")
+    parser.add_argument("--params", required=True, help="parameter file of one corner")
+    parser.add_argument("--droops", type=droop_list, default=list(DEFAULT_DROOPS),
+                        help="start times of the droop edges in seconds, comma separated")
+    parser.add_argument("--samples", type=int, default=MONTE_CARLO_SAMPLES, help="Monte Carlo samples")
+    parser.add_argument("--seed", type=int, default=SEED)
+    parser.add_argument("--json", default=None, help="write the figures and the frequency response here")
+    parser.add_argument("--partial", action="store_true",
+                        help="leave out latency, threshold or noise where they are undefined, and say why")
+    args = parser.parse_args(argv)
+
+    def progress(text):
+        print(f"model: {text}", file=sys.stderr, flush=True)
+
+    try:
+        design = load_design(args.design)
+        params = load_parameters(args.params)
+        progress(f"corner {params['corner']}, {len(design.capacitors)} capacitors")
+        skipped = {}
+        if args.partial:
+            figures, response, skipped = predict(design, params, args.droops, args.samples, args.seed, progress,
+                                                 partial=True)
+        else:
+            figures, response = predict(design, params, args.droops, args.samples, args.seed, progress)
+    except ModelError as error:
+        print(f"model: error: {error}", file=sys.stderr)
+        return 2
+
+    for name, value in figures.items():
+        if not math.isfinite(value):
+            print(f"model: error: {name} is not finite", file=sys.stderr)
+            return 2
+        print(f"{name} = {formatted(name, value)}")
+    for name, reason in skipped.items():
+        print(f"model: {name} left out: {reason}")
+    if args.json:
+        record = {"corner": params["corner"], "design": args.design, "params": args.params,
+                  "droops_s": args.droops, "samples": args.samples, "seed": args.seed,
+                  "figures": figures, "skipped": skipped, "response": response}
+        Path(args.json).write_text(json.dumps(record, indent=2) + "\n")
+        progress(f"wrote {args.json}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,381 @@
+# Block characterisation for the error model
+
+import argparse
+import json
+import math
+import os
+import re
+import resource
+import subprocess
+import sys
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+import numpy as np
+
+DECKS = Path(__file__).resolve().parent / "decks"
+CELLS = ("divider", "bias", "opamp", "strongarm", "sr_latch", "tgate",
+         "sky130_fd_sc_hd__clkbuf_4", "sky130_fd_sc_hd__inv_1")
+ENVIRONMENT = ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_CORNER",
+               "SIGNOFF_VDD", "SIGNOFF_TEMP")
+SEARCH_STEPS = 9
+SEARCH_RESOLUTION_V = 1e-4
+NOISE_DENSITY_HZ = 10e6
+RUN_TIMEOUT_S = 900
+
+OFFSET_FIGURES = ("divider_trip_ratio", "opamp_offset_v", "capacitor_unit_f",
+                  "comparator_below_at_low", "comparator_below_at_high",
+                  "comparator_offset_v", "comparator_resolution_v", "comparator_undecided")
+DIVIDER_FIGURES = ("divider_trip_ratio", "divider_release_ratio", "divider_r_thevenin_ohm",
+                   "divider_c_aa_f")
+OPAMP_FIGURES = ("opamp_dc_gain_db", "opamp_unity_gain_hz", "opamp_noise_rms_v")
+COMPARATOR_NOISE_FIGURES = ("comparator_window_s", "comparator_transconductance_s")
+
+FAILURE = re.compile(r"\berror\b|^\s*meas\b.*\bfailed|not available|timestep too small"
+                     r"|singular matrix|aborted|no such vector", re.IGNORECASE)
+NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
+
+
+class CharacteriseError(Exception):
+    pass
+
+
+def check_log(text, deck):
+    for line in text.splitlines():
+        # The echoed deck title may hold the word error.
+        if line.startswith("Circuit:"):
+            continue
+        if FAILURE.search(line):
+            raise CharacteriseError(f"{deck}: ngspice reports: {line.strip()}")
+
+
+def parse_figures(text, names, deck):
+    check_log(text, deck)
+    figures = {}
+    for name in names:
+        found = re.findall(rf"^\s*{re.escape(name)}\s*=\s*(\S+)\s*$", text, re.MULTILINE)
+        if not found:
+            raise CharacteriseError(f"{deck}: no value printed for {name}")
+        if len(found) > 1:
+            raise CharacteriseError(f"{deck}: {name} printed {len(found)} times")
+        if not re.fullmatch(NUMBER, found[0]):
+            raise CharacteriseError(f"{deck}: {name} = {found[0]} is not a number")
+        value = float(found[0])
+        if not math.isfinite(value):
+            raise CharacteriseError(f"{deck}: {name} = {found[0]} is not finite")
+        figures[name] = value
+    return figures
+
+
+def parse_spectrum(text, vectors, source):
+    # wrdata writes a frequency and a value column for every vector
+    rows = []
+    for number, line in enumerate(text.splitlines(), 1):
+        if not line.strip():
+            continue
+        fields = line.split()
+        if len(fields) != 2 * vectors or not all(re.fullmatch(NUMBER, field) for field in fields):
+            raise CharacteriseError(f"{source}: line {number} is not a spectrum row: {line.strip()}")
+        rows.append([float(field) for field in fields])
+    if len(rows) < 10:
+        raise CharacteriseError(f"{source}: {len(rows)} spectrum rows, at least 10 expected")
+    table = np.array(rows)
+    frequency = table[:, 0]
+    for column in range(1, vectors):
+        if not np.array_equal(table[:, 2 * column], frequency):
+            raise CharacteriseError(f"{source}: the frequency columns differ")
+    densities = table[:, 1::2]
+    if not np.all(np.isfinite(table)):
+        raise CharacteriseError(f"{source}: the spectrum holds a value that is not finite")
+    if np.any(np.diff(frequency) <= 0) or frequency[0] <= 0:
+        raise CharacteriseError(f"{source}: the frequencies do not rise from above 0")
+    if np.any(densities <= 0):
+        raise CharacteriseError(f"{source}: the noise is zero or negative")
+    return frequency, densities
+
+
+def density_at(frequency, density, target):
+    if not frequency[0] <= target <= frequency[-1]:
+        raise CharacteriseError(f"{target:g} Hz lies outside the spectrum")
+    return float(np.exp(np.interp(np.log(target), np.log(frequency), np.log(density))))
+
+
+def windowed_noise_rms(frequency, current_density, transconductance, window):
+    # A boxcar integration of length T weights the one-sided spectrum by sinc^2(pi f T)
+    if window <= 0 or transconductance <= 0:
+        raise CharacteriseError("the integration window and the transconductance must be positive")
+    weight = np.sinc(frequency * window) ** 2
+    integrate = getattr(np, "trapezoid", None) or np.trapz
+    variance = integrate(current_density ** 2 * weight, frequency)
+    return float(math.sqrt(variance) / transconductance)
+
+
+def sigma(values, name, relative=False):
+    values = np.asarray(values, dtype=float)
+    if values.size < 2:
+        raise CharacteriseError(f"{name}: {values.size} samples, at least 2 needed")
+    if not np.all(np.isfinite(values)):
+        raise CharacteriseError(f"{name}: a sample is not finite")
+    if np.all(values == values[0]):
+        raise CharacteriseError(f"{name}: every sample gives {values[0]:g}, so the kit does not vary")
+    spread = float(np.std(values, ddof=1))
+    if relative:
+        mean = float(np.mean(values))
+        if mean == 0:
+            raise CharacteriseError(f"{name}: the mean is zero")
+        return spread / abs(mean)
+    return spread
+
+
+def mismatch_header(text, seed):
+    switch = re.compile(r"^\.param\s+MC_MM_SWITCH\s*=\s*0\s*$", re.MULTILINE | re.IGNORECASE)
+    option = re.compile(r"^\.option\s+seed\s*=\s*\d+\s*$", re.MULTILINE | re.IGNORECASE)
+    if len(switch.findall(text)) != 1:
+        raise CharacteriseError("the header needs exactly one line .param MC_MM_SWITCH=0")
+    if len(option.findall(text)) != 1:
+        raise CharacteriseError("the header needs exactly one line .option seed=N")
+    text = switch.sub(".param MC_MM_SWITCH=1", text)
+    return option.sub(f".option seed={seed}", text)
+
+
+def subckt_body(netlist, name):
+    match = re.search(rf"^\.subckt\s+{re.escape(name)}\b.*?^\.ends\b", netlist,
+                      re.MULTILINE | re.DOTALL | re.IGNORECASE)
+    if not match:
+        raise CharacteriseError(f"the netlist holds no subcircuit {name}")
+    return match.group(0)
+
+
+def check_cells(netlist):
+    missing = [cell for cell in CELLS
+               if not re.search(rf"^\.subckt\s+{re.escape(cell)}\b", netlist,
+                                re.MULTILINE | re.IGNORECASE)]
+    if missing:
+        raise CharacteriseError("the netlist lacks " + ", ".join(missing)
+                                + "; list them in the bench's cell key")
+
+
+def instance_size(netlist, subckt, instance):
+    body = subckt_body(netlist, subckt)
+    line = re.search(rf"^{re.escape(instance)}\s.*$", body, re.MULTILINE | re.IGNORECASE)
+    if not line:
+        raise CharacteriseError(f"{subckt} holds no instance {instance}")
+    size = {}
+    for key in ("w", "l"):
+        value = re.search(rf"\b{key}\s*=\s*({NUMBER})(?=\s|$)", line.group(0))
+        if not value:
+            raise CharacteriseError(f"{subckt}.{instance}: no numeric {key}")
+        size[key] = float(value.group(1))
+    return size["w"], size["l"]
+
+
+def render(template, values):
+    text = template
+    for key, value in values.items():
+        text = text.replace("{{" + key + "}}", str(value))
+    left = re.findall(r"\{\{(\w+)\}\}", text)
+    if left:
+        raise CharacteriseError("deck placeholders left unset: " + ", ".join(sorted(set(left))))
+    return text
+
+
+def run_deck(name, text, directory):
+    deck = directory / f"{name}.sp"
+    log = directory / f"{name}.log"
+    deck.write_text(text)
+    try:
+        result = subprocess.run(["ngspice", "-b", deck.name], cwd=directory, capture_output=True,
+                                text=True, timeout=RUN_TIMEOUT_S)
+    except subprocess.TimeoutExpired:
+        raise CharacteriseError(f"{name}: ngspice ran longer than {RUN_TIMEOUT_S} s") from None
+    output = result.stdout + result.stderr
+    log.write_text(output)
+    if result.returncode != 0:
+        raise CharacteriseError(f"{name}: ngspice exited with {result.returncode}, see {log}")
+    print(f"characterise: {name} done", flush=True)
+    return output
+
+
+def environment():
+    missing = [key for key in ENVIRONMENT if not os.environ.get(key)]
+    if missing:
+        raise CharacteriseError("not in a signoff command bench, unset: " + ", ".join(missing))
+    return {key: os.environ[key] for key in ENVIRONMENT}
+
+
+def number(text, name):
+    try:
+        value = float(text)
+    except ValueError:
+        raise CharacteriseError(f"{name} = {text} is not a number") from None
+    return int(value) if value.is_integer() else value
+
+
+def characterise(samples, jobs):
+    settings = environment()
+    header = Path(settings["SIGNOFF_HEADER"]).resolve()
+    netlist_path = Path(settings["SIGNOFF_NETLIST"]).resolve()
+    directory = Path(settings["SIGNOFF_DIR"]).resolve() / "characterise"
+    directory.mkdir(parents=True, exist_ok=True)
+    header_text = header.read_text()
+    netlist = netlist_path.read_text()
+    check_cells(netlist)
+    caa_w, caa_l = instance_size(netlist, "divider", "xcaa")
+
+    # keep the nominal runs free of mismatch
+    if not re.search(r"^\.param\s+MC_MM_SWITCH\s*=\s*0\s*$", header_text,
+                     re.MULTILINE | re.IGNORECASE):
+        raise CharacteriseError("the header must have mismatch off (.param MC_MM_SWITCH=0)")
+
+    # write the sample headers
+    sample_headers = []
+    for seed in range(1, samples + 1):
+        path = directory / f"header_sample_{seed}.spice"
+        path.write_text(mismatch_header(header_text, seed))
+        sample_headers.append(path)
+
+    # render the decks
+    common = {"netlist": netlist_path, "steps": SEARCH_STEPS}
+    templates = {name: (DECKS / f"{name}.sp").read_text()
+                 for name in ("offsets", "divider", "opamp", "comparator_noise")}
+    runs = [
+        ("divider", render(templates["divider"], {**common, "header": header,
+                                                  "caa_w": caa_w, "caa_l": caa_l})),
+        ("opamp", render(templates["opamp"], {**common, "header": header,
+                                              "spectrum": "opamp_noise.txt"})),
+        ("comparator_noise", render(templates["comparator_noise"],
+                                    {**common, "header": header,
+                                     "spectrum": "comparator_noise.txt"})),
+        ("offsets", render(templates["offsets"], {**common, "header": header})),
+    ]
+    for seed, path in enumerate(sample_headers, 1):
+        runs.append((f"offsets_sample_{seed}",
+                     render(templates["offsets"], {**common, "header": path})))
+
+    # run ngspice, at most two at once
+    for spectrum in ("opamp_noise.txt", "comparator_noise.txt"):
+        (directory / spectrum).unlink(missing_ok=True)
+    print(f"characterise: {len(runs)} ngspice runs at {settings['SIGNOFF_CORNER']}, "
+          f"{jobs} at a time", flush=True)
+    logs = {}
+    with ThreadPoolExecutor(max_workers=jobs) as pool:
+        futures = {name: pool.submit(run_deck, name, text, directory) for name, text in runs}
+        for name, future in futures.items():
+            try:
+                logs[name] = future.result()
+            except CharacteriseError:
+                pool.shutdown(cancel_futures=True)
+                raise
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    cpu_s = usage.ru_utime + usage.ru_stime
+
+    # parse the figures
+    divider = parse_figures(logs["divider"], DIVIDER_FIGURES, "divider")
+    opamp = parse_figures(logs["opamp"], OPAMP_FIGURES, "opamp")
+    if opamp["opamp_noise_rms_v"] <= 0:
+        raise CharacteriseError("opamp: the integrated noise is zero or negative")
+    noise = parse_figures(logs["comparator_noise"], COMPARATOR_NOISE_FIGURES, "comparator_noise")
+    nominal = parse_comparator_search(logs["offsets"], "offsets")
+    offsets = [parse_comparator_search(logs[f"offsets_sample_{seed}"], f"offsets_sample_{seed}")
+               for seed in range(1, samples + 1)]
+
+    # derive the noise from the spectra
+    frequency, density = parse_spectrum((directory / "opamp_noise.txt").read_text(), 1,
+                                        "opamp_noise.txt")
+    opamp_density = density_at(frequency, density[:, 0], NOISE_DENSITY_HZ)
+    frequency, density = parse_spectrum((directory / "comparator_noise.txt").read_text(), 2,
+                                        "comparator_noise.txt")
+    comparator_noise = windowed_noise_rms(frequency, density[:, 0],
+                                          noise["comparator_transconductance_s"],
+                                          noise["comparator_window_s"])
+
+    parameters = {
+        "corner": settings["SIGNOFF_CORNER"],
+        "vdd": number(settings["SIGNOFF_VDD"], "SIGNOFF_VDD"),
+        "temp": number(settings["SIGNOFF_TEMP"], "SIGNOFF_TEMP"),
+        "samples": samples,
+        "divider": {
+            "trip_ratio": divider["divider_trip_ratio"],
+            "release_ratio": divider["divider_release_ratio"],
+            "r_thevenin_ohm": divider["divider_r_thevenin_ohm"],
+            "c_aa_f": divider["divider_c_aa_f"],
+            "ratio_sigma": sigma([run["divider_trip_ratio"] for run in offsets],
+                                 "divider trip ratio", relative=True),
+        },
+        "opamp": {
+            "dc_gain_db": opamp["opamp_dc_gain_db"],
+            "unity_gain_hz": opamp["opamp_unity_gain_hz"],
+            "offset_v": nominal["opamp_offset_v"],
+            "offset_sigma_v": sigma([run["opamp_offset_v"] for run in offsets], "op-amp offset"),
+            "noise_density_v_rthz": opamp_density,
+            "noise_rms_v": opamp["opamp_noise_rms_v"],
+        },
+        "comparator": {
+            "offset_v": nominal["comparator_offset_v"],
+            "offset_sigma_v": sigma([run["comparator_offset_v"] for run in offsets],
+                                    "comparator offset"),
+            "noise_rms_v": comparator_noise,
+        },
+        "capacitors": {
+            "unit_f": nominal["capacitor_unit_f"],
+            "unit_sigma_rel": sigma([run["capacitor_unit_f"] for run in offsets],
+                                    "capacitor unit", relative=True),
+        },
+    }
+    extra = {"comparator_window_s": noise["comparator_window_s"],
+             "comparator_transconductance_s": noise["comparator_transconductance_s"],
+             "characterise_cpu_s": cpu_s}
+    return parameters, extra
+
+
+def parse_comparator_search(text, deck):
+    figures = parse_figures(text, OFFSET_FIGURES, deck)
+    if figures["comparator_below_at_low"] != 0 or figures["comparator_below_at_high"] != 1:
+        raise CharacteriseError(f"{deck}: the comparator trip lies outside the search range")
+    if figures["comparator_undecided"] != 0:
+        raise CharacteriseError(f"{deck}: {figures['comparator_undecided']:g} decisions "
+                                "were still unresolved at the end of the run")
+    if not 0 < figures["comparator_resolution_v"] <= SEARCH_RESOLUTION_V:
+        raise CharacteriseError(f"{deck}: search resolution {figures['comparator_resolution_v']:g} V")
+    return figures
+
+
+def flatten(parameters):
+    lines = []
+    for block, values in parameters.items():
+        if isinstance(values, dict):
+            lines += [(f"{block}_{key}", value) for key, value in values.items()]
+    return lines
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m model.characterise",
+                                     description="Simulate the blocks and write the model parameters.")
+    parser.add_argument("--out", required=True, type=Path, help="parameter file to write (JSON)")
+    parser.add_argument("--samples", type=int, default=16, help="mismatch samples (seeds 1 to N)")
+    parser.add_argument("-j", "--jobs", type=int, default=1, choices=(1, 2),
+                        help="ngspice runs at once")
+    parser.add_argument("--print", action="store_true", dest="print_figures",
+                        help="print every figure as name = number")
+    arguments = parser.parse_args(argv)
+    if arguments.samples < 2:
+        parser.error("--samples must be at least 2")
+
+    try:
+        parameters, extra = characterise(arguments.samples, arguments.jobs)
+    except (CharacteriseError, OSError) as error:
+        print(f"characterise: FAILED: {error}", file=sys.stderr, flush=True)
+        return 1
+
+    arguments.out.parent.mkdir(parents=True, exist_ok=True)
+    arguments.out.write_text(json.dumps(parameters, indent=2) + "\n")
+    print(f"characterise: wrote {arguments.out}, {extra['characterise_cpu_s']:.1f} s of ngspice CPU",
+          flush=True)
+    if arguments.print_figures:
+        for name, value in flatten(parameters) + list(extra.items()):
+            print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,51 @@
+* Op-amp open-loop gain and input-referred noise
+
+.include {{header}}
+.include {{netlist}}
+
+* Name the default solver, because KLU breaks .noise.
+.option sparse
+
+vsup vdd 0 {vdd}
+vref vref 0 0.6
+
+* bias, second output on a spare follower
+xbias ib1 ib2 bias_ok vdd 0 bias
+xspare vref spare_out spare_out ib2 vdd 0 opamp
+
+* open loop, closed at DC by the choke
+xopamp vref inn out ib1 vdd 0 opamp
+lchoke out inn 1e9
+cdrive inn drive 1
+vdrive drive vref dc 0 ac 1
+cload out vref 1.5p
+
+.option noinit
+
+.control
+set num_threads=1
+set numdgt=10
+setplot const
+let opamp_dc_gain_db = 0
+let opamp_unity_gain_hz = 0
+let opamp_noise_rms_v = 0
+
+* open-loop gain
+ac dec 20 10 5g
+let gain_db = vdb(out)
+meas ac dc_gain_db find gain_db at=10
+meas ac unity_hz when gain_db=0 fall=1
+let opamp_dc_gain_db = dc_gain_db
+let opamp_unity_gain_hz = unity_hz
+print opamp_dc_gain_db
+print opamp_unity_gain_hz
+
+* input-referred noise
+noise v(out) vdrive dec 20 1k 1g
+let opamp_noise_rms_v = inoise_total
+setplot previous
+wrdata {{spectrum}} inoise_spectrum
+print opamp_noise_rms_v
+.endc
+
+.end

@@ -1,0 +1,158 @@
+// Reset hold power-up test
+
+`timescale 1ns / 1ps
+
+module reset_hold_reset_tb;
+  localparam realtime PERIOD = 100.0;
+  localparam int HOLD_CLOCKS = 64;
+  localparam int REPORTED = 20;
+
+  // every input and register starts unknown
+  logic clk;
+  logic por_n;
+  logic below;
+  logic bias_ok;
+  wire reset_n, hold;
+
+  reset_hold dut (
+      .clk(clk),
+      .por_n(por_n),
+      .below(below),
+      .bias_ok(bias_ok),
+      .reset_n(reset_n),
+      .hold(hold)
+  );
+
+  string phase = "start";
+  bit counting = 1'b0;
+  bit clock_running = 1'b0;
+  int samples = 0;
+  int unknown = 0;
+  int failures = 0;
+  int releases = 0;
+
+  // Report one failed expectation
+  task automatic fail(input string message);
+    failures++;
+    $display("FAIL t=%0t phase=%s %s", $realtime, phase, message);
+  endtask
+
+  // Count an unknown output, naming the first few
+  task automatic sample(input string where);
+    samples++;
+    if ($isunknown(reset_n) || $isunknown(hold)) begin
+      unknown++;
+      if (unknown <= REPORTED)
+        $display("UNKNOWN t=%0t phase=%s %s: reset_n=%b hold=%b", $realtime, phase, where, reset_n,
+                 hold);
+    end
+  endtask
+
+  // Run the clock only while enabled
+  always begin
+    wait (clock_running);
+    #(PERIOD / 2) clk = 1'b0;
+    #(PERIOD / 2) clk = 1'b1;
+  end
+
+  // Start counting at the first assertion of por_n. The clear has no delay in
+  // the RTL, so every sample is taken 1 ps after its instant to let it settle.
+  initial begin
+    @(negedge por_n);
+    counting = 1'b1;
+    #0.001;
+    forever begin
+      sample("on the 1 ns grid");
+      #1;
+    end
+  end
+
+  always @(reset_n or hold) begin
+    if (counting) #0.001 sample("after an output change");
+  end
+
+  always @(posedge reset_n) begin
+    if (counting) releases++;
+  end
+
+  // Expect reset asserted while por_n is low
+  always @(negedge por_n) begin
+    #0.001;
+    if (reset_n !== 1'b0 || hold !== 1'b1)
+      fail($sformatf("por_n low but reset_n=%b hold=%b", reset_n, hold));
+  end
+
+  task automatic wait_edges(input int count);
+    repeat (count) @(posedge clk);
+    #1;
+  endtask
+
+  // Expect release at exactly the given edge after the inputs turned clean
+  task automatic expect_release_at(input int edge_count, input string what);
+    for (int edge_index = 1; edge_index <= edge_count; edge_index++) begin
+      wait_edges(1);
+      if (edge_index < edge_count && reset_n !== 1'b0)
+        fail($sformatf("%s: reset_n=%b at edge %0d", what, reset_n, edge_index));
+      if (edge_index == edge_count && reset_n !== 1'b1)
+        fail($sformatf("%s: reset_n=%b at edge %0d", what, reset_n, edge_index));
+    end
+  endtask
+
+  initial begin
+    $timeformat(-9, 3, " ns", 14);
+
+    // Supply ramp: the clock runs before por_n asserts, inputs unknown
+    phase = "clock_first";
+    #30 clock_running = 1'b1;
+    #217 por_n = 1'b0;
+    repeat (5) @(posedge clk);
+    #20 below = 1'b1;
+    repeat (3) @(posedge clk);
+    #30 bias_ok = 1'b0;
+    @(posedge clk);
+
+    // por_n rises with the comparator still unknown and the bias off
+    phase = "unknown_below";
+    #25 por_n = 1'b1;
+    repeat (4) @(posedge clk);
+    @(negedge clk) below = 1'b1;
+    repeat (30) @(posedge clk);
+    @(negedge clk) bias_ok = 1'b1;
+    repeat (3) @(posedge clk);
+    @(negedge clk) below = 1'b0;
+    expect_release_at(HOLD_CLOCKS, "release after the first power-up");
+
+    // Second por_n with the clock stopped unknown and the inputs unknown
+    phase = "clock_unknown";
+    @(negedge clk);
+    #13 por_n = 1'b0;
+    clock_running = 1'b0;
+    #5 clk = 1'bx;
+    below = 1'bx;
+    bias_ok = 1'bx;
+    #(10 * PERIOD) clk = 1'b1;
+    clock_running = 1'b1;
+    repeat (6) @(posedge clk);
+    @(negedge clk) bias_ok = 1'b0;
+    #10 below = 1'b1;
+    #10 por_n = 1'b1;
+    repeat (20) @(posedge clk);
+    @(negedge clk) bias_ok = 1'b1;
+    below = 1'b0;
+    expect_release_at(HOLD_CLOCKS, "release after the second power-up");
+
+    // Third por_n with the bias up and the rail high throughout
+    phase = "bias_up";
+    @(posedge clk);
+    #30 por_n = 1'b0;
+    repeat (3) @(posedge clk);
+    #40 por_n = 1'b1;
+    expect_release_at(HOLD_CLOCKS, "release after the third power-up");
+    wait_edges(10);
+
+    if (samples == 0) fail("no sample taken");
+    if (releases != 3) fail($sformatf("%0d releases, expected 3", releases));
+    $display("SUMMARY samples=%0d unknown=%0d failures=%0d", samples, unknown, failures);
+    $finish;
+  end
+endmodule

@@ -1,0 +1,305 @@
+#!/usr/bin/env python3
+"""Datasheet tables and curves from a sign-off run"""
+
+import argparse
+import csv
+import json
+import pathlib
+import re
+import sys
+
+import numpy as np
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+sys.path.insert(0, str(ROOT / "benches"))
+
+import measure  # noqa: E402
+from model.inputs import load_design, load_parameters  # noqa: E402
+from model.predict import build_circuit  # noqa: E402
+from model.circuit import OUT2, Rail, fall, period_before  # noqa: E402
+
+CORNERS = ("tt_027C_1v80", "ss_n40C_1v62", "ff_125C_1v98")
+CORNER_LABELS = {"tt_027C_1v80": "tt 1.8 V 27 C", "ss_n40C_1v62": "ss 1.62 V -40 C", "ff_125C_1v98": "ff 1.98 V 125 C"}
+TYPICAL = CORNERS[0]
+FIGURE_LINE = re.compile(r"^\s*([a-z0-9_]+)\s*=\s*(\S+)\s*$")
+
+
+class DatasheetError(Exception):
+    pass
+
+
+# Run records
+
+def read_values(path):
+    """Rows of a run's spec/values.csv as {(row, where): value}."""
+    path = pathlib.Path(path)
+    if not path.is_file():
+        raise DatasheetError(f"{path}: no such file")
+    values = {}
+    with path.open() as stream:
+        reader = csv.DictReader(stream)
+        if reader.fieldnames is None or not {"row", "where", "value"} <= set(reader.fieldnames):
+            raise DatasheetError(f"{path}: not a values table (row, where, value)")
+        for line in reader:
+            try:
+                value = float(line["value"])
+            except (TypeError, ValueError):
+                raise DatasheetError(f"{path}: not a number in row {line['row']!r}: {line['value']!r}") from None
+            values.setdefault((line["row"], line["where"]), []).append(value)
+    if not values:
+        raise DatasheetError(f"{path}: no rows")
+    return values
+
+
+def corner_value(values, row, corner):
+    for (name, where), numbers in values.items():
+        if name == row and where == corner:
+            return numbers[0]
+    return None
+
+
+def three_sigma(values, row, corner):
+    for (name, where), numbers in values.items():
+        if name == row and where.startswith(corner) and "3sigma" in where and len(numbers) == 2:
+            return min(numbers), max(numbers)
+    return None
+
+
+def read_figures(path):
+    """The name = number lines of a bench's log."""
+    path = pathlib.Path(path)
+    if not path.is_file():
+        raise DatasheetError(f"{path}: no such file")
+    figures = {}
+    for line in path.read_text().splitlines():
+        match = FIGURE_LINE.match(line)
+        if match:
+            try:
+                figures[match.group(1)] = float(match.group(2))
+            except ValueError:
+                continue
+    return figures
+
+
+def threshold_samples(spec, corner=TYPICAL):
+    folders = sorted(spec.glob(f"threshold/{corner}_sample_*"))
+    samples = []
+    for folder in folders:
+        figures = read_figures(folder / "post.log")
+        if "trip_v" not in figures:
+            raise DatasheetError(f"{folder}: no trip_v")
+        samples.append(figures["trip_v"])
+    if len(samples) < 2:
+        raise DatasheetError(f"{spec}/threshold: fewer than two mismatch samples at {corner}")
+    return np.array(samples)
+
+
+# Model curves
+
+def model_step(design, params, start, periods_before=5, periods_after=40, ideal=False):
+    """V3 at the end of phase 1 around a 1.20 to 1.05 V droop starting at `start`."""
+    if ideal:
+        circuit = build_circuit(design, params, offsets=(0.0, 0.0), comparator_offset=0.0, gain_db=300.0)
+    else:
+        circuit = build_circuit(design, params)
+    rail = Rail([(start, 1.20), (start + 10e-9, 1.05)])
+    state = circuit.steady_state(1.20)
+    first = period_before(start) - periods_before
+    times, values = [], []
+    for k in range(first + 1, first + 1 + periods_before + periods_after):
+        state = circuit.step(state, k, rail)
+        times.append(fall(k))
+        values.append(float(state[OUT2]))
+    return np.array(times), np.array(values)
+
+
+# Tables
+
+def fmt(value, digits):
+    return "" if value is None else f"{value:.{digits}f}"
+
+
+def results_rows(values, core_values, model_figures, agreement_figures):
+    rows = []
+
+    def per_corner(label, limit, source, getter):
+        rows.append([label, limit, source] + [getter(corner) for corner in CORNERS])
+
+    per_corner("Notch at 1 MHz", "26 dB min", "model", lambda c: fmt(model_figures.get(c, {}).get("notch_db"), 1))
+    per_corner("Notch at 1 MHz", "26 dB min", "extracted", lambda c: fmt(corner_value(values, "notch", c), 1))
+    per_corner("Notch of the core alone", "26 dB min", "core extracted", lambda c: fmt(corner_value(core_values, "core_notch", c), 1))
+    per_corner("Latency, mean of four edges", "", "model", lambda c: fmt(agreement_figures.get(c, {}).get("model_latency_us"), 3) + " us" if c in agreement_figures else "")
+    per_corner("Latency, mean of four edges", "", "extracted", lambda c: fmt(agreement_figures.get(c, {}).get("transistor_latency_us"), 3) + " us" if c in agreement_figures else "")
+    per_corner("Model agreement", "15 % max", "model, extracted", lambda c: fmt(corner_value(values, "model_agreement", c), 1) + " %" if corner_value(values, "model_agreement", c) is not None else "")
+    per_corner("Latency, one edge", "1.5 us max", "extracted", lambda c: fmt(corner_value(values, "latency", c), 3) + " us" if corner_value(values, "latency", c) is not None else "")
+    per_corner("Threshold, nominal", "", "model", lambda c: fmt(model_figures.get(c, {}).get("threshold_v"), 4) + " V" if c in model_figures else "")
+    per_corner("Threshold sigma", "", "model", lambda c: fmt(model_figures.get(c, {}).get("threshold_sigma_mv"), 2) + " mV" if c in model_figures else "")
+    band = three_sigma(values, "trip_threshold", TYPICAL)
+    rows.append(["Threshold, 3 sigma of 20 samples", "1.07 to 1.13 V", "extracted",
+                 f"{band[0]:.4f} to {band[1]:.4f} V" if band else "", "", ""])
+    per_corner("Threshold, nominal", "1.082 to 1.118 V", "extracted",
+               lambda c: fmt(corner_value(values, "trip_threshold_nominal_corners", c), 4) + " V" if corner_value(values, "trip_threshold_nominal_corners", c) is not None else "")
+    per_corner("Rail noise, estimate from .noise", "", "model", lambda c: fmt(model_figures.get(c, {}).get("noise_rail_uv_estimate"), 0) + " uV rms" if c in model_figures else "")
+    per_corner("False trips with ripple", "0", "extracted", lambda c: fmt(corner_value(values, "no_false_trip", c), 0))
+    per_corner("OA1 settling to 0.1 %", "40 ns max", "extracted", lambda c: fmt(corner_value(values, "settling_opamp1", c), 1) + " ns" if corner_value(values, "settling_opamp1", c) is not None else "")
+    per_corner("OA2 settling to 0.1 %", "40 ns max", "extracted", lambda c: fmt(corner_value(values, "settling_opamp2", c), 1) + " ns" if corner_value(values, "settling_opamp2", c) is not None else "")
+    per_corner("OA1 phase margin", "55 deg min", "schematic", lambda c: fmt(corner_value(values, "phase_margin_opamp1", c), 1) + " deg" if corner_value(values, "phase_margin_opamp1", c) is not None else "")
+    per_corner("OA2 phase margin", "55 deg min", "schematic", lambda c: fmt(corner_value(values, "phase_margin_opamp2", c), 1) + " deg" if corner_value(values, "phase_margin_opamp2", c) is not None else "")
+    per_corner("Supply current, divider excluded", "3.0 mA max", "extracted", lambda c: fmt(corner_value(values, "supply_current", c), 2) + " mA" if corner_value(values, "supply_current", c) is not None else "")
+    per_corner("Bias start-up after a 10 us ramp", "5 us max", "schematic", lambda c: fmt(corner_value(values, "startup", c), 2) + " us" if corner_value(values, "startup", c) is not None else "")
+    return rows
+
+
+def rst_table(header, rows):
+    widths = [max(len(str(cell)) for cell in column) for column in zip(header, *rows)]
+    rule = " ".join("=" * width for width in widths)
+    lines = [rule, " ".join(str(cell).ljust(width) for cell, width in zip(header, widths)), rule]
+    lines += [" ".join(str(cell).ljust(width) for cell, width in zip(row, widths)) for row in rows]
+    lines.append(rule)
+    return "\n".join(lines)
+
+
+# Plots
+
+def plot_response(path, model_record, values, agreement_data, design, params, droop_start):
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+
+    figure, (left, right) = plt.subplots(1, 2, figsize=(9, 3.4))
+    response = model_record["response"]
+    frequency = np.array(response["frequency_hz"]) / 1e6
+    left.semilogx(frequency, response["ideal_db"], label="ideal H(z)", color="0.6")
+    left.semilogx(frequency, response["model_db"], label="model, tt", color="C0")
+    for corner, marker in zip(CORNERS, "os^"):
+        attenuation = corner_value(values, "notch", corner)
+        if attenuation is not None:
+            left.plot([1.0], [-attenuation], marker, label=f"transistors, {corner[:2]}", color="C3")
+    left.set_xlabel("frequency (MHz)")
+    left.set_ylabel("gain against DC (dB)")
+    left.set_ylim(-80, 10)
+    left.grid(True, which="both", alpha=0.3)
+    left.legend(fontsize=7)
+
+    columns = agreement_data
+    instants = measure.crossings(columns["time"], columns["v(xdut.fire)"], 0.9, +1)
+    window = (instants > droop_start - 0.5e-6) & (instants < droop_start + 3.5e-6)
+    transistor = measure.sample(columns["time"], columns["v(xdut.v3)"], instants[window]) - 0.6
+    times, modelled = model_step(design, params, droop_start)
+    _, ideal = model_step(design, params, droop_start, ideal=True)
+    right.plot((instants[window] - droop_start) * 1e6, transistor * 1e3, "o", markersize=3, color="C3", label="transistors, extracted core")
+    right.plot((times - droop_start) * 1e6, modelled * 1e3, "-", color="C0", label="model")
+    right.plot((times - droop_start) * 1e6, ideal * 1e3, "--", color="0.6", label="ideal op-amps")
+    right.axhline(0, color="k", linewidth=0.5)
+    right.set_xlabel("time from the droop edge (us)")
+    right.set_ylabel("V3 - vref at the comparator instant (mV)")
+    right.set_xlim(-0.5, 3.5)
+    right.grid(True, alpha=0.3)
+    right.legend(fontsize=7)
+    figure.tight_layout()
+    figure.savefig(path, dpi=90)
+    plt.close(figure)
+
+
+def plot_droop(path, droop_runs):
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+
+    figure, (top, bottom) = plt.subplots(2, 1, figsize=(6, 3.6), sharex=True)
+    for corner, columns in droop_runs.items():
+        time = (columns["time"] - 10e-6) * 1e6
+        top.plot(time, columns["v(vrail)"], label=corner[:2])
+        bottom.plot(time, columns["v(reset_n)"], label=corner[:2])
+    top.axhline(1.10, color="k", linewidth=0.5)
+    top.set_ylabel("vrail (V)")
+    bottom.set_ylabel("reset_n (V)")
+    bottom.set_xlabel("time from the droop edge (us)")
+    bottom.set_xlim(-0.3, 1.5)
+    for axis in (top, bottom):
+        axis.grid(True, alpha=0.3)
+        axis.legend(fontsize=7, loc="right")
+    figure.tight_layout()
+    figure.savefig(path, dpi=90)
+    plt.close(figure)
+
+
+def plot_threshold(path, samples, model_figures):
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+
+    figure, axis = plt.subplots(figsize=(6, 3))
+    axis.hist(samples, bins=10, color="C3", alpha=0.8, label=f"transistors, {len(samples)} samples")
+    mean, sigma = float(np.mean(samples)), float(np.std(samples, ddof=1))
+    for value in (mean - 3 * sigma, mean + 3 * sigma):
+        axis.axvline(value, color="C3", linestyle="--", linewidth=1)
+    if model_figures:
+        for value in (model_figures["threshold_low_v"], model_figures["threshold_high_v"]):
+            axis.axvline(value, color="C0", linestyle=":", linewidth=1.5)
+        axis.plot([], [], color="C0", linestyle=":", label="model, 3 sigma")
+    for value in (1.07, 1.13):
+        axis.axvline(value, color="k", linewidth=1.5)
+    axis.plot([], [], color="C3", linestyle="--", label="transistors, 3 sigma")
+    axis.set_xlabel("trip threshold (V)")
+    axis.set_ylabel("samples")
+    axis.legend(fontsize=7)
+    figure.tight_layout()
+    figure.savefig(path, dpi=90)
+    plt.close(figure)
+
+
+# Main
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--run", default=str(ROOT / "build/signoff/nag_droop"), help="whole-monitor sign-off run folder")
+    parser.add_argument("--core-run", default=str(ROOT / "build/signoff/biquad_core"), help="core sign-off run folder")
+    parser.add_argument("--label", required=True, help="the run's name in the datasheet, e.g. its commit")
+    parser.add_argument("--design", default=str(ROOT / "build/design/biquad.json"))
+    parser.add_argument("--template", default=str(ROOT / "doc/datasheet.rst.in"))
+    parser.add_argument("--out", default=str(ROOT / "doc"))
+    args = parser.parse_args(argv)
+    try:
+        run, core_run, out = pathlib.Path(args.run), pathlib.Path(args.core_run), pathlib.Path(args.out)
+        spec = run / "spec"
+
+        # read the runs
+        print(f"datasheet: reading {spec}", flush=True)
+        values = read_values(spec / "values.csv")
+        core_values = read_values(core_run / "spec/values.csv")
+        model_figures = {corner: read_figures(spec / f"model/{corner}/command.log") for corner in CORNERS}
+        agreement_figures = {corner: read_figures(spec / f"agreement/{corner}/command.log") for corner in CORNERS}
+        model_record = json.loads((spec / f"model/{TYPICAL}/model.json").read_text())
+        params = load_parameters(spec / f"model/{TYPICAL}/params.json")
+        design = load_design(args.design)
+        samples = threshold_samples(spec)
+        droop_runs = {corner: measure.read_wrdata(spec / f"droop/{corner}/droop.dat", ["v(vrail)", "v(reset_n)"]) for corner in CORNERS}
+        agreement_data = measure.read_wrdata(spec / f"agreement/{TYPICAL}/agreement.dat",
+                                             ["v(vrail)", "v(reset_n)", "v(xdut.v3)", "v(xdut.fire)"])
+
+        # draw the curves
+        print("datasheet: drawing the curves", flush=True)
+        sys.path.insert(0, str(ROOT / "benches"))
+        import agreement
+        plot_response(out / "datasheet_response.png", model_record, values, agreement_data, design, params,
+                      agreement.droop_times()[0])
+        plot_droop(out / "datasheet_droop.png", droop_runs)
+        plot_threshold(out / "datasheet_threshold.png", samples, model_figures[TYPICAL])
+
+        # fill the template
+        header = ["Figure", "Limit", "Source"] + [CORNER_LABELS[corner] for corner in CORNERS]
+        table = rst_table(header, results_rows(values, core_values, model_figures, agreement_figures))
+        template = pathlib.Path(args.template).read_text()
+        text = template.format(run=args.label, results=table, samples=len(samples),
+                               sample_mean=f"{np.mean(samples):.4f}", sample_sigma=f"{np.std(samples, ddof=1) * 1e3:.2f}")
+        (out / "datasheet.rst").write_text(
+            f".. Generated by scripts/datasheet.py from doc/datasheet.rst.in and the sign-off run of {args.label}.\n\n" + text)
+        print(f"datasheet: wrote {out / 'datasheet.rst'} and three plots", flush=True)
+    except (DatasheetError, measure.MeasureError, OSError, KeyError, ValueError) as error:
+        raise SystemExit(f"datasheet: {error}")
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,94 @@
+# Agreement bench helpers
+
+import pathlib
+import sys
+
+import numpy as np
+import pytest
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "benches"))
+
+import agreement  # noqa: E402
+import measure  # noqa: E402
+
+
+def write_droops(path, times, latencies, vdd=1.8):
+    """A rail with droops at the given times and reset_n falling after each by the given latency."""
+    time = np.arange(0, times[-1] + 2e-6, 1e-9)
+    rail = np.full_like(time, 1.2)
+    reset = np.full_like(time, vdd)
+    for start, latency in zip(times, latencies):
+        edge = (time >= start) & (time < start + agreement.LOW_TIME)
+        rail[edge] = np.clip(1.2 - 0.15 * (time[edge] - start) / agreement.EDGE, 1.05, 1.2)
+        crossing = start + agreement.EDGE * 2 / 3
+        reset[(time >= crossing + latency) & (time < start + agreement.LOW_TIME + 0.5e-6)] = 0.0
+    lines = ["time v(vrail) v(reset_n)"] + [f"{t:.12e} {r:.6f} {s:.6f}" for t, r, s in zip(time, rail, reset)]
+    path.write_text("\n".join(lines) + "\n")
+
+
+def test_droop_times_step_25_ns_in_phase():
+    times = agreement.droop_times()
+    assert len(times) == 4
+    phases = [round((time % 100e-9) * 1e9, 3) for time in times]
+    assert phases == [0.0, 25.0, 50.0, 75.0]
+
+
+def test_rail_source_reaches_both_levels():
+    text = agreement.rail_source([10e-6])
+    assert text.startswith("pwl(0 1.2 1e-05 1.2 1.001e-05 1.05")
+    assert text.endswith("1.101e-05 1.2)")
+
+
+def test_transistor_latencies_known_answer(tmp_path):
+    times = agreement.droop_times()
+    wanted = [0.60e-6, 0.70e-6, 0.65e-6, 0.75e-6]
+    write_droops(tmp_path / "a.dat", times, wanted)
+    found = agreement.transistor_latencies(tmp_path / "a.dat", 1.8, times)
+    assert found == pytest.approx([value * 1e6 for value in wanted], abs=2e-3)
+
+
+def test_transistor_latencies_refuse_a_reset_still_low(tmp_path):
+    times = agreement.droop_times()
+    write_droops(tmp_path / "a.dat", times, [0.6e-6] * 4)
+    text = (tmp_path / "a.dat").read_text().splitlines()
+    # hold reset_n low for the whole run
+    rows = [text[0]] + [" ".join(line.split()[:2] + ["0.0"]) for line in text[1:]]
+    (tmp_path / "a.dat").write_text("\n".join(rows) + "\n")
+    with pytest.raises(measure.MeasureError):
+        agreement.transistor_latencies(tmp_path / "a.dat", 1.8, times)
+
+
+def test_error_pct_known_answer_both_orders():
+    assert agreement.error_pct([0.66] * 4, [0.60] * 4) == pytest.approx(10.0)
+    assert agreement.error_pct([0.54] * 4, [0.60] * 4) == pytest.approx(10.0)
+    assert agreement.error_pct([0.60] * 4, [0.66] * 4) == pytest.approx(100 * 0.06 / 0.66)
+
+
+def test_error_pct_averages_the_edges():
+    assert agreement.error_pct([0.6, 0.7, 0.8, 0.9], [0.9, 0.8, 0.7, 0.6]) == pytest.approx(0.0)
+
+
+def test_error_pct_refuses_unequal_counts():
+    with pytest.raises(agreement.BenchError):
+        agreement.error_pct([0.6, 0.7], [0.6, 0.7, 0.8])
+
+
+def test_parse_figures_and_garbled_value():
+    assert agreement.parse_figures("progress\nnotch_db = 61.5\nlatency_us = 0.68\n") == {"notch_db": 61.5, "latency_us": 0.68}
+    with pytest.raises(agreement.BenchError):
+        agreement.parse_figures("notch_db = sixty\n")
+
+
+def test_subcircuit_found_and_missing(tmp_path):
+    text = agreement.subcircuit(ROOT / "netlist/nag_droop.spice", "nag_droop")
+    assert text.startswith(".subckt nag_droop") and text.rstrip().endswith(".ends nag_droop")
+    with pytest.raises(agreement.BenchError):
+        agreement.subcircuit(ROOT / "netlist/nag_droop.spice", "no_such_cell")
+
+
+def test_deck_holds_the_fixture_without_includes():
+    deck = agreement.droop_deck("header.spice", "cells.spice", "./reset_hold.vvp", agreement.droop_times())
+    assert deck.count(".include") == 2
+    assert "./reset_hold.vvp" in deck and "$ROOT" not in deck
+    assert "xdut vrail vref clk por_n reset_n vdd 0 nag_droop" in deck

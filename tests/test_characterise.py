@@ -1,0 +1,223 @@
+# Tests of the block characterisation
+
+import math
+import re
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from model import characterise
+from model.characterise import CharacteriseError
+
+CASES = Path(__file__).resolve().parent / "cases"
+
+
+def case(name):
+    return (CASES / f"characterise_{name}").read_text()
+
+
+# figures printed by ngspice
+
+def test_offsets_log_known_answer():
+    figures = characterise.parse_comparator_search(case("offsets.log"), "offsets")
+    assert figures["divider_trip_ratio"] == pytest.approx(0.54315271718, rel=1e-9)
+    assert figures["opamp_offset_v"] == pytest.approx(-1.477940736e-3, rel=1e-9)
+    assert figures["capacitor_unit_f"] == pytest.approx(1.9998285827e-13, rel=1e-9)
+    assert figures["comparator_offset_v"] == pytest.approx(-3.4765625e-3, rel=1e-9)
+    assert figures["comparator_resolution_v"] == pytest.approx(7.8125e-5, rel=1e-9)
+
+
+@pytest.mark.parametrize("name, message", [
+    ("offsets_garbled.log", "not a number"),
+    ("offsets_missing.log", "no value printed for opamp_offset_v"),
+    ("offsets_nan.log", "not a number"),
+])
+def test_offsets_log_bad_input_fails(name, message):
+    with pytest.raises(CharacteriseError, match=message):
+        characterise.parse_comparator_search(case(name), "offsets")
+
+
+def test_figure_printed_twice_fails():
+    text = "opamp_dc_gain_db = 60\nopamp_dc_gain_db = 61\n"
+    with pytest.raises(CharacteriseError, match="printed 2 times"):
+        characterise.parse_figures(text, ["opamp_dc_gain_db"], "opamp")
+
+
+@pytest.mark.parametrize("line", [
+    "Error: RHS \"0.6 + high\" invalid",
+    " meas ac unity_hz when gain_db=0 fall=1 failed!",
+    "Warning from checkvalid: vector low is not available or has zero length.",
+    "doAnalyses: TRAN:  Timestep too small; time = 2.5e-09, timestep = 1e-21: trouble with node \"tail\"",
+])
+def test_ngspice_failure_lines_fail(line):
+    text = case("offsets.log") + line + "\n"
+    with pytest.raises(CharacteriseError, match="ngspice reports"):
+        characterise.parse_comparator_search(text, "offsets")
+
+
+def test_deck_title_is_not_taken_for_an_error():
+    text = "Circuit: * block offsets for the error model\nopamp_offset_v = 1e-3\n"
+    assert characterise.parse_figures(text, ["opamp_offset_v"], "offsets") == {"opamp_offset_v": 1e-3}
+
+
+@pytest.mark.parametrize("old, new, message", [
+    ("comparator_below_at_low = 0.0000000000e+00", "comparator_below_at_low = 1.0000000000e+00",
+     "outside the search range"),
+    ("comparator_below_at_high = 1.0000000000e+00", "comparator_below_at_high = 0.0000000000e+00",
+     "outside the search range"),
+    ("comparator_undecided = 0.0000000000e+00", "comparator_undecided = 1.0000000000e+00",
+     "unresolved"),
+    ("comparator_resolution_v = 7.8125000000e-05", "comparator_resolution_v = 1.5625000000e-04",
+     "resolution"),
+])
+def test_comparator_search_checks(old, new, message):
+    text = case("offsets.log")
+    assert old in text
+    with pytest.raises(CharacteriseError, match=message):
+        characterise.parse_comparator_search(text.replace(old, new), "offsets")
+
+
+# noise spectra
+
+def test_opamp_spectrum_known_answer():
+    frequency, density = characterise.parse_spectrum(case("opamp_noise.txt"), 1, "opamp")
+    assert frequency[0] == pytest.approx(1e3)
+    assert characterise.density_at(frequency, density[:, 0], 10e6) == pytest.approx(9.5639468929e-9,
+                                                                                    rel=1e-9)
+
+
+def test_density_interpolates_on_log_axes():
+    frequency = np.array([1e6, 1e8])
+    density = np.array([1e-8, 1e-6])
+    assert characterise.density_at(frequency, density, 1e7) == pytest.approx(1e-7, rel=1e-9)
+    with pytest.raises(CharacteriseError, match="outside the spectrum"):
+        characterise.density_at(frequency, density, 1e9)
+
+
+def test_spectrum_garbled_fails():
+    with pytest.raises(CharacteriseError, match="line 12 is not a spectrum row"):
+        characterise.parse_spectrum(case("opamp_noise_garbled.txt"), 1, "opamp")
+
+
+def test_spectrum_missing_or_wrong_width_fails():
+    with pytest.raises(CharacteriseError, match="spectrum rows"):
+        characterise.parse_spectrum("", 1, "opamp")
+    with pytest.raises(CharacteriseError, match="not a spectrum row"):
+        characterise.parse_spectrum(case("comparator_noise.txt"), 1, "comparator")
+
+
+def test_spectrum_zero_or_nan_noise_fails():
+    rows = [f"{10.0 ** (3 + k)} 1e-9" for k in range(12)]
+    rows[5] = "1e8 0"
+    with pytest.raises(CharacteriseError, match="zero or negative"):
+        characterise.parse_spectrum("\n".join(rows), 1, "opamp")
+    rows[5] = "1e8 nan"
+    with pytest.raises(CharacteriseError, match="not a spectrum row"):
+        characterise.parse_spectrum("\n".join(rows), 1, "opamp")
+
+
+def test_windowed_noise_of_white_current():
+    # A boxcar of length T passes white noise in a bandwidth of 1/(2T)
+    frequency = np.logspace(3, 14, 4401)
+    current = np.full_like(frequency, 1e-11)
+    rms = characterise.windowed_noise_rms(frequency, current, 1e-3, 1e-10)
+    assert rms == pytest.approx(math.sqrt(1e-22 / 2e-10) / 1e-3, rel=0.01)
+    shorter = characterise.windowed_noise_rms(frequency, current, 1e-3, 0.5e-10)
+    assert shorter / rms == pytest.approx(math.sqrt(2), rel=0.01)
+    with pytest.raises(CharacteriseError, match="positive"):
+        characterise.windowed_noise_rms(frequency, current, 1e-3, -1e-10)
+
+
+def test_comparator_spectrum_noise():
+    frequency, density = characterise.parse_spectrum(case("comparator_noise.txt"), 2, "comparator")
+    transconductance = density[0, 0] / density[0, 1]
+    assert transconductance == pytest.approx(4.904e-3, rel=1e-3)
+    rms = characterise.windowed_noise_rms(frequency, density[:, 0], transconductance, 1.45152e-10)
+    assert 1.5e-4 < rms < 2.1e-4
+
+
+# mismatch spread
+
+def test_sigma_known_set():
+    assert characterise.sigma([1.0, 2.0, 3.0, 4.0], "x") == pytest.approx(1.2909944, rel=1e-6)
+    assert characterise.sigma([-4.0, -3.0, -2.0, -1.0], "x") == pytest.approx(1.2909944, rel=1e-6)
+    assert characterise.sigma([1.0, 2.0, 3.0, 4.0], "x", relative=True) == pytest.approx(
+        1.2909944 / 2.5, rel=1e-6)
+
+
+@pytest.mark.parametrize("values, message", [
+    ([0.5, 0.5, 0.5], "does not vary"),
+    ([0.5], "at least 2"),
+    ([0.5, float("nan")], "not finite"),
+])
+def test_sigma_bad_samples_fail(values, message):
+    with pytest.raises(CharacteriseError, match=message):
+        characterise.sigma(values, "x")
+
+
+# header, netlist and decks
+
+def test_mismatch_header():
+    text = characterise.mismatch_header(case("header.spice"), 7)
+    assert re.search(r"^\.param MC_MM_SWITCH=1$", text, re.MULTILINE)
+    assert re.search(r"^\.option seed=7$", text, re.MULTILINE)
+    assert "MC_MM_SWITCH=0" not in text
+    assert len(text.splitlines()) == len(case("header.spice").splitlines())
+
+
+def test_mismatch_header_without_seed_fails():
+    with pytest.raises(CharacteriseError, match="seed"):
+        characterise.mismatch_header(case("header_no_seed.spice"), 1)
+    with pytest.raises(CharacteriseError, match="MC_MM_SWITCH"):
+        characterise.mismatch_header(characterise.mismatch_header(case("header.spice"), 1), 2)
+
+
+NETLIST = """* cells
+.subckt divider vrail tap hold vdd vss
+xr1 n1 vss vss sky130_fd_pr__res_high_po w=1.41 l=1.95
+xcaa tap vss sky130_fd_pr__cap_mim_m3_1 w=64 l=32.5
+.ends divider
+.subckt opamp inp inn out ib vdd vss
+.ends opamp
+"""
+
+
+def test_instance_size_known_answer():
+    assert characterise.instance_size(NETLIST, "divider", "xcaa") == (64.0, 32.5)
+    with pytest.raises(CharacteriseError, match="no instance xcab"):
+        characterise.instance_size(NETLIST, "divider", "xcab")
+    with pytest.raises(CharacteriseError, match="no subcircuit bias"):
+        characterise.instance_size(NETLIST, "bias", "xcaa")
+
+
+def test_missing_cells_are_named():
+    with pytest.raises(CharacteriseError, match="bias, strongarm, sr_latch, tgate, sky130_fd_sc_hd__clkbuf_4"):
+        characterise.check_cells(NETLIST)
+
+
+def test_render_leaves_no_placeholder():
+    assert characterise.render("{{a}} {{b}}", {"a": 1, "b": "x"}) == "1 x"
+    with pytest.raises(CharacteriseError, match="b"):
+        characterise.render("{{a}} {{b}}", {"a": 1})
+
+
+@pytest.mark.parametrize("deck", ["offsets", "divider", "opamp", "comparator_noise"])
+def test_decks_include_the_kit_and_cells_and_run_on_one_thread(deck):
+    template = (characterise.DECKS / f"{deck}.sp").read_text()
+    values = {"header": "/h.spice", "netlist": "/n.spice", "steps": 9, "caa_w": 64, "caa_l": 64,
+              "spectrum": "s.txt"}
+    used = {key: value for key, value in values.items() if "{{" + key + "}}" in template}
+    lines = characterise.render(template, used).splitlines()
+    includes = [line for line in lines if line.startswith(".include")]
+    assert includes == [".include /h.spice", ".include /n.spice"]
+    assert "set num_threads=1" in lines
+    assert not any("klu" in line.lower() and not line.startswith("*") for line in lines)
+
+
+def test_outside_a_command_bench_fails(monkeypatch, tmp_path, capsys):
+    for key in characterise.ENVIRONMENT:
+        monkeypatch.delenv(key, raising=False)
+    assert characterise.main(["--out", str(tmp_path / "params.json")]) == 1
+    assert "SIGNOFF_HEADER" in capsys.readouterr().err
+    assert not (tmp_path / "params.json").exists()

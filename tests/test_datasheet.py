@@ -1,0 +1,57 @@
+# Datasheet readers
+
+import pathlib
+import sys
+
+import numpy as np
+import pytest
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+CASES = ROOT / "tests" / "cases"
+sys.path.insert(0, str(ROOT / "scripts"))
+
+import datasheet  # noqa: E402
+
+
+def test_values_per_corner():
+    values = datasheet.read_values(CASES / "datasheet_values.csv")
+    assert datasheet.corner_value(values, "notch", "tt_027C_1v80") == pytest.approx(44.7)
+    assert datasheet.corner_value(values, "notch", "ss_n40C_1v62") == pytest.approx(36.1)
+    assert datasheet.corner_value(values, "notch", "ff_125C_1v98") is None
+
+
+def test_three_sigma_band_in_order_whatever_the_file_order():
+    values = datasheet.read_values(CASES / "datasheet_values.csv")
+    assert datasheet.three_sigma(values, "trip_threshold", "tt_027C_1v80") == (pytest.approx(1.0871), pytest.approx(1.1101))
+
+
+def test_garbled_and_missing_values_fail(tmp_path):
+    with pytest.raises(datasheet.DatasheetError):
+        datasheet.read_values(CASES / "datasheet_values_garbled.csv")
+    with pytest.raises(datasheet.DatasheetError):
+        datasheet.read_values(tmp_path / "values.csv")
+
+
+def test_threshold_samples_read_and_refused(tmp_path):
+    for index, value in enumerate((1.0950, 1.1010, 1.0990), start=1):
+        folder = tmp_path / f"threshold/tt_027C_1v80_sample_{index}"
+        folder.mkdir(parents=True)
+        (folder / "post.log").write_text(f"trip_v = {value}\n")
+    assert sorted(datasheet.threshold_samples(tmp_path)) == pytest.approx([1.0950, 1.0990, 1.1010])
+    (tmp_path / "threshold/tt_027C_1v80_sample_2/post.log").write_text("measure: no crossing\n")
+    with pytest.raises(datasheet.DatasheetError):
+        datasheet.threshold_samples(tmp_path)
+
+
+def test_model_step_settles_at_the_dc_gain():
+    from model.inputs import load_design, load_parameters
+    params = load_parameters(CASES / "model_typical.json")
+    design = load_design(ROOT / "build/design/biquad.json")
+    times, values = datasheet.model_step(design, params, 10e-6, periods_after=80, ideal=True)
+    before, after = values[0], values[-1]
+    circuit = datasheet.build_circuit(design, params, offsets=(0.0, 0.0), comparator_offset=0.0, gain_db=300.0)
+    gain = (circuit.v3(1.05) - circuit.v3(1.20)) / (1.05 - 1.20)
+    # the inverting notch moves V3 up when the rail droops
+    assert after - before == pytest.approx(gain * (1.05 - 1.20), rel=1e-3)
+    assert after > before
+    assert np.all(np.diff(times) > 0)

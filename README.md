@@ -72,6 +72,19 @@ You need the chip machine's tools on the path: ngspice 45 with d_cosim and Icaru
 | por_n | digital input | | asynchronous clear from the chip's power-on reset, low asserts reset and clears the filter |
 | reset_n | digital output | | low below the trip point and for 64 clocks after the rail passes the release point |
 
+The state machine inside (`rtl/reset_hold.sv`) has these ports:
+
+| Port | Direction | Function |
+|---|---|---|
+| clk | input | the IP's clock, sampled on its rising edge |
+| por_n | input | low clears the state asynchronously and asserts reset |
+| below | input | SR latch output, high while the filtered rail is below the threshold |
+| bias_ok | input | bias ready flag of the bias block, low holds reset and restarts the count |
+| reset_n | output | low while reset is asserted |
+| hold | output | high while reset is asserted, selects the release tap of the divider |
+
+reset_n falls as soon as por_n falls, and at any rising clk edge that samples below high or bias_ok low. Either restarts the count. reset_n rises at the 64th consecutive rising edge that samples below low with bias_ok high. When bias_ok falls after the release, reset is asserted again at the next edge, so a bias that collapses while the rail is healthy still resets the chip. The Icarus reset test starts every input and register unknown and counts unknown or floating values on reset_n and hold from the assertion of por_n to the end of the run.
+
 ## Files
 
 | Folder | Contents |
