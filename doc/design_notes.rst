@@ -538,6 +538,70 @@ less 3 sigma is 43.22 dB. The samples lie between 43.80 and 45.83 dB, against
 the 5.5% that would bring the notch down to 26 dB. ``make mc`` took 112
 minutes on 8 cores (570 minutes of CPU), partly beside the sign-off run.
 
+Error and noise model
+---------------------
+
+The model in ``model/`` steps the charge equations of the synthesised network
+once a half period, with the divider and the anti-alias capacitor integrated
+exactly between switch events, each op-amp holding its summing node at its
+offset less its output over its gain, the comparator deciding at the end of
+phase 1 with its offset, and reset asserted at the next rising clk edge.
+``model/characterise.py`` takes its parameters from block simulations at the
+same corner, made through signoff's header and netlist: the divider's ratios,
+Thevenin resistance and C_aa, the op-amp's gain, unity-gain frequency, offset
+and ``.noise`` density, the comparator's offset from a trim search with a
+resolution of 78 uV, and the unit capacitor. Every sigma comes from 16
+fixed-seed mismatch runs of the block (seeds 1 to 16). The figures below are
+from the sign-off run that ``make check`` made in the working copy of commit
+e7037ea, and from the block simulations of its ``model`` bench.
+
+====================== ============= ============= ==============
+Figure                 tt            ss            ff
+====================== ============= ============= ==============
+Op-amp DC gain         63.6 dB       63.6 dB       57.3 dB
+Op-amp unity gain      199 MHz       133 MHz       262 MHz
+Op-amp offset, sigma   0.21, 1.08 mV 0.82, 1.15 mV -1.48, 0.99 mV
+Comparator sigma       2.15 mV       2.30 mV       2.36 mV
+Divider ratio sigma    0.232%        0.234%        0.228%
+Unit capacitor sigma   0.040%        0.040%        0.041%
+Model notch            61.5 dB       62.4 dB       54.7 dB
+Model threshold        1.1005 V      1.1019 V      1.0966 V
+Model sigma            3.70 mV       3.88 mV       3.56 mV
+Model latency, 4 edges 0.684 us      0.709 us      0.684 us
+Transistor latency     0.682 us      0.707 us      0.682 us
+Agreement              0.39%         0.36%         0.40%
+====================== ============= ============= ==============
+
+The latency agrees to 0.4% at every corner, and so does each of the four
+edges (0.647, 0.722, 0.697 and 0.672 us against 0.644, 0.719, 0.694 and
+0.669 us at tt). A review run with every edge 50 ns later in the clock
+period (``tests/cases/agreement_edges_50ns.patch``, ``make review``) gave
+0.39% at tt. The threshold sigma is within 4% of the transistors' 3.86 mV at
+tt, and the model's nominal threshold lies within 2.5 mV of the transistors'
+at every corner. The divider's mismatch (2.6 mV at the rail) is the largest
+term, above the 1.6 mV of the budget.
+
+The model's notch is an upper bound. It takes the synthesised capacitor
+ratios and has no charge injection, switch timing or non-overlap gap, so it
+does not show the 36.1 dB of the transistors at ss, where the timing of the
+delay-free path sets the notch (Corners and mismatch, above). It still
+follows the op-amp gain, and a mirror load drawn diode-connected
+(``tests/cases/fault_opamp_mirror.patch``) brings the gain to 26 dB and the
+model's notch to 24.4, 18.7 and 23.8 dB, which fails the own row
+``model_notch``.
+
+The noise figures are estimates from ``.noise``, because ngspice has no
+periodic noise analysis and its devices are silent in transient. kT/C of the
+switched capacitors gives 76 uV rms at the rail at tt, and the comparator
+100 uV. The op-amp term (1.69 mV) is far too large. It draws the op-amp's
+input noise integrated from 1 kHz to 1 GHz (0.98 mV) afresh in every half
+period, while the sampled noise of an op-amp in a switched-capacitor loop is
+bounded by its density over the closed-loop noise bandwidth, 9.7 nV per root
+Hz over pi/2 x 0.62 x 199 MHz for OA1 in phase 2, or 136 uV. The op-amp term
+should be reduced by about 7 when the model takes the feedback factor of each
+phase. The transistor threshold samples carry no noise at all, because the
+devices are silent in transient.
+
 Simulation time
 ---------------
 

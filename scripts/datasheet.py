@@ -16,8 +16,8 @@ sys.path.insert(0, str(ROOT / "benches"))
 
 import measure  # noqa: E402
 from model.inputs import load_design, load_parameters  # noqa: E402
-from model.predict import build_circuit  # noqa: E402
-from model.circuit import OUT2, Rail, fall, period_before  # noqa: E402
+from model.predict import build_circuit, latency as model_latency  # noqa: E402
+from model.circuit import OUT2, Rail, fall, period_before, rise  # noqa: E402
 
 CORNERS = ("tt_027C_1v80", "ss_n40C_1v62", "ff_125C_1v98")
 CORNER_LABELS = {"tt_027C_1v80": "tt 1.8 V 27 C", "ss_n40C_1v62": "ss 1.62 V -40 C", "ff_125C_1v98": "ff 1.98 V 125 C"}
@@ -97,17 +97,25 @@ def threshold_samples(spec, corner=TYPICAL):
 
 # Model curves
 
-def model_step(design, params, start, periods_before=5, periods_after=40, ideal=False):
-    """V3 at the end of phase 1 around a 1.20 to 1.05 V droop starting at `start`."""
+def model_step(design, params, start, periods_before=5, periods_after=40, ideal=False, low_time=1e-6):
+    """V3 at the end of phase 1 around a 1.20 to 1.05 V droop starting at `start`, as in the agreement bench.
+
+    The rail recovers after `low_time`, and the divider moves to its release tap from the model's own
+    reset instant on, as the transistors' divider does when reset is asserted.
+    """
     if ideal:
         circuit = build_circuit(design, params, offsets=(0.0, 0.0), comparator_offset=0.0, gain_db=300.0)
     else:
         circuit = build_circuit(design, params)
-    rail = Rail([(start, 1.20), (start + 10e-9, 1.05)])
+    crossing = start + 10e-9 * (1.20 - 1.10) / (1.20 - 1.05)
+    reset_time = crossing + model_latency(circuit, start)
+    rail = Rail([(start, 1.20), (start + 10e-9, 1.05), (start + low_time, 1.05), (start + low_time + 10e-9, 1.20)])
     state = circuit.steady_state(1.20)
     first = period_before(start) - periods_before
     times, values = [], []
     for k in range(first + 1, first + 1 + periods_before + periods_after):
+        if rise(k) >= reset_time:
+            circuit.ratio = params["divider"]["release_ratio"]
         state = circuit.step(state, k, rail)
         times.append(fall(k))
         values.append(float(state[OUT2]))
@@ -147,7 +155,7 @@ def results_rows(values, core_values, model_figures, agreement_figures):
     per_corner("OA1 phase margin", "55 deg min", "schematic", lambda c: fmt(corner_value(values, "phase_margin_opamp1", c), 1) + " deg" if corner_value(values, "phase_margin_opamp1", c) is not None else "")
     per_corner("OA2 phase margin", "55 deg min", "schematic", lambda c: fmt(corner_value(values, "phase_margin_opamp2", c), 1) + " deg" if corner_value(values, "phase_margin_opamp2", c) is not None else "")
     per_corner("Supply current, divider excluded", "3.0 mA max", "extracted", lambda c: fmt(corner_value(values, "supply_current", c), 2) + " mA" if corner_value(values, "supply_current", c) is not None else "")
-    per_corner("Bias start-up after a 10 us ramp", "5 us max", "schematic", lambda c: fmt(corner_value(values, "startup", c), 2) + " us" if corner_value(values, "startup", c) is not None else "")
+    per_corner("Bias start-up after a 10 us ramp", "5 us max", "schematic", lambda c: fmt(corner_value(values, "bias_startup", c), 2) + " us" if corner_value(values, "bias_startup", c) is not None else "")
     return rows
 
 

@@ -43,15 +43,26 @@ def test_threshold_samples_read_and_refused(tmp_path):
         datasheet.threshold_samples(tmp_path)
 
 
-def test_model_step_settles_at_the_dc_gain():
+def test_model_step_settles_at_the_static_levels():
     from model.inputs import load_design, load_parameters
     params = load_parameters(CASES / "model_typical.json")
     design = load_design(ROOT / "build/design/biquad.json")
-    times, values = datasheet.model_step(design, params, 10e-6, periods_after=80, ideal=True)
-    before, after = values[0], values[-1]
-    circuit = datasheet.build_circuit(design, params, offsets=(0.0, 0.0), comparator_offset=0.0, gain_db=300.0)
-    gain = (circuit.v3(1.05) - circuit.v3(1.20)) / (1.05 - 1.20)
+    times, values = datasheet.model_step(design, params, 10e-6, periods_after=120, ideal=True, low_time=1.0)
+    ideal = dict(offsets=(0.0, 0.0), comparator_offset=0.0, gain_db=300.0)
+    before = datasheet.build_circuit(design, params, **ideal).v3(1.20)
+    # reset moves the divider to its release tap, so V3 settles at the release ratio's level
+    after = datasheet.build_circuit(design, params, hold=True, **ideal).v3(1.05)
+    assert values[0] == pytest.approx(before, abs=1e-6)
+    assert values[-1] == pytest.approx(after, abs=1e-4)
     # the inverting notch moves V3 up when the rail droops
-    assert after - before == pytest.approx(gain * (1.05 - 1.20), rel=1e-3)
-    assert after > before
+    assert values[-1] > values[0]
     assert np.all(np.diff(times) > 0)
+
+
+def test_model_step_returns_after_the_recovery():
+    from model.inputs import load_design, load_parameters
+    params = load_parameters(CASES / "model_typical.json")
+    design = load_design(ROOT / "build/design/biquad.json")
+    _, values = datasheet.model_step(design, params, 10e-6, periods_after=120)
+    release = datasheet.build_circuit(design, params, hold=True).v3(1.20)
+    assert values[-1] == pytest.approx(release, abs=1e-4)

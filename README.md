@@ -38,10 +38,12 @@ Every figure below comes from the sign-off runs that `.ci/run` made on a clean c
 | Start-up stress, bias ready (own row) | at most 5 us | schematic | | 0.031 us | 57.1 us (missed) |
 | Start-up stress, bias_ok outside 5% (own row) | 0 us | schematic | | 5.13 us (missed) | 57.1 us (missed) |
 | Core DRC, LVS | 0 errors, match | core layout | 0, match | | |
-| Model agreement | at most 15% | | not built | not built | not built |
-| Logic bench, reset test, flow | 0 failures, 0 unknowns, 0 violations, slack at least 0 | | not built | | |
+| Model agreement, four droop edges | at most 15% | model, extracted | 0.39% | 0.36% | 0.40% |
+| Model notch (own row) | at least 26 dB | model | 61.5 dB | 62.4 dB | 54.7 dB |
+| Logic bench, reset test | 0 failures, 0 unknowns | RTL | 0, 0 | | |
+| OpenROAD flow on sky130hd | 0 violations, slack at least 0 | routed layout | 0 violations, hold slack 1.36 ns slow, 0.30 ns fast | | |
 
-The threshold samples have a mean of 1.0986 V and a sigma of 3.83 mV. The start-up figure of the locked row is 0 because the bias is within 5% of its final current before the supply ramp ends, so the stress bench ramps in 100 ns and 1 ms and dips to 1.0 V as well. Both of its rows miss, and a candidate bias that meets them is recorded in `doc/design_notes.rst`. The notch misses its 40 dB stretch goal at ss, and the 0.8 us latency stretch goal is met at every corner. Both planted faults are caught: the open bottom plates fail LVS, and the shrunken Miller capacitor fails `phase_margin_opamp1`. Rows not yet met or not yet built are listed in `signoff/pending`, which CI prints. The mismatch records of `make mc` and the crossings of `make crossings` are in `doc/design_notes.rst`.
+The threshold samples have a mean of 1.0986 V and a sigma of 3.83 mV. The start-up figure of the locked row is 0 because the bias is within 5% of its final current before the supply ramp ends, so the stress bench ramps in 100 ns and 1 ms and dips to 1.0 V as well. Both of its rows miss, and a candidate bias that meets them is recorded in `doc/design_notes.rst`. The notch misses its 40 dB stretch goal at ss, and the 0.8 us latency stretch goal is met at every corner. Both planted faults are caught: the open bottom plates fail LVS, and the shrunken Miller capacitor fails `phase_margin_opamp1`. The model and logic rows come from the clean-clone `.ci/run` of commit e7037ea (35.9 minutes, 255 minutes of CPU), whose threshold bench ramps at 3 mV/us: its threshold samples have a mean of 1.0981 V and a sigma of 3.86 mV (3 sigma 1.0865 to 1.1096 V), and the nominal ss and ff thresholds are 1.1006 and 1.0943 V. The datasheet, `doc/datasheet.rst`, is generated from that run by `make datasheet`. Rows not yet met or not yet built are listed in `signoff/pending`, which CI prints. The mismatch records of `make mc` and the crossings of `make crossings` are in `doc/design_notes.rst`.
 
 ![biquad core layout](doc/biquad_core_layout.png)
 
