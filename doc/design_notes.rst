@@ -159,6 +159,21 @@ Comparator search step
    offset by 1.4 mV when its transient step was 0.1 ns. At 20 ps and 10 ps the
    offsets agree, so the search runs at 20 ps.
 
+Model fault not caught
+   The first sign-off run with the op-amp mirror fault reported it as not
+   caught. The faulty op-amp's offset made the model read the rail low at
+   1.20 V at ss and ff, so the model stopped at its latency step and the
+   ``model`` bench printed no notch there. The model now leaves out, with the
+   reason printed, a latency, threshold or noise figure that is undefined
+   (``--partial``, used by the ``model`` bench only), and the fault fails
+   ``model_notch`` at every corner. The agreement bench still fails on any
+   missing figure.
+
+Threshold bench time
+   The threshold bench now ramps at 3 mV/us instead of 2 mV/us, which ends
+   each sample about 3 us earlier. The slower ramp read 1.09928 V at tt and the
+   faster one 1.09882 V, the lag of the filter at the higher rate.
+
 Drawn core
 ----------
 

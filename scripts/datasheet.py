@@ -124,38 +124,51 @@ def model_step(design, params, start, periods_before=5, periods_after=40, ideal=
 
 # Tables
 
-def fmt(value, digits):
-    return "" if value is None else f"{value:.{digits}f}"
+def fmt(value, digits, unit=""):
+    if value is None:
+        return ""
+    return f"{value:.{digits}f}" + (f" {unit}" if unit else "")
 
 
 def results_rows(values, core_values, model_figures, agreement_figures):
+    def row(name):
+        return lambda corner: corner_value(values, name, corner)
+
+    def printed(table, name):
+        return lambda corner: table.get(corner, {}).get(name)
+
+    # label, limit, source, figure at a corner, digits, unit
+    table = [
+        ("Notch at 1 MHz", "26 dB min", "model", printed(model_figures, "notch_db"), 1, ""),
+        ("Notch at 1 MHz", "26 dB min", "extracted", row("notch"), 1, ""),
+        ("Notch of the core alone", "26 dB min", "core extracted", lambda corner: corner_value(core_values, "core_notch", corner), 1, ""),
+        ("Latency, mean of four edges", "", "model", printed(agreement_figures, "model_latency_us"), 3, "us"),
+        ("Latency, mean of four edges", "", "extracted", printed(agreement_figures, "transistor_latency_us"), 3, "us"),
+        ("Model agreement", "15 % max", "model, extracted", row("model_agreement"), 1, "%"),
+        ("Latency, one edge", "1.5 us max", "extracted", row("latency"), 3, "us"),
+        ("Threshold, nominal", "", "model", printed(model_figures, "threshold_v"), 4, "V"),
+        ("Threshold sigma", "", "model", printed(model_figures, "threshold_sigma_mv"), 2, "mV"),
+        None,
+        ("Threshold, nominal", "1.082 to 1.118 V", "extracted", row("trip_threshold_nominal_corners"), 4, "V"),
+        ("Rail noise, estimate from .noise", "", "model", printed(model_figures, "noise_rail_uv_estimate"), 0, "uV rms"),
+        ("False trips with ripple", "0", "extracted", row("no_false_trip"), 0, ""),
+        ("OA1 settling to 0.1 %", "40 ns max", "extracted", row("settling_opamp1"), 1, "ns"),
+        ("OA2 settling to 0.1 %", "40 ns max", "extracted", row("settling_opamp2"), 1, "ns"),
+        ("OA1 phase margin", "55 deg min", "schematic", row("phase_margin_opamp1"), 1, "deg"),
+        ("OA2 phase margin", "55 deg min", "schematic", row("phase_margin_opamp2"), 1, "deg"),
+        ("Supply current, divider excluded", "3.0 mA max", "extracted", row("supply_current"), 2, "mA"),
+        ("Bias start-up after a 10 us ramp", "5 us max", "schematic", row("bias_startup"), 2, "us"),
+    ]
     rows = []
-
-    def per_corner(label, limit, source, getter):
-        rows.append([label, limit, source] + [getter(corner) for corner in CORNERS])
-
-    per_corner("Notch at 1 MHz", "26 dB min", "model", lambda c: fmt(model_figures.get(c, {}).get("notch_db"), 1))
-    per_corner("Notch at 1 MHz", "26 dB min", "extracted", lambda c: fmt(corner_value(values, "notch", c), 1))
-    per_corner("Notch of the core alone", "26 dB min", "core extracted", lambda c: fmt(corner_value(core_values, "core_notch", c), 1))
-    per_corner("Latency, mean of four edges", "", "model", lambda c: fmt(agreement_figures.get(c, {}).get("model_latency_us"), 3) + " us" if c in agreement_figures else "")
-    per_corner("Latency, mean of four edges", "", "extracted", lambda c: fmt(agreement_figures.get(c, {}).get("transistor_latency_us"), 3) + " us" if c in agreement_figures else "")
-    per_corner("Model agreement", "15 % max", "model, extracted", lambda c: fmt(corner_value(values, "model_agreement", c), 1) + " %" if corner_value(values, "model_agreement", c) is not None else "")
-    per_corner("Latency, one edge", "1.5 us max", "extracted", lambda c: fmt(corner_value(values, "latency", c), 3) + " us" if corner_value(values, "latency", c) is not None else "")
-    per_corner("Threshold, nominal", "", "model", lambda c: fmt(model_figures.get(c, {}).get("threshold_v"), 4) + " V" if c in model_figures else "")
-    per_corner("Threshold sigma", "", "model", lambda c: fmt(model_figures.get(c, {}).get("threshold_sigma_mv"), 2) + " mV" if c in model_figures else "")
-    band = three_sigma(values, "trip_threshold", TYPICAL)
-    rows.append(["Threshold, 3 sigma of 20 samples", "1.07 to 1.13 V", "extracted",
-                 f"{band[0]:.4f} to {band[1]:.4f} V" if band else "", "", ""])
-    per_corner("Threshold, nominal", "1.082 to 1.118 V", "extracted",
-               lambda c: fmt(corner_value(values, "trip_threshold_nominal_corners", c), 4) + " V" if corner_value(values, "trip_threshold_nominal_corners", c) is not None else "")
-    per_corner("Rail noise, estimate from .noise", "", "model", lambda c: fmt(model_figures.get(c, {}).get("noise_rail_uv_estimate"), 0) + " uV rms" if c in model_figures else "")
-    per_corner("False trips with ripple", "0", "extracted", lambda c: fmt(corner_value(values, "no_false_trip", c), 0))
-    per_corner("OA1 settling to 0.1 %", "40 ns max", "extracted", lambda c: fmt(corner_value(values, "settling_opamp1", c), 1) + " ns" if corner_value(values, "settling_opamp1", c) is not None else "")
-    per_corner("OA2 settling to 0.1 %", "40 ns max", "extracted", lambda c: fmt(corner_value(values, "settling_opamp2", c), 1) + " ns" if corner_value(values, "settling_opamp2", c) is not None else "")
-    per_corner("OA1 phase margin", "55 deg min", "schematic", lambda c: fmt(corner_value(values, "phase_margin_opamp1", c), 1) + " deg" if corner_value(values, "phase_margin_opamp1", c) is not None else "")
-    per_corner("OA2 phase margin", "55 deg min", "schematic", lambda c: fmt(corner_value(values, "phase_margin_opamp2", c), 1) + " deg" if corner_value(values, "phase_margin_opamp2", c) is not None else "")
-    per_corner("Supply current, divider excluded", "3.0 mA max", "extracted", lambda c: fmt(corner_value(values, "supply_current", c), 2) + " mA" if corner_value(values, "supply_current", c) is not None else "")
-    per_corner("Bias start-up after a 10 us ramp", "5 us max", "schematic", lambda c: fmt(corner_value(values, "bias_startup", c), 2) + " us" if corner_value(values, "bias_startup", c) is not None else "")
+    for entry in table:
+        if entry is None:
+            # the mismatch band stands at typical alone
+            band = three_sigma(values, "trip_threshold", TYPICAL)
+            rows.append(["Threshold, 3 sigma of 20 samples", "1.07 to 1.13 V", "extracted",
+                         f"{band[0]:.4f} to {band[1]:.4f} V" if band else "", "", ""])
+            continue
+        label, limit, source, figure, digits, unit = entry
+        rows.append([label, limit, source] + [fmt(figure(corner), digits, unit) for corner in CORNERS])
     return rows
 
 
@@ -289,7 +302,6 @@ def main(argv=None):
 
         # draw the curves
         print("datasheet: drawing the curves", flush=True)
-        sys.path.insert(0, str(ROOT / "benches"))
         import agreement
         plot_response(out / "datasheet_response.png", model_record, values, agreement_data, design, params,
                       agreement.droop_times()[0])
