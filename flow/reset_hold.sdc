@@ -11,7 +11,8 @@ set_input_delay -clock clk -max 55 [get_ports below]
 set_input_delay -clock clk -min 45 [get_ports below]
 
 # por_n and bias_ok come from the power-on reset and the bias block with no
-# relation to clk, so they carry no timing path.
+# relation to clk. They only clear the reset synchroniser, whose own release
+# into the counter is timed as recovery and removal.
 set_false_path -from [get_ports {por_n bias_ok}]
 
 set_output_delay -clock clk -max 20 [get_ports {reset_n hold}]

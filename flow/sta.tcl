@@ -17,6 +17,11 @@ report_parasitic_annotation -report_unannotated
 report_checks -path_delay max -format full_clock_expanded -digits 4
 report_checks -path_delay min -format full_clock_expanded -digits 4
 
+# report the synchronised reset release at the counter
+set async_pins [all_registers -async_pins]
+report_checks -path_delay max -to $async_pins -format full_clock_expanded -digits 4
+report_checks -path_delay min -to $async_pins -format full_clock_expanded -digits 4
+
 # print the figures last
 puts "endpoints = [llength [sta::endpoints]]"
 puts "setup_slack_ns = [format %.4f [sta::time_sta_ui [sta::worst_slack_cmd max]]]"

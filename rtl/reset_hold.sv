@@ -13,15 +13,30 @@ module reset_hold (
 
   localparam int unsigned HOLD_CLOCKS = 64;
 
+  logic       clear_n;
+  logic [1:0] sync;
+  logic       run_n;
   logic [6:0] count;
 
-  // Assert on any edge that sees the rail low or the bias not ready; release
-  // on the 64th consecutive edge that samples below low with the bias up.
-  always_ff @(posedge clk or negedge por_n) begin
-    if (!por_n) begin
+  // por_n and bias_ok have no relation to clk. Either one low clears the
+  // synchroniser at once, and its release reaches the counter through two
+  // flip-flops, so a release near a rising edge cannot split the count.
+  assign clear_n = por_n & bias_ok;
+
+  always_ff @(posedge clk or negedge clear_n) begin
+    if (!clear_n) sync <= 2'b00;
+    else sync <= {sync[0], 1'b1};
+  end
+
+  assign run_n = sync[1];
+
+  // Assert on any edge that sees the rail low; release on the 64th
+  // consecutive edge that samples below low once the synchroniser is out.
+  always_ff @(posedge clk or negedge run_n) begin
+    if (!run_n) begin
       hold  <= 1'b1;
       count <= '0;
-    end else if (below || !bias_ok) begin
+    end else if (below) begin
       hold  <= 1'b1;
       count <= '0;
     end else if (hold) begin

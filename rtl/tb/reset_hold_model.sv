@@ -1,30 +1,41 @@
 // Reset hold reference model
 
-// Counts the clean rising edges since the last por_n, below or missing bias,
-// without bound. Reset is released from the 64th clean edge on.
+// Counts the clean rising edges since the synchroniser let go, without bound.
+// por_n or bias_ok low clears it at once. The first two edges that see both
+// high only pass the release through the synchroniser; reset is released from
+// the 64th clean edge after them on.
 class reset_hold_model;
   int unsigned hold_clocks;
+  int unsigned sync_stages;
+  int unsigned sync_edges;
   longint clean_edges;
 
-  function new(int unsigned hold_clocks = 64);
+  function new(int unsigned hold_clocks = 64, int unsigned sync_stages = 2);
     this.hold_clocks = hold_clocks;
-    clean_edges = 0;
+    this.sync_stages = sync_stages;
+    clear();
   endfunction
 
-  // por_n low
+  // por_n or bias_ok low
   function void clear();
+    sync_edges = 0;
     clean_edges = 0;
   endfunction
 
-  // one rising clk edge
-  function void clock(logic below, logic bias_ok);
-    if (below === 1'b0 && bias_ok === 1'b1)
+  // one rising clk edge, with the inputs as they stand at it
+  function void clock(logic por_n, logic bias_ok, logic below);
+    if (por_n !== 1'b1 || bias_ok !== 1'b1) begin
+      clear();
+    end else if (sync_edges < sync_stages) begin
+      sync_edges = sync_edges + 1;
+    end else if (below === 1'b0) begin
       clean_edges = clean_edges + 1;
-    else
+    end else begin
       clean_edges = 0;
+    end
   endfunction
 
   function logic reset_n();
-    return clean_edges >= hold_clocks;
+    return sync_edges >= sync_stages && clean_edges >= hold_clocks;
   endfunction
 endclass

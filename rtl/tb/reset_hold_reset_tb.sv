@@ -5,6 +5,7 @@
 module reset_hold_reset_tb;
   localparam realtime PERIOD = 100.0;
   localparam int HOLD_CLOCKS = 64;
+  localparam int SYNC_STAGES = 2;
   localparam int REPORTED = 20;
 
   // every input and register starts unknown
@@ -139,7 +140,7 @@ module reset_hold_reset_tb;
     repeat (20) @(posedge clk);
     @(negedge clk) bias_ok = 1'b1;
     below = 1'b0;
-    expect_release_at(HOLD_CLOCKS, "release after the second power-up");
+    expect_release_at(SYNC_STAGES + HOLD_CLOCKS, "release after the second power-up");
 
     // Third por_n with the bias up and the rail high throughout
     phase = "bias_up";
@@ -147,7 +148,7 @@ module reset_hold_reset_tb;
     #30 por_n = 1'b0;
     repeat (3) @(posedge clk);
     #40 por_n = 1'b1;
-    expect_release_at(HOLD_CLOCKS, "release after the third power-up");
+    expect_release_at(SYNC_STAGES + HOLD_CLOCKS, "release after the third power-up");
     wait_edges(10);
 
     if (samples == 0) fail("no sample taken");

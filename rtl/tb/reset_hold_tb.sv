@@ -5,6 +5,7 @@
 module reset_hold_tb;
   localparam realtime PERIOD = 100.0;
   localparam int HOLD_CLOCKS = 64;
+  localparam int SYNC_STAGES = 2;
   localparam int RANDOM_CYCLES = 50000;
   localparam realtime TIME_LIMIT = 1.0e7;
 
@@ -29,6 +30,7 @@ module reset_hold_tb;
   int failures = 0;
   int seed = 4217;
   bit finished = 1'b0;
+  realtime offsets[6] = '{-5.0, -1.0, -0.1, 0.1, 1.0, 5.0};
 
   always #(PERIOD / 2) clk = ~clk;
 
@@ -41,7 +43,7 @@ module reset_hold_tb;
   // Compare both outputs with the model
   task automatic compare(input string where);
     logic expected;
-    expected = por_n === 1'b1 && model.reset_n();
+    expected = por_n === 1'b1 && bias_ok === 1'b1 && model.reset_n();
     checks++;
     if (reset_n !== expected || hold !== !expected)
       fail($sformatf("mismatch %s: reset_n=%b hold=%b, model reset_n=%b after %0d clean edges",
@@ -56,15 +58,12 @@ module reset_hold_tb;
   endtask
 
   // Step the model at every rising edge
-  always @(posedge clk) begin
-    if (por_n !== 1'b1) model.clear();
-    else model.clock(below, bias_ok);
-  end
+  always @(posedge clk) model.clock(por_n, bias_ok, below);
 
-  // Clear the model as soon as por_n falls
-  always @(negedge por_n) begin
+  // Clear the model as soon as por_n or bias_ok falls
+  always @(negedge por_n or negedge bias_ok) begin
     model.clear();
-    #1 compare("1 ns after por_n fell");
+    #1 compare("1 ns after por_n or bias_ok fell");
   end
 
   // Compare just after each rising edge and just before the inputs move
@@ -111,7 +110,7 @@ module reset_hold_tb;
     phase = "release";
     power_up();
     drive(1'b0, 1'b1);
-    expect_release_at(HOLD_CLOCKS, "release after power-up");
+    expect_release_at(SYNC_STAGES + HOLD_CLOCKS, "release after power-up");
   endtask
 
   // A below pulse sampled at edge 63 restarts the count
@@ -119,7 +118,7 @@ module reset_hold_tb;
     phase = "below_at_63";
     power_up();
     drive(1'b0, 1'b1);
-    wait_edges(HOLD_CLOCKS - 2);
+    wait_edges(SYNC_STAGES + HOLD_CLOCKS - 2);
     drive(1'b1, 1'b1);
     wait_edges(1);
     expect_reset_n(1'b0, "below sampled at edge 63");
@@ -127,15 +126,23 @@ module reset_hold_tb;
     expect_release_at(HOLD_CLOCKS, "release after the below pulse");
   endtask
 
-  // Loss of bias or a low rail after release asserts reset at the next edge
+  // Loss of bias asserts reset at once, a low rail at the next edge
   task automatic after_release_case();
     phase = "bias_fall";
     drive(1'b0, 1'b0);
-    #(PERIOD / 2 - 1) expect_reset_n(1'b1, "bias_ok low, before the edge");
+    #1 expect_reset_n(1'b0, "bias_ok low, 1 ns later");
     wait_edges(1);
     expect_reset_n(1'b0, "bias_ok low, after the edge");
     drive(1'b0, 1'b1);
-    expect_release_at(HOLD_CLOCKS, "release after bias_ok returned");
+    expect_release_at(SYNC_STAGES + HOLD_CLOCKS, "release after bias_ok returned");
+
+    phase = "bias_glitch";
+    @(negedge clk);
+    #20 bias_ok = 1'b0;
+    #1 expect_reset_n(1'b0, "bias_ok glitch, 1 ns in");
+    #19 bias_ok = 1'b1;
+    #1 expect_reset_n(1'b0, "bias_ok back after a 20 ns glitch");
+    expect_release_at(SYNC_STAGES + HOLD_CLOCKS, "release after the bias_ok glitch");
 
     phase = "below_after_release";
     drive(1'b1, 1'b1);
@@ -154,7 +161,7 @@ module reset_hold_tb;
     #20 por_n = 1'b0;
     #1 expect_reset_n(1'b0, "por_n low during the count");
     #(1.5 * PERIOD) por_n = 1'b1;
-    expect_release_at(HOLD_CLOCKS, "release after por_n rose");
+    expect_release_at(SYNC_STAGES + HOLD_CLOCKS, "release after por_n rose");
 
     phase = "por_after_release";
     @(negedge clk);
@@ -162,7 +169,7 @@ module reset_hold_tb;
     #1 expect_reset_n(1'b0, "por_n low, before any clk edge");
     #10 por_n = 1'b1;
     #1 expect_reset_n(1'b0, "por_n high again, before any clk edge");
-    expect_release_at(HOLD_CLOCKS, "release after the short por_n pulse");
+    expect_release_at(SYNC_STAGES + HOLD_CLOCKS, "release after the short por_n pulse");
   endtask
 
   // bias_ok stays low for tens of clocks after por_n rises
@@ -179,7 +186,25 @@ module reset_hold_tb;
       expect_reset_n(1'b0, $sformatf("bias_ok low, edge %0d after por_n", edge_index));
     end
     drive(1'b0, 1'b1);
-    expect_release_at(HOLD_CLOCKS, "release after bias_ok rose");
+    expect_release_at(SYNC_STAGES + HOLD_CLOCKS, "release after bias_ok rose");
+  endtask
+
+  // Release por_n or bias_ok close to a rising edge
+  // The release is timed from a falling edge, so the next rising edge comes
+  // half a period later; a negative offset lands just before it.
+  task automatic release_offset_case(input bit flag, input realtime offset);
+    phase = $sformatf("%s release at %0.2f ns from an edge", flag ? "bias_ok" : "por_n", offset);
+    @(negedge clk);
+    below = 1'b0;
+    if (flag) bias_ok = 1'b0;
+    else por_n = 1'b0;
+    repeat (2) @(posedge clk);
+    @(negedge clk);
+    #(PERIOD / 2 + offset);
+    if (flag) bias_ok = 1'b1;
+    else por_n = 1'b1;
+    #0.01 expect_reset_n(1'b0, "just after the release");
+    expect_release_at(SYNC_STAGES + HOLD_CLOCKS, "release after an edge-near release");
   endtask
 
   // Pulse por_n low from within a cycle, away from the rising edges
@@ -249,12 +274,16 @@ module reset_hold_tb;
   // Run every case
   initial begin
     $timeformat(-9, 1, " ns", 12);
-    model = new(HOLD_CLOCKS);
+    model = new(HOLD_CLOCKS, SYNC_STAGES);
     release_case();
     below_at_63_case();
     after_release_case();
     por_case();
     late_bias_case();
+    foreach (offsets[index]) begin
+      release_offset_case(1'b0, offsets[index]);
+      release_offset_case(1'b1, offsets[index]);
+    end
     random_case();
     wait_edges(2);
     finished = 1'b1;
