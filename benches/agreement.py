@@ -152,9 +152,12 @@ def main(argv=None):
         times = droop_times()
 
         # block simulations
+        # The latency rests on nominal blocks alone, so the droops take two mismatch
+        # samples, the fewest the characterisation accepts, and the model bench all 16.
         params = folder / "params.json"
+        samples = ["--samples", "16"] if args.model_only else ["--samples", "2"]
         if not args.skip_model:
-            blocks = run([sys.executable, "-m", "model.characterise", "--out", str(params), "--print"],
+            blocks = run([sys.executable, "-m", "model.characterise", "--out", str(params), "--print", *samples],
                          ROOT, folder / "characterise.log")
 
         # model alone

@@ -10,7 +10,10 @@ cref vref 0 100p
 
 * clock
 * 10 MHz with 1 ns edges through 100 Ohm; phase 1 is the high half.
-vclk_source clk_in 0 pulse(0 {vdd} 50n 1n 1n 49n 100n)
+* The clock swings to the supply of the moment, as it would from a gate of the
+* chip's own domain, so supply ramps and dips reach it as well.
+vclk_unit clk_unit 0 pulse(0 1 50n 1n 1n 49n 100n)
+bclk_source clk_in 0 v={v(clk_unit)*v(vdd)}
 rclk clk_in clk 100
 
 * rail

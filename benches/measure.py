@@ -149,6 +149,37 @@ def monitor_works(time, reset_n, vdd, events):
     return int(all(held for _, held in steps))
 
 
+def unsafe_us(time, supply, rail, reset_n, start, supply_level=1.45, trip_level=1.10, allowed=1.5e-6):
+    """Time from start in which reset_n is high while the supply is below supply_level
+    or the rail has stayed below trip_level for longer than allowed.
+
+    reset_n is high above half of the supply of the moment. reset_n must be high at start.
+    """
+    if not time[0] <= start < time[-1]:
+        raise MeasureError("the counting window lies outside the run")
+    high = reset_n > supply / 2
+    if not high[np.searchsorted(time, start)]:
+        raise MeasureError(f"reset_n is low at {start * 1e6:.3f} us, when counting starts")
+    low_since = np.full(len(time), np.inf)
+    falls = crossings(time, rail, trip_level, -1)
+    below = rail < trip_level
+    for index in np.nonzero(below)[0]:
+        earlier = falls[falls <= time[index]]
+        low_since[index] = earlier[-1] if len(earlier) else time[0]
+    blind = (supply < supply_level) | (below & (time - low_since > allowed))
+    unsafe = high & blind & (time >= start)
+    # Count an interval when both of its ends are unsafe, half of it when one is.
+    weight = (unsafe[:-1].astype(float) + unsafe[1:].astype(float)) / 2
+    return float(np.sum(weight * np.diff(time)) * 1e6)
+
+
+def release_after_supply_us(time, supply, reset_n, after, supply_level):
+    """From the supply rising through supply_level after 'after' to reset_n rising next."""
+    back = first_after(crossings(time, supply, supply_level, +1), after)
+    rise = first_after(crossings(time, reset_n - supply / 2, 0.0, +1), back)
+    return (rise - back) * 1e6
+
+
 def attenuation_db(instants, values, dc_windows, sine_window, rail_amplitude, frequency=NOTCH_HZ):
     """Gain at 'frequency' against the gain at DC, from V3 samples of one run.
 
@@ -201,7 +232,7 @@ def _events(text):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("bench", choices=["monitor", "droop", "ripple", "threshold", "notch", "core"])
+    parser.add_argument("bench", choices=["monitor", "droop", "ripple", "threshold", "notch", "core", "dip"])
     parser.add_argument("--data", default=None, help="wrdata file (default BENCH.dat in SIGNOFF_DIR)")
     parser.add_argument("--events", default="", help="name=seconds,... of the bench's stimulus")
     args = parser.parse_args(argv)
@@ -226,6 +257,16 @@ def main(argv=None):
             columns = read_wrdata(data, ["v(vrail)", "v(reset_n)"])
             value = trip_voltage(columns["time"], columns["v(vrail)"], columns["v(reset_n)"], vdd, events["ramp"])
             print(f"trip_v = {value:.5f}")
+        elif args.bench == "dip":
+            columns = read_wrdata(data, ["v(vdd)", "v(vrail)", "v(reset_n)"])
+            time, supply, reset_n = columns["time"], columns["v(vdd)"], columns["v(reset_n)"]
+            unsafe = unsafe_us(time, supply, columns["v(vrail)"], reset_n, events["count_start"])
+            print(f"unsafe_us = {unsafe:.4f}", flush=True)
+            # At 1.62 V the supply never rises through its own nominal, so the
+            # level sits 10 mV under it there.
+            level = min(1.62, vdd - 0.01)
+            release = release_after_supply_us(time, supply, reset_n, events["dip"], level)
+            print(f"release_us = {release:.4f}")
         elif args.bench in ("notch", "core"):
             output, fire = ("v(xdut.v3)", "v(xdut.fire)") if args.bench == "notch" else ("v(v3)", "v(fire)")
             columns = read_wrdata(data, [output, fire])

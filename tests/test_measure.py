@@ -248,3 +248,79 @@ def test_core_command_fails_on_notch_columns(tmp_path, monkeypatch):
     with pytest.raises(SystemExit) as stop:
         measure.main(["core", "--events", "dc1_start=0"])
     assert "no column v(v3)" in str(stop.value)
+
+
+def dip_waves(reset_high_from=None):
+    """A 1.8 V supply dipping to 1.0 V from 2 to 4 us, the rail at 1.2 V, reset_n high."""
+    time = np.arange(0, 10e-6, 1e-9)
+    supply = np.interp(time, [0, 2e-6, 2.1e-6, 4e-6, 4.1e-6, 10e-6], [1.8, 1.8, 1.0, 1.0, 1.8, 1.8])
+    rail = np.full_like(time, 1.2)
+    reset_n = supply.copy()
+    return time, supply, rail, reset_n
+
+
+def test_unsafe_counts_reset_high_in_a_dip():
+    time, supply, rail, reset_n = dip_waves()
+    # supply under 1.45 V from 2.044 to 4.056 us
+    assert measure.unsafe_us(time, supply, rail, reset_n, 1e-6) == pytest.approx(2.0125, abs=0.005)
+    reset_n[(time > 2.5e-6) & (time < 9e-6)] = 0.0
+    assert measure.unsafe_us(time, supply, rail, reset_n, 1e-6) == pytest.approx(0.456, abs=0.005)
+
+
+def test_unsafe_counts_a_low_rail_only_after_the_allowed_time():
+    time, supply, rail, reset_n = dip_waves()
+    supply[:] = 1.8
+    reset_n[:] = 1.8
+    rail[time >= 5e-6] = 1.05
+    assert measure.unsafe_us(time, supply, rail, reset_n, 1e-6) == pytest.approx(3.5, abs=0.005)
+    reset_n[time >= 6.4e-6] = 0.0
+    assert measure.unsafe_us(time, supply, rail, reset_n, 1e-6) == pytest.approx(0.0, abs=1e-9)
+    reset_n[time >= 6.6e-6] = 0.0
+    reset_n[(time >= 6.4e-6) & (time < 6.6e-6)] = 1.8
+    assert measure.unsafe_us(time, supply, rail, reset_n, 1e-6) == pytest.approx(0.1, abs=0.005)
+
+
+def test_unsafe_reads_high_against_the_supply_of_the_moment():
+    time, supply, rail, reset_n = dip_waves()
+    # 0.6 V is high below a 1.2 V supply (2.075 to 4.025 us) and low above it
+    reset_n[:] = 0.6
+    reset_n[time < 1.5e-6] = 1.8
+    assert measure.unsafe_us(time, supply, rail, reset_n, 1e-6) == pytest.approx(1.95, abs=0.005)
+
+
+def test_unsafe_fails_when_low_at_start_or_outside():
+    time, supply, rail, reset_n = dip_waves()
+    reset_n[:] = 0.0
+    with pytest.raises(measure.MeasureError):
+        measure.unsafe_us(time, supply, rail, reset_n, 1e-6)
+    with pytest.raises(measure.MeasureError):
+        measure.unsafe_us(time, supply, rail, supply, 11e-6)
+
+
+def test_release_after_supply_known_answer():
+    time, supply, rail, reset_n = dip_waves()
+    reset_n[(time > 2.5e-6) & (time < 9e-6)] = 0.0
+    # supply back through 1.62 V at 4.0775 us
+    assert measure.release_after_supply_us(time, supply, reset_n, 3e-6, 1.62) == pytest.approx(4.9225, abs=0.002)
+    reset_n[(time > 2.5e-6) & (time < 9.5e-6)] = 0.0
+    assert measure.release_after_supply_us(time, supply, reset_n, 3e-6, 1.62) == pytest.approx(5.4225, abs=0.002)
+    reset_n[time > 2.5e-6] = 0.0
+    with pytest.raises(measure.MeasureError):
+        measure.release_after_supply_us(time, supply, reset_n, 3e-6, 1.62)
+
+
+def test_dip_command_known_answer_and_missing_column(tmp_path, monkeypatch, capsys):
+    time, supply, rail, reset_n = dip_waves()
+    reset_n[(time > 2.5e-6) & (time < 9e-6)] = 0.0
+    rows = "\n".join(f" {t:.9e} {s:.6e} {r:.6e} {n:.6e}" for t, s, r, n in zip(time, supply, rail, reset_n))
+    (tmp_path / "dip.dat").write_text(" time v(vdd) v(vrail) v(reset_n)\n" + rows + "\n")
+    monkeypatch.setenv("SIGNOFF_VDD", "1.8")
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    measure.main(["dip", "--events", "count_start=1e-6,dip=2e-6"])
+    printed = capsys.readouterr().out
+    assert float(printed.split("unsafe_us =")[1].split()[0]) == pytest.approx(0.456, abs=0.005)
+    assert float(printed.split("release_us =")[1].split()[0]) == pytest.approx(4.9225, abs=0.002)
+    (tmp_path / "dip.dat").write_text(" time v(vdd) v(reset_n)\n 0 1.8 1.8\n 1e-9 1.8 1.8\n")
+    with pytest.raises(SystemExit) as stop:
+        measure.main(["dip", "--events", "count_start=1e-6,dip=2e-6"])
+    assert "no column v(vrail)" in str(stop.value)
