@@ -51,8 +51,59 @@ def side_ff(wn, wp):
     return NFET_SIDE_FF_PER_UM * wn + PFET_SIDE_FF_PER_UM * wp + SIDE_FIXED_FF
 
 
-def channel_ff(wn, wp):
-    return COX_FF_PER_UM2 * SWITCH_LENGTH_UM * (wn + wp)
+def channel_ff(wn, wp, length_n=SWITCH_LENGTH_UM, length_p=SWITCH_LENGTH_UM):
+    return COX_FF_PER_UM2 * (wn * length_n + wp * length_p)
+
+
+def crossing_ff(record, cap_ff_per_um2, cap_dw_um):
+    """Capacitor at the switch corner: its pieces at that MIM density and edge shrink,
+    with the plate fringe and parallel routing as built."""
+    device = sum(cap_ff_per_um2 * (w + cap_dw_um) * (l + cap_dw_um) for w, l in record["shapes"])
+    return device + record["edge_ff"] + record["parallel_ff"]
+
+
+def worst_r_on(volts, r_on_ohm, low, high):
+    """Highest R_on of a table over low to high V, its ends interpolated in log R."""
+    points = [(v, r) for v, r in zip(volts, r_on_ohm) if low - 1e-9 <= v <= high + 1e-9]
+    for end in (low, high):
+        for (v1, r1), (v2, r2) in zip(zip(volts, r_on_ohm), zip(volts[1:], r_on_ohm[1:])):
+            if v1 < end < v2:
+                weight = (end - v1) / (v2 - v1)
+                points.append((end, math.exp(math.log(r1) + weight * (math.log(r2) - math.log(r1)))))
+    if not points:
+        raise ValueError(f"no R_on figure between {low} and {high} V")
+    volt, r_on = max(points, key=lambda point: point[1])
+    return r_on, volt
+
+
+def size_switch(cap_ff, node, switch):
+    """Smallest allowed gate, on the width grid, whose worst R_on x C over the node's
+    range meets the budget; the widest one allowed if none does.
+
+    A gate is never drawn narrower than its reference, because a narrow channel loses
+    more than its width and the table would flatter it.
+    """
+    if node not in switch["node"]:
+        raise ValueError(f"no voltage range for node {node}")
+    limits = switch["node"][node]
+    options = []
+    for name in limits["gates"]:
+        gate = switch["gate"][name]
+        r_ref, volt = worst_r_on(switch["volts"], gate["r_on_ohm"], limits["low"], limits["high"])
+        needed = r_ref * gate["wn_ref"] * cap_ff * 1e-6 / switch["tau_ns"]
+        wn = max(gate["wn_ref"], math.ceil(needed / switch["grid_um"] - 1e-9) * switch["grid_um"])
+        wn = round(min(wn, gate["wn_max"]), 3)
+        wp = round(wn * gate["wp_ref"] / gate["wn_ref"], 3)
+        r_on = r_ref * gate["wn_ref"] / wn
+        tau = r_on * cap_ff * 1e-6
+        area = wn * gate["length_n"] + wp * gate["length_p"]
+        options.append((tau > switch["tau_ns"] * (1 + 1e-9), area, {
+            "gate": name, "cell": gate["cell"], "wn": wn, "wp": wp,
+            "length_n": gate["length_n"], "length_p": gate["length_p"],
+            "node": node, "low_v": limits["low"], "high_v": limits["high"],
+            "worst_v": volt, "r_on_ohm": r_on, "cap_ff": cap_ff, "tau_ns": tau,
+            "budget_ns": switch["tau_ns"]}))
+    return min(options, key=lambda option: option[:2])[2]
 
 
 def edge_ff(w, l, edge_ff_per_um):
@@ -164,17 +215,13 @@ def build(caps, settings, source="design/target.toml"):
             internal = f"{cap.name.lower()}_{suffix}"
             nodes.append(internal)
             for phase, target in ((EVEN, even), (ODD, odd)):
-                scale = switch["r_on_ohm"] * value_ff * 1e-15 / (switch["tau_ns"] * 1e-9)
-                wn = max(switch["wn_min"], math.ceil(scale * switch["wn_ref"] / switch["grid_um"] - 1e-9) * switch["grid_um"])
-                wp = wn * switch["wp_ref"] / switch["wn_ref"]
-                r_on = switch["r_on_ohm"] * switch["wn_ref"] / wn
                 enable, enable_bar = PHASE_ENABLE[(plate, phase)]
+                sized = size_switch(crossing_ff(instances[cap.name], switch["cap_ff_per_um2"], switch["cap_dw_um"]),
+                                    target, switch)
                 switches.append({
                     "name": f"xsw_{internal}_{target}", "a": internal, "b": target,
                     "enable": enable, "enable_bar": enable_bar, "phase": phase, "plate": plate,
-                    "cap": cap.name, "wn": round(wn, 3), "wp": round(wp, 3),
-                    "tau_ns": r_on * value_ff * 1e-6,
-                    "tau_fast_ns": switch["r_on_fast_ohm"] * switch["wn_ref"] / wn * value_ff * 1e-6,
+                    "cap": cap.name, **sized,
                 })
         plate_nodes[cap.name] = tuple(nodes)
 
@@ -213,7 +260,8 @@ def feedback_factors(caps, unit_ff, switches, parasitics):
                 if item["phase"] != phase:
                     continue
                 # An on switch joins its plate node to the summing node
-                parasitic += channel_ff(item["wn"], item["wp"]) + side_ff(item["wn"], item["wp"])
+                parasitic += (channel_ff(item["wn"], item["wp"], item["length_n"], item["length_p"])
+                              + side_ff(item["wn"], item["wp"]))
                 parasitic += parasitics["top_plate_fraction"] * by_cap[item["cap"]].value * unit_ff
                 for other in switches:
                     if other["a"] == item["a"] and other is not item:
@@ -233,6 +281,10 @@ def spice_text(caps, instances, plate_nodes, switches, parasitics, unit_ff, side
         "* ACF biquad capacitors and switches",
         f"* unit capacitor {unit_ff:.1f} fF, cap_mim_m3_1 w = l = {side:.3f} um",
         "* c0 (the capm top plate) faces the summing node, c1 (metal3) the driven side.",
+        "",
+        "* Include the switch gates here, because a cell library brings in only tgate itself.",
+        ".include tgate.spice",
+        "",
         f".subckt biquad_network {PORTS}",
     ]
     for cap in caps:
@@ -243,7 +295,7 @@ def spice_text(caps, instances, plate_nodes, switches, parasitics, unit_ff, side
             lines.append(f"xc{cap.name.lower()}_{index} {top} {bottom} sky130_fd_pr__cap_mim_m3_1 w={w:.3f} l={l:.3f}")
         for item in (s for s in switches if s["cap"] == cap.name):
             lines.append(f"{item['name']} {item['a']} {item['b']} {item['enable']} {item['enable_bar']} "
-                         f"vdd vss tgate wn={item['wn']:.2f} wp={item['wp']:.2f}")
+                         f"vdd vss {item['cell']} wn={item['wn']:.2f} wp={item['wp']:.2f}")
     lines += [
         "",
         "* estimated wire load",

@@ -25,14 +25,15 @@ DEFAULT_SPICE = ROOT / "netlist" / "biquad_network.spice"
 # Implementation defaults, used where the target file has no such section
 DEFAULTS = {
     "network": {"unit_ff": 200.0, "swing_tolerance": 0.15},
-    "switch": {"r_on_ohm": 5700.0, "r_on_fast_ohm": 1400.0, "wn_ref": 1.0, "wp_ref": 2.0,
-               "tau_ns": 2.0, "wn_min": 0.42, "grid_um": 0.05},
     "parasitics": {"opamp_input_ff": 100.0, "wire_ff": 15.0, "top_plate_fraction": 0.01,
                    "clear_wn": 2.0, "clear_wp": 4.0, "plate_edge_ff_per_um": 0.0,
                    "feedback_wire1_ff": 0.0, "feedback_wire2_ff": 0.0},
 }
 # Keys that a target must give once it has the section, because they move the capacitor ratios
 REQUIRED = {"parasitics": ("plate_edge_ff_per_um", "feedback_wire1_ff", "feedback_wire2_ff")}
+SWITCH_KEYS = ("tau_ns", "grid_um", "cap_ff_per_um2", "cap_dw_um", "volts", "gate", "node")
+GATE_KEYS = ("cell", "wn_ref", "wp_ref", "length_n", "length_p", "wn_max", "r_on_ohm")
+NODE_KEYS = ("low", "high", "gates")
 BUDGET_KEYS = ("total_units", "spread", "switched_input_pf", "beta_transfer")
 FILTER_KEYS = {
     "lowpass_notch": ("notch_hz", "pole_hz", "pole_q", "dc_gain", "sample_hz"),
@@ -99,6 +100,88 @@ def lowpass_notch(notch_hz, pole_hz, pole_q, dc_gain, sample_hz):
     return numerator / denominator[0], denominator / denominator[0]
 
 
+def _positive(table, key, where):
+    value = _number(table, key, where)
+    if value <= 0:
+        raise TargetError(f"{where}: '{key}' must be positive")
+    return value
+
+
+def _table(data, key, where):
+    if key not in data:
+        raise TargetError(f"{where}: missing table '{key}'")
+    if not isinstance(data[key], dict) or not data[key]:
+        raise TargetError(f"{where}: '{key}' must be a table with entries")
+    return data[key]
+
+
+def _known(table, keys, where):
+    unknown = set(table) - set(keys)
+    if unknown:
+        raise TargetError(f"{where}: unknown key(s) {', '.join(sorted(unknown))}")
+
+
+def load_switch(table, where):
+    """Switch budget, reference gates and node ranges of a [switch] section."""
+    if not isinstance(table, dict):
+        raise TargetError(f"{where}: must be a table")
+    _known(table, SWITCH_KEYS, where)
+    switch = {key: _positive(table, key, where) for key in ("tau_ns", "grid_um", "cap_ff_per_um2")}
+    switch["cap_dw_um"] = _number(table, "cap_dw_um", where)
+
+    # Read the voltage grid
+    volts = table.get("volts")
+    if not isinstance(volts, list) or len(volts) < 2:
+        raise TargetError(f"{where}: 'volts' must be a list of at least 2 numbers")
+    volts = [_number({"volts": value}, "volts", where) for value in volts]
+    if any(b <= a for a, b in zip(volts, volts[1:])):
+        raise TargetError(f"{where}: 'volts' must rise")
+    switch["volts"] = volts
+
+    # Read the reference gates
+    switch["gate"] = {}
+    for name, gate in _table(table, "gate", where).items():
+        inner = f"{where} gate '{name}'"
+        if not isinstance(gate, dict):
+            raise TargetError(f"{inner}: must be a table")
+        _known(gate, GATE_KEYS, inner)
+        if not isinstance(gate.get("cell"), str) or not gate["cell"]:
+            raise TargetError(f"{inner}: 'cell' must name a subcircuit")
+        record = {"cell": gate["cell"]}
+        record.update({key: _positive(gate, key, inner) for key in GATE_KEYS[1:-1]})
+        if record["wn_max"] < record["wn_ref"]:
+            raise TargetError(f"{inner}: 'wn_max' is below 'wn_ref'")
+        values = gate.get("r_on_ohm")
+        if not isinstance(values, list) or len(values) != len(volts):
+            raise TargetError(f"{inner}: 'r_on_ohm' must be a list of {len(volts)} numbers, one per volt")
+        record["r_on_ohm"] = [_positive({"r_on_ohm": value}, "r_on_ohm", inner) for value in values]
+        switch["gate"][name] = record
+
+    # Read the node ranges
+    switch["node"] = {}
+    for name, node in _table(table, "node", where).items():
+        inner = f"{where} node '{name}'"
+        if not isinstance(node, dict):
+            raise TargetError(f"{inner}: must be a table")
+        _known(node, NODE_KEYS, inner)
+        low, high = _number(node, "low", inner), _number(node, "high", inner)
+        if not volts[0] <= low <= high <= volts[-1]:
+            raise TargetError(f"{inner}: range {low} to {high} V must rise and lie within "
+                              f"{volts[0]} to {volts[-1]} V of the table")
+        gates = node.get("gates")
+        if not isinstance(gates, list) or not gates or any(gate not in switch["gate"] for gate in gates):
+            raise TargetError(f"{inner}: 'gates' must list gates of {', '.join(switch['gate'])}")
+        switch["node"][name] = {"low": low, "high": high, "gates": list(gates)}
+    return switch
+
+
+def target_name(path):
+    try:
+        return str(Path(path).resolve().relative_to(ROOT))
+    except ValueError:
+        return Path(path).name
+
+
 def load_target(path):
     path = Path(path)
     try:
@@ -153,8 +236,23 @@ def load_target(path):
         if on_circle:
             notch_hz = float(np.angle(on_circle[0]) / (2 * np.pi) * sample_hz)
 
+    # Read the switches, from the product target if this one has none
+    if "switch" in data:
+        settings = {"switch": load_switch(data["switch"], f"{path.name} [switch]")}
+        switch_source = target_name(path)
+    else:
+        try:
+            with open(DEFAULT_TARGET, "rb") as handle:
+                product = tomllib.load(handle)
+        except (FileNotFoundError, tomllib.TOMLDecodeError) as error:
+            raise TargetError(f"{path.name}: no [switch] section, and the product target cannot be read ({error})") from None
+        if "switch" not in product:
+            raise TargetError(f"{path.name}: no [switch] section here or in the product target")
+        settings = {"switch": load_switch(product["switch"], f"{DEFAULT_TARGET.name} [switch]")}
+        switch_source = str(DEFAULT_TARGET.relative_to(ROOT))
+    settings["switch"]["source"] = switch_source
+
     # Read the implementation settings
-    settings = {}
     for section, defaults in DEFAULTS.items():
         given = data.get(section, {})
         if not isinstance(given, dict):
@@ -557,10 +655,28 @@ def run(target, spice_path=None, json_path=None, out=print):
     out(f"switched input capacitance = {switched_input * unit_ff / 1000:.3f} pF, "
         f"unswitched input capacitance = {fixed_input * unit_ff / 1000:.3f} pF")
 
-    out("Switches (R_on x C at the slow corner):")
-    for switch in physical.switches:
-        out(f"  {switch['name']:22s} {switch['a']:8s} {switch['b']:8s} {switch['enable']:5s} "
-            f"wn={switch['wn']:.2f} wp={switch['wp']:.2f}  {switch['tau_ns']:.2f} ns")
+    # Check every switch against its budget
+    switch = settings["switch"]
+    out(f"Switches (worst R_on x C over each node's range at ss, -40 C, 1.62 V, res and cap low; "
+        f"R_on from {switch['source']}):")
+    out(f"  {'switch':22s} {'node':5s} {'gate':9s} {'wn':>5s} {'wp':>5s} {'range V':>9s} {'worst V':>7s} "
+        f"{'R_on':>8s} {'C fF':>6s} {'tau ns':>6s}  budget")
+    switch_misses = []
+    for item in physical.switches:
+        meets = item["tau_ns"] <= item["budget_ns"] * (1 + 1e-9)
+        span = f"{item['low_v']:.2f}-{item['high_v']:.2f}"
+        out(f"  {item['name']:22s} {item['node']:5s} {item['cell']:9s} {item['wn']:5.2f} {item['wp']:5.2f} "
+            f"{span:>9s} {item['worst_v']:7.3f} {item['r_on_ohm']:8.0f} {item['cap_ff']:6.1f} "
+            f"{item['tau_ns']:6.2f}  {'met' if meets else 'MISSED'} ({item['budget_ns']:.1f} ns)")
+        if not meets:
+            switch_misses.append(f"{item['name']} R_on x C {item['tau_ns']:.2f} ns at {item['worst_v']:.3f} V "
+                                 f"over {item['budget_ns']:.1f} ns")
+    worst = max(physical.switches, key=lambda item: item["tau_ns"] / item["budget_ns"]) if physical.switches else None
+    if worst is None:
+        out("switches: none")
+    else:
+        out(f"switches: {'met' if not switch_misses else 'MISSED'}, worst {worst['name']} "
+            f"{worst['tau_ns']:.2f} ns at {worst['worst_v']:.3f} V")
 
     out("Feedback factor with estimated summing-node parasitics:")
     betas = physical.betas
@@ -576,7 +692,7 @@ def run(target, spice_path=None, json_path=None, out=print):
             out(f"notch depth with the zero misplaced by {100 * error:.0f}% = {depths[error]:.1f} dB")
 
     # Hold the result to the budget of the target file
-    misses = []
+    misses = list(switch_misses)
     limits = target.budget
     if "total_units" in limits and c_total > limits["total_units"]:
         misses.append(f"C_T {c_total:.2f} over {limits['total_units']}")

@@ -296,6 +296,13 @@ def moved(trans, shape):
     return (result.left, result.bottom, result.right, result.top)
 
 
+def switch_cell(layout, item):
+    """Drawn gate of a switch record, standard or low-threshold as the synthesis chose."""
+    if item["cell"] not in ("tgate", "tgate_lvt"):
+        raise SystemExit(f"biquad_core: {item['name']} uses {item['cell']}, which has no layout")
+    return tgate(layout, item["wn"], item["wp"], item["length_n"], item["length_p"], item["cell"] == "tgate_lvt")
+
+
 def build(layout, design):
     top = layout.create_cell("biquad_core")
     array = Array(top, design["capacitors"])
@@ -305,7 +312,8 @@ def build(layout, design):
     n = array.n
     clear = {"xclr1": {"a": "sum1", "b": "out1"}, "xclr2": {"a": "sum2", "b": "out2"}}
     for name, item in clear.items():
-        item.update(name=name, enable="clr", enable_bar="clrb", wn=2.0, wp=4.0, plate=None)
+        item.update(name=name, enable="clr", enable_bar="clrb", wn=2.0, wp=4.0, plate=None,
+                    cell="tgate", length_n=0.15, length_p=0.15)
 
     # place the op-amps with their pins facing the array
     amp, amp_ports = opamp(layout)
@@ -396,7 +404,7 @@ def build(layout, design):
     top_switches.sort(key=lambda name: (switches[name]["cap"], switches[name]["phase"]))
     slots, column, cursor = [], 1, None
     for name in top_switches:
-        width = tgate(layout, switches[name]["wn"], switches[name]["wp"])[0].dbbox().width()
+        width = switch_cell(layout, switches[name])[0].dbbox().width()
         while True:
             if column > n:
                 raise SystemExit("biquad_core: no room for the top-plate switches over the array")
@@ -410,14 +418,14 @@ def build(layout, design):
     cursor = amp_left + 2.0
     for name in clear:
         slots.append(cursor)
-        cursor += tgate(layout, 2.0, 4.0)[0].dbbox().width() + 2.0
+        cursor += switch_cell(layout, clear[name])[0].dbbox().width() + 2.0
     row = dict(switches)
     row.update(clear)
     row_ports = {}
     gate_pins = []
     for name, x in zip(top_switches + list(clear), slots):
         item = row[name]
-        cell, ports = tgate(layout, item["wn"], item["wp"])
+        cell, ports = switch_cell(layout, item)
         trans = place(top, cell, x - cell.dbbox().left, row_y)
         pins = {key: moved(trans, value[1]) for key, value in ports.items()}
         row_ports[name] = pins
@@ -474,7 +482,7 @@ def build(layout, design):
     column_ports = {}
     for name in left_switches:
         item = switches[name]
-        cell, ports = tgate(layout, item["wn"], item["wp"])
+        cell, ports = switch_cell(layout, item)
         bbox = cell.dbbox()
         trans = db.DCplxTrans(1.0, 90, False, column_right + bbox.bottom, y - bbox.left)
         top.insert(db.DCellInstArray(cell.cell_index(), trans))

@@ -239,17 +239,17 @@ def mim(cell, x0, y0, w, l):
 _PORTS = {}
 
 
-def tgate(layout, wn, wp, l=0.15):
+def tgate(layout, wn, wp, length_n=0.15, length_p=0.15, lvt=False):
     """Transmission gate: nfet and pfet side by side, a and b on met2 below, en and enb on top."""
-    name = "tgate_%s_%s" % (("%.2f" % wn).replace(".", "p"), ("%.2f" % wp).replace(".", "p"))
+    name = "tgate%s_%s_%s" % ("_lvt" if lvt else "", ("%.2f" % wn).replace(".", "p"), ("%.2f" % wp).replace(".", "p"))
     key = (id(layout), name)
     if layout.has_cell(name) and key in _PORTS:
         return layout.cell(name), _PORTS[key]
     cell = layout.create_cell(name)
 
     # fingers and straps
-    fingers = 1 if wp <= 2.4 else 2
-    columns = ["a", "b", "a"][:fingers + 1]
+    fingers_n = 1 if wn <= 2.4 else 2
+    fingers_p = 1 if wp <= 2.4 else 2
     height = 0.32
     strap_b = -0.2 - height / 2
     strap_a = strap_b - height - 0.18
@@ -259,12 +259,21 @@ def tgate(layout, wn, wp, l=0.15):
 
     # nfet
     x = tap_width + gap
-    nfet = row(cell, "n", wn / fingers, l, ["en"] * fingers, columns, x0=x, top=("en",), buses=buses)
+    nfet = row(cell, "n", wn / fingers_n, length_n, ["en"] * fingers_n, ["a", "b", "a"][:fingers_n + 1],
+               x0=x, top=("en",), buses=buses)
 
     # pfet in its n-well
     well_left = nfet["diff"][2] + 0.4
     x = well_left + 0.2
-    pfet = row(cell, "p", wp / fingers, l, ["enb"] * fingers, columns, x0=x, top=("enb",), buses=buses)
+    pfet = row(cell, "p", wp / fingers_p, length_p, ["enb"] * fingers_p, ["a", "b", "a"][:fingers_p + 1],
+               x0=x, top=("enb",), buses=buses)
+
+    # one low-threshold implant over both devices
+    # Two separate lvtn boxes would sit closer than lvtn.2 allows across the well edge.
+    if lvt:
+        reach = 0.18 + GATE_GAP + 0.33
+        rect(cell, "lvtn", nfet["diff"][0] - 0.18, min(nfet["diff"][1], pfet["diff"][1]) - reach,
+             pfet["diff"][2] + 0.18, max(nfet["diff"][3], pfet["diff"][3]) + reach)
 
     # body taps
     bottom = strap_a - height / 2

@@ -304,9 +304,10 @@ def test_generated_netlist(design, tmp_path, capsys):
         assert (size + fringe + parallel) / unit == pytest.approx(cap["units"], rel=1e-3), cap["name"]
         report(capsys, f"{cap['name']}: {len(instances)} instances, {size:.1f} fF and {fringe:.1f} fF of plate edge")
 
-    # Every switch is a tgate within its time constant
+    # Every switch is a gate of tgate.spice within its time constant
     switches = [line for line in lines if line.startswith("xsw_")]
-    assert switches and all(" tgate " in line for line in switches)
+    assert ".include tgate.spice" in lines
+    assert switches and all(re.search(r" tgate(_lvt)? wn=", line) for line in switches)
     assert all(item["tau_ns"] <= 2.0 for item in result["switches"])
     early = [item for item in result["switches"] if item["plate"] == 1]
     assert early and all(item["enable"].endswith("e") for item in early)
@@ -370,8 +371,10 @@ def test_high_q_target_shapes_every_capacitor(tmp_path, capsys):
     completed = subprocess.run(
         [sys.executable, str(ROOT / "design" / "synthesize.py"), "--target", str(CASES / "high_q_notch.toml"),
          "--json", str(json_path), "--spice", str(spice_path)], capture_output=True, text=True, check=False)
-    assert completed.returncode == 0, completed.stderr
+    # Its 26-unit A is beyond any switch of at most 4 um, so only the switch check may miss.
+    assert completed.returncode == 3, completed.stderr
     data = json.loads(json_path.read_text())
+    assert data["budget_misses"] and all(miss.startswith("xsw_a_") for miss in data["budget_misses"])
     unit_side = data["capacitors"][0]["instances"]["shapes"][0][0]
     for cap in data["capacitors"]:
         instances = cap["instances"]
@@ -392,7 +395,7 @@ def test_trial_target_leaves_product_netlist(tmp_path, capsys):
         [sys.executable, str(ROOT / "design" / "synthesize.py"), "--target", str(CASES / "high_q_notch.toml"),
          "--json", str(tmp_path / "trial.json")], capture_output=True, text=True, check=False)
     report(capsys, f"trial target: exit {completed.returncode}")
-    assert completed.returncode == 0, completed.stderr
+    assert completed.returncode == 3, completed.stderr
     assert "biquad_network.spice" not in completed.stdout
     assert product.read_text() == before
 
@@ -434,3 +437,107 @@ def test_fraction_sized_for_plate_edge_and_routing(capsys):
         netlist.capacitor_instances(1.5, 9.85, 9.85, 200.0, -0.22)
     with pytest.raises(ValueError, match="must not be negative"):
         netlist.capacitor_instances(1.5, 9.85, 9.85, 200.0, 0.22, -4.7)
+
+
+# Switch sizing
+
+import netlist  # noqa: E402
+
+
+@pytest.fixture(scope="module")
+def switch_table():
+    return synthesize.load_target(CASES / "switch_table.toml").settings["switch"]
+
+
+def test_worst_r_on_interpolates_and_picks_peak(switch_table, capsys):
+    volts, table = switch_table["volts"], switch_table["gate"]["standard"]["r_on_ohm"]
+    middle, _ = netlist.worst_r_on(volts, table, 0.45, 0.45)
+    peak, where = netlist.worst_r_on(volts, table, 0.3, 1.1)
+    edge, edge_where = netlist.worst_r_on(volts, table, 0.3, 0.6)
+    report(capsys, f"0.45 V {middle:.0f} Ohm, worst {peak:.0f} Ohm at {where} V, to 0.6 V {edge:.0f} Ohm at {edge_where} V")
+    assert middle == pytest.approx((1000 * 2000) ** 0.5, rel=1e-6)
+    assert (peak, where) == (1e6, 0.9)
+    assert (edge, edge_where) == (2000, 0.6)
+
+
+@pytest.mark.parametrize("node", ["out1", "out2"])
+def test_output_switch_takes_low_threshold_gate(switch_table, node, capsys):
+    # out1 lists the standard gate first and out2 last; both must end on the same gate
+    small = netlist.size_switch(250.0, node, switch_table)
+    large = netlist.size_switch(500.0, node, switch_table)
+    report(capsys, f"{node}: 250 fF {small['cell']} wn={small['wn']} {small['tau_ns']:.2f} ns at {small['worst_v']} V; "
+                   f"500 fF wn={large['wn']} {large['tau_ns']:.2f} ns")
+    assert (small["cell"], small["wn"], small["wp"], small["worst_v"]) == ("tgate_lvt", 1.0, 2.0, 0.9)
+    assert small["tau_ns"] == pytest.approx(2.0)
+    assert (large["cell"], large["wn"], large["wp"]) == ("tgate_lvt", 2.0, 4.0)
+    assert large["tau_ns"] == pytest.approx(2.0)
+
+
+def test_smaller_gate_wins_in_either_order(switch_table):
+    table = dict(switch_table, node=dict(switch_table["node"]))
+    picks = []
+    for gates in (["standard", "lvt"], ["lvt", "standard"]):
+        table["node"]["vin"] = {"low": 0.6, "high": 0.6, "gates": gates}
+        picks.append(netlist.size_switch(2000.0, "vin", table))
+    # standard needs 2.0/4.0 (0.90 um2), lvt stays at its 1.0/2.0 reference (0.85 um2)
+    assert [(item["cell"], item["wn"]) for item in picks] == [("tgate_lvt", 1.0)] * 2
+    assert picks[0]["tau_ns"] == pytest.approx(1.6)
+
+
+def test_summing_node_switch_never_below_reference(switch_table):
+    item = netlist.size_switch(200.0, "sum1", switch_table)
+    assert (item["cell"], item["wn"], item["wp"]) == ("tgate", 1.0, 2.0)
+    assert item["tau_ns"] == pytest.approx(0.4)
+
+
+def test_crossing_capacitance():
+    record = {"shapes": [(9.85, 9.85), (4.0, 2.0)], "edge_ff": 10.0, "parallel_ff": 2.0}
+    value = netlist.crossing_ff(record, 1.78, 0.055)
+    assert value == pytest.approx(1.78 * (9.905 ** 2 + 4.055 * 2.055) + 12.0)
+
+
+def test_product_output_switches(design, capsys):
+    switches = {item["name"]: item for item in design["result"]["switches"]}
+    for name in ("xsw_fa_bot_out2", "xsw_fa_bot_out1", "xsw_c_bot_out2"):
+        item = switches[name]
+        report(capsys, f"{name}: {item['cell']} {item['wn']}/{item['wp']}, {item['r_on_ohm']:.0f} Ohm at "
+                       f"{item['worst_v']} V, {item['cap_ff']:.1f} fF, {item['tau_ns']:.2f} ns")
+        assert (item["low_v"], item["high_v"]) == (0.3, 1.1)
+        assert item["cell"] == "tgate_lvt"
+        assert 0.8 <= item["worst_v"] <= 0.9
+        assert 1.0 < item["tau_ns"] <= 2.0
+    for item in switches.values():
+        if item["b"] in ("sum1", "sum2", "vref"):
+            assert item["cell"] == "tgate"
+    assert any("switches: met" in line for line in design["lines"])
+
+
+def test_switch_miss_fails(tmp_path, capsys):
+    spice_path = tmp_path / "network.spice"
+    completed = subprocess.run(
+        [sys.executable, str(ROOT / "design" / "synthesize.py"), "--target", str(CASES / "switch_miss.toml"),
+         "--spice", str(spice_path)], capture_output=True, text=True, check=False)
+    missed = [line for line in completed.stdout.splitlines() if "MISSED" in line]
+    report(capsys, f"exit {completed.returncode}, {len(missed)} lines with MISSED")
+    assert completed.returncode == 3
+    assert any(line.strip().startswith("xsw_fa_bot_out2") for line in missed)
+    assert any(line.strip().startswith("xsw_c_bot_out2") for line in missed)
+    assert not any(line.strip().startswith("xsw_fa_bot_out1") for line in missed)
+    assert any(line.startswith("switches: MISSED") for line in missed)
+
+
+@pytest.mark.parametrize("case, message", [
+    ("switch_short_table.toml", "'r_on_ohm' must be a list of 4 numbers"),
+    ("switch_word.toml", "'r_on_ohm' must be a number"),
+    ("switch_range.toml", "node 'vin': range 0.2 to 0.6 V"),
+    ("switch_no_input.toml", "no voltage range for node vin"),
+])
+def test_bad_switch_table(case, message, tmp_path, capsys):
+    spice_path = tmp_path / "network.spice"
+    completed = subprocess.run(
+        [sys.executable, str(ROOT / "design" / "synthesize.py"), "--target", str(CASES / case),
+         "--spice", str(spice_path)], capture_output=True, text=True, check=False)
+    report(capsys, f"{case}: exit {completed.returncode}, {completed.stderr.strip()}")
+    assert completed.returncode == 2
+    assert message in completed.stderr
+    assert not spice_path.exists()
