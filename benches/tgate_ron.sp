@@ -21,9 +21,9 @@ xout a b_out en enb vdd 0 tgate_lvt wn={wn_out} wp={wp_out}
 vsum_delta b_sum a 1m
 xsum a b_sum en enb vdd 0 tgate wn={wn_sum} wp={wp_sum}
 vin_delta b_in a 1m
-xin a b_in en enb vdd 0 tgate wn={wn_in} wp={wp_in}
+xin a b_in en enb vdd 0 tgate_lvt wn={wn_in} wp={wp_in}
 
-.param wn_out=1.5 wp_out=3 wn_sum=0.65 wp_sum=1.3 wn_in=2.45 wp_in=4.9
+.param wn_out=1.5 wp_out=3 wn_sum=0.65 wp_sum=1.3 wn_in=2.05 wp_in=4.1
 
 .control
 * table of the reference gates, as the synthesis reads it
