@@ -667,3 +667,197 @@ minute, and the unit tests 12 s. The whole run is over the 135 minutes of CPU
 aimed at. The 20 threshold samples are 62% of it, because each sample must
 power up, release after 64 clocks and ramp 20 mV at 2 mV/us. The overrun is
 listed in ``signoff/pending``.
+
+Switches at the op-amp outputs
+------------------------------
+
+Every switch of the network is now sized by ``make design`` against the tgate
+budget: R_on x C at most 2 ns over the voltages its node takes, at ss, -40 C,
+1.62 V with the passives low (``ss_n40C_1v62_rc_low``). C is the capacitor the
+switch charges, its pieces taken at the kit's low MIM corner (1.78 fF/um^2,
+0.055 um edge growth) with the plate fringe and routing as built. R_on comes
+from the ``tgate_ron`` bench of the crossings configuration, which passes 1 mV
+through each gate fully on at 0.3 to 1.1 V. The figures of two reference gates
+are typed into ``design/target.toml`` with the run that made them, and the
+synthesis scales them by width. It never sizes a gate below its reference,
+because a narrow channel loses more than its width. Each node has a range and a
+list of allowed gates, and the gate with the smaller gate area that meets the
+budget is taken. The synthesis prints the check for every switch and exits with
+an error on a miss.
+
+======== ============= ===================================== =============
+Node     Range         Why                                   Gates allowed
+======== ============= ===================================== =============
+out1     0.3 to 1.1 V  the budget's range; the overvoltage   standard, lvt
+                       channel's OA1 sits at 0.7 to 1.1 V
+out2     0.3 to 1.1 V  the budget's range                    standard, lvt
+vin      0.3 to 0.72 V tap of a rail up to 1.32 V (notch     standard, lvt
+                       bench at 1.25 V with its ripple peak)
+vref     0.6 V         vref                                  standard
+sum1,    0.6 V         held at vref by the op-amp            standard
+sum2
+======== ============= ===================================== =============
+
+The standard gate is ``tgate`` (nfet_01v8 and pfet_01v8, 0.15 um). The
+low-threshold gate is ``tgate_lvt`` in the same file, with nfet_01v8_lvt at
+0.15 um and pfet_01v8_lvt at 0.35 um, the shortest the kit models. At the
+crossing the standard 0.6/1.2 um gate reads 11.1 kOhm at 0.6 V and 1.54 MOhm at
+0.85 V, and the low-threshold 1.5/3.0 um gate reads 1.5 kOhm and 10.4 kOhm.
+
+The synthesis gives this network (run of ``make design`` on the committed
+target):
+
+================= ==== ========== ========= ======== ========== ======== ========
+Switch            Node Gate       wn/wp um  Worst at R_on       C        R_on x C
+================= ==== ========== ========= ======== ========== ======== ========
+xsw_fa_bot_out2   out2 tgate_lvt  1.50/3.00 0.850 V  10.38 kOhm 183.3 fF 1.90 ns
+xsw_fa_bot_out1   out1 tgate_lvt  1.50/3.00 0.850 V  10.38 kOhm 183.3 fF 1.90 ns
+xsw_c_bot_out2    out2 tgate_lvt  1.50/3.00 0.850 V  10.38 kOhm 183.3 fF 1.90 ns
+xsw_c_bot_vref    vref tgate      0.65/1.30 0.600 V  10.23 kOhm 183.3 fF 1.87 ns
+xsw_g_bot_vin     vin  tgate_lvt  2.05/4.10 0.720 V  2.70 kOhm  733.2 fF 1.98 ns
+xsw_g_bot_vref    vref tgate      2.45/4.90 0.600 V  2.71 kOhm  733.2 fF 1.99 ns
+xsw_fa_top_sum2,  sum2 tgate      0.65/1.30 0.600 V  10.23 kOhm 183.3 fF 1.87 ns
+xsw_fa_top_vref   vref
+xsw_c_top_sum1,   sum1 tgate      0.65/1.30 0.600 V  10.23 kOhm 183.3 fF 1.87 ns
+xsw_c_top_vref    vref
+xsw_g_top_sum1,   sum1 tgate      2.45/4.90 0.600 V  2.71 kOhm  733.2 fF 1.99 ns
+xsw_g_top_vref    vref
+================= ==== ========== ========= ======== ========== ======== ========
+
+Before, every switch was sized from one R_on at 0.6 V: 0.6/1.2 um on FA and C
+and 2.3/4.6 um on G, all standard. The same bench checks the drawn sizes on a
+5 mV step. The low-threshold 1.5/3.0 um gate peaks at 10.49 kOhm at 0.84 V,
+1% above the table's 25 mV points, which is 1.92 ns. The standard gates measure
+9.58 kOhm (0.65/1.30 um, 1.76 ns) and the low-threshold input gate 2.48 kOhm
+at 0.72 V (1.82 ns), both below the table's scaling, because each table is
+made at its family's narrowest gate and a wider gate loses less to the narrow
+channel.
+
+The drawn core places each gate as a cell of its own. A low-threshold cell has
+one lvtn box over both devices, at least 0.18 um around each channel, because
+two boxes would sit closer than lvtn.2 allows. The core grows from 185.1 x 142.1
+to 185.3 x 142.2 um (26,354 um^2).
+
+Results
+~~~~~~~
+
+Settling and the notch were run on commit c1c093d (``signoff sim
+signoff/nag_droop.toml settling`` and ``notch``, core extracted after ``make
+pex``; ``signoff sim signoff/biquad_core.toml core``; the crossings on the
+schematic with ``signoff sim benches/crossings.toml settling``). The figures before are those of the README and of Crossings of
+the ranges, above.
+
+============================ =========== ========== ==========
+Figure                       Corner      Before     Now
+============================ =========== ========== ==========
+OA1 settling, extracted      tt          27.5 ns    26.7 ns
+                             ss          36.2 ns    35.4 ns
+                             ff          20.1 ns    19.5 ns
+OA2 settling, extracted      tt          32.1 ns    31.4 ns
+                             ss          37.4 ns    32.9 ns
+                             ff          31.8 ns    31.9 ns
+OA1, OA2 at ff, 1.62 V       ff          25.2, 31.0 23.6, 30.3
+OA1 settling, schematic      ss RC low   29.4 ns    27.7 ns
+                             ff RC high  30.9 ns    31.2 ns
+OA2 settling, schematic      ss RC low   45.4 ns    31.0 ns
+                             ff RC high  32.9 ns    33.0 ns
+Notch at 1 MHz, extracted    tt          44.7 dB    45.9 dB
+                             ss          36.1 dB    40.7 dB
+                             ff          44.4 dB    45.0 dB
+Core notch, extracted core   tt          44.1 dB    45.2 dB
+                             ss          34.5 dB    39.4 dB
+Trip point, extracted        tt          1.09928 V  1.09882 V
+============================ =========== ========== ==========
+
+Every figure keeps its margin, and no settling time loses more than 0.3 ns
+(OA1 at the fast crossing). The notch at ss now meets its 40 dB stretch goal
+(40.7 dB), which it missed at 36.1 dB. Most of that gain comes from the input
+gate. With the standard input gate (first cut, below) the notch at ss was
+37.3 dB, because the notch bench holds the rail at 1.25 V, where that gate
+charged G with 3.2 ns.
+
+DRC finds no error in the kit's KLayout deck or in Magic's full rules, and LVS
+matches 63 devices and 17 ports (``signoff run signoff/biquad_core.toml --only
+drc,lvs``). The net phase coupling of the extracted core is unchanged to
+0.002 fF (sum1 -0.056 fF and sum2 -0.023 fF to p1e minus p1eb, 0.000 fF to
+every late phase), against the 1 fF budget.
+
+Cost on the summing nodes
+~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The low-threshold gates are all bottom-plate switches on the late phases. They
+open after the top-plate switches on the early phases have isolated the
+summing nodes, so their channel charge and gate overlap land on driven nodes,
+and the extracted coupling from p1 and p2 to sum1 and sum2 is 0.000 fF. The
+summing nodes see only the standard top-plate gates, which grow by 0.05 um of
+nfet width on sum2 and 0.20 um on sum1. Their net overlap (0.245 fF/um of nfet
+against 0.0525 fF/um of twice as much pfet) rises by 0.03 fF on sum1, and their
+channel charge at 0.6 V by about 0.08 fC a period, together about 0.07 fF of
+phase coupling or 0.4 mV of trip point at 6 mV per fF. The threshold bench at
+tt (``signoff sim signoff/nag_droop.toml threshold --samples 0``, extracted)
+reads 1.09882 V against 1.09928 V before, 0.46 mV lower.
+
+The phase lines carry more gate. The bottom-plate gates add about 21 fF to
+p1b, 8 fF to p2b and 2 fF each to p1 and p2, mostly the 0.35 um pfet_01v8_lvt
+channels. The clocks bench loads each phase with 0.5 pF, and the settling and
+notch runs above take the real load from the clock generator.
+
+Leakage onto sum1 and sum2 at ff_125C_1v98 was simulated with every switch on
+the node open (``signoff sim benches/crossings.toml leakage --corner
+ff_125C_1v98``). The op-amp holds the node at vref, the top plates sit at vref
+and the clear switch sees its op-amp output at 0.3 to 1.1 V. The nodes take
+28.0 pA (sum1, C and G top-plate gates and the clear switch) and 15.6 pA
+(sum2), nearly all junction current, within 0.1 pA over the output range, so
+the clear switches add no channel leakage across their open gates. Over the
+100 ns that the integrators hold, this moves out1 by 4.9 uV (D, 568 fF) and
+out2 by 4.8 uV (B, 328 fF), about 1% of the 0.1% settling band of a 0.4 V
+step. At DC only sum1's current moves V3, as an input error of I T / G =
+3.5 uV at the tap, or 6.4 uV at the rail, against the 18 mV from the nominal
+trip point to either limit of its own row. The same gates as 1.5/3.0 um
+low-threshold ones leak 30 to 31 pA at out voltages of 1.1 and 0.3 V, because
+with both terminals above 0.3 V and below 1.1 V each device is held off with a
+reverse gate bias. Leakage is therefore no reason to keep the standard gate on
+the summing nodes. The standard gate stays there because it is the smaller one
+at vref, and its injected charge is the one characterised.
+
+Design failures met on the way
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Gate length named ``ln``
+   The first ``tgate_lvt`` named its lengths ``ln`` and ``lp``, and ngspice
+   failed with undefined parameters inside the kit's subcircuit, because
+   ``ln`` is its natural logarithm. The parameters are ``lengthn`` and
+   ``lengthp``.
+
+Library brings in one subcircuit
+   A cell library gives a run only the subcircuit named after the cell, so
+   ``tgate_lvt`` was unknown in every schematic run of the core. The generated
+   network includes ``tgate.spice`` itself. The extracted core needs no
+   subcircuit, and the LVS schematic concatenates the whole file.
+
+Width scaling from a wide device
+   A first table per micron, from 4 um devices, put the 0.6/1.2 um standard
+   gate at 6.1 kOhm at 0.6 V, against 11.1 kOhm measured. Each gate family's
+   table is therefore taken at the narrowest width the network uses, and no
+   gate is sized below it.
+
+Vref-side and summing-node gates at the crossing
+   With R_on measured at the crossing, the 0.6/1.2 um gates on FA and C read
+   2.03 ns at 0.6 V with C at cap low and its fringe. The check sizes them to
+   0.65/1.30 um (1.87 ns), and G's gates from 2.3/4.6 to 2.45/4.90 um.
+
+Input gate at the normal rail
+   With the input checked at 0.6 V only, as before, the standard 2.45/4.90 um
+   input gate met the budget there (1.21 ns measured) but reached 2.21 ns at
+   the tap of a 1.2 V rail (0.655 V) and 3.18 ns at 1.25 V, where the notch is
+   measured. Its range now runs to 0.72 V, and the check takes a 2.05/4.10 um
+   low-threshold gate (1.82 ns measured at 0.72 V). The first cut with the
+   standard input gate (commit 8a196a0) gave, extracted, OA1 settling of
+   26.8, 35.6 and 19.5 ns and OA2 of 31.4, 32.8 and 31.9 ns at tt, ss and
+   ff, the notch 45.5 and 37.3 dB at tt and ss, the core notch 45.1 and
+   35.8 dB, and 28.0 and 31.0 ns at the slow crossing on the schematic.
+
+High-Q trial target
+   The high-Q trial target of the synthesis tests has a 26-unit A, which no
+   gate of at most 4 um switches within 2 ns. The synthesis now exits with
+   the switch check missed there, and its tests expect that.
