@@ -18,9 +18,10 @@ ROOT = pathlib.Path(__file__).resolve().parent.parent
 
 # Four droops after one power-up, each 25 ns later in the clock period than the
 # one before. Each recovers to 1.20 V 1 us after its edge, and reset_n is released
-# 64 clocks after the filter sees the rail again, by about 8 us at every corner.
+# 64 clocks after the filter sees the rail again, 6.95 us after the rail at ss, so
+# the next droop follows 0.3 us after that release.
 FIRST_DROOP = 10e-6
-DROOP_SPACING = 8.8e-6 + 25e-9
+DROOP_SPACING = 8.3e-6 + 25e-9
 DROOPS = 4
 EDGE = 10e-9
 LOW_TIME = 1e-6
