@@ -667,3 +667,119 @@ minute, and the unit tests 12 s. The whole run is over the 135 minutes of CPU
 aimed at. The 20 threshold samples are 62% of it, because each sample must
 power up, release after 64 clocks and ramp 20 mV at 2 mV/us. The overrun is
 listed in ``signoff/pending``.
+
+Bias supply detector
+--------------------
+
+``bias_ok`` is high only when the beta multiplier has settled and vdd is above
+the supply detector's trip. The bias core takes the longer channels of the first
+supply sensitivity attempt (above), so its current at 1.62 V is within 3% of its
+value at 1.98 V at every corner, and xrs is 31.8 um long to hold ib1 and ib2 at
+their earlier values. The detector compares 0.4626 of vdd, from a res_high_po
+divider, on the gate of xmdn against the current of xmdp, a half copy of xmp2.
+xmdn is drawn as xmn1 and carries half of its current, so det rises when the
+divider's tap falls under Vth plus 0.71 of xmn1's overdrive. A NOR of det and
+the delayed ready flag drives ``bias_ok``, so a low supply clears it at once
+while the ready flag still waits out the start-up overshoot. There is no
+hysteresis, because with a falling trip of up to 1.60 V the rising trip must
+stay under 1.62 V, which leaves no room for a useful amount. A 24 x 24 um MIM capacitor across the
+upper leg makes the tap follow a fast dip by more than the divider's share,
+which lowers det ahead of the bias.
+
+Choice of the reference
+~~~~~~~~~~~~~~~~~~~~~~~
+
+The candidate of the review variant put xmdn at half of xmn1's size, so its
+reference was xmn1's gate voltage, Vth plus the whole overdrive. The overdrive of
+a constant-gm bias scales with one over the mobility and the resistor, so it
+rises with temperature and falls with the resistor corner, while Vth falls with
+temperature. With the whole overdrive the rise wins at 125 C, and the ff trip
+sat 90 mV above ss. Giving xmdn xmn1's width at half the current weights the
+overdrive by 0.71, which cancels the temperature slope at the sign-off
+corners. The divider was then set to centre the trip in 1.45 to 1.60 V and
+shifted 15 mV lower (0.4578 to 0.4626), because a low resistor corner with slow
+transistors raises the trip towards 1.62 V.
+
+Every figure below is from the schematic (bias and both op-amps, no layout) with
+``signoff sim signoff/nag_droop.toml BENCH --corner NAME --schematic``, working
+copy on top of commit cb990f1. The trip comes from the ``supply_trip`` bench,
+and the crossings from ``benches/crossings.toml`` with the same benches added.
+
+======================================== ========= ========= ========= ============= =============
+Attempt (nominal trip)                   tt        ss        ff        ss, R low     ff, R high
+======================================== ========= ========= ========= ============= =============
+candidate, xmdn 4/4 um, tap 0.520        1.4702 V  1.4683 V  1.5580 V  1.5508 V      1.3907 V
+xmdn 8/4 um, tap 0.520                   1.3252 V  1.3588 V  1.3356 V  1.4182 V      1.2245 V
+xmdn 16/4 um, tap 0.520                  1.2257 V  1.2834 V  1.1775 V  1.3308 V      1.1018 V
+xmdn 8/4 um, tap 0.4578                  1.5056 V  1.5431 V  1.5222 V  1.6107 V      1.3925 V
+xmdn 8/4 um, tap 0.4626 (adopted)        1.4910 V  1.5283 V  1.5071 V  1.5948 V      1.3794 V
+======================================== ========= ========= ========= ============= =============
+
+The candidate's trip against temperature shows where the spread came from
+(``--at temp``). At ss it stays within 9 mV from -40 to 125 C, at tt it rises by
+31 mV, and at ff by 81 mV (1.4766, 1.4990 and 1.5580 V at -40, 27 and 125 C).
+
+Trip over mismatch
+~~~~~~~~~~~~~~~~~~
+
+The ``supply_trip`` row runs 20 fixed-seed samples at each of the three corners,
+because a row with samples and no corners runs them at typical only. The sigma
+is the sample standard deviation.
+
+=========== ========= ========= ======== ======================= ===================
+Corner      Nominal   Mean      Sigma    Mean +- 3 sigma         Least to greatest
+=========== ========= ========= ======== ======================= ===================
+tt 1.8 V    1.4910 V  1.4902 V  6.68 mV  1.4702 to 1.5102 V      1.4775 to 1.4994 V
+ss 1.62 V   1.5283 V  1.5277 V  6.86 mV  1.5071 to 1.5483 V      1.5141 to 1.5368 V
+ff 1.98 V   1.5071 V  1.5059 V  6.86 mV  1.4853 to 1.5265 V      1.4944 to 1.5168 V
+=========== ========= ========= ======== ======================= ===================
+
+Every sample lies in 1.45 to 1.60 V, with 27.5 mV to spare at tt and 63 mV at
+ss. The candidate gave a sigma of 6.3 to 6.9 mV over the same seeds, so the
+wider xmdn does not add to the mismatch. In every sample ``bias_ok`` was high
+at 1.62 V (``ok_share`` of 1.000 at 1.62 V). The tap of 0.4578 gave the same sigma
+(6.8 to 7.0 mV) with either capacitor.
+
+Start-up and the dip
+~~~~~~~~~~~~~~~~~~~~
+
+================================= ============ ============ ============
+Figure                            tt 27 C      ss -40 C     ff 125 C
+                                  1.80 V       1.62 V       1.98 V
+================================= ============ ============ ============
+ib1 (``startup``)                 12.71 uA     8.211 uA     21.78 uA
+ib1 change against the old bias   -0.4%        +0.1%        +0.3%
+bias supply current, own          49.0 uA      35.2 uA      74.5 uA
+``bias_startup`` (locked)         0 us         0 us         0 us
+bias_ok rise on the 10 us ramp    9.85 us      11.66 us     8.76 us
+``startup_stress.ready_us``       0.481 us     0.447 us     0.479 us
+``startup_stress.ok_outside_us``  0 us         0 us         0 us
+bias_ok rise, 1 ms ramp           1.500 V      1.540 V      1.514 V
+bias at that rise                 96.8%        98.9%        95.8%
+bias_ok fall ahead of the band    10.4 ns      8.3 ns       21.4 ns
+================================= ============ ============ ============
+
+The last row is the time from ``bias_ok`` falling through half of vdd to the
+bias leaving its 5% band in the dip to 1.0 V, at the bench's 2 ns step. A finer
+run at ff (0.5 ns step) put it at 9 ns with the 16 x 16 um capacitor and 14 ns
+with the 24 x 24 um one, which is why the capacitor was enlarged. The bias
+supply current excludes ib1 and ib2, and its divider draws about 20 uA at
+1.98 V.
+
+At the passives crossings, run once without mismatch, the trip is 1.5948 V at
+ss with the resistors low, 1.5071 V at ff and 1.62 V, and 1.3794 V at ff with
+the resistors high. The locked start-up row reads 0 us at all three,
+``ready_us`` is 0.396, 0.430 and 0.585 us and ``ok_outside_us`` 0 us. The trip
+at ff with the resistors high lies under 1.45 V, and at ss with the resistors
+low it lies 25 mV under 1.62 V, so about 3.7 sigma of mismatch separate a sample
+there from holding ``bias_ok`` low in the supply range. The reference still
+follows the resistor corner through the overdrive, which moves the trip by
++4.4% (ss) and -8.5% (ff) against the sign-off corners. A reference that does not depend on the resistor, such as a
+PTAT and CTAT mix with a bipolar device, would remove it.
+
+The ``supply_trip`` bench starts the bias at the corner's supply, steps it to
+1.65 V, and ramps it down at 50 mV/us to 1.3 V (15 us). It prints ``trip_v``,
+the supply at which ``bias_ok`` falls through half of vdd, and forces it to 0
+when ``bias_ok`` is not high at 1.62 V, so a detector that trips above the range
+fails the row. One run takes 1.3 s of CPU, including signoff's own work, so the
+60 runs of a sign-off cost about 80 s.

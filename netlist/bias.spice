@@ -3,15 +3,17 @@
 .subckt bias ib1 ib2 bias_ok vdd vss
 
 * beta multiplier core
-xmn1 nb nb vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmn2 pb nb rs vss sky130_fd_pr__nfet_01v8 w=16 l=2 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
-xmp1 nb pb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmp2 pb pb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xrs rs vss vss sky130_fd_pr__res_high_po w=1.41 l=32
+* Channels of 4 um (NMOS) and 8 um (PMOS) hold the current at 1.62 V within 3% of
+* its value at 1.98 V. xrs is trimmed from 32 um to keep ib1 and ib2 at their values.
+xmn1 nb nb vss vss sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmn2 pb nb rs vss sky130_fd_pr__nfet_01v8 w=32 l=4 nf=4 ad=4.64 as=6.96 pd=33.16 ps=49.74
+xmp1 nb pb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=8 nf=4 ad=4.64 as=6.96 pd=33.16 ps=49.74
+xmp2 pb pb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=8 nf=4 ad=4.64 as=6.96 pd=33.16 ps=49.74
+xrs rs vss vss sky130_fd_pr__res_high_po w=1.41 l=31.8
 
 * reference outputs
-xmo1 ib1 nb vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmo2 ib2 nb vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmo1 ib1 nb vss vss sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmo2 ib2 nb vss vss sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * start-up
 * The long pull-up sources under 1 uA at every corner, and the detector sinks a quarter
@@ -24,13 +26,46 @@ xmss pb sense vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps
 * lags below 1 V of supply and would let bias_ok follow vdd up before the core runs.
 xcsense sense vdd sky130_fd_pr__cap_mim_m3_1 w=7 l=7
 
+* supply detector
+* xmdn is xmn1's size at half its current, so det rises once 0.4626 of vdd falls under
+* Vth plus 0.71 of xmn1's overdrive. At that share the overdrive's rise with
+* temperature offsets the fall of Vth, and the trip lies at 1.49 to 1.53 V at tt, ss
+* and ff. The divider draws about 20 uA at 1.98 V.
+xrdt vdd div vss sky130_fd_pr__res_high_po w=0.35 l=56
+xrdb div vss vss sky130_fd_pr__res_high_po w=0.35 l=48.2
+
+* Couple div to vdd so that it falls faster than the divider's share in a fast dip,
+* which lowers det's trip ahead of the bias leaving its band.
+xcdt vdd div sky130_fd_pr__cap_mim_m3_1 w=24 l=24
+
+* half of xmp2's current
+xmdp det pb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=8 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16
+xmdn det div vss vss sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+
 * ready flag
-xmip bias_ok sense vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xmin bias_ok sense vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* ready rises slowly through the long pull-up into xcready, so bias_ok waits out the
+* start-up overshoot. det clears bias_ok at once through the last gate.
+xmru1 up sense vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmru2 ready det up vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmrd1 ready sense vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmrd2 ready det vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xcready ready vss sky130_fd_pr__cap_mim_m3_1 w=18 l=18
+xmbp readyb ready vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmbn readyb ready vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xcreadyb readyb vss sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+xmop1 okup readyb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmop2 bias_ok det okup vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmon1 bias_ok readyb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmon2 bias_ok det vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xcok bias_ok vss sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 
 * wire loads (estimated)
 cw_nb nb vss 5f
 cw_pb pb vss 5f
 cw_sense sense vss 2f
+cw_div div vss 2f
+cw_det det vss 2f
+cw_ready ready vss 2f
+cw_readyb readyb vss 2f
 cw_ok bias_ok vss 5f
 .ends bias
