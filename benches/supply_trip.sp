@@ -9,7 +9,8 @@ rsup ramp vdd 1
 vref vref 0 0.6
 
 * bias with both op-amps as its load
-xbias ib1 ib2 bias_ok vdd 0 bias
+xbias ib1p ib2 bias_ok vdd 0 bias
+vprobe ib1p ib1 0
 xoa1 vref out1 out1 ib1 vdd 0 opamp
 xoa2 vref out2 out2 ib2 vdd 0 opamp
 cload1 out1 0 1p
@@ -17,7 +18,7 @@ cload2 out2 0 1p
 cok bias_ok 0 5f
 
 .control
-save vdd bias_ok
+save vdd bias_ok i(vprobe)
 tran 2n 15u 0 5n
 
 * bias_ok at the lowest supply of the range
@@ -27,6 +28,12 @@ meas tran share_at_low find share at=t_low
 meas tran t_trip when share=0.5 fall=last
 meas tran vdd_trip find v(vdd) at=t_trip
 
+* bias at the trip against its value at the corner's supply
+let ibias = -i(vprobe)
+meas tran ibias_start avg ibias from=6u to=7u
+meas tran ibias_trip find ibias at=t_trip
+let bias_error_pct = abs(ibias_trip/ibias_start - 1)*100
+
 * A flag that is low at 1.62 V has no trip, and its figure is forced out of the range.
 if share_at_low > 0.9
   let trip_v = vdd_trip
@@ -34,6 +41,6 @@ else
   let trip_v = 0
 end
 let ok_share = share_at_low
-print ok_share trip_v
+print ok_share trip_v bias_error_pct
 .endc
 .end

@@ -672,38 +672,40 @@ Bias supply detector
 --------------------
 
 ``bias_ok`` is high only when the beta multiplier has settled and vdd is above
-the supply detector's trip. The bias core takes the longer channels of the first
-supply sensitivity attempt (above), so its current at 1.62 V is within 3% of its
-value at 1.98 V at every corner, and xrs is 31.8 um long to hold ib1 and ib2 at
-their earlier values. The detector compares 0.4626 of vdd, from a res_high_po
-divider, on the gate of xmdn against the current of xmdp, a half copy of xmp2.
-xmdn is drawn as xmn1 and carries half of its current, so det rises when the
-divider's tap falls under Vth plus 0.71 of xmn1's overdrive. A NOR of det and
-the delayed ready flag drives ``bias_ok``, so a low supply clears it at once
-while the ready flag still waits out the start-up overshoot. There is no
-hysteresis, because with a falling trip of up to 1.60 V the rising trip must
-stay under 1.62 V, which leaves no room for a useful amount. A 24 x 24 um MIM capacitor across the
-upper leg makes the tap follow a fast dip by more than the divider's share,
-which lowers det ahead of the bias.
+the supply detector's trip. The bias core takes the longer channels of the
+first supply sensitivity attempt (above), so its current at 1.62 V is within 3%
+of its value at 1.98 V at every corner, and xrs is 31.8 um long to hold ib1 and
+ib2 at their earlier values. The detector compares 0.4626 of vdd, from a
+res_high_po divider, on the gate of xmdn against the current of xmdp, a half
+copy of xmp2. xmdn is drawn as xmn1 and carries half of its current, so det
+rises when the divider's tap falls under Vth plus 0.71 of xmn1's overdrive. A
+NOR of det and the delayed ready flag drives ``bias_ok``, so a low supply
+clears it at once while the ready flag still waits out the start-up overshoot.
+There is no hysteresis, because with a falling trip of up to 1.60 V the rising
+trip must stay under 1.62 V, which leaves no room for a useful amount. A
+24 x 24 um MIM capacitor across the upper leg makes the tap follow a fast dip
+by more than the divider's share, which trips the detector before the bias
+leaves its band.
 
 Choice of the reference
 ~~~~~~~~~~~~~~~~~~~~~~~
 
 The candidate of the review variant put xmdn at half of xmn1's size, so its
-reference was xmn1's gate voltage, Vth plus the whole overdrive. The overdrive of
-a constant-gm bias scales with one over the mobility and the resistor, so it
+reference was xmn1's gate voltage, Vth plus the whole overdrive. The overdrive
+of a constant-gm bias scales with one over the mobility and the resistor, so it
 rises with temperature and falls with the resistor corner, while Vth falls with
 temperature. With the whole overdrive the rise wins at 125 C, and the ff trip
 sat 90 mV above ss. Giving xmdn xmn1's width at half the current weights the
-overdrive by 0.71, which cancels the temperature slope at the sign-off
-corners. The divider was then set to centre the trip in 1.45 to 1.60 V and
-shifted 15 mV lower (0.4578 to 0.4626), because a low resistor corner with slow
-transistors raises the trip towards 1.62 V.
+overdrive by 0.71, which cancels the temperature slope at the sign-off corners.
+The divider was then set to centre the trip in 1.45 to 1.60 V and shifted 15 mV
+lower (0.4578 to 0.4626), because a low resistor corner with slow transistors
+raises the trip towards 1.62 V.
 
-Every figure below is from the schematic (bias and both op-amps, no layout) with
-``signoff sim signoff/nag_droop.toml BENCH --corner NAME --schematic``, working
-copy on top of commit cb990f1. The trip comes from the ``supply_trip`` bench,
-and the crossings from ``benches/crossings.toml`` with the same benches added.
+Every figure below is from the schematic (bias and both op-amps, no layout)
+with ``signoff sim signoff/nag_droop.toml BENCH --corner NAME --schematic``, in
+the commit that adds this section, on top of commit cb990f1. The trip comes
+from the ``supply_trip`` bench, and the crossings from
+``benches/crossings.toml`` with the same benches added.
 
 ======================================== ========= ========= ========= ============= =============
 Attempt (nominal trip)                   tt        ss        ff        ss, R low     ff, R high
@@ -713,18 +715,28 @@ xmdn 8/4 um, tap 0.520                   1.3252 V  1.3588 V  1.3356 V  1.4182 V 
 xmdn 16/4 um, tap 0.520                  1.2257 V  1.2834 V  1.1775 V  1.3308 V      1.1018 V
 xmdn 8/4 um, tap 0.4578                  1.5056 V  1.5431 V  1.5222 V  1.6107 V      1.3925 V
 xmdn 8/4 um, tap 0.4626 (adopted)        1.4910 V  1.5283 V  1.5071 V  1.5948 V      1.3794 V
+xmdn 7/4 um, tap 0.4626                  1.5162 V  1.5470 V  1.5457 V                1.4094 V
+xmdn 6/4 um, tap 0.4626                  1.5497 V  1.5732 V  1.5953 V                1.4469 V
 ======================================== ========= ========= ========= ============= =============
 
+The two narrower devices were tried to narrow the spread between the resistor
+crossings. With the tap scaled so that ss with the resistors low sits at the
+same trip, xmdn 6/4 um would raise the trip at ff with the resistors high by
+about 27 mV only, still under 1.45 V, while ff would move to 2.9% above tt, so
+8/4 um was kept. The empty cells had no trip, because ``bias_ok`` was already
+low at 1.62 V there.
+
 The candidate's trip against temperature shows where the spread came from
-(``--at temp``). At ss it stays within 9 mV from -40 to 125 C, at tt it rises by
-31 mV, and at ff by 81 mV (1.4766, 1.4990 and 1.5580 V at -40, 27 and 125 C).
+(``--at temp``). At ss it stays within 9 mV from -40 to 125 C, at tt it rises
+by 31 mV, and at ff by 81 mV (1.4766, 1.4990 and 1.5580 V at -40, 27 and 125
+C).
 
 Trip over mismatch
 ~~~~~~~~~~~~~~~~~~
 
-The ``supply_trip`` row runs 20 fixed-seed samples at each of the three corners,
-because a row with samples and no corners runs them at typical only. The sigma
-is the sample standard deviation.
+The ``supply_trip`` row runs 20 fixed-seed samples at each of the three
+corners, because a row with samples and no corners runs them at typical only.
+The sigma is the sample standard deviation.
 
 =========== ========= ========= ======== ======================= ===================
 Corner      Nominal   Mean      Sigma    Mean +- 3 sigma         Least to greatest
@@ -737,8 +749,8 @@ ff 1.98 V   1.5071 V  1.5059 V  6.86 mV  1.4853 to 1.5265 V      1.4944 to 1.516
 Every sample lies in 1.45 to 1.60 V, with 27.5 mV to spare at tt and 63 mV at
 ss. The candidate gave a sigma of 6.3 to 6.9 mV over the same seeds, so the
 wider xmdn does not add to the mismatch. In every sample ``bias_ok`` was high
-at 1.62 V (``ok_share`` of 1.000 at 1.62 V). The tap of 0.4578 gave the same sigma
-(6.8 to 7.0 mV) with either capacitor.
+at 1.62 V (``ok_share`` of 1.000 at 1.62 V). The tap of 0.4578 gave the same
+sigma (6.8 to 7.0 mV) with either capacitor.
 
 Start-up and the dip
 ~~~~~~~~~~~~~~~~~~~~
@@ -759,27 +771,77 @@ bias at that rise                 96.8%        98.9%        95.8%
 bias_ok fall ahead of the band    10.4 ns      8.3 ns       21.4 ns
 ================================= ============ ============ ============
 
-The last row is the time from ``bias_ok`` falling through half of vdd to the
-bias leaving its 5% band in the dip to 1.0 V, at the bench's 2 ns step. A finer
-run at ff (0.5 ns step) put it at 9 ns with the 16 x 16 um capacitor and 14 ns
-with the 24 x 24 um one, which is why the capacitor was enlarged. The bias
-supply current excludes ib1 and ib2, and its divider draws about 20 uA at
-1.98 V.
+The ``supply_trip`` bench also prints ``bias_error_pct``, the bias current
+where ``bias_ok`` falls against its value at the corner's supply, judged by the
+own row ``supply_trip_bias`` (at most 5%) over the same 60 samples. It reads
+3.15 to 3.47% at tt, 1.21 to 1.58% at ss and 4.19 to 4.51% at ff (nominal 3.28,
+1.35 and 4.30%). At ff the bias at 1.50 V is 4.3% under its value at 1.98 V, so
+that corner has 0.5% to spare.
+
+The row on the fall ahead of the band is the time from ``bias_ok`` falling
+through half of vdd to the bias leaving its 5% band in the dip to 1.0 V, at the
+bench's 2 ns step. A finer run at ff (0.5 ns step) put it at 9 ns with the 16 x
+16 um capacitor and 14 ns with the 24 x 24 um one, which is why the capacitor
+was enlarged. The bias supply current excludes ib1 and ib2, and its divider
+draws about 20 uA at 1.98 V.
 
 At the passives crossings, run once without mismatch, the trip is 1.5948 V at
 ss with the resistors low, 1.5071 V at ff and 1.62 V, and 1.3794 V at ff with
-the resistors high. The locked start-up row reads 0 us at all three,
-``ready_us`` is 0.396, 0.430 and 0.585 us and ``ok_outside_us`` 0 us. The trip
-at ff with the resistors high lies under 1.45 V, and at ss with the resistors
-low it lies 25 mV under 1.62 V, so about 3.7 sigma of mismatch separate a sample
-there from holding ``bias_ok`` low in the supply range. The reference still
-follows the resistor corner through the overdrive, which moves the trip by
-+4.4% (ss) and -8.5% (ff) against the sign-off corners. A reference that does not depend on the resistor, such as a
+the resistors high, where the bias has fallen 5.15% by the trip. The locked
+start-up row reads 0 us at all three, ``ready_us`` is 0.396, 0.430 and 0.585 us
+and ``ok_outside_us`` 0 us. The trip at ff with the resistors high lies under
+1.45 V, and at ss with the resistors low it lies 25 mV under 1.62 V, so about
+3.7 sigma of mismatch separate a sample there from holding ``bias_ok`` low in
+the supply range. The reference still follows the resistor corner through the
+overdrive, which moves the trip by +4.4% (ss) and -8.5% (ff) against the
+sign-off corners. A reference that does not depend on the resistor, such as a
 PTAT and CTAT mix with a bipolar device, would remove it.
 
 The ``supply_trip`` bench starts the bias at the corner's supply, steps it to
 1.65 V, and ramps it down at 50 mV/us to 1.3 V (15 us). It prints ``trip_v``,
 the supply at which ``bias_ok`` falls through half of vdd, and forces it to 0
-when ``bias_ok`` is not high at 1.62 V, so a detector that trips above the range
-fails the row. One run takes 1.3 s of CPU, including signoff's own work, so the
-60 runs of a sign-off cost about 80 s.
+when ``bias_ok`` is not high at 1.62 V, so a detector that trips above the
+range fails the row. One run takes 1.3 s of CPU, including signoff's own work,
+so the 60 runs of a sign-off cost about 80 s.
+
+Whole monitor with the detector
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The state machine of this revision is unchanged, and the whole-monitor benches
+ran with the extracted core (``signoff sim signoff/nag_droop.toml BENCH
+--corner NAME --samples 0``). The ``monitor`` bench works at ss_n40C_1v62
+(``works`` 1, ``hold_clocks`` 64), because its 10 us ramp ends before the rail
+rises. The ``threshold`` bench reads 1.0988 V at tt and 1.0943 V at ff, but at
+ss reset_n never rises, so the bench finds no falling edge after 9 us. Its
+supply ramps in 1 us and the rail steps from 1.2 to 1.12 V at 8.5 us, between
+the trip and the release thresholds, so the 64 clocks must have been counted
+by then.
+
+The delayed ready flag moves ``bias_ok`` by 1.0 to 2.3 us on a 1 us ramp. The
+table is from a bias-level deck with the old and the new bias side by side,
+each with its two op-amp loads.
+
+============================== ========= ========= =========
+Figure, 1 us ramp              tt        ss        ff
+============================== ========= ========= =========
+bias within 5%, old            0.86 us   0.88 us   0.87 us
+bias within 5%, new            0.95 us   1.13 us   0.96 us
+bias_ok rise, old              0.57 us   0.72 us   0.45 us
+bias_ok rise, new              1.93 us   3.06 us   1.49 us
+============================== ========= ========= =========
+
+The old flag rose before the bias was within its band, which is what the
+start-up stress rows now forbid. Even a flag that rose as the bias entered its
+band would be 0.41 us later than the old one at ss, which would use nearly all
+of the 0.45 us of slack in the threshold schedule. The flag rises 1.93 us after
+the bias enters its band at ss and 0.53 us after at ff, because the ready node
+charges through a long pull-up whose current follows the process, temperature
+and supply. It cannot simply be made faster, because the 100 ns ramp at ff
+leaves only 0.24 us between the bias entering its band and ``bias_ok`` rising.
+A weaker start-up device (xmss 0.42/4 um instead of 1/1 um) was tried to cut
+the start-up overshoot (5 times the final current at ss 50 ns after the 100 ns
+ramp), but the bias then entered its band after 0.59 us (ss) and 0.43 us (ff)
+against 0.45 and 0.48 us, so it was not kept. The threshold bench's schedule,
+and that of any bench that ramps vdd in 1 us, must therefore move by about 2.5
+us with this bias.
+
