@@ -809,7 +809,7 @@ Whole monitor with the detector
 
 The state machine of this revision is unchanged, and the whole-monitor benches
 ran with the extracted core (``signoff sim signoff/nag_droop.toml BENCH
---corner NAME --samples 0``). The ``monitor`` bench works at ss_n40C_1v62
+--corner NAME --samples 0``). The ``monitor`` bench works at tt, ss and ff
 (``works`` 1, ``hold_clocks`` 64), because its 10 us ramp ends before the rail
 rises. The ``threshold`` bench reads 1.0988 V at tt and 1.0943 V at ff, but at
 ss reset_n never rises, so the bench finds no falling edge after 9 us. Its
