@@ -9,19 +9,36 @@ rclk clksrc clk 100
 xdut clk p1 p1b p2 p2b p1e p1eb p2e p2eb fire vdd 0 clock_phases
 
 * switch loads
-cp1 p1 0 0.5p
-cp1b p1b 0 0.5p
-cp2 p2 0 0.5p
-cp2b p2b 0 0.5p
-cp1e p1e 0 0.5p
-cp1eb p1eb 0 0.5p
-cp2e p2e 0 0.5p
-cp2eb p2eb 0 0.5p
-cfire fire 0 30f
+* Each phase line carries its switch gates and routing in the core, 100 to 150 fF,
+* and fire the StrongARM's clock input.
+cp1 p1 0 150f
+cp1b p1b 0 150f
+cp2 p2 0 150f
+cp2b p2b 0 150f
+cp1e p1e 0 150f
+cp1eb p1eb 0 150f
+cp2e p2e 0 150f
+cp2eb p2eb 0 150f
+cfire fire 0 50f
+
+.options reltol=1e-3 method=gear
 
 .control
 save vdd clk p1 p1b p2 p2b p1e p1eb p2e p2eb fire i(vdd)
-tran 50p 420n
+
+* run 21 periods and report the cost of each
+* The step and tolerances are the whole monitor's, so the cost is the one it pays.
+* rusage prints the transient's statistics for benches/clock_cost.py to divide by
+* the periods.
+let periods = 21
+tran 1n 2100n
+rusage accept rejected trantime
+print periods
+
+* rerun four periods on a fine step for the timing
+* The monitor's 1 ns step moves the crossings by up to 50 ps, so the timing is read
+* in the third and fourth periods of a run at 20 ps.
+tran 20p 400n
 let half = v(vdd)[0]/2
 echo "clocks: measuring the period from 200 ns"
 

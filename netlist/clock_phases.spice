@@ -4,82 +4,70 @@
 * Every gate output carries an estimated wire load (cw).
 
 * Inverter
-.subckt clock_phases_inv a y vdd vss wn=0.42 wp=0.84 l=0.15 cw=1f
-xn y a vss vss sky130_fd_pr__nfet_01v8 w={wn} l={l} ad={wn*0.29} as={wn*0.29} pd={2*(wn+0.29)} ps={2*(wn+0.29)}
-xp y a vdd vdd sky130_fd_pr__pfet_01v8 w={wp} l={l} ad={wp*0.29} as={wp*0.29} pd={2*(wp+0.29)} ps={2*(wp+0.29)}
+.subckt clock_phases_inv a y vdd vss wn=0.42 wp=0.84 lnfet=0.15 lpfet=0.15 cw=1f
+xn y a vss vss sky130_fd_pr__nfet_01v8 w={wn} l={lnfet} ad={wn*0.29} as={wn*0.29} pd={2*(wn+0.29)} ps={2*(wn+0.29)}
+xp y a vdd vdd sky130_fd_pr__pfet_01v8 w={wp} l={lpfet} ad={wp*0.29} as={wp*0.29} pd={2*(wp+0.29)} ps={2*(wp+0.29)}
 * wire load
 cw y vss {cw}
 .ends clock_phases_inv
 
 * Two-input NOR, input b next to the output
-.subckt clock_phases_nor2 a b y vdd vss wn=0.42 wp=1.68 l=0.15 cw=1f
-xna y a vss vss sky130_fd_pr__nfet_01v8 w={wn} l={l} ad={wn*0.29} as={wn*0.29} pd={2*(wn+0.29)} ps={2*(wn+0.29)}
-xnb y b vss vss sky130_fd_pr__nfet_01v8 w={wn} l={l} ad={wn*0.29} as={wn*0.29} pd={2*(wn+0.29)} ps={2*(wn+0.29)}
-xpa mid a vdd vdd sky130_fd_pr__pfet_01v8 w={wp} l={l} ad={wp*0.29} as={wp*0.29} pd={2*(wp+0.29)} ps={2*(wp+0.29)}
-xpb y b mid vdd sky130_fd_pr__pfet_01v8 w={wp} l={l} ad={wp*0.29} as={wp*0.29} pd={2*(wp+0.29)} ps={2*(wp+0.29)}
+.subckt clock_phases_nor2 a b y vdd vss wn=0.42 wp=1.68 cw=1f
+xna y a vss vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={wn*0.29} as={wn*0.29} pd={2*(wn+0.29)} ps={2*(wn+0.29)}
+xnb y b vss vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={wn*0.29} as={wn*0.29} pd={2*(wn+0.29)} ps={2*(wn+0.29)}
+xpa mid a vdd vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={wp*0.29} as={wp*0.29} pd={2*(wp+0.29)} ps={2*(wp+0.29)}
+xpb y b mid vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={wp*0.29} as={wp*0.29} pd={2*(wp+0.29)} ps={2*(wp+0.29)}
 * wire load
 cw y vss {cw}
 .ends clock_phases_nor2
 
-* Delay line, odd number of long-channel stages (inverting)
-.subckt clock_phases_delay a y vdd vss l=0.5
-x1 a n1 vdd vss clock_phases_inv wn=0.42 wp=0.84 l={l}
-x2 n1 n2 vdd vss clock_phases_inv wn=0.42 wp=0.84 l={l}
-x3 n2 y vdd vss clock_phases_inv wn=0.42 wp=0.84 l={l}
-.ends clock_phases_delay
-
-* Output driver, true and complement from an active-low node
-* The complement side starts with an inverter and the true side with an always-on
+* Output driver, true and complement of node a
+* The true side starts with an inverter and the complement side with an always-on
 * transmission gate of about the same delay, so both edges leave together.
-.subckt clock_phases_driver xn p pb vdd vss
-xtg xn t0 vdd vss vdd vss tgate wn=0.42 wp=0.84
-xi0 xn c0 vdd vss clock_phases_inv wn=0.42 wp=0.84
-xt1 t0 t1 vdd vss clock_phases_inv wn=0.84 wp=1.68
-xc1 c0 c1 vdd vss clock_phases_inv wn=0.84 wp=1.68
-xt2 t1 t2 vdd vss clock_phases_inv wn=2 wp=4
-xc2 c1 c2 vdd vss clock_phases_inv wn=2 wp=4
-xt3 t2 p vdd vss clock_phases_inv wn=6 wp=12
-xc3 c2 pb vdd vss clock_phases_inv wn=6 wp=12
+.subckt clock_phases_driver a p pb vdd vss
+* first stage, a fanout of about 4 into the output stage
+xi a ab vdd vss clock_phases_inv wn=0.84 wp=1.68
+xtg a t vdd vss vdd vss tgate wn=0.84 wp=1.68
+* output stage, 0.3 ns edges into 150 fF of switch gates and routing at tt
+xp ab p vdd vss clock_phases_inv wn=3 wp=6 cw=5f
+xpb t pb vdd vss clock_phases_inv wn=3 wp=6 cw=5f
 * wire load of the tgate node
-cw t0 vss 1f
+cw t vss 1f
 .ends clock_phases_driver
 
 .subckt clock_phases clk p1 p1b p2 p2b p1e p1eb p2e p2eb fire vdd vss
 
-* buffer clk
-xin0 clk ckb vdd vss clock_phases_inv wn=0.84 wp=1.68
-xin1 ckb ck vdd vss clock_phases_inv wn=0.84 wp=1.68
+* invert clk for phase 1
+xin clk ckb vdd vss clock_phases_inv wn=0.84 wp=1.68
 
 * cross-coupled NOR loop
-xs1 fb2 ckb s1 vdd vss clock_phases_nor2
-xs2 fb1 ck s2 vdd vss clock_phases_nor2
+* Phase 2 takes clk itself, so the two phases start one inverter apart and the loop
+* has no second clock buffer. Each NOR drives two driver inputs and a late NOR.
+xs1 f2 ckb s1 vdd vss clock_phases_nor2 wn=0.84 wp=3.36
+xs2 f1 clk s2 vdd vss clock_phases_nor2 wn=0.84 wp=3.36
 
-* stretch the falling edge to make the late phases
-xd1 s1 d1b vdd vss clock_phases_delay l=0.95
-xd1i d1b d1 vdd vss clock_phases_inv
-xd2 s2 d2b vdd vss clock_phases_delay l=0.95
-xd2i d2b d2 vdd vss clock_phases_inv
-xl1 d1 s1 n1 vdd vss clock_phases_nor2
-xl2 d2 s2 n2 vdd vss clock_phases_nor2
+* early phases
+xe1 s1 p1e p1eb vdd vss clock_phases_driver
+xe2 s2 p2e p2eb vdd vss clock_phases_driver
 
-* match the early phases to one NOR delay
-xe1 vss s1 e1n vdd vss clock_phases_nor2
-xe2 vss s2 e2n vdd vss clock_phases_nor2
+* late phases, held on until the early phase is off
+* The late NOR rises only after the early phase has fallen, so the lead is positive
+* at every corner. Its pull-up at half the loop NOR's sets the lead (0.7 ns at ss).
+xl1 p1e s1 l1 vdd vss clock_phases_nor2 wn=0.84 wp=1.68
+xl2 p2e s2 l2 vdd vss clock_phases_nor2 wn=0.84 wp=1.68
+xo1 l1 p1b p1 vdd vss clock_phases_driver
+xo2 l2 p2b p2 vdd vss clock_phases_driver
 
-* feed the late phases back with the non-overlap delay
-xf1 n1 fb1 vdd vss clock_phases_delay l=1.3
-xf2 n2 fb2 vdd vss clock_phases_delay l=1.3
-
-* phase drivers
-xo1 n1 p1 p1b vdd vss clock_phases_driver
-xo2 n2 p2 p2b vdd vss clock_phases_driver
-xo1e e1n p1e p1eb vdd vss clock_phases_driver
-xo2e e2n p2e p2eb vdd vss clock_phases_driver
+* non-overlap delay
+* Once the late complement rises, the 2.5 um nfet discharges f with its MIM load, and
+* only then may the other phase start. This one stage sets the gap (1.9 ns at ff).
+xf1 p1b f1 vdd vss clock_phases_inv wn=0.42 wp=0.84 lnfet=2.5
+xf2 p2b f2 vdd vss clock_phases_inv wn=0.42 wp=0.84 lnfet=2.5
+xcf1 f1 vss sky130_fd_pr__cap_mim_m3_1 w=3.5 l=3.5
+xcf2 f2 vss sky130_fd_pr__cap_mim_m3_1 w=3.5 l=3.5
 
 * comparator clock, rising just after p1 falls
-xr1 n1 r1 vdd vss clock_phases_inv wn=0.42 wp=0.84 l=1.0
-xr2 r1 r2 vdd vss clock_phases_inv wn=0.84 wp=1.68 l=0.5
-xr3 r2 r3 vdd vss clock_phases_inv wn=0.84 wp=1.68
-xr4 r3 fire vdd vss clock_phases_inv wn=2 wp=4
+* One inverter on p1 keeps fire behind p1 by its own delay into the StrongARM's 50 fF.
+xr p1 fire vdd vss clock_phases_inv wn=0.84 wp=1.68
 
 .ends clock_phases
