@@ -667,3 +667,147 @@ minute, and the unit tests 12 s. The whole run is over the 135 minutes of CPU
 aimed at. The 20 threshold samples are 62% of it, because each sample must
 power up, release after 64 clocks and ramp 20 mV at 2 mV/us. The overrun is
 listed in ``signoff/pending``.
+
+Clock generator with fewer stages
+---------------------------------
+
+The clock generator sets most of the timepoints of every whole-monitor run,
+because its stages switch one after another after each clock edge. It was
+redrawn with one NOR of the cross-coupled loop per phase, and every output is
+taken from that NOR through at most one more gate and a two-stage driver.
+
+============ =============================================== ================================================
+Node         Gate                                            Function
+============ =============================================== ================================================
+s1, s2       NOR of f2 and inverted clk, NOR of f1 and clk   the non-overlap loop
+p1e, p1eb    driver on s1                                    early phase and its complement
+l1           NOR of s1 and p1e                               late phase, low while on, rises after p1e falls
+p1, p1b      driver on l1                                    late phase and its complement
+f1           inverter with a 2.5 um nfet on p1b, MIM load    non-overlap delay into the other NOR
+fire         inverter on p1                                  comparator clock
+============ =============================================== ================================================
+
+Phase 2 is built the same way. Each driver is an inverter beside an always-on
+transmission gate, followed by two 3/6 um inverters, so the true and
+complement outputs leave together. The late phase cannot fall before its early
+phase, so the lead is positive at every corner by construction, and the weaker
+pull-up of the late NOR (1.68 um against 3.36 um in the loop) sets its size.
+The non-overlap comes from one stage, the long nfet discharging the MIM
+capacitor (3.5 um square) once the late complement has risen. The generator
+holds 56 MOS devices and two MIM capacitors against 128 MOS devices before,
+and about 12 stages switch in sequence after each edge against about 25. The
+whole monitor falls from 222 to 150 MOS devices (extracted core with joined
+fingers).
+
+The ``clocks`` testbench (``benches/crossings.toml``) loads each phase line
+with 150 fF, the upper end of the switch gates and routing of the core, and
+fire with 50 fF. It first runs 21 periods with the whole monitor's step and
+tolerances (1 ns, ``reltol=1e-3``, gear), so the timepoints are those the
+monitor pays, and ``benches/clock_cost.py`` divides ngspice's ``rusage``
+statistics by the periods. It then reruns four periods with a 20 ps step for
+the timing figures, because the 1 ns step moves the crossings by up to 50 ps.
+The CPU per period is ngspice's own transient time. It varies by up to a
+factor of two with the load of the machine, so compare timepoints first.
+
+The table gives the ``clocks`` figures on the schematic, before (the generator
+of commit cb990f1 on this testbench) and after (commit 8da1274).
+
+====================== ========== ========== ========== ========== ========== ==========
+Figure                 tt before  tt after   ss before  ss after   ff before  ff after
+====================== ========== ========== ========== ========== ========== ==========
+non-overlap            2.35 ns    2.34 ns    3.24 ns    3.56 ns    2.03 ns    1.88 ns
+shorter late phase     47.5 ns    47.6 ns    46.5 ns    46.2 ns    47.9 ns    48.0 ns
+shorter early phase    46.0 ns    47.2 ns    44.2 ns    45.6 ns    46.6 ns    47.7 ns
+early-phase lead, min  1.56 ns    0.47 ns    2.32 ns    0.73 ns    1.28 ns    0.36 ns
+early-phase lead, max  1.63 ns    0.48 ns    2.43 ns    0.74 ns    1.33 ns    0.36 ns
+complement skew        0.009 ns   0.006 ns   0.017 ns   0.042 ns   0.011 ns   0.019 ns
+edge, 10 to 90%        0.16 ns    0.33 ns    0.23 ns    0.47 ns    0.14 ns    0.29 ns
+fire after p1 falls    0.47 ns    0.25 ns    0.54 ns    0.40 ns    0.44 ns    0.19 ns
+fire high              52.7 ns    52.4 ns    53.8 ns    53.5 ns    52.3 ns    52.0 ns
+supply current         36 uA      30 uA      32 uA      26 uA      56 uA      40 uA
+accepted timepoints    319        231        312        230        310        215
+rejected timepoints    114        63         109        72         103        53
+CPU per period         379 ms     201 ms     436 ms     200 ms     436 ms     132 ms
+====================== ========== ========== ========== ========== ========== ==========
+
+Timepoints and CPU are per 100 ns period. At the crossings of
+``benches/crossings.toml`` the new generator gives:
+
+====================== ==================== ==================== ====================
+Figure                 ss -40 C 1.62 V,     ff 125 C 1.62 V      ff 125 C 1.98 V,
+                       RC low                                    RC high
+====================== ==================== ==================== ====================
+non-overlap            2.97 ns (3.24)       2.41 ns (2.79)       2.26 ns (2.03)
+shorter late phase     46.8 ns (46.5)       47.4 ns (47.1)       47.6 ns (47.9)
+shorter early phase    46.2 ns (44.2)       47.0 ns (45.3)       47.3 ns (46.6)
+early-phase lead, min  0.73 ns (2.32)       0.48 ns (1.82)       0.36 ns (1.28)
+complement skew        0.042 ns (0.017)     0.016 ns (0.009)     0.019 ns (0.011)
+edge, 10 to 90%        0.47 ns (0.23)       0.34 ns (0.17)       0.31 ns (0.14)
+fire after p1 falls    0.40 ns (0.54)       0.25 ns (0.58)       0.19 ns (0.44)
+timepoints per period  300 (421)            277 (385)            266 (414)
+====================== ==================== ==================== ====================
+
+The figures in parentheses are the generator of cb990f1. Every budget of the
+generator holds at every corner: non-overlap at least 1.5 ns at ff_125C_1v98,
+phases at least 44 ns at ss_n40C_1v62, a positive lead, fire within 2 ns of
+p1 and a supply current far below 0.3 mA. The edges are twice as slow as
+before, because the old output stages (6/12 um) were sized for 0.5 pF.
+
+The whole monitor was run with ``signoff sim signoff/nag_droop.toml`` on the
+extracted core, before on commit cb990f1 and after on commit 8da1274.
+
+================================ ========== ========== ========== ==========
+Figure                           tt before  tt after   ss before  ss after
+================================ ========== ========== ========== ==========
+droop latency                    0.6441 us  0.6442 us  0.7442 us  0.7442 us
+notch at 1 MHz                   44.7 dB    52.2 dB    36.1 dB    39.0 dB
+OA1 settling                     27.5 ns    27.7 ns    36.2 ns    37.5 ns
+OA2 settling                     32.1 ns    33.8 ns    37.4 ns    38.6 ns
+OA1 settling at 1.62 V           31.9 ns    32.3 ns
+OA2 settling at 1.62 V           37.7 ns    38.9 ns
+droop timepoints (12 us)         68,944     41,316     71,457     43,699
+droop user CPU                   184 s      110 s      214 s      103 s
+droop, both side by side         240 s      105 s
+notch timepoints (23.5 us)       138,188    82,671     143,391    87,463
+notch user CPU                   386 s      195 s      507 s      210 s
+================================ ========== ========== ========== ==========
+
+User CPU is ``/usr/bin/time`` of the whole ``signoff sim`` command, one run a
+core. Runs at different times saw different loads from other jobs, so the droop
+bench at tt was also run before and after side by side: 240 s against 105 s,
+or 20.0 against 8.8 s per simulated us (0.44). The timepoints fall to 0.60 and
+the device count to 0.68 of before. The shorter lead deepens the notch by 7.5
+dB at tt and 3.0 dB at ss, which agrees with the timing on the delay-free path
+found under Notch depth at ss, above.
+
+Attempts
+   The first cut had a 2 um nfet with a 20 fF wire load as the non-overlap
+   delay and the late NOR's pull-up as wide as the loop's. It gave 1.46 ns of
+   non-overlap at ff_125C_1v98 and a lead of 0.54 ns at ss. A 2.5 um nfet and
+   a pull-up of 1.68 um gave 1.72 ns and 0.73 ns. The delay capacitor was
+   then drawn as a MIM capacitor instead of a wire load. A 3 um square gave
+   1.61 ns at ff, a 4 um square 2.17 ns at ff with the early phases at 45.0 ns
+   at ss, and 3.5 um was kept (1.88 ns, 45.6 ns). Output stages of 4/8 um
+   gave 0.26 ns edges at tt but 8% more timepoints, so 3/6 um was kept.
+   Driving the complement straight from the driver's input with one inverter
+   less, without the transmission gate, saved 8 devices but gave 0.11 ns of
+   skew and 0.70 ns edges at ss, so the transmission gate stays.
+
+Settling figure against the lead
+   The settling rows read 0.2 to 1.7 ns longer (OA2 33.8 against 32.1 ns at
+   tt, 38.6 against 37.4 ns at ss), although the op-amps settle no later
+   before the sample. The figure runs from the fall of the previous late
+   phase to the last entry into the 0.1% band around a straight line through
+   the end of the phase (``benches/opamp_measure.py``). With the shorter lead
+   the previous late phase falls 1.5 to 2.2 ns earlier against the clock, so
+   the window from that edge to the end of the phase is 1.3 ns (tt) to 1.9
+   ns (ss) longer, and the entry stays tied to the end of the window. OA2
+   enters the band 15.9 ns before the end of phase 1 at tt (16.3 ns before),
+   11.0 ns at ss (10.3 ns) and 10.8 ns at tt and 1.62 V (10.3 ns). Variants
+   that started phase 1 0.37 ns later (4 um MIM), fired the comparator 0.5 ns
+   later, or drove the phases from 6/12 um stages moved the entry by 0.1 ns
+   or less against the end of the phase, and a lead 0.51 ns longer shortened
+   the figure by 0.55 ns. Keeping the figure within 1 ns of before would need
+   a lead of about 1.1 ns at tt (about 1.8 ns at ss with this lead path),
+   which gives back much of the notch. The settling rows still hold with 1.1 ns (OA2 at tt and 1.62 V)
+   and 1.4 ns (OA2 at ss) to spare.
