@@ -811,3 +811,15 @@ Settling figure against the lead
    a lead of about 1.1 ns at tt (about 1.8 ns at ss with this lead path),
    which gives back much of the notch. The settling rows still hold with 1.1 ns (OA2 at tt and 1.62 V)
    and 1.4 ns (OA2 at ss) to spare.
+
+OA2 settling at ss_n40C_1v62_rc_low
+   ``signoff sim benches/crossings.toml settling`` at ss_n40C_1v62_rc_low
+   reads OA2 at 47.2 ns after (commit 8da1274) against 31.8 ns before, over
+   the 40 ns row. The failure is the one recorded under Crossings of the
+   ranges, above, which the switches at the op-amp outputs cause. Both
+   generators give two phase-1 steps of nearly equal size, at 0.75 and 0.85
+   us. Before, the step at 0.85 us was 2% larger and was judged (31.8 ns),
+   while the one at 0.75 us settled in 45.4 ns. After, the step at 0.75 us is
+   the larger and settles in 47.2 ns, which is the 45.4 ns of before plus the
+   longer window of the shorter lead. The switch repair, not the generator,
+   must clear it.
