@@ -754,7 +754,8 @@ p1 and a supply current far below 0.3 mA. The edges are twice as slow as
 before, because the old output stages (6/12 um) were sized for 0.5 pF.
 
 The whole monitor was run with ``signoff sim signoff/nag_droop.toml`` on the
-extracted core, before on commit cb990f1 and after on commit 8da1274.
+extracted core, before on commit cb990f1 and after on commit 8da1274. The core
+rows come from ``signoff sim signoff/biquad_core.toml core``.
 
 ================================ ========== ========== ========== ==========
 Figure                           tt before  tt after   ss before  ss after
@@ -770,6 +771,8 @@ droop user CPU                   184 s      110 s      214 s      103 s
 droop, both side by side         240 s      105 s
 notch timepoints (23.5 us)       138,188    82,671     143,391    87,463
 notch user CPU                   386 s      195 s      507 s      210 s
+core notch (``core``)            44.1 dB    51.0 dB    34.5 dB    37.5 dB
+core user CPU (17.5 us)          164 s      84 s       181 s      69 s
 ================================ ========== ========== ========== ==========
 
 User CPU is ``/usr/bin/time`` of the whole ``signoff sim`` command, one run a
