@@ -812,8 +812,12 @@ Settling figure against the lead
    or less against the end of the phase, and a lead 0.51 ns longer shortened
    the figure by 0.55 ns. Keeping the figure within 1 ns of before would need
    a lead of about 1.1 ns at tt (about 1.8 ns at ss with this lead path),
-   which gives back much of the notch. The settling rows still hold with 1.1 ns (OA2 at tt and 1.62 V)
-   and 1.4 ns (OA2 at ss) to spare.
+   which gives back much of the notch. A late NOR with a 0.42 um pull-up gave
+   leads of 1.08, 1.93 and 0.74 ns at tt, ss and ff, OA2 at 33.3 ns (tt),
+   38.4 ns (tt, 1.62 V) and 37.8 ns (ss), and a notch of 37.5 dB at ss
+   against 39.0 dB. Its slow late edge also gave 0.30 ns of complement skew
+   at ss, so it was not kept. The settling rows still hold with 1.1 ns (OA2
+   at tt and 1.62 V) and 1.4 ns (OA2 at ss) to spare.
 
 OA2 settling at ss_n40C_1v62_rc_low
    ``signoff sim benches/crossings.toml settling`` at ss_n40C_1v62_rc_low
