@@ -2,7 +2,7 @@ nag-droop notch residual by node
 .include dut.inc
 
 * supplies and power-on reset
-vdd vdd 0 pwl(0 0 1u {vdd})
+vdd vdd 0 pwl(0 0 0.1u {vdd})
 vpor por_in 0 pwl(0 0 1.5u 0 1.51u {vdd})
 rpor por_in por_n 1k
 

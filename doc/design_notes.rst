@@ -1039,6 +1039,43 @@ against 0.45 and 0.48 us, so it was not kept. The threshold bench's schedule,
 and that of any bench that ramps vdd in 1 us, must therefore move by about 2.5
 us with this bias.
 
+Release after a dip
+~~~~~~~~~~~~~~~~~~~
+
+The ready timer above was restarted by the detector in every dip, so after a
+dip ``bias_ok`` waited out the whole timer again. In the ``dip`` bench at ss
+reset_n rose 8.65 us after vdd came back through 1.62 V, over the 8 us that
+the release may take, and on a 1 us ramp the flag rose 3.06 us into the run,
+so every whole-monitor bench had to wait for it. The timer now starts only
+from the start-up sense node, with a 15 x 15 um capacitor (12 x 12 um let
+``bias_ok`` rise 0.09 us before the bias was in its band on the 100 ns ramp at
+ff). A dip is covered by the detector alone, through a delay of its own on its
+release: detb falls at once when det rises and recharges through a 0.42/20 um
+pull-up into an 11 x 11 um capacitor. det still acts on ``bias_ok`` directly,
+so the flag falls as fast as before. The first cut drove the delay stage's
+gates from det itself, and their 70 fF slowed det so that ``bias_ok`` fell 3
+to 9 ns after vdd passed 1.45 V on the 100 ns edge (8 to 20 ns of unsafe time
+in the ``dip`` bench), against 4 to 11 ns ahead of it before. Two minimum
+inverters now buffer det, and the flag falls 5.0, 7.5 and 11.7 ns ahead of
+vdd passing 1.45 V at ss, tt and ff.
+
+Every figure in the table is from the schematic bias with its two op-amp
+loads, except the release, which is from the whole monitor (``dip``, extracted
+core).
+
+=================================================== ========= ========= =========
+Figure                                              tt        ss        ff
+=================================================== ========= ========= =========
+``startup_stress.ready_us``                         0.477 us  0.461 us  0.468 us
+``startup_stress.ok_outside_us``                    0 us      0 us      0 us
+bias within 5% after the dip (``dip_ready_us``)     0 us      0 us      0.222 us
+``bias_ok`` rise on a 1 us ramp                     1.60 us   2.34 us   1.28 us
+``bias_ok`` rise on a 100 ns ramp                   0.89 us   1.61 us   0.60 us
+=================================================== ========= ========= =========
+
+The whole-monitor benches now ramp vdd in 100 ns, so reset_n is released by
+8.3 us at ss as well, and their schedules stay as they were.
+
 Clock generator with fewer stages
 ---------------------------------
 
@@ -1201,3 +1238,96 @@ OA2 settling at ss_n40C_1v62_rc_low
    the larger and settles in 47.2 ns, which is the 45.4 ns of before plus the
    longer window of the shorter lead. The switch repair, not the generator,
    must clear it.
+
+Reset synchroniser
+------------------
+
+por_n and ``bias_ok`` have no relation to clk, and both used to reach the
+counter's flip-flops directly. Either one low now clears a two-flip-flop
+synchroniser at once, and the synchroniser's output is the asynchronous clear
+of the counter and of ``hold``. reset_n therefore falls as soon as either
+input falls, and the counter starts two rising edges after both are high
+again. A release that lands on a clock edge can only move the release of
+reset_n by one period, never split the count. The ``hold_clocks`` figure of the
+``monitor`` bench counts the edges after the last release of the rail, so it
+still reads 64.
+
+The reference model of the ``logic`` bench counts the two synchroniser edges
+before the clean edges, and the bench releases por_n and ``bias_ok`` in turn
+5, 1 and 0.1 ns before and after a rising edge and pulses ``bias_ok`` low for
+20 ns inside a period. It makes 104,606 checks with no failure, and the reset
+test has no unknown output. The planted fault that releases at the 65th edge
+is still caught (516 failures). The old RTL without the synchroniser fails the
+new bench (627 failures).
+
+The flow still declares the paths from the por_n and ``bias_ok`` ports as
+false, because they end at the synchroniser's clear pins. The synchroniser's
+output to the counter is a timed path, which OpenSTA checks as recovery and
+removal. The routed block (``make flow``) has 22 endpoints and these figures,
+with a 5% derate:
+
+=============================== ============= =============
+Check                           ss 100 C 1.60 V ff -40 C 1.95 V
+=============================== ============= =============
+recovery, synchroniser to hold  96.74 ns      98.67 ns
+removal, synchroniser to count  1.83 ns       0.53 ns
+setup, worst                    42.59 ns      44.09 ns
+hold, worst                     1.42 ns       0.28 ns
+=============================== ============= =============
+
+Supply dip bench
+----------------
+
+The ``dip`` bench runs the whole monitor through three supply events after a
+release at 1.20 V. vdd dips to 1.0 V for 5 us with 100 ns edges at 9 us with
+the rail at 1.20 V, dips again at 23 us with the rail falling to 1.05 V 1 us
+into the dip and staying there, and from 29 us ramps from the corner's supply
+down to 1.0 V and back over 20 us. The clock and por_n swing to the supply of
+the moment, as they would from gates of the chip's own domain, so every bench
+now drives clk from the supply through its 100 Ohm source. ``unsafe_us`` is the
+time from 8.8 us in which reset_n is above half of the supply of the moment
+while vdd is under 1.45 V or the rail has been under 1.10 V for over 1.5 us.
+``release_us`` is the time from vdd rising back through 1.62 V after the first
+dip (10 mV under the corner's supply at ss) to reset_n rising. The bench is
+49.5 us long and runs at tt and ss.
+
+Note that the state machine's input bridge has a fixed threshold at half of
+the corner's supply, so below a supply of about 0.9 V at tt the simulated
+logic would read a high ``bias_ok`` or ``below`` as low. The bench stays at
+1.0 V and above.
+
+Threshold bench
+---------------
+
+Each threshold sample powers up, waits for the release and then ramps, so the
+waiting is most of a run. The supply now ramps in 100 ns and por_n is released
+at 1 us. A capacitor in the bench integrates the time that reset_n has been
+high, and the rail follows it: 0.1 us after the release it falls to 1.116 V in
+0.1 us, and from 0.5 us after the release it falls at 3 mV/us. Every sample
+therefore ramps as soon as it has released, instead of at 9 us, which had to
+cover the latest release at any corner. At tt the run ends at 14.4 us against
+about 16.1 us before, with the release at 7.6 us.
+
+A ramp reads the trip point late by the slope times the monitor's delay to a
+slow ramp, which is the filter's group delay, the anti-alias RC and the wait
+for the next comparator edge. The runs of the same bench at tt with the ramp
+started at 1.116 V read 1.0997, 1.0993, 1.0987 and 1.0977 V at 1, 2, 3 and 5
+mV/us (working copy of commit b6e5c16), about 0.50 mV for each mV/us, so the
+delay is about 0.5 us. With the present design the 1 mV/us reference reads
+1.0996 V and the 3 mV/us bench 1.0986 V (working copy of commit 8618e73). The
+bench therefore still reads 1.0 mV under the slow reference, as the bench
+before it did. A slope within 0.3 mV of the reference would have to be at
+most about 1.6 mV/us, which lengthens every sample by about 4 us, so the
+3 mV/us ramp is kept and the difference is listed in ``signoff/pending``. The
+offset is the same for every sample, so it moves the mean and not the sigma.
+
+Agreement bench
+---------------
+
+The agreement bench keeps its four droop edges 25 ns apart after one
+power-up. Each droop now follows the release after the one before by 0.3 us
+(the release comes 6.95 us after the rail returns at ss, agreement run at ss on
+commit b6e5c16), so the droops are 8.325 us apart instead of 8.825 us, and the
+transient is 36.2 us long against 37.7 us. The latency of the model rests on
+the nominal blocks alone, so the characterisation for the droops takes two
+mismatch samples, the fewest it accepts, and the ``model`` bench keeps all 16.

@@ -4,10 +4,11 @@ Design review
 The plan was reviewed before any circuit was designed, by working concrete
 cases through it by hand. A second reading of the plan and the specification
 added two more cases (rows 11 and 12). A review of the first cut, rerun from a
-clean clone and read as netlists and waveforms, added rows 13 to 21. Each finding below is kept with the
+clean clone and read as netlists and waveforms, added rows 13 to 21. A review
+of the first sign-off, rerun from a clean clone, added rows 22 to 26. Each finding below is kept with the
 test or run that now covers it and the result of that run. Results of rows 1 to 12 are from
 schematic simulations from the sign-off run on commit 14b2316 unless the
-last column names another run. Rows 13 to 21 name their own runs. A finding whose test is not built yet is listed in ``signoff/pending``.
+last column names another run. Rows 13 to 26 name their own runs. A finding whose test is not built yet is listed in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -210,3 +211,57 @@ last column names another run. Rows 13 to 21 name their own runs. A finding whos
        kept, and the threshold bench starts its ramp 1 us earlier from
        1.12 V, which cuts it by 15% with the same figure.
      - ``.ci/run`` on a clean clone of commit e30f202: 219 CPU minutes in 33.8 minutes on 8 cores, the threshold samples 62% of it (design notes). Over 135, listed in ``signoff/pending``.
+   * - 22
+     - The clean-clone CI took 294 CPU minutes on 8 cores, about 147 minutes
+       on a 2-core machine against the 120 minutes in which a run must end.
+       The clock generator alone set about 300 of the 620 timepoints of each
+       period and held about half the MOS devices.
+     - high
+     - The clock generator was redrawn with one NOR loop stage per phase, a
+       single non-overlap delay and two-stage drivers (56 MOS devices against
+       128). The threshold bench ramps from each sample's own release, the
+       agreement droops follow each release sooner, and the agreement's
+       characterisation takes two mismatch samples.
+     - ``clocks`` bench: 294 against 433 timepoints a period at tt. ``droop``
+       at tt side by side: 8.8 against 20.0 s of CPU a simulated us. CI_TIME_RESULT
+   * - 23
+     - With vdd dipping to 1.0 V for 5 us and the rail falling to 1.05 V 1 us
+       into the dip, reset_n stayed high for 4.65 us, because ``bias_ok``
+       showed only that the bias conducts.
+     - high
+     - A supply detector clears ``bias_ok`` below 1.45 to 1.60 V, and the
+       ready flag waits for the bias to be within 5%. reset_hold takes a low
+       flag as an asynchronous reset with a synchronised release.
+     - ``dip`` bench at tt and ss (DIP_RESULT). ``supply_trip`` over 20
+       samples at tt, ss and ff (SUPPLY_TRIP_RESULT). ``startup_stress`` at ss
+       and ff (met).
+   * - 24
+     - por_n's release and ``bias_ok`` reached the 7-bit counter without a
+       synchroniser, so a release near a rising edge could split the count.
+     - medium
+     - por_n and ``bias_ok`` clear a two-flip-flop synchroniser at once, and
+       its output releases the counter. The flow times that release as
+       recovery and removal.
+     - ``logic`` bench with releases 5, 1 and 0.1 ns before and after an edge
+       and a 20 ns ``bias_ok`` glitch (0 failures); reset test (0 unknown);
+       ``flow`` (recovery 96.7 ns and removal 1.83 ns slack slow, 98.7 and
+       0.53 ns fast; worst 1.42 and 0.28 ns).
+   * - 25
+     - The model's notch is 61.5 dB at tt against 44.7 dB on the extracted
+       transistors, because it has no timing on the delay-free path, and its
+       op-amp noise term is about 7 times too high.
+     - medium
+     - Not mended yet. OA2's tracking lag through I and the early-phase lead
+       are to be taken from block runs of the same corner.
+     - ``model_notch`` still reads the upper bound. Listed in
+       ``signoff/pending``.
+   * - 26
+     - The 0.6/1.2 um switches at out1 and out2 measure 0.47 to 1.2 MOhm near
+       0.85 V at ss, -40 C, 1.62 V with the passives low, and OA2 settled in
+       45.4 ns there.
+     - high
+     - Low-threshold switches of 1.5/3 um on every op-amp output, and
+       ``make design`` checks R_on x C of every switch over its node's range.
+     - ``make design`` (worst 1.99 ns). ``make crossings`` settling at
+       ss_n40C_1v62_rc_low: OA1 28.0 ns, OA2 32.2 ns. ``leakage`` at ff:
+       4.9 uV a period on out1.

@@ -43,20 +43,39 @@ xmdp det pb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=8 nf=2 ad=2.32 as=4.64 pd
 xmdn det div vss vss sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * ready flag
-* ready rises slowly through the long pull-up into xcready, so bias_ok waits out the
-* start-up overshoot. det clears bias_ok at once through the last gate.
-xmru1 up sense vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xmru2 ready det up vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* ready rises slowly through the long pull-up into xcready once the core conducts,
+* so bias_ok waits out the start-up of the bias on a fast supply ramp.
+xmru1 ready sense vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xmrd1 ready sense vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xmrd2 ready det vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xcready ready vss sky130_fd_pr__cap_mim_m3_1 w=18 l=18
+xcready ready vss sky130_fd_pr__cap_mim_m3_1 w=15 l=15
 xmbp readyb ready vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xmbn readyb ready vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xcreadyb readyb vss sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+
+* supply release delay
+* detb falls at once when det rises and climbs back through the long pull-up into
+* xcdet, so after a dip bias_ok returns only once the bias is back in its band. Two
+* small inverters keep the delay stage's gates off det, which must stay fast. The
+* ready timer is not restarted by a dip, which keeps the release after one short.
+xmip1 detn det vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmin1 detn det vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmip2 detp detn vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xmin2 detp detn vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmhp detb detp vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmhn detb detp vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xcdet detb vss sky130_fd_pr__cap_mim_m3_1 w=11 l=11
+xmgp detd detb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmgn detd detb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* bias_ok, a NOR of the ready flag, the delayed detector and the detector itself
+* det acts on bias_ok directly as well, so a dip clears it without waiting for the
+* delay stages.
 xmop1 okup readyb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xmop2 bias_ok det okup vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmop2 okdet detd okup vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmop3 bias_ok det okdet vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xmon1 bias_ok readyb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xmon2 bias_ok det vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmon2 bias_ok detd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmon3 bias_ok det vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xcok bias_ok vss sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 
 * wire loads (estimated)
@@ -67,5 +86,9 @@ cw_div div vss 2f
 cw_det det vss 2f
 cw_ready ready vss 2f
 cw_readyb readyb vss 2f
+cw_detn detn vss 2f
+cw_detp detp vss 2f
+cw_detb detb vss 2f
+cw_detd detd vss 2f
 cw_ok bias_ok vss 5f
 .ends bias

@@ -11,7 +11,6 @@ corner=tt_027C_1v80
 cases=(
   "trip_tap_1v125 ripple"
   "bias_startup_held_off monitor"
-  "bias_supply_detector startup_stress"
   "agreement_edges_50ns agreement"
 )
 

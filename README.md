@@ -79,13 +79,13 @@ The state machine inside (`rtl/reset_hold.sv`) has these ports:
 | Port | Direction | Function |
 |---|---|---|
 | clk | input | the IP's clock, sampled on its rising edge |
-| por_n | input | low clears the state asynchronously and asserts reset |
+| por_n | input | low clears the state and the synchroniser asynchronously and asserts reset |
 | below | input | SR latch output, high while the filtered rail is below the threshold |
-| bias_ok | input | bias ready flag of the bias block, low holds reset and restarts the count |
+| bias_ok | input | bias ready flag of the bias block, low clears the state asynchronously like por_n |
 | reset_n | output | low while reset is asserted |
 | hold | output | high while reset is asserted, selects the release tap of the divider |
 
-reset_n falls as soon as por_n falls, and at any rising clk edge that samples below high or bias_ok low. Either restarts the count. reset_n rises at the 64th consecutive rising edge that samples below low with bias_ok high. When bias_ok falls after the release, reset is asserted again at the next edge, so a bias that collapses while the rail is healthy still resets the chip. The Icarus reset test starts every input and register unknown and counts unknown or floating values on reset_n and hold from the assertion of por_n to the end of the run.
+reset_n falls as soon as por_n or bias_ok falls, and at any rising clk edge that samples below high, which restarts the count. por_n and bias_ok clear a two-flip-flop synchroniser, whose output releases the counter two rising edges after both are high again, so a release near a clock edge cannot split the count. reset_n rises at the 64th consecutive rising edge that samples below low after that. A bias that collapses, or a supply under the detector's trip (1.45 to 1.60 V), therefore resets the chip at once while the rail is healthy. The Icarus reset test starts every input and register unknown and counts unknown or floating values on reset_n and hold from the assertion of por_n to the end of the run.
 
 ## Files
 
