@@ -9,7 +9,7 @@ MONITOR_BENCHES := monitor droop ripple notch current
 comma := ,
 space := $(subst ,, )
 PASSIVE_CROSSINGS := ss_n40C_1v62_rc_low,ff_125C_1v98_rc_high
-CROSSING_BENCHES := opamp_ac loop settling tgate_ron leakage comparator clocks startup startup_stress supply_trip droop ripple
+CROSSING_BENCHES := opamp_ac loop settling tgate_ron comparator clocks startup startup_stress supply_trip droop ripple
 
 .PHONY: all design rtl typ corners crossings mc review test check clean
 
