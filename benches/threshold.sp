@@ -14,13 +14,18 @@ csince since 0 1p
 rsince since 0 1t
 
 * rail
-* 1.20 V until 0.1 us after the release, then 1.116 V in 0.1 us, falling at
-* 3 mV/us from 0.5 us after the release.
-brail vrail_in 0 v={1.2 - 0.084*min(max((v(since) - 0.1)/0.1, 0), 1) - 3m*max(v(since) - 0.5, 0)}
+* 1.20 V until 0.2 us after the release, 1.155 V 0.1 us later, then 30 mV/us down
+* to 1.12 V and 3 mV/us from there. A step straight to the ramp's start would
+* ring through the filter and could trip a sample whose threshold is high early
+* (10% of the step at Q = 0.85), so the step stays 35 mV above the ramp and the
+* fast segment leaves under 0.1 mV of the change of lag by the time the filtered
+* rail reaches 1.1165 V.
+brail vrail_in 0 v={v(since) < 0.2 ? 1.2 : v(since) < 0.3 ? 1.2 - 0.45*(v(since) - 0.2) :
++ max(1.155 - 30m*(v(since) - 0.3), 1.12 - 3m*(v(since) - 0.3 - 35/30))}
 
 * end of run
-* The run stops once reset_n falls after the ramp has started.
-btrip tripped 0 v={(v(since) > 0.5 && v(reset_n) < 0.5*vdd) ? 1 : 0}
+* The run stops once reset_n falls after the rail has left 1.20 V.
+btrip tripped 0 v={(v(since) > 0.2 && v(reset_n) < 0.5*vdd) ? 1 : 0}
 
 .options reltol=1e-3 method=gear
 .save v(vrail) v(reset_n) v(tripped)
