@@ -76,6 +76,11 @@ layout: design
 	$(KLAYOUT_PYTHON) layout/biquad_core.py
 	$(PYTHON) scripts/lvs_schematic.py
 
+# picture of the drawn core for the README
+.PHONY: picture
+picture: layout
+	$(KLAYOUT_PYTHON) scripts/layout_picture.py
+
 pex: layout
 	signoff extract -D core_netlist= signoff/biquad_core.toml biquad_core
 	$(PYTHON) scripts/merge_fingers.py build/extracted/biquad_core.spice build/extracted/biquad_core_merged.spice

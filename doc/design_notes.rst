@@ -425,8 +425,8 @@ row stays at 0 us at tt, ss and ff in every attempt.
    band at all three corners.
 5. Divider at 0.52, a 16 x 16 um upper capacitor, an 18 x 18 um delay
    capacitor, and xrs shortened from 32 to 31.8 um to centre the current.
-   It is kept as the review variant ``tests/cases/bias_supply_detector.patch``
-   (``make review``) and is not in the netlist.
+   It was kept as a review variant and became the starting point of the
+   bias of the next revision (Bias supply detector, below).
 
 ======= ============ ============ ============ ============ =====================
 Attempt Ready, ss    Ready, ff    Flag, ss     Flag, ff     Current ss / tt / ff
@@ -1368,10 +1368,46 @@ before (README of commit cb990f1)                       44.7 dB   36.1 dB   44.4
 1. clock generator with the shorter early-phase lead    52.2 dB   39.0 dB
 2. low-threshold switches on the op-amp outputs and     45.9 dB   40.7 dB   45.0 dB
    the input, OA2 faster in phase 1
-3. both (sign-off run of commit 9c36e0d, CI)            CI_NOTCH
+3. both (clean-clone CI of commit 79613e7)              55.3 dB   46.2 dB   49.9 dB
 ======================================================= ========= ========= =========
 
 Attempt 1 ran on commit 8da1274 and attempt 2 on commit c1c093d, each on its
 own. The shorter lead leaves less of phase 1 between the early and the late
 switch, and the faster switches let OA2 follow the tap through I with less
 lag, so the two add up. The third attempt meets the goal at every corner.
+
+Simulation time after the repairs
+---------------------------------
+
+The clean-clone ``.ci/run`` of commit 79613e7 took 28.3 minutes on 8 cores and
+133.7 minutes of CPU (``/usr/bin/time``), against 48.6 minutes and 294 minutes
+for commit cb990f1, with both configurations signed off. The earlier run of
+commit eb13198, whose threshold ramp was 1.8 us shorter a sample, took 22.7
+minutes and 126.9 minutes of CPU. The table splits the CPU of the run of
+79613e7 over the benches in proportion to the time from the first to the last
+file of each run, because the runs keep no CPU time of their own. It is an
+estimate, since the two configurations ran side by side on more runs than
+cores. The unit tests, the synthesis, the layout and the extraction take under
+two minutes.
+
+============== ====== ========= ==========
+Bench          Runs   Share     CPU min
+============== ====== ========= ==========
+threshold      22      51.7%       69.2
+monitor        3        8.3%       11.1
+agreement      3        8.2%       11.0
+dip            2        6.8%        9.1
+core           3        5.2%        7.0
+notch          3        5.1%        6.9
+ripple         3        4.7%        6.3
+droop          3        4.1%        5.5
+model          3        2.1%        2.8
+settling       4        1.2%        1.6
+other          72       2.5%        3.4
+============== ====== ========= ==========
+
+The ``droop`` bench at tt costs 8.8 s of CPU a simulated microsecond against
+20.0 s before, run side by side (Clock generator with fewer stages, above). The
+new ``dip`` bench (2 runs of 49.5 us) and the detector's 60 bias-level runs add
+about 9 minutes. The threshold samples remain the largest share, because each
+must count 64 clocks after its power-up.

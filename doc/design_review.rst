@@ -223,7 +223,9 @@ last column names another run. Rows 13 to 26 name their own runs. A finding whos
        agreement droops follow each release sooner, and the agreement's
        characterisation takes two mismatch samples.
      - ``clocks`` bench: 294 against 433 timepoints a period at tt. ``droop``
-       at tt side by side: 8.8 against 20.0 s of CPU a simulated us. CI_TIME_RESULT
+       at tt side by side: 8.8 against 20.0 s of CPU a simulated us. ``.ci/run`` on a
+       clean clone of commit 79613e7: 134 CPU minutes in 28.3 minutes on 8 cores
+       (design notes, Simulation time after the repairs).
    * - 23
      - With vdd dipping to 1.0 V for 5 us and the rail falling to 1.05 V 1 us
        into the dip, reset_n stayed high for 4.65 us, because ``bias_ok``
@@ -232,9 +234,11 @@ last column names another run. Rows 13 to 26 name their own runs. A finding whos
      - A supply detector clears ``bias_ok`` below 1.45 to 1.60 V, and the
        ready flag waits for the bias to be within 5%. reset_hold takes a low
        flag as an asynchronous reset with a synchronised release.
-     - ``dip`` bench at tt and ss (DIP_RESULT). ``supply_trip`` over 20
-       samples at tt, ss and ff (SUPPLY_TRIP_RESULT). ``startup_stress`` at ss
-       and ff (met).
+     - ``dip`` bench at tt and ss (unsafe 0 us at both, release 6.97 and
+       7.25 us). ``supply_trip`` over 20 samples at tt, ss and ff (1.478 to
+       1.538 V, schematic bias). ``startup_stress`` at ss
+       and ff (ready 0.461 and 0.468 us, flag 0 us). Clean-clone CI of commit
+       79613e7.
    * - 24
      - por_n's release and ``bias_ok`` reached the 7-bit counter without a
        synchroniser, so a release near a rising edge could split the count.

@@ -16,34 +16,38 @@ nag-droop is a clocked brown-out monitor for the 1.2 V buck rail of a power-mana
 
 ## Results
 
-Every figure below comes from the sign-off runs that `.ci/run` made on a clean clone of commit 6972964 (2026-12-24): `signoff run signoff/biquad_core.toml` and `signoff run signoff/nag_droop.toml`. The run of commit e30f202 gave the same figures in 33.8 minutes on 8 cores (219 minutes of CPU). The limits are the specification's. The source column says what was simulated. "Extracted" means the whole monitor on transistors with the biquad core taken from its extracted layout (C only, fingers joined by `scripts/merge_fingers.py`) and every other block from its schematic. `signoff` prints these rows as "met on the schematic", because the blocks around the core have no layout. "Core, extracted" is the extracted core alone, and "schematic" means no layout at all. Later commits change documents, review patches and the layout script's helpers, with the same drawn geometry.
+Every figure below comes from the sign-off runs that `.ci/run` made on a clean clone of commit 79613e7 (2026-12-24): `signoff run signoff/biquad_core.toml` and `signoff run signoff/nag_droop.toml`, both SIGNOFF PASS. The whole run took 28.3 minutes on 8 cores and 134 minutes of CPU. The limits are the specification's, and rows marked "own row" are the project's. The source column says what was simulated. "Extracted" means the whole monitor on transistors with the biquad core taken from its extracted layout (C only, fingers joined by `scripts/merge_fingers.py`) and every other block from its schematic. `signoff` prints these rows as "met on the schematic", because the blocks around the core have no layout. "Core, extracted" is the extracted core alone, and "schematic" means no layout at all. Later commits change documents only.
 
 | Row | Limit | Source | tt 1.8 V 27 C | ss 1.62 V -40 C | ff 1.98 V 125 C |
 |---|---|---|---|---|---|
-| Trip threshold, 3 sigma of 20 samples at tt | 1.07 to 1.13 V | extracted | 1.0871 to 1.1101 V | | |
-| Trip threshold, nominal at the extremes (own row) | 1.082 to 1.118 V | extracted | | 1.1011 V | 1.0949 V |
+| Trip threshold, 3 sigma of 20 samples at tt | 1.07 to 1.13 V | extracted | 1.0854 to 1.1136 V | | |
+| Trip threshold, nominal at the extremes (own row) | 1.082 to 1.118 V | extracted | | 1.1004 V | 1.0947 V |
 | Latency, 1.20 to 1.05 V in 10 ns | at most 1.5 us (0.8 stretch) | extracted | 0.644 us | 0.744 us | 0.644 us |
 | False trips, 1.15 V with 100 mV p-p ripple | 0 | extracted | 0 | 0 | 0 |
-| Notch at 1 MHz | at least 26 dB (40 stretch) | extracted | 44.7 dB | 36.1 dB | 44.4 dB |
-| Notch of the core alone (`core_notch`) | at least 26 dB | core, extracted | 44.1 dB | 34.5 dB | 44.5 dB |
-| OA1 settling to 0.1% | at most 40 ns | extracted | 27.5 ns | 36.2 ns | 20.1 ns |
-| OA2 settling to 0.1% | at most 40 ns | extracted | 32.1 ns | 37.4 ns | 31.8 ns |
-| OA1 phase margin, worse phase | at least 55 deg | schematic | 82.4 deg | 87.3 deg | 78.1 deg |
-| OA2 phase margin, worse phase | at least 55 deg | schematic | 73.0 deg | 74.2 deg | 71.1 deg |
-| Supply current, divider excluded | at most 3.0 mA | extracted | 1.13 mA | | |
+| Notch at 1 MHz | at least 26 dB (40 stretch) | extracted | 55.3 dB | 46.2 dB | 49.9 dB |
+| Notch of the core alone (`core_notch`) | at least 26 dB | core, extracted | 52.3 dB | 44.7 dB | 50.3 dB |
+| OA1 settling to 0.1% | at most 40 ns | extracted | 26.9 ns | 36.5 ns | 19.6 ns |
+| OA2 settling to 0.1% | at most 40 ns | extracted | 32.6 ns | 32.8 ns | 32.9 ns |
+| OA1 phase margin, worse phase | at least 55 deg | schematic | 81.6 deg | 86.7 deg | 77.5 deg |
+| OA2 phase margin, worse phase | at least 55 deg | schematic | 74.6 deg | 74.7 deg | 72.5 deg |
+| Supply current, divider excluded | at most 3.0 mA | extracted | 1.14 mA | | |
 | Main function (monitor bench) | works | extracted | 1 | 1 | 1 |
 | Reset hold | 64 clocks | extracted | 64 | 64 | 64 |
 | Bias start-up after a 10 us ramp | at most 5 us | schematic | 0 us | 0 us | 0 us |
-| ff at 1.62 V (own rows): settling OA1, OA2, margin OA1, OA2 | 40 ns, 55 deg | extracted, schematic | | | 25.2 ns, 31.0 ns, 77.3 deg, 68.1 deg |
-| Start-up stress, bias ready (own row) | at most 5 us | schematic | | 0.031 us | 57.1 us (missed) |
-| Start-up stress, bias_ok outside 5% (own row) | 0 us | schematic | | 5.13 us (missed) | 57.1 us (missed) |
+| ff at 1.62 V (own rows): settling OA1, OA2, margin OA1, OA2 | 40 ns, 55 deg | extracted, schematic | | | 23.2 ns, 32.0 ns, 77.1 deg, 69.9 deg |
+| Start-up stress, bias ready (own row) | at most 5 us | schematic | | 0.461 us | 0.468 us |
+| Start-up stress, bias_ok outside 5% (own row) | 0 us | schematic | | 0 us | 0 us |
+| Supply dip, unsafe time (own row) | 0 us | extracted | 0 us | 0 us | |
+| Supply dip, release after vdd returns (own row) | 6.4 to 8 us | extracted | 6.97 us | 7.25 us | |
+| Supply detector trip, 20 samples a corner (own row) | 1.45 to 1.60 V | schematic | 1.478 to 1.500 V | 1.515 to 1.538 V | 1.495 to 1.517 V |
+| Bias at the detector trip, 20 samples a corner (own row) | at most 5% off | schematic | 3.46% | 1.57% | 4.50% |
 | Core DRC, LVS | 0 errors, match | core layout | 0, match | | |
 | Model agreement, four droop edges | at most 15% | model, extracted | 0.39% | 0.36% | 0.40% |
-| Model notch (own row) | at least 26 dB | model | 61.5 dB | 62.4 dB | 54.7 dB |
+| Model notch (own row) | at least 26 dB | model | 61.5 dB | 62.4 dB | 54.6 dB |
 | Logic bench, reset test | 0 failures, 0 unknowns | RTL | 0, 0 | | |
-| OpenROAD flow on sky130hd | 0 violations, slack at least 0 | routed layout | 0 violations, hold slack 1.36 ns slow, 0.30 ns fast | | |
+| OpenROAD flow on sky130hd | 0 violations, slack at least 0 | routed layout | 0 violations, worst slack 1.42 ns slow, 0.28 ns fast (hold) | | |
 
-The threshold samples have a mean of 1.0986 V and a sigma of 3.83 mV. The start-up figure of the locked row is 0 because the bias is within 5% of its final current before the supply ramp ends, so the stress bench ramps in 100 ns and 1 ms and dips to 1.0 V as well. Both of its rows miss, and a candidate bias that meets them is recorded in `doc/design_notes.rst`. The notch misses its 40 dB stretch goal at ss, and the 0.8 us latency stretch goal is met at every corner. Both planted faults are caught: the open bottom plates fail LVS, and the shrunken Miller capacitor fails `phase_margin_opamp1`. The model and logic rows come from the clean-clone `.ci/run` of commit e7037ea (35.9 minutes, 255 minutes of CPU), whose threshold bench ramps at 3 mV/us: its threshold samples have a mean of 1.0981 V and a sigma of 3.86 mV (3 sigma 1.0865 to 1.1096 V), and the nominal ss and ff thresholds are 1.1006 and 1.0943 V. The datasheet, `doc/datasheet.rst`, is generated from that run by `make datasheet`. Rows not yet met or not yet built are listed in `signoff/pending`, which CI prints. The mismatch records of `make mc` and the crossings of `make crossings` are in `doc/design_notes.rst`.
+The threshold samples have a mean of 1.0995 V and a sigma of 4.71 mV. One sample (1.1121 V) sets the upper end, and without it the sigma is 3.76 mV. The band has less margin than in the first sign-off, which is listed in `signoff/pending`. Both stretch goals are met at every corner. The supply dip bench runs the whole monitor through a 5 us dip to 1.0 V, the same dip with a droop inside it, and a 20 us supply ramp down to 1.0 V and back. The flow times the release of the reset synchroniser as recovery and removal (96.7 and 1.83 ns of slack slow, 98.7 and 0.53 ns fast). The four planted faults are caught: the open bottom plates fail LVS, the shrunken Miller capacitor fails `phase_margin_opamp1`, the late release fails `logic_bench`, and the diode-connected mirror fails `model_notch`. The datasheet, `doc/datasheet.rst`, is generated from this run by `make datasheet`. Rows not yet met or not yet built are listed in `signoff/pending`, which CI prints. The mismatch records of `make mc`, the crossings of `make crossings` and the CPU of each bench are in `doc/design_notes.rst`.
 
 ![biquad core layout](doc/biquad_core_layout.png)
 
@@ -57,6 +61,7 @@ The threshold samples have a mean of 1.0986 V and a sigma of 3.83 mV. The start-
 | `make corners`, `make mc` | every bench at every corner with the extracted core, and the threshold over 20 mismatch samples at each corner with the notch over 20 at typical (`benches/mismatch.toml`) |
 | `make crossings` | each block's shortest bench at the two passives crossings (`benches/crossings.toml`) |
 | `make review` | the design-review variants, each on a patched copy |
+| `make picture` | draws `doc/biquad_core_layout.png` from the drawn core with the kit's layer colours |
 
 You need the chip machine's tools on the path: ngspice 45 with d_cosim and Icarus (`ivlng`), Icarus Verilog, KLayout's Python module in `$PYTHON_EXE`, Magic and Netgen, and the sign-off command `signoff`. Python 3.11 needs numpy, scipy and pytest (`.ci/run` installs them).
 
