@@ -5,7 +5,7 @@ TARGET ?= design/target.toml
 CONFIG := signoff/nag_droop.toml
 TYPICAL := tt_027C_1v80
 CORNERS := tt_027C_1v80 ss_n40C_1v62 ff_125C_1v98
-MONITOR_BENCHES := monitor droop ripple notch current
+MONITOR_BENCHES := monitor droop ripple notch current mode_500k mode_2m
 comma := ,
 space := $(subst ,, )
 PASSIVE_CROSSINGS := ss_n40C_1v62_rc_low,ff_125C_1v98_rc_high
@@ -38,6 +38,11 @@ corners: rtl pex
 mc: rtl pex
 	signoff sim benches/mismatch.toml threshold --corner $(subst $(space),$(comma),$(CORNERS)) --samples 20 -j 8 --out build/mc/threshold
 	signoff sim benches/mismatch.toml notch --corner $(TYPICAL) --samples 20 -j 8 --out build/mc/notch
+
+# 2 MHz ripple at two phases against the clock, extracted core, typical
+.PHONY: ripple-phase
+ripple-phase: rtl pex
+	signoff sim benches/ripple_phase.toml mode_2m mode_2m_shifted --corner $(TYPICAL) --samples 0 -j 2 --out build/ripple_phase
 
 # passives against transistors, outside the sign-off run
 crossings: rtl

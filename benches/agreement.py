@@ -70,6 +70,9 @@ def droop_deck(header, netlist, logic, times):
         subcircuit(ROOT / "netlist/nag_droop.spice", "nag_droop"),
         fixture_lines(ROOT / "benches/dut.inc"),
         "",
+        "* default mode, the 1 MHz notch",
+        ".param select1=0 select0=0",
+        "",
         "* supplies and power-on reset",
         "vdd vdd 0 pwl(0 0 0.1u {vdd})",
         "vpor por_in 0 pwl(0 0 1.5u 0 1.51u {vdd})",
@@ -158,8 +161,8 @@ def main(argv=None):
         params = folder / "params.json"
         samples = ["--samples", "16"] if args.model_only else ["--samples", "2"]
         if not args.skip_model:
-            blocks = run([sys.executable, "-m", "model.characterise", "--out", str(params), "--print", *samples],
-                         ROOT, folder / "characterise.log")
+            blocks = run([sys.executable, "-m", "model.characterise", "--out", str(params), "--design", args.design,
+                          "--print", *samples], ROOT, folder / "characterise.log")
 
         # model alone
         if args.model_only:

@@ -6,6 +6,7 @@ Biquad core notch
 .include ../netlist/bias.spice
 .include ../netlist/strongarm.spice
 .include ../netlist/sr_latch.spice
+.include ../netlist/phase_gate.spice
 
 vsup vdd 0 {vdd}
 
@@ -20,6 +21,15 @@ cref vref 0 100p
 vclk_source clk_in 0 pulse(0 {vdd} 50n 1n 1n 49n 100n)
 rclk clk_in clk 100
 xphases clk p1 p1b p2 p2b p1e p1eb p2e p2eb fire vdd 0 clock_phases
+
+* default mode
+* notch_sel 00 leaves slow and fast low, so the gated phases follow the clock.
+vslow slow 0 0
+vslowb slowb 0 {vdd}
+vfast fast 0 0
+vfastb fastb 0 {vdd}
+xgate p1 p1b p2 p2b p1e p1eb p2e p2eb slow slowb p1g p1gb p2g p2gb p1eg p1egb p2v p2vb p2ev p2evb
++ vdd 0 phase_gate
 
 * filter clear
 * por_n is released at 1.5 us, after the supply and the bias are up.
@@ -40,7 +50,8 @@ caa vin 0 8.3p
 
 * core and bias
 xbias ib1 ib2 bias_ok vdd 0 bias
-xcore vin v3 vref ib1 ib2 p1 p1b p2 p2b p1e p1eb p2e p2eb clr clrb vdd 0 biquad_core
+xcore vin v3 vref ib1 ib2 p1 p1b p2 p2b p1e p1eb p2e p2eb
++ p1g p1gb p2g p2gb p1eg p1egb p2v p2vb p2ev p2evb fast fastb slow slowb clr clrb vdd 0 biquad_core
 
 * comparator
 cwire_v3 v3 0 10f

@@ -7,13 +7,15 @@ vpor por_in 0 pwl(0 0 1.5u 0 1.51u {vdd})
 rpor por_in por_n 1k
 
 * rail
-* Released at 1.20 V, then a droop to 1.05 V with a 10 ns edge at 10 us.
-vrail vrail_in 0 pwl(0 1.2 10u 1.2 10.01u 1.05)
+* Released at 1.20 V, then a droop to 1.05 V with a 10 ns edge at 10 us. The rail
+* is then held at 1.40 V, which drives V3 to its low limit, until reset releases,
+* and falls to 1.05 V again at 19.5 us for the recovery latency.
+vrail vrail_in 0 pwl(0 1.2 10u 1.2 10.01u 1.05 11.5u 1.05 11.51u 1.4 19.5u 1.4 19.51u 1.05)
 
 .options reltol=1e-3 method=gear
 .save v(vrail) v(reset_n)
 .control
-tran 1n 12u
+tran 1n 21.1u
 set wr_singlescale
 set wr_vecnames
 wrdata droop.dat v(vrail) v(reset_n)

@@ -19,8 +19,15 @@ rclk clk_in clk 100
 * rail
 rrail vrail_in vrail 1
 
+* notch select
+* 00 (1 MHz) unless a deck sets select1 and select0 after including this file.
+* The pins follow the supply, like the clock.
+.param select1=0 select0=0
+bselect1 notch_sel1 0 v={select1*v(vdd)}
+bselect0 notch_sel0 0 v={select0*v(vdd)}
+
 * monitor
-xdut vrail vref clk por_n reset_n vdd 0 nag_droop
+xdut vrail vref clk por_n notch_sel1 notch_sel0 reset_n vdd 0 nag_droop
 
 * reset load
 xload reset_n 0 0 vdd vdd reset_load sky130_fd_sc_hd__inv_2

@@ -9,7 +9,9 @@ Op-amp loop gain in both phase configurations
 .subckt loop_core vin vref in1 sum1 in2 sum2 ib1 ib2 p1 p1b p2 p2b fire vdd vss
 xoa1 vref in1 out1 ib1 vdd vss opamp
 xoa2 vref in2 out2 ib2 vdd vss opamp
-xnet vin out1 sum1 out2 sum2 vref p1 p1b p2 p2b p1 p1b p2 p2b vdd vss biquad_network
+* default mode: the segments' phases are the phases, the mode lines low
+xnet vin out1 sum1 out2 sum2 vref p1 p1b p2 p2b p1 p1b p2 p2b
++ p1 p1b p2 p2b p1 p1b p2 p2b p2 p2b vss vdd vss vdd vdd vss biquad_network
 xclr1 sum1 out1 vss vdd vdd vss tgate wn=2 wp=4
 xclr2 sum2 out2 vss vdd vdd vss tgate wn=2 wp=4
 ldc1 out1 in1 1e9

@@ -180,6 +180,17 @@ def release_after_supply_us(time, supply, reset_n, after, supply_level):
     return (rise - back) * 1e6
 
 
+def check_mode(time, slow, fast, vdd, expected, after):
+    """Refuse a run whose mode lines differ from the expected (slow, fast) levels at any time after 'after'."""
+    window = time >= after
+    if not np.any(window):
+        raise MeasureError("the mode check lies outside the run")
+    for name, line, level in (("slow", slow, expected[0]), ("fast", fast, expected[1])):
+        high = line[window] > vdd / 2
+        if not np.all(high == bool(level)):
+            raise MeasureError(f"mode line {name} is not {'high' if level else 'low'} throughout the run")
+
+
 def attenuation_db(instants, values, dc_windows, sine_window, rail_amplitude, frequency=NOTCH_HZ):
     """Gain at 'frequency' against the gain at DC, from V3 samples of one run.
 
@@ -230,9 +241,31 @@ def _events(text):
         raise MeasureError(f"events not of the form name=seconds,...: {text!r}") from None
 
 
+def mode_figures(columns, vdd, events):
+    """Trips, latency, notch at the mode's rate, recovery latency and the V3 mean under ripple."""
+    time, rail, reset_n = columns["time"], columns["v(vrail)"], columns["v(reset_n)"]
+    check_mode(time, columns["v(xdut.slow)"], columns["v(xdut.fast)"], vdd,
+               (events["slow"], events["fast"]), after=1e-6)
+    figures = {"trips": trips(time, reset_n, vdd, events["count_start"], events["count_stop"])}
+    figures["latency_us"] = latency_us(time, rail, reset_n, vdd, after=events["droop"] - 1e-7)
+    instants = crossings(time, columns["v(xdut.fire)"], vdd / 2, +1)
+    values = sample(time, columns["v(xdut.v3)"], instants)
+    figures["notch_db"] = attenuation_db(
+        instants, values,
+        [(events["dc1_start"], events["dc1_stop"], events["dc1_v"]),
+         (events["sine_start"], events["sine_stop"], events["sine_v"])],
+        (events["sine_start"], events["sine_stop"]), events["sine_amplitude"], frequency=events["rate"])
+    figures["recovery_us"] = latency_us(time, rail, reset_n, vdd, after=events["recovery"] - 1e-7)
+    counted = (instants > events["count_start"]) & (instants <= events["count_stop"])
+    if np.count_nonzero(counted) < 4:
+        raise MeasureError("fewer than four comparator instants in the counting window")
+    figures["ripple_v3_mean_v"] = float(np.mean(values[counted]))
+    return figures
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("bench", choices=["monitor", "droop", "ripple", "threshold", "notch", "core", "dip"])
+    parser.add_argument("bench", choices=["monitor", "droop", "ripple", "threshold", "notch", "core", "dip", "mode"])
     parser.add_argument("--data", default=None, help="wrdata file (default BENCH.dat in SIGNOFF_DIR)")
     parser.add_argument("--events", default="", help="name=seconds,... of the bench's stimulus")
     args = parser.parse_args(argv)
@@ -249,7 +282,20 @@ def main(argv=None):
         elif args.bench == "droop":
             columns = read_wrdata(data, ["v(vrail)", "v(reset_n)"])
             value = latency_us(columns["time"], columns["v(vrail)"], columns["v(reset_n)"], vdd, after=events["droop"] - 1e-7)
-            print(f"latency_us = {value:.4f}")
+            print(f"latency_us = {value:.4f}", flush=True)
+            if "recovery" in events:
+                value = latency_us(columns["time"], columns["v(vrail)"], columns["v(reset_n)"], vdd,
+                                   after=events["recovery"] - 1e-7)
+                print(f"recovery_us = {value:.4f}")
+        elif args.bench == "mode":
+            columns = read_wrdata(data, ["v(vrail)", "v(reset_n)", "v(xdut.v3)", "v(xdut.fire)",
+                                         "v(xdut.slow)", "v(xdut.fast)"])
+            figures = mode_figures(columns, vdd, events)
+            print(f"trips = {figures['trips']}")
+            print(f"latency_us = {figures['latency_us']:.4f}")
+            print(f"notch_db = {figures['notch_db']:.3f}")
+            print(f"recovery_us = {figures['recovery_us']:.4f}")
+            print(f"ripple_v3_mean_v = {figures['ripple_v3_mean_v']:.5f}")
         elif args.bench == "ripple":
             columns = read_wrdata(data, ["v(reset_n)"])
             print(f"trips = {trips(columns['time'], columns['v(reset_n)'], vdd, events['count_start'], events['count_stop'])}")

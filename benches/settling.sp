@@ -2,6 +2,7 @@ Op-amp settling after each phase edge
 
 .include ../netlist/biquad_core.spice
 .include ../netlist/clock_phases.spice
+.include ../netlist/phase_gate.spice
 
 vsup vdd 0 {vdd}
 
@@ -15,6 +16,15 @@ cref vref 0 100p
 vclk_source clk_in 0 pulse(0 {vdd} 50n 0.5n 0.5n 49.5n 100n)
 rclk clk_in clk 100
 xphases clk p1 p1b p2 p2b p1e p1eb p2e p2eb fire vdd 0 clock_phases
+
+* default mode
+* notch_sel 00 leaves slow and fast low, so the gated phases follow the clock.
+vslow slow 0 0
+vslowb slowb 0 {vdd}
+vfast fast 0 0
+vfastb fastb 0 {vdd}
+xgate p1 p1b p2 p2b p1e p1eb p2e p2eb slow slowb p1g p1gb p2g p2gb p1eg p1egb p2v p2vb p2ev p2evb
++ vdd 0 phase_gate
 
 * clear, released in phase 2 at 0.27 us
 vclr_source clr_in 0 pwl(0 {vdd} 0.27u {vdd} 0.2705u 0)
@@ -32,7 +42,8 @@ caa vin 0 8.3p
 
 * core and bias
 xbias ib1 ib2 bias_ok vdd 0 bias
-xcore vin out2 vref ib1 ib2 p1 p1b p2 p2b p1e p1eb p2e p2eb clr clrb vdd 0 biquad_core
+xcore vin out2 vref ib1 ib2 p1 p1b p2 p2b p1e p1eb p2e p2eb
++ p1g p1gb p2g p2gb p1eg p1egb p2v p2vb p2ev p2evb fast fastb slow slowb clr clrb vdd 0 biquad_core
 
 * OA2's next stage, as in the monitor
 xstrongarm out2 vref fire outp outn vdd 0 strongarm

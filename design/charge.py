@@ -59,6 +59,9 @@ class Capacitor:
     summing: object
     role: str = ""
     plates: tuple = None
+    # A segment names the capacitor it belongs to and the modes that enable it.
+    base: str = ""
+    modes: tuple = None
 
     def __post_init__(self):
         if self.plates is None:

@@ -3,7 +3,7 @@
 import math
 from dataclasses import dataclass
 
-from charge import EVEN, ODD, SUMMING, OUTPUT_OF
+from charge import EVEN, ODD, GROUND, SUMMING, OUTPUT_OF
 
 # MIM capacitance of cap_mim_m3_1, sw_cap_mim_ca and sw_cap_mim_dw at nominal
 MIM_FF_PER_UM2 = 2.0
@@ -25,6 +25,8 @@ SWITCH_LENGTH_UM = 0.15
 PHASE_ENABLE = {(0, EVEN): ("p1", "p1b"), (0, ODD): ("p2", "p2b"),
                 (1, EVEN): ("p1e", "p1eb"), (1, ODD): ("p2e", "p2eb")}
 PORTS = "vin out1 sum1 out2 sum2 vref p1 p1b p2 p2b p1e p1eb p2e p2eb vdd vss"
+GATED_ORDER = [f"{phase}{suffix}{bar}" for suffix in ("g", "v") for phase in ("p1", "p2", "p1e", "p2e")
+               for bar in ("", "b")]
 
 
 @dataclass
@@ -76,9 +78,10 @@ def worst_r_on(volts, r_on_ohm, low, high):
     return r_on, volt
 
 
-def size_switch(cap_ff, node, switch):
+def size_switch(cap_ff, node, switch, widest=False):
     """Smallest allowed gate, on the width grid, whose worst R_on x C over the node's
-    range meets the budget; the widest one allowed if none does.
+    range meets the budget; the widest one allowed if none does. With `widest`, each
+    gate is taken at its widest and the one with the shortest time constant wins.
 
     A gate is never drawn narrower than its reference, because a narrow channel loses
     more than its width and the table would flatter it.
@@ -92,7 +95,7 @@ def size_switch(cap_ff, node, switch):
         r_ref, volt = worst_r_on(switch["volts"], gate["r_on_ohm"], limits["low"], limits["high"])
         needed = r_ref * gate["wn_ref"] * cap_ff * 1e-6 / switch["tau_ns"]
         wn = max(gate["wn_ref"], math.ceil(needed / switch["grid_um"] - 1e-9) * switch["grid_um"])
-        wn = round(min(wn, gate["wn_max"]), 3)
+        wn = round(gate["wn_max"] if widest else min(wn, gate["wn_max"]), 3)
         wp = round(wn * gate["wp_ref"] / gate["wn_ref"], 3)
         r_on = r_ref * gate["wn_ref"] / wn
         tau = r_on * cap_ff * 1e-6
@@ -103,14 +106,17 @@ def size_switch(cap_ff, node, switch):
             "node": node, "low_v": limits["low"], "high_v": limits["high"],
             "worst_v": volt, "r_on_ohm": r_on, "cap_ff": cap_ff, "tau_ns": tau,
             "budget_ns": switch["tau_ns"]}))
+    if widest:
+        return min(options, key=lambda option: option[2]["tau_ns"])[2]
     return min(options, key=lambda option: option[:2])[2]
 
 
-def edge_ff(w, l, edge_ff_per_um):
-    return edge_ff_per_um * 2 * (w + l)
+def edge_ff(w, l, edge_ff_per_um, corner_um=0.0):
+    """Plate-to-plate fringe along the capm edges, less corner_um at each end of every edge."""
+    return edge_ff_per_um * 2 * (max(w - 2 * corner_um, 0.0) + max(l - 2 * corner_um, 0.0))
 
 
-def fraction_shape(target_ff, unit_side, edge_ff_per_um=0.0):
+def fraction_shape(target_ff, unit_side, edge_ff_per_um=0.0, corner_um=0.0):
     """Pick w and l on the layout grid for target_ff, device and plate edge together,
     inside the unit cell where it fits.
 
@@ -121,11 +127,12 @@ def fraction_shape(target_ff, unit_side, edge_ff_per_um=0.0):
     steps = int(round((limit - MIM_MIN_SIDE_UM) / LAYOUT_GRID_UM))
     for step in range(steps + 1):
         l = MIM_MIN_SIDE_UM + step * LAYOUT_GRID_UM
-        w = snap((target_ff - MIM_FF_PER_UM2 * MIM_DW_UM * (l + MIM_DW_UM) - 2 * edge_ff_per_um * l)
+        w = snap((target_ff - MIM_FF_PER_UM2 * MIM_DW_UM * (l + MIM_DW_UM)
+                  - 2 * edge_ff_per_um * (l - 4 * corner_um))
                  / (MIM_FF_PER_UM2 * (l + MIM_DW_UM) + 2 * edge_ff_per_um))
         if w < MIM_MIN_SIDE_UM or w > limit + 1e-9:
             continue
-        built = mim_ff(w, l) + edge_ff(w, l, edge_ff_per_um)
+        built = mim_ff(w, l) + edge_ff(w, l, edge_ff_per_um, corner_um)
         candidates.append((abs(built / target_ff - 1), abs(w - l), w, l))
     if not candidates:
         raise ValueError(f"no capacitor shape for {target_ff:.2f} fF")
@@ -134,7 +141,7 @@ def fraction_shape(target_ff, unit_side, edge_ff_per_um=0.0):
     return w, l
 
 
-def capacitor_instances(units, unit_w, unit_l, unit_actual, edge_ff_per_um=0.0, parallel_ff=0.0):
+def capacitor_instances(units, unit_w, unit_l, unit_actual, edge_ff_per_um=0.0, parallel_ff=0.0, corner_um=0.0):
     """Whole unit instances plus one or two equal fractional instances, ratio exact to 0.1%.
 
     Every piece carries a plate-to-plate fringe in proportion to its capm perimeter on top
@@ -145,9 +152,9 @@ def capacitor_instances(units, unit_w, unit_l, unit_actual, edge_ff_per_um=0.0, 
     if edge_ff_per_um < 0 or parallel_ff < 0:
         raise ValueError(f"plate edge ({edge_ff_per_um} fF/um) and parallel routing ({parallel_ff} fF) "
                          "must not be negative")
-    unit_total = unit_actual + edge_ff(unit_w, unit_l, edge_ff_per_um)
+    unit_total = unit_actual + edge_ff(unit_w, unit_l, edge_ff_per_um, corner_um)
     smallest = (mim_ff(MIM_MIN_SIDE_UM, MIM_MIN_SIDE_UM)
-                + edge_ff(MIM_MIN_SIDE_UM, MIM_MIN_SIDE_UM, edge_ff_per_um))
+                + edge_ff(MIM_MIN_SIDE_UM, MIM_MIN_SIDE_UM, edge_ff_per_um, corner_um))
     if units * unit_total - parallel_ff < smallest:
         raise ValueError(f"capacitor of {units:.4f} units is below the smallest plate "
                          f"({smallest / unit_total:.4f} units of {unit_total:.1f} fF with "
@@ -170,9 +177,9 @@ def capacitor_instances(units, unit_w, unit_l, unit_actual, edge_ff_per_um=0.0, 
     shapes = [(unit_w, unit_l)] * whole
     if fraction:
         piece_ff = (fraction * unit_total - parallel_ff) / pieces
-        shapes += [fraction_shape(piece_ff, unit_l, edge_ff_per_um)] * pieces
+        shapes += [fraction_shape(piece_ff, unit_l, edge_ff_per_um, corner_um)] * pieces
     device = sum(mim_ff(w, l) for w, l in shapes)
-    edge = sum(edge_ff(w, l, edge_ff_per_um) for w, l in shapes)
+    edge = sum(edge_ff(w, l, edge_ff_per_um, corner_um) for w, l in shapes)
     built = (device + edge + parallel_ff) / unit_total
     if abs(built / units - 1) > RATIO_TOLERANCE:
         raise ValueError(f"capacitor of {units:.4f} units built as {built:.4f}")
@@ -188,8 +195,19 @@ def feedback_wire(cap, parasitics):
     return 0.0
 
 
-def build(caps, settings, source="design/target.toml"):
+def gated(plate, phase, target):
+    """Phase lines of a segment's switch: the phase while the segment is enabled, or,
+    for a switch to vref, the phase or a disabled segment."""
+    enable, enable_bar = PHASE_ENABLE[(plate, phase)]
+    suffix = "v" if target == GROUND else "g"
+    return enable + suffix, enable + suffix + "b"
+
+
+def build(caps, settings, source="design/target.toml", enables=None):
+    """Size the pieces and their switches. `enables` gives each segment its static
+    enable and complement; a segment's switched plates run on gated phases."""
     network, switch, parasitics = settings["network"], settings["switch"], settings["parasitics"]
+    enables = enables or {}
     unit_ff = network["unit_ff"]
     side = snap(math.sqrt(unit_ff / MIM_FF_PER_UM2) - MIM_DW_UM)
     unit_actual = mim_ff(side, side)
@@ -204,25 +222,43 @@ def build(caps, settings, source="design/target.toml"):
             parallel = 0.0
         wired.add(cap.plates)
         instances[cap.name] = capacitor_instances(cap.value, side, side, unit_actual,
-                                                  parasitics["plate_edge_ff_per_um"], parallel)
-        value_ff = cap.value * unit_ff
+                                                  parasitics["plate_edge_ff_per_um"], parallel,
+                                                  parasitics["plate_edge_corner_um"])
+        value_ff = crossing_ff(instances[cap.name], switch["cap_ff_per_um2"], switch["cap_dw_um"])
+        segment = enables.get(cap.name)
         nodes = []
+
+        def add(internal, target, enable, enable_bar, phase, plate, kind, widest=False):
+            sized = size_switch(value_ff, target, switch, widest)
+            switches.append({
+                "name": f"xsw_{internal}_{target}", "a": internal, "b": target,
+                "enable": enable, "enable_bar": enable_bar, "phase": phase, "plate": plate,
+                "cap": cap.name, "kind": kind, "modes": list(cap.modes) if cap.modes else None, **sized,
+            })
+
         for plate, suffix in ((0, "bot"), (1, "top")):
             even, odd = cap.plates[plate]
-            if even == odd:
-                nodes.append(even)
-                continue
             internal = f"{cap.name.lower()}_{suffix}"
+            if even == odd:
+                if segment is None or even in SUMMING:
+                    nodes.append(even)
+                    continue
+                # A segment's fixed driven plate reaches its node through a static switch,
+                # drawn at the widest gate because it sits in the signal path.
+                nodes.append(internal)
+                add(internal, even, segment[0], segment[1], None, plate, "static", widest=True)
+                add(internal, GROUND, segment[1], segment[0], None, plate, "static")
+                continue
             nodes.append(internal)
             for phase, target in ((EVEN, even), (ODD, odd)):
-                enable, enable_bar = PHASE_ENABLE[(plate, phase)]
-                sized = size_switch(crossing_ff(instances[cap.name], switch["cap_ff_per_um2"], switch["cap_dw_um"]),
-                                    target, switch)
-                switches.append({
-                    "name": f"xsw_{internal}_{target}", "a": internal, "b": target,
-                    "enable": enable, "enable_bar": enable_bar, "phase": phase, "plate": plate,
-                    "cap": cap.name, **sized,
-                })
+                if segment is None:
+                    enable, enable_bar = PHASE_ENABLE[(plate, phase)]
+                    add(internal, target, enable, enable_bar, phase, plate, "phase")
+                else:
+                    enable, enable_bar = gated(plate, phase, target)
+                    add(internal, target, enable, enable_bar, phase, plate, "gated")
+            if segment is not None and GROUND not in (even, odd):
+                add(internal, GROUND, segment[1], segment[0], None, plate, "static")
         plate_nodes[cap.name] = tuple(nodes)
 
     betas = feedback_factors(caps, unit_ff, switches, parasitics)
@@ -230,8 +266,15 @@ def build(caps, settings, source="design/target.toml"):
     return Physical(side, side, unit_actual, instances, plate_nodes, switches, betas, text)
 
 
-def feedback_factors(caps, unit_ff, switches, parasitics):
-    """Feedback factor of each op-amp in each phase, with estimated summing-node parasitics."""
+def feedback_factors(caps, unit_ff, switches, parasitics, mode=None):
+    """Feedback factor of each op-amp in each phase, with estimated summing-node parasitics.
+
+    In a mode, a disabled segment with a fixed summing-node plate still loads its
+    summing node, and a disabled switched segment sits at vref behind open switches.
+    """
+    def active(modes):
+        return modes is None or mode is None or mode in modes
+
     result = {}
     by_cap = {cap.name: cap for cap in caps}
     for number, summing in enumerate(SUMMING, start=1):
@@ -246,10 +289,16 @@ def feedback_factors(caps, unit_ff, switches, parasitics):
                 for plate in (0, 1):
                     if cap.plates[plate][phase] != summing:
                         continue
+                    switched = cap.plates[plate][EVEN] != cap.plates[plate][ODD]
+                    if not active(cap.modes):
+                        if not switched:
+                            load += value
+                            parasitic += parasitics["top_plate_fraction"] * value
+                        continue
                     load += value
                     if cap.plates[1 - plate][phase] == output:
                         feedback += value
-                    if cap.plates[plate][EVEN] != cap.plates[plate][ODD]:
+                    if switched:
                         transfer = True
                     else:
                         parasitic += parasitics["top_plate_fraction"] * value
@@ -257,7 +306,7 @@ def feedback_factors(caps, unit_ff, switches, parasitics):
                 if item["b"] != summing:
                     continue
                 parasitic += side_ff(item["wn"], item["wp"])
-                if item["phase"] != phase:
+                if item["phase"] != phase or not active(item.get("modes")):
                     continue
                 # An on switch joins its plate node to the summing node
                 parasitic += (channel_ff(item["wn"], item["wp"], item["length_n"], item["length_p"])
@@ -274,6 +323,15 @@ def feedback_factors(caps, unit_ff, switches, parasitics):
     return result
 
 
+def ports(switches):
+    """The network's ports: today's, then the gated phases and the mode lines in use."""
+    base = PORTS.split()
+    used = {name for item in switches for name in (item["enable"], item["enable_bar"])} - set(base)
+    gated = [name for name in GATED_ORDER if name in used]
+    controls = sorted(used - set(gated))
+    return base[:-2] + gated + controls + base[-2:]
+
+
 def spice_text(caps, instances, plate_nodes, switches, parasitics, unit_ff, side, source):
     lines = [
         f"* Generated by design/synthesize.py from {source}. Do not edit; rerun the generator.",
@@ -285,12 +343,13 @@ def spice_text(caps, instances, plate_nodes, switches, parasitics, unit_ff, side
         "* Include the switch gates here, because a cell library brings in only tgate itself.",
         ".include tgate.spice",
         "",
-        f".subckt biquad_network {PORTS}",
+        f".subckt biquad_network {' '.join(ports(switches))}",
     ]
     for cap in caps:
         bottom, top = plate_nodes[cap.name]
         record = instances[cap.name]
-        lines += ["", f"* {cap.name}: {cap.value:.4f} units, switching network type {cap.csn}, {cap.role}"]
+        modes = f", enabled in {', '.join(cap.modes)}" if cap.modes else ""
+        lines += ["", f"* {cap.name}: {cap.value:.4f} units, switching network type {cap.csn}, {cap.role}{modes}"]
         for index, (w, l) in enumerate(record["shapes"], start=1):
             lines.append(f"xc{cap.name.lower()}_{index} {top} {bottom} sky130_fd_pr__cap_mim_m3_1 w={w:.3f} l={l:.3f}")
         for item in (s for s in switches if s["cap"] == cap.name):

@@ -26,11 +26,11 @@ DEFAULT_SPICE = ROOT / "netlist" / "biquad_network.spice"
 DEFAULTS = {
     "network": {"unit_ff": 200.0, "swing_tolerance": 0.15},
     "parasitics": {"opamp_input_ff": 100.0, "wire_ff": 15.0, "top_plate_fraction": 0.01,
-                   "clear_wn": 2.0, "clear_wp": 4.0, "plate_edge_ff_per_um": 0.0,
+                   "clear_wn": 2.0, "clear_wp": 4.0, "plate_edge_ff_per_um": 0.0, "plate_edge_corner_um": 0.0,
                    "feedback_wire1_ff": 0.0, "feedback_wire2_ff": 0.0},
 }
 # Keys that a target must give once it has the section, because they move the capacitor ratios
-REQUIRED = {"parasitics": ("plate_edge_ff_per_um", "feedback_wire1_ff", "feedback_wire2_ff")}
+REQUIRED = {"parasitics": ("plate_edge_ff_per_um", "feedback_wire1_ff", "feedback_wire2_ff", "plate_edge_corner_um")}
 SWITCH_KEYS = ("tau_ns", "grid_um", "cap_ff_per_um2", "cap_dw_um", "volts", "gate", "node")
 GATE_KEYS = ("cell", "wn_ref", "wp_ref", "length_n", "length_p", "wn_max", "r_on_ohm")
 NODE_KEYS = ("low", "high", "gates")
@@ -39,12 +39,28 @@ FILTER_KEYS = {
     "lowpass_notch": ("notch_hz", "pole_hz", "pole_q", "dc_gain", "sample_hz"),
     "z": ("numerator", "denominator", "sample_hz"),
 }
+MODE_KEYS = ("name", "select", "control", "notch_hz", "pole_hz", "pole_q")
+CODES = ("00", "01", "10", "11")
 STABILITY_MARGIN = 1e-6
+# Mode values this close to another level share it, so no sliver segment is drawn.
+LEVEL_TOLERANCE = 2e-4
 ROOT_TOLERANCE = 1e-3
 
 
 class TargetError(ValueError):
     pass
+
+
+@dataclass
+class Mode:
+    name: str
+    select: list
+    control: str
+    numerator: np.ndarray
+    denominator: np.ndarray
+    notch_hz: float
+    pole_hz: float
+    pole_q: float
 
 
 @dataclass
@@ -56,6 +72,9 @@ class Target:
     settings: dict = field(default_factory=dict)
     budget: dict = field(default_factory=dict)
     source: str = ""
+    mode: str = "default"
+    select: list = field(default_factory=list)
+    modes: list = field(default_factory=list)
 
     @property
     def source_name(self):
@@ -119,6 +138,54 @@ def _known(table, keys, where):
     unknown = set(table) - set(keys)
     if unknown:
         raise TargetError(f"{where}: unknown key(s) {', '.join(sorted(unknown))}")
+
+
+def _codes(table, key, where):
+    codes = table.get(key)
+    if not isinstance(codes, list) or not codes or any(code not in CODES for code in codes):
+        raise TargetError(f"{where}: '{key}' must list notch_sel codes of {', '.join(CODES)}")
+    return list(codes)
+
+
+def load_modes(data, filter_table, where, sample_hz, dc_gain):
+    """Name and codes of the [filter] mode, and the other [[mode]] tables."""
+    name = filter_table.get("mode", "default")
+    if not isinstance(name, str) or not name.isalnum():
+        raise TargetError(f"{where}: 'mode' must be a name of letters and digits")
+    if "mode" not in data:
+        select = _codes(filter_table, "select", where) if "select" in filter_table else []
+        return name, select, []
+    select = _codes(filter_table, "select", where)
+    tables = data["mode"]
+    if not isinstance(tables, list) or not tables:
+        raise TargetError(f"{where}: [[mode]] must be an array of tables")
+    modes, names, controls, taken = [], {name}, set(), list(select)
+    for number, table in enumerate(tables, start=1):
+        inner = f"[[mode]] {number}"
+        if not isinstance(table, dict):
+            raise TargetError(f"{inner}: must be a table")
+        _known(table, MODE_KEYS, inner)
+        mode_name, control = table.get("name"), table.get("control")
+        if not isinstance(mode_name, str) or not mode_name.isalnum():
+            raise TargetError(f"{inner}: 'name' must be a name of letters and digits")
+        if not isinstance(control, str) or not control.isidentifier():
+            raise TargetError(f"{inner}: 'control' must be a net name")
+        if mode_name in names or control in controls:
+            raise TargetError(f"{inner}: name '{mode_name}' or control '{control}' is used twice")
+        names.add(mode_name)
+        controls.add(control)
+        codes = _codes(table, "select", inner)
+        taken += codes
+        values = {key: _positive(table, key, inner) for key in ("notch_hz", "pole_hz", "pole_q")}
+        for key in ("notch_hz", "pole_hz"):
+            if values[key] >= sample_hz / 2:
+                raise TargetError(f"{inner}: '{key}' must be below half of sample_hz")
+        numerator, denominator = lowpass_notch(values["notch_hz"], values["pole_hz"], values["pole_q"],
+                                               dc_gain, sample_hz)
+        modes.append(Mode(mode_name, codes, control, numerator, denominator, **values))
+    if sorted(taken) != list(CODES):
+        raise TargetError(f"{where}: the modes must take every notch_sel code once, got {', '.join(sorted(taken))}")
+    return name, select, modes
 
 
 def load_switch(table, where):
@@ -216,7 +283,11 @@ def load_target(path):
             raise TargetError(f"{where}: 'dc_gain' must not be zero")
         numerator, denominator = lowpass_notch(**values)
         notch_hz = values["notch_hz"]
+        mode_name, select, modes = load_modes(data, table, where, sample_hz, values["dc_gain"])
     else:
+        if "mode" in data:
+            raise TargetError(f"{where}: [[mode]] needs the lowpass_notch response")
+        mode_name, select, modes = "default", [], []
         numerator = _numbers(table, "numerator", where, 3)
         denominator = _numbers(table, "denominator", where, 3)
         if denominator[0] == 0:
@@ -275,7 +346,8 @@ def load_target(path):
     for key in REQUIRED["parasitics"]:
         if settings["parasitics"][key] < 0:
             raise TargetError(f"{path.name} [parasitics]: '{key}' must not be negative")
-    return Target(numerator, denominator, sample_hz, notch_hz, settings, budget, str(path))
+    return Target(numerator, denominator, sample_hz, notch_hz, settings, budget, str(path),
+                  mode_name, select, modes)
 
 
 # ACF network
@@ -325,7 +397,8 @@ def acf_network(numerator, denominator):
 
 
 def copy_caps(caps):
-    return [Capacitor(c.name, c.value, c.csn, c.voltage, c.summing, c.role, c.plates) for c in caps]
+    return [Capacitor(c.name, c.value, c.csn, c.voltage, c.summing, c.role, c.plates, c.base, c.modes)
+            for c in caps]
 
 
 def driven_by(cap, node):
@@ -528,6 +601,88 @@ def synthesise(numerator, denominator, swing_tolerance=0.0):
     return caps, log, summary
 
 
+# Modes
+
+def fit_mode(reference, numerator, denominator):
+    """Values that the default network's capacitors take to realise another target.
+
+    F and A stay merged (A = F), which leaves one scale for each summing node. Each
+    scale is the largest that keeps every capacitor of its group within the default
+    network's value, so the default mode keeps the whole array and its loading.
+    """
+    names = {cap.name for cap in reference}
+    if "FA" not in names or names & {"F", "A"}:
+        raise NetworkError("the modes need the default network's F and A merged into FA")
+    initial = {cap.name: cap.value for cap in acf_network(numerator, denominator)}
+    damping = initial.get("F", 0.0)
+    if damping <= 0:
+        raise NetworkError("a mode without damping cannot share the FA capacitor")
+    ratios = {"B": 1.0, "FA": damping, "D": damping}
+    ratios.update({name: value for name, value in initial.items() if name not in ("B", "F", "A", "D")})
+    extra = set(ratios) - names
+    if extra:
+        raise NetworkError(f"a mode needs capacitor(s) {', '.join(sorted(extra))} that the default network lacks")
+
+    # Scale each group up to the first capacitor that reaches its default value
+    values = {}
+    for summing in (SUM1, SUM2):
+        members = [cap for cap in reference if group_of(cap) == summing]
+        scale = min(cap.value / ratios[cap.name] for cap in members if ratios.get(cap.name, 0.0) > 0)
+        for cap in members:
+            values[cap.name] = scale * ratios.get(cap.name, 0.0)
+    return values
+
+
+def split_segments(reference, values, order):
+    """Base pieces and segments: a capacitor that differs between modes is its smallest
+    value plus one segment for each step up, enabled in the modes that reach it."""
+    pieces = []
+    for cap in reference:
+        levels = []
+        for mode in order:
+            value = values[mode][cap.name]
+            if not any(abs(value - level) <= LEVEL_TOLERANCE * cap.value for level in levels):
+                levels.append(value)
+        levels.sort()
+        if levels[0] > 1e-6 * cap.value:
+            pieces.append(Capacitor(cap.name, levels[0], cap.csn, cap.voltage, cap.summing, cap.role,
+                                    cap.plates, cap.name, None))
+        for step, (low, high) in enumerate(zip(levels, levels[1:]), start=1):
+            enabled = tuple(mode for mode in order
+                            if values[mode][cap.name] >= high - LEVEL_TOLERANCE * cap.value)
+            pieces.append(Capacitor(f"{cap.name}s{step}", high - low, cap.csn, cap.voltage, cap.summing,
+                                    f"{cap.role}, segment {step}", cap.plates, cap.name, enabled))
+    return pieces
+
+
+def enabled_in(pieces, mode):
+    return [cap for cap in pieces if cap.modes is None or mode in cap.modes]
+
+
+def merged_by_base(pieces, mode):
+    """The capacitors that a mode realises, each base with its enabled segments."""
+    merged = {}
+    for cap in enabled_in(pieces, mode):
+        if cap.base in merged:
+            merged[cap.base].value += cap.value
+        else:
+            merged[cap.base] = Capacitor(cap.base, cap.value, cap.csn, cap.voltage, cap.summing,
+                                         cap.role.split(", segment")[0], cap.plates)
+    return list(merged.values())
+
+
+def control_lines(modes, enabled):
+    """Static enable and its complement for a segment enabled in `enabled`."""
+    order = [mode.name for mode in modes]
+    control = {mode.name: mode.control for mode in modes}
+    disabled = [name for name in order if name not in enabled]
+    if len(disabled) == 1 and control[disabled[0]]:
+        return control[disabled[0]] + "b", control[disabled[0]]
+    if len(enabled) == 1 and control[enabled[0]]:
+        return control[enabled[0]], control[enabled[0]] + "b"
+    raise NetworkError(f"no mode line enables a segment in modes {', '.join(enabled)} alone")
+
+
 # Checks
 
 def verify(caps, numerator, denominator, periods=400, seed=7):
@@ -636,24 +791,85 @@ def run(target, spice_path=None, json_path=None, out=print):
     if max(check["pole_error"], check["zero_error"], check["gain_error"]) > ROOT_TOLERANCE or check["odd_input_gain"] > 1e-9:
         raise NetworkError("the synthesised network does not realise the target")
 
+    # Fit the other modes to the same array
+    pieces, enables, modes = caps, {}, []
+    if target.modes:
+        default = Mode(target.mode, target.select, None, numerator, denominator, target.notch_hz, None, None)
+        modes = [default] + target.modes
+        values = {default.name: {cap.name: cap.value for cap in caps}}
+        for mode in target.modes:
+            values[mode.name] = fit_mode(caps, mode.numerator, mode.denominator)
+        pieces = split_segments(caps, values, [mode.name for mode in modes])
+        enables = {cap.name: control_lines(modes, cap.modes) for cap in pieces if cap.modes}
+        gating = {enables[cap.name] for cap in pieces if cap.modes and cap.is_switched(0) | cap.is_switched(1)}
+        if len(gating) > 1:
+            raise NetworkError("switched segments enabled in different modes need more than one set of gated phases")
+
     # Size the physical network
-    physical = netlist.build(caps, settings, target.source_name)
+    physical = netlist.build(pieces, settings, target.source_name, enables)
     unit_ff = settings["network"]["unit_ff"]
     out(f"Capacitors (unit {unit_ff:.1f} fF, {physical.unit_w:.3f} x {physical.unit_l:.3f} um):")
     out(f"  {'name':5s} {'units':>8s} {'fF':>8s} {'type':>5s}  instances  nodes")
-    for cap in caps:
+    for cap in pieces:
         nodes = describe_nodes(cap)
         instances = physical.instances[cap.name]
         shape = f"{instances['units']} + {instances['fraction']:.4f}" if instances["fraction"] else f"{instances['units']}"
+        enabled = f"; enabled in {', '.join(cap.modes)} ({enables[cap.name][0]})" if cap.modes else ""
         out(f"  {cap.name:5s} {cap.value:8.4f} {cap.value * unit_ff:8.1f} {cap.csn:5d}  {shape:9s}  "
-            f"bottom {nodes['bottom']}; top {nodes['top']}")
-    c_total, c_spread = total(caps), spread(caps)
+            f"bottom {nodes['bottom']}; top {nodes['top']}{enabled}")
+    c_total, c_spread = total(pieces), spread(pieces)
     switched_input = sum(cap.value for cap in caps if INPUT in cap.plates[0] and cap.plates[0][0] != cap.plates[0][1])
     fixed_input = sum(cap.value for cap in caps if cap.plates[0] == (INPUT, INPUT))
     out(f"C_T = {c_total:.2f} units ({c_total * unit_ff / 1000:.2f} pF)")
     out(f"spread = {c_spread:.2f}")
     out(f"switched input capacitance = {switched_input * unit_ff / 1000:.3f} pF, "
         f"unswitched input capacitance = {fixed_input * unit_ff / 1000:.3f} pF")
+
+    # Check each mode on its own segments
+    mode_records = []
+    for mode in modes:
+        realised = merged_by_base(pieces, mode.name)
+        mode_check = verify(enabled_in(pieces, mode.name), mode.numerator, mode.denominator)
+        peaks = peak_gains(realised)
+        mode_betas = netlist.feedback_factors(pieces, unit_ff, physical.switches, settings["parasitics"], mode.name)
+        mode_input = sum(cap.value for cap in realised
+                         if INPUT in cap.plates[0] and cap.plates[0][0] != cap.plates[0][1])
+        poles = np.roots(mode.denominator)
+        record = {
+            "name": mode.name, "select": mode.select, "control": mode.control, "default": mode.control is None,
+            "notch_hz": mode.notch_hz, "pole_hz": mode.pole_hz, "pole_q": mode.pole_q,
+            "numerator": list(map(float, mode.numerator)), "denominator": list(map(float, mode.denominator)),
+            "total_units": total(realised), "spread": spread(realised), "switched_input_pf": mode_input * unit_ff / 1000,
+            "v3_peak": peaks[(OUT2, EVEN)], "v2_peak": max(peaks[(OUT1, EVEN)], peaks[(OUT1, ODD)]),
+            "capacitors": [{"name": cap.name, "units": cap.value, "ff": cap.value * unit_ff, "csn_type": cap.csn,
+                            "role": cap.role, "nodes": describe_nodes(cap),
+                            "plates": {"bottom": list(cap.plates[0]), "top": list(cap.plates[1])}}
+                           for cap in realised],
+            "beta": [{"opamp": amplifier, "phase": 1 if phase == EVEN else 2, **item}
+                     for (amplifier, phase), item in mode_betas.items()],
+            "check": {key: (list(map(float, value)) if isinstance(value, np.ndarray) else value)
+                      for key, value in mode_check.items()},
+            "notch_depth_db": {f"{100 * error:.0f}%": notch_depth(mode.numerator, mode.denominator, error)
+                               for error in (0.01, 0.02)},
+        }
+        mode_records.append(record)
+        out(f"Mode {mode.name} (notch_sel {', '.join(mode.select)}{', ' + mode.control + ' high' if mode.control else ''}):")
+        out(f"  H(z) = ({format_polynomial(mode.numerator)}) / ({format_polynomial(mode.denominator)})")
+        out(f"  poles |z| = {abs(poles[0]):.5f} at {abs(np.angle(poles[0])) / (2 * np.pi) * target.sample_hz / 1e3:.1f} kHz, "
+            f"notch {mode.notch_hz / 1e3:.1f} kHz, DC gain {np.sum(mode.numerator) / np.sum(mode.denominator):+.4f}")
+        out("  " + ", ".join(f"{cap.name} = {cap.value:.4f}" for cap in realised))
+        out(f"  C_T = {record['total_units']:.2f} units, spread = {record['spread']:.2f}, "
+            f"switched input {record['switched_input_pf']:.3f} pF, peak |V3| = {record['v3_peak']:.3f}, "
+            f"peak |V2| = {record['v2_peak']:.3f}")
+        out(f"  time-domain check with its segments: pole error {mode_check['pole_error']:.2e}, "
+            f"zero error {mode_check['zero_error']:.2e}, gain error {mode_check['gain_error']:.2e}")
+        for (amplifier, phase), item in mode_betas.items():
+            out(f"  {amplifier} {charge.PHASE_LABEL[phase]:16s} beta = {item['beta']:.3f} "
+                f"(ideal {item['ideal']:.3f}, total {item['total_ff']:.0f} fF){'  transfer' if item['transfer'] else ''}")
+        out(f"  notch depth with the zero misplaced by 1% = {record['notch_depth_db']['1%']:.1f} dB")
+        if (max(mode_check["pole_error"], mode_check["zero_error"], mode_check["gain_error"]) > ROOT_TOLERANCE
+                or mode_check["odd_input_gain"] > 1e-9):
+            raise NetworkError(f"the segments of mode {mode.name} do not realise its target")
 
     # Check every switch against its budget
     switch = settings["switch"]
@@ -680,6 +896,8 @@ def run(target, spice_path=None, json_path=None, out=print):
 
     out("Feedback factor with estimated summing-node parasitics:")
     betas = physical.betas
+    if modes:
+        betas = netlist.feedback_factors(pieces, unit_ff, physical.switches, settings["parasitics"], modes[0].name)
     for (amplifier, phase), record in betas.items():
         out(f"  {amplifier} {charge.PHASE_LABEL[phase]:16s} beta = {record['beta']:.3f} "
             f"(ideal {record['ideal']:.3f}; feedback {record['feedback_ff']:.0f} fF, total {record['total_ff']:.0f} fF, "
@@ -704,6 +922,16 @@ def run(target, spice_path=None, json_path=None, out=print):
         for (amplifier, phase), record in betas.items():
             if record["transfer"] and record["beta"] < limits["beta_transfer"]:
                 misses.append(f"{amplifier} beta {record['beta']:.3f} under {limits['beta_transfer']}")
+    for record in mode_records[1:]:
+        name = record["name"]
+        if "spread" in limits and record["spread"] > limits["spread"]:
+            misses.append(f"mode {name} spread {record['spread']:.2f} over {limits['spread']}")
+        if "switched_input_pf" in limits and record["switched_input_pf"] > limits["switched_input_pf"]:
+            misses.append(f"mode {name} switched input {record['switched_input_pf']:.3f} pF over {limits['switched_input_pf']}")
+        if "beta_transfer" in limits:
+            for item in record["beta"]:
+                if item["transfer"] and item["beta"] < limits["beta_transfer"]:
+                    misses.append(f"mode {name} {item['opamp']} beta {item['beta']:.3f} under {limits['beta_transfer']}")
     out("budget: " + ("met" if not misses else "MISSED: " + "; ".join(misses)))
 
     result = {
@@ -718,8 +946,10 @@ def run(target, spice_path=None, json_path=None, out=print):
              "role": cap.role, "nodes": describe_nodes(cap),
              "plates": {"bottom": list(cap.plates[0]), "top": list(cap.plates[1])},
              "netlist_nodes": list(physical.plate_nodes[cap.name]),
-             "instances": physical.instances[cap.name]}
-            for cap in caps],
+             "instances": physical.instances[cap.name],
+             "base": cap.base or cap.name, "modes": list(cap.modes) if cap.modes else None,
+             "enable": list(enables[cap.name]) if cap.name in enables else None}
+            for cap in pieces],
         "switches": physical.switches,
         "beta": [{"opamp": amplifier, "phase": 1 if phase == EVEN else 2, **record}
                  for (amplifier, phase), record in betas.items()],
@@ -727,6 +957,8 @@ def run(target, spice_path=None, json_path=None, out=print):
         "check": {key: (list(map(float, value)) if isinstance(value, np.ndarray) else value)
                   for key, value in check.items()},
         "budget_misses": misses,
+        "modes": mode_records,
+        "ports": netlist.ports(physical.switches),
     }
     if json_path:
         Path(json_path).write_text(json.dumps(result, indent=2) + "\n")

@@ -1411,3 +1411,125 @@ The ``droop`` bench at tt costs 8.8 s of CPU a simulated microsecond against
 new ``dip`` bench (2 runs of 49.5 us) and the detector's 60 bias-level runs add
 about 9 minutes. The threshold samples remain the largest share, because each
 must count 64 clocks after its power-up.
+
+Selectable notch
+----------------
+
+``notch_sel[1:0]`` picks the buck rate at the same 10 MHz clock: 00 and 11 give
+the 1 MHz response of the sections above, 01 gives 500 kHz and 10 gives 2 MHz.
+``design/target.toml`` holds the three targets, the default in ``[filter]`` and
+the others as ``[[mode]]`` tables, each a lowpass notch with its zero on the
+rate and a DC gain of -4. ``make design`` fits every mode to the default
+network. F and A stay merged, so each summing node keeps one scale, and each
+scale is the largest that holds every capacitor of its node within its default
+value. The default mode therefore uses the whole array and keeps its loading,
+betas and switches. A capacitor whose value differs between modes becomes its
+smallest value plus one segment for each step up.
+
+======== ======= =================== ========================================
+Piece    Units   Enabled in          Switching
+======== ======= =================== ========================================
+B        1.6403  every mode          unswitched
+FA       0.4279  every mode          phases
+FAs1     0.5721  1 MHz, 2 MHz        gated phases, bottom to vref on slow
+I        1.0190  every mode          unswitched
+Is1      2.6678  1 MHz, 500 kHz      static switch to vin, to vref on fast
+D        2.8405  every mode          unswitched
+C        0.5989  every mode          phases
+Cs1      0.4011  1 MHz, 2 MHz        gated phases
+G        2.3956  every mode          phases
+Gs1      1.6044  1 MHz, 2 MHz        gated phases
+======== ======= =================== ========================================
+
+The whole array stays at C_T = 14.17 units (2.83 pF), and the spread of its
+pieces is 7.08. The modes print these figures (``make design``):
+
+=========== ======= ======= ============= ============= ============= =============
+Mode        C_T     Spread  OA1 phase 1   OA1 phase 2   OA2 phase 1   OA2 phase 2
+=========== ======= ======= ============= ============= ============= =============
+1 MHz       14.17   4.00    0.290         0.615         0.324         0.231
+500 kHz     11.59   8.62    0.368         0.615         0.274         0.231
+2 MHz       11.50   4.00    0.290         0.615         0.324         0.231
+=========== ======= ======= ============= ============= ============= =============
+
+The feedback factors include the estimated summing-node parasitics. OA1's
+highest factor stays the 0.615 of phase 2 in every mode, so the ``loop`` bench
+of the default mode still holds the lowest margin. The 2 MHz mode shares the
+default mode's poles at 650 kHz and Q 0.85 and differs only in I, whose
+segment Is1 is parked at vref. The synthesis test steps the charge equations
+of each mode's pieces and rebuilds its H(z) within 0.1%, and a segment turned
+on or off in the wrong mode misses by more than 1%.
+
+A switched segment has its own switches, on phases that ``netlist/phase_gate.spice``
+gates with ``slow``. Each true phase is a NOR of its complement and ``slow``,
+and each complement a NAND of the true phase and ``slowb``, so both follow their
+clock edge by one gate and the early-phase lead and the non-overlap carry over.
+The vref phases of a segment stay on while ``slow`` is high, which parks a
+disabled segment's plates at vref. Is1 keeps its plate on sum2 and reaches vin
+through a static low-threshold switch of 4/8 um, the widest that the budget
+allows, because its R_on x C (0.68 ns at ss) adds a lag on the delay-free
+path. ``make design`` checks every switch of every segment against the 2 ns
+budget (worst 1.97 ns, the vref switch of Is1).
+
+Poles of the 500 kHz mode
+~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The slowest step that a row asks for is the recovery from a rail held at
+1.40 V, where V3 sits at its low limit and the filtered tap must cover about
+86% of the step to 1.05 V. The poles must therefore sit well above 0.65 of the
+rate. Four choices were tried with ``make design`` on a copy of the target:
+
+=================== ============== ================ ==========================================
+Poles               OA2 beta       Piece spread     Result
+=================== ============== ================ ==========================================
+325 kHz, Q 0.85     \-             \-               refused: a capacitor needs a segment in the
+                                                    1 MHz mode alone, which no mode line gives
+400 kHz, Q 0.85     0.218          7.28             OA2 under the 0.25 budget in phase 1
+375 kHz, Q 0.85     0.245          12.25            both budgets missed (B needs a 0.23 segment)
+360 kHz, Q 0.90     0.263          31.56            spread missed (B needs a 0.09 segment)
+351.79 kHz, Q 0.95  0.274          7.08             kept: I to B as in the default mode
+=================== ============== ================ ==========================================
+
+At 351.79 kHz the ratio of I to B equals the default mode's, so B needs no
+segment, and Q 0.95 buys back speed. The recovery latency of the 500 kHz mode
+is 1.342 us at both tt and ss on the extracted core (mode benches below), 0.16
+us inside the 1.5 us row.
+
+Select capture
+~~~~~~~~~~~~~~
+
+``rtl/reset_hold.sv`` passes ``notch_sel`` through a latch that is open while
+por_n is low and decodes ``slow`` (01) and ``fast`` (10). The latch needs no
+clock at power-up, and a change while the monitor runs waits for the next
+por_n. ``bias_ok`` is left out of the latch on purpose, so a bias dropout keeps
+the buck rate. The ``logic`` bench changes the code while the monitor runs and
+checks that ``slow`` and ``fast`` hold until por_n falls, and that a code held
+through por_n is taken (209,397 checks, 0 failures). The reset test counts no
+unknown value, and the flow declares the select path false, like por_n, with 0
+violations and a worst slack of 1.39 ns slow and 0.28 ns fast.
+
+Mode benches
+~~~~~~~~~~~~
+
+``benches/mode_500k.sp`` and ``benches/mode_2m.sp`` power up once with the code
+on the pins and then give, in one run: the false trips of a 100 mV peak-to-peak
+triangle at the rate on a 1.15 V mean over 10 us, the latency of a 1.20 to
+1.05 V droop, the notch of a 50 mV sine at the rate on a 1.09 V mean while reset
+is held, and the latency of a droop from 1.40 to 1.05 V after the rail has been
+held at 1.40 V until reset released. The measurement checks that ``slow`` and
+``fast`` read the mode's code. The ``droop`` bench gives the recovery of the
+default mode in the same way. Figures from ``signoff sim`` runs of the working
+tree on the extracted core (before the commit that carries them):
+
+================= ========== ========== ========== ==========
+Figure            500 kHz tt 500 kHz ss 2 MHz tt   2 MHz ss
+================= ========== ========== ========== ==========
+Notch             56.4 dB    50.1 dB    58.4 dB    52.1 dB
+False trips       0          0          0          0
+Latency           1.144 us   1.144 us   0.644 us   0.644 us
+Recovery          1.342 us   1.342 us   0.742 us   0.842 us
+CPU               9.4 min    10.2 min   8.5 min    9.7 min
+================= ========== ========== ========== ==========
+
+The latencies move in clock steps, so tt and ss agree to 0.1 ns. The default
+mode's recovery is 0.842 us at tt (``droop`` bench).

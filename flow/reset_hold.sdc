@@ -11,9 +11,16 @@ set_input_delay -clock clk -max 55 [get_ports below]
 set_input_delay -clock clk -min 45 [get_ports below]
 
 # por_n and bias_ok come from the power-on reset and the bias block with no
-# relation to clk. They only clear the reset synchroniser, whose own release
-# into the counter is timed as recovery and removal.
+# relation to clk. They clear the reset synchroniser, whose own release into
+# the counter is timed as recovery and removal, and por_n low also opens the
+# notch latches.
 set_false_path -from [get_ports {por_n bias_ok}]
+
+# notch_sel is static and is taken by two latches that are open while por_n is
+# low and have no clock. It must settle before por_n rises, and slow and fast
+# then stay put until the next por_n, so neither side is timed to clk.
+set_false_path -from [get_ports {notch_sel[*]}]
+set_false_path -to [get_ports {slow fast}]
 
 set_output_delay -clock clk -max 20 [get_ports {reset_n hold}]
 set_output_delay -clock clk -min 0 [get_ports {reset_n hold}]

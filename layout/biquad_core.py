@@ -4,6 +4,7 @@ import argparse
 import json
 import math
 import pathlib
+import random
 import sys
 
 import klayout.db as db
@@ -30,9 +31,11 @@ SUM_GAP = 2.0           # extra room either side of a summing-node bus
 RAIL = 0.6              # phase rails on met3
 RAIL_PITCH = 1.2
 SUPPLY = 0.8            # met1 supply rails
-PHASE_ORDER = [("p1e", "p1eb"), ("p2e", "p2eb")]
-BOTTOM_PHASE_ORDER = [("p1", "p1b"), ("p2", "p2b")]
-PORTS = "vin out2 vref ib1 ib2 p1 p1b p2 p2b p1e p1eb p2e p2eb clr clrb vdd vss".split()
+PHASE_ORDER = [("p1e", "p1eb"), ("p2e", "p2eb"), ("p1eg", "p1egb"), ("p2ev", "p2evb")]
+BOTTOM_PHASE_ORDER = [("p1", "p1b"), ("p2", "p2b"), ("p1g", "p1gb"), ("p2g", "p2gb"), ("p2v", "p2vb"),
+                      ("slow", "slowb"), ("fast", "fastb")]
+PORTS = ("vin out2 vref ib1 ib2 p1 p1b p2 p2b p1e p1eb p2e p2eb p1g p1gb p2g p2gb p1eg p1egb p2v p2vb p2ev p2evb "
+         "fast fastb slow slowb clr clrb vdd vss").split()
 
 
 # cut size, spacing, enclosure by the metal below and above
@@ -105,65 +108,140 @@ def pieces_of(capacitors):
         if count:
             unit = shapes[0]
         fractions += [(cap["name"], shape) for shape in shapes[count:]]
+    if unit is None:
+        raise SystemExit("biquad_core: no capacitor has a whole unit to size the array")
     return fractions, whole, unit
 
 
-def arrange(capacitors):
-    """Grid slot of every piece, each capacitor about the common centroid.
+def pair_pieces(capacitors):
+    """Pieces in groups of two for mirrored slots, the fractional groups first.
 
-    Fractional pieces take the slots next to the centre. A capacitor's whole units go
-    in pairs on opposite slots; the odd ones left over are paired with each other, and
-    a slot left over holds a dummy.
+    A capacitor's whole units go in pairs; a fractional piece left over takes an odd
+    whole unit, odd units left over are paired with each other, and a lone piece
+    faces a dummy.
     """
     fractions, whole, unit = pieces_of(capacitors)
     values = {cap["name"]: cap["units"] for cap in capacitors}
-
-    # pair the pieces
-    fractions.sort(key=lambda item: -item[1][0] * item[1][1])
+    fractions.sort(key=lambda item: (-item[1][0] * item[1][1], item[0]))
     left = dict(whole)
-    groups = []
+    inner = []
     while len(fractions) >= 2:
-        groups.append((fractions.pop(0), fractions.pop(0)))
+        inner.append((fractions.pop(0), fractions.pop(0)))
     if fractions:
         name, shape = fractions.pop()
         odd = [other for other in sorted(left, key=lambda k: (k != name, values[k])) if left[other] % 2]
         if odd:
             left[odd[0]] -= 1
-            groups.append(((name, shape), (odd[0], unit)))
+            inner.append(((name, shape), (odd[0], unit)))
         else:
-            groups.append(((name, shape), None))
-    singles = []
-    for name in sorted(left, key=lambda k: (values[k], k)):
-        if left[name] % 2:
-            singles.append((name, unit))
+            inner.append(((name, shape), None))
+    outer = []
+    singles = [(name, unit) for name in sorted(left, key=lambda k: (values[k], k)) if left[name] % 2]
     while len(singles) >= 2:
-        groups.append((singles.pop(0), singles.pop(0)))
+        outer.append((singles.pop(0), singles.pop(0)))
     if singles:
-        groups.append((singles.pop(), None))
+        outer.append((singles.pop(), None))
     for name in sorted(left, key=lambda k: (values[k], k)):
-        groups += [((name, unit), (name, unit))] * (left[name] // 2)
+        outer += [((name, unit), (name, unit))] * (left[name] // 2)
+    return inner, outer, unit
 
-    # pair mirrored slots, innermost first; an even grid has no lone centre slot
-    n = 2
-    while n * n < 2 * len(groups):
-        n += 2
-    half = (n - 1) / 2
-    slots = [(c, r) for c in range(n) for r in range(n)]
+
+def grid_shapes(slots):
+    """Grids of the smallest even slot count that holds every piece, near square."""
+    shapes = [(columns * rows, columns, rows) for columns in range(1, 64) for rows in (columns - 1, columns, columns + 1)
+              if rows > 0 and columns * rows >= slots and columns * rows % 2 == 0]
+    fewest = min(shape[0] for shape in shapes)
+    return [(columns, rows) for count, columns, rows in shapes if count == fewest]
+
+
+def mirrored_pairs(columns, rows):
+    """Pairs of slots mirrored through the centre, innermost first."""
+    half_c, half_r = (columns - 1) / 2, (rows - 1) / 2
+    slots = [(c, r) for c in range(columns) for r in range(rows)]
     pairs, seen = [], set()
-    for c, r in sorted(slots, key=lambda s: (round(math.hypot(s[0] - half, s[1] - half), 6),
-                                             math.atan2(s[1] - half, s[0] - half))):
+    for c, r in sorted(slots, key=lambda s: (round(math.hypot(s[0] - half_c, s[1] - half_r), 6),
+                                             math.atan2(s[1] - half_r, s[0] - half_c))):
         if (c, r) in seen:
             continue
-        mirror = (n - 1 - c, n - 1 - r)
+        mirror = (columns - 1 - c, rows - 1 - r)
         seen.update({(c, r), mirror})
         pairs.append(((c, r), mirror))
-    groups += [(None, None)] * (len(pairs) - len(groups))
+    return pairs
 
-    placed = {}
-    for (first, second), group in zip(pairs, groups):
-        placed[first] = group[0]
-        placed[second] = group[1]
-    return n, placed, unit
+
+def layout_cost(placed, nodes, columns, rows):
+    """Array area from its busiest column and row, then all tracks, then the centroid spread."""
+    column_nets = [set() for _ in range(columns)]
+    row_nets = [set() for _ in range(rows)]
+    moments = {}
+    for (c, r), item in placed.items():
+        bottom, top = nodes[item[0]] if item else ("vref", "vref")
+        column_nets[c].add(top)
+        row_nets[r].add(bottom)
+        if item:
+            area = item[1][0] * item[1][1]
+            total = moments.setdefault(item[0], [0.0, 0.0, 0.0])
+            total[0] += area
+            total[1] += area * (c - (columns - 1) / 2)
+            total[2] += area * (r - (rows - 1) / 2)
+    spread = sum(math.hypot(x / area, y / area) for area, x, y in moments.values())
+    tracks = max(len(nets) for nets in column_nets)
+    rails = max(len(nets) for nets in row_nets)
+    width = columns * (tracks * TOP_PITCH + 10.65)
+    height = rows * (rails * BOTTOM_PITCH + 12.15)
+    return (round(width * height, 3), sum(map(len, column_nets)) + sum(map(len, row_nets)), round(spread, 6))
+
+
+def arrange(capacitors, starts=40):
+    """Grid slot of every piece, each capacitor about the common centroid.
+
+    The fractional groups take the slots next to the centre and the whole-unit
+    groups the rest. From a fixed set of shuffled starts, groups are swapped within
+    their class and turned end for end while that shrinks the array, shortens its
+    wiring or brings the centroids closer.
+    """
+    inner, outer, unit = pair_pieces(capacitors)
+    nodes = {cap["name"]: cap["netlist_nodes"] for cap in capacitors}
+    rng = random.Random(1)
+    best = None
+    for columns, rows in grid_shapes(2 * (len(inner) + len(outer))):
+        pairs = mirrored_pairs(columns, rows)
+        filler = [(None, None)] * (len(pairs) - len(inner) - len(outer))
+        classes = [range(len(inner)), range(len(inner), len(pairs))]
+
+        def place(order):
+            placed = {}
+            for (first, second), group in zip(pairs, order):
+                placed[first], placed[second] = group
+            return placed
+
+        for start in range(starts):
+            first, second = list(inner), outer + filler
+            if start:
+                rng.shuffle(first)
+                rng.shuffle(second)
+            order = first + second
+            cost = layout_cost(place(order), nodes, columns, rows)
+            improved = True
+            while improved:
+                improved = False
+                for members in classes:
+                    for i in members:
+                        for j in members:
+                            if j < i:
+                                continue
+                            trial = list(order)
+                            if i == j:
+                                trial[i] = (trial[i][1], trial[i][0])
+                            else:
+                                trial[i], trial[j] = trial[j], trial[i]
+                            trial_cost = layout_cost(place(trial), nodes, columns, rows)
+                            if trial_cost < cost:
+                                order, cost, improved = trial, trial_cost, True
+            if best is None or cost < best[0]:
+                best = (cost, columns, rows, place(order))
+    _, columns, rows, placed = best
+    return columns, rows, placed, unit
 
 
 # array
@@ -171,7 +249,7 @@ def arrange(capacitors):
 class Array:
     def __init__(self, cell, capacitors):
         self.cell = cell
-        self.n, placed, unit = arrange(capacitors)
+        self.columns, self.rows, placed, unit = arrange(capacitors)
         self.unit = max(unit)
         nodes = {cap["name"]: cap["netlist_nodes"] for cap in capacitors}
 
@@ -193,11 +271,10 @@ class Array:
         self.bottom_nets = ["vref"] + sorted(bottoms - {"vref", "vin", "out1", "out2"}) + ["vin", "out1", "out2"]
 
         # size the channels for the busiest column and row
-        n = self.n
         self.column_nets = {c: sorted({p["top"] for p in self.pieces if p["slot"][0] == c}, key=self.top_order)
-                            for c in range(1, n + 1)}
+                            for c in range(1, self.columns + 1)}
         self.row_nets = {r: sorted({p["bottom"] for p in self.pieces if p["slot"][1] == r}, key=self.bottom_order)
-                         for r in range(1, n + 1)}
+                         for r in range(1, self.rows + 1)}
         tracks = max(len(nets) for nets in self.column_nets.values())
         rails = max(len(nets) for nets in self.row_nets.values())
         plate = self.unit + 2 * PLATE
@@ -214,17 +291,17 @@ class Array:
         return c * self.pitch_x, r * self.pitch_y
 
     def draw(self):
-        cell, n, half = self.cell, self.n, self.unit / 2
+        cell, columns, rows, half = self.cell, self.columns, self.rows, self.unit / 2
         self.top_tracks, self.bottom_tracks = {}, {}
 
         # draw the dummy ring
-        for c in range(n + 2):
-            for r in range(n + 2):
-                if 1 <= c <= n and 1 <= r <= n:
+        for c in range(columns + 2):
+            for r in range(rows + 2):
+                if 1 <= c <= columns and 1 <= r <= rows:
                     continue
                 x, y = self.centre(c, r)
                 mim(cell, x - half, y - half, self.unit, self.unit)
-                if r in (0, n + 1):
+                if r in (0, rows + 1):
                     outward = 1 if r else -1
                     edge = y + outward * (half + PLATE)
                     box(cell, "met4", x - 0.5, y + outward * (half - 0.5), x + 0.5, edge + outward * (BAND - 0.2))
@@ -235,7 +312,7 @@ class Array:
                     box(cell, "met4", x + outward * (half - 0.5), y - 0.5, edge + outward * (BAND - 0.2), y + 0.5)
                     cuts(cell, "via3", (edge + outward * 0.4, y - 0.1, edge + outward * 0.6, y + 0.1), 0.2, 0.2)
         x1, y1 = self.centre(0, 0)
-        x2, y2 = self.centre(n + 1, n + 1)
+        x2, y2 = self.centre(columns + 1, rows + 1)
         inner = (x1 - half - PLATE, y1 - half - PLATE, x2 + half + PLATE, y2 + half + PLATE)
         outer = grow(inner, BAND)
         self.band = outer
@@ -256,7 +333,7 @@ class Array:
             piece["patch"], piece["plate"] = mim(cell, x0, y0, w, l, hole)
 
         # jump each top plate on met5 to its met4 track on the right
-        for c in range(1, n + 1):
+        for c in range(1, columns + 1):
             x, _ = self.centre(c, 0)
             for index, net in enumerate(self.column_nets[c]):
                 track_x = x + half + 0.205 + TOP_TRACK / 2 + index * TOP_PITCH
@@ -270,7 +347,7 @@ class Array:
                     box(cell, "met5", via_x - 0.8, y - 0.8, track_x + 0.8, y + 0.8)
 
         # drop each bottom plate on met3 to its met2 track below
-        for r in range(1, n + 1):
+        for r in range(1, rows + 1):
             _, y = self.centre(0, r)
             for index, net in enumerate(self.row_nets[r]):
                 track_y = y - half - PLATE - 0.4 - BOTTOM_TRACK / 2 - index * BOTTOM_PITCH
@@ -303,13 +380,27 @@ def switch_cell(layout, item):
     return tgate(layout, item["wn"], item["wp"], item["length_n"], item["length_p"], item["cell"] == "tgate_lvt")
 
 
+def row_lines(switches, order, where):
+    """Phase or mode lines that a group of switches uses, each beside its complement."""
+    used = {net for item in switches for net in (item["enable"], item["enable_bar"])}
+    lines = [net for pair in order for net in pair if used & set(pair)]
+    unknown = used - set(lines)
+    if unknown:
+        raise SystemExit(f"biquad_core: no place for {', '.join(sorted(unknown))} on the {where} rails")
+    return lines
+
+
+def clear_of(blocked, x, half):
+    """True where a met4 riser of the given half width keeps its spacing to every blocked span."""
+    return all(x + half + 0.3 <= low or x - half - 0.3 >= high for low, high in blocked)
+
+
 def build(layout, design):
     top = layout.create_cell("biquad_core")
     array = Array(top, design["capacitors"])
     array.draw()
     band = array.band
     switches = {item["name"]: item for item in design["switches"]}
-    n = array.n
     clear = {"xclr1": {"a": "sum1", "b": "out1"}, "xclr2": {"a": "sum2", "b": "out2"}}
     for name, item in clear.items():
         item.update(name=name, enable="clr", enable_bar="clrb", wn=2.0, wp=4.0, plate=None,
@@ -329,8 +420,9 @@ def build(layout, design):
         amps[name] = {key: moved(trans, value[1]) for key, value in amp_ports.items()}
         y -= amp_box.width() + 3.0
     amp_right = amp_left + amp_box.height()
+    riser_x = amp_right + 2.0
 
-    # run the top-plate tracks up to buses above the ring
+    # stack the buses of the top plates above the ring
     # The vref bus lies on the ring, so the two are one piece of met3.
     bus_y = {"vref": band[3] + BUS / 2}
     previous = "vref"
@@ -342,10 +434,10 @@ def build(layout, design):
     top_bus_span = {net: [math.inf, -math.inf] for net in array.top_nets}
 
     def reach(net, x1, x2):
-        if net in top_bus_span:
-            span = top_bus_span[net]
-            span[0], span[1] = min(span[0], x1), max(span[1], x2)
+        span = top_bus_span[net]
+        span[0], span[1] = min(span[0], x1), max(span[1], x2)
 
+    # run the top-plate tracks up to their buses
     for net, tracks in array.top_tracks.items():
         for x, low in tracks:
             vline(top, "met4", x, low, bus_y[net] + BUS / 2, TOP_TRACK)
@@ -360,9 +452,10 @@ def build(layout, design):
     left_bus_span = {net: [math.inf, -math.inf] for net in array.bottom_nets}
 
     def reach_left(net, y1, y2):
-        if net in left_bus_span:
-            span = left_bus_span[net]
-            span[0], span[1] = min(span[0], y1), max(span[1], y2)
+        if net not in left_bus_span:
+            raise SystemExit(f"biquad_core: {net} has no bus left of the array")
+        span = left_bus_span[net]
+        span[0], span[1] = min(span[0], y1), max(span[1], y2)
 
     for net, tracks in array.bottom_tracks.items():
         for y, right in tracks:
@@ -398,29 +491,33 @@ def build(layout, design):
         cuts(top, "via3", (bus_x[net] - 0.1, y - 0.1, bus_x[net] + 0.1, y + 0.1), 0.2, 0.2)
         reach_left(net, y - 0.4, y + 0.4)
 
-    # place the top-plate switches over the array and the clear switches over the op-amps
+    # place the top-plate switches in a row over the array and the op-amps
+    # Their met4 drops to the buses must keep clear of the top-plate tracks, the
+    # lanes and the vdd riser, so each switch slides right until both drops fit.
+    blocked = [(x - TOP_TRACK / 2, x + TOP_TRACK / 2) for tracks in array.top_tracks.values() for x, _ in tracks]
+    blocked += [(x - 0.3, x + 0.3) for x in lane_x.values()]
+    blocked.append((riser_x - 0.3, riser_x + 0.3))
     row_y = bus_top + 3.0
     top_switches = [name for name, item in switches.items() if item["plate"] == 1]
-    top_switches.sort(key=lambda name: (switches[name]["cap"], switches[name]["phase"]))
-    slots, column, cursor = [], 1, None
-    for name in top_switches:
-        width = switch_cell(layout, switches[name])[0].dbbox().width()
-        while True:
-            if column > n:
-                raise SystemExit("biquad_core: no room for the top-plate switches over the array")
-            x, _ = array.centre(column, 0)
-            cursor = x - array.unit / 2 + 0.2 if cursor is None else cursor
-            if cursor + width <= x + array.unit / 2 - 0.2:
-                break
-            column, cursor = column + 1, None
-        slots.append(cursor)
-        cursor += width + 1.4
-    cursor = amp_left + 2.0
-    for name in clear:
-        slots.append(cursor)
-        cursor += switch_cell(layout, clear[name])[0].dbbox().width() + 2.0
+    top_switches.sort(key=lambda name: (switches[name]["cap"], switches[name]["phase"], name))
     row = dict(switches)
     row.update(clear)
+    slots = []
+    cursor = band[0] + 1.0
+    for name in top_switches + list(clear):
+        if name == "xclr1":
+            # leave room for the ends of the phase rails, which the clear rails continue
+            cursor += 1.6
+        cell, ports = switch_cell(layout, row[name])
+        left = cell.dbbox().left
+        drops = (ports["a"][1][0] + 0.3 - left, ports["b"][1][2] - 0.3 - left)
+        x = cursor
+        while not all(clear_of(blocked, x + drop, 0.3) for drop in drops):
+            x = snap(x + 0.05)
+            if x > riser_x:
+                raise SystemExit(f"biquad_core: no room for {name} in the switch row")
+        slots.append(x)
+        cursor = x + cell.dbbox().width() + 1.4
     row_ports = {}
     gate_pins = []
     for name, x in zip(top_switches + list(clear), slots):
@@ -453,11 +550,12 @@ def build(layout, design):
         box(top, "met1", strip[0], strip[3], strip[2], vdd_y)
 
     # run the phase and clear rails above the row, each beside its complement
-    rail_y = {}
-    for index, name in enumerate([name for pair in PHASE_ORDER for name in pair]):
-        rail_y[name] = vdd_y + SUPPLY / 2 + 1.0 + RAIL / 2 + index * RAIL_PITCH
-    rail_y["clr"], rail_y["clrb"] = rail_y["p1e"], rail_y["p1eb"]
     network = [row_ports[name] for name in top_switches]
+    rail_names = row_lines([switches[name] for name in top_switches], PHASE_ORDER, "top")
+    rail_y = {}
+    for index, net in enumerate(rail_names):
+        rail_y[net] = vdd_y + SUPPLY / 2 + 1.0 + RAIL / 2 + index * RAIL_PITCH
+    rail_y["clr"], rail_y["clrb"] = rail_y[rail_names[0]], rail_y[rail_names[1]]
     rail_x1 = min(p["vss"][0] for p in network) - 1.0
     rail_x2 = max(p["vdd"][2] for p in network) + 1.0
     clear_x1 = min(row_ports[name]["vss"][0] for name in clear) - 1.0
@@ -475,7 +573,7 @@ def build(layout, design):
 
     # stack the bottom-plate switches left of the buses, gates facing the phase rails
     left_switches = [name for name, item in switches.items() if item["plate"] == 0]
-    left_switches.sort(key=lambda name: (switches[name]["cap"], switches[name]["phase"]))
+    left_switches.sort(key=lambda name: (switches[name]["cap"], name))
     lvss_x = bus_left - 0.6 - SUPPLY / 2
     column_right = lvss_x - SUPPLY / 2 - 0.6
     y = band[1] + 2.0
@@ -490,10 +588,13 @@ def build(layout, design):
         column_ports[name] = pins
         y += bbox.width() + 2.5
     column_top = y
+    if column_top > vss_y - SUPPLY:
+        raise SystemExit(f"biquad_core: the bottom-plate switches reach {column_top:.1f} um, past the row's rail")
     column_left = min(min(p[key][0] for key in ("vss", "vdd", "en", "enb")) for p in column_ports.values())
     lvdd_x = column_left - 0.6 - SUPPLY / 2
+    left_names = row_lines([switches[name] for name in left_switches], BOTTOM_PHASE_ORDER, "left")
     left_rail_x = {}
-    for index, net in enumerate([name for pair in BOTTOM_PHASE_ORDER for name in pair]):
+    for index, net in enumerate(left_names):
         left_rail_x[net] = lvdd_x - SUPPLY / 2 - 1.0 - RAIL / 2 - index * RAIL_PITCH
     for name, pins in column_ports.items():
         item = switches[name]
@@ -522,11 +623,10 @@ def build(layout, design):
     vline(top, "met1", lvss_x, band[1] + 1.0, vss_y + SUPPLY / 2, SUPPLY)
     vline(top, "met1", lvdd_x, band[1] + 1.0, vdd_y + SUPPLY / 2, SUPPLY)
     hline(top, "met1", lvss_x - SUPPLY / 2, max(clear_x2, vss_x + SUPPLY / 2), vss_y, SUPPLY)
-    hline(top, "met1", lvdd_x - SUPPLY / 2, amp_right + 2.5, vdd_y, SUPPLY)
+    hline(top, "met1", lvdd_x - SUPPLY / 2, max(clear_x2, riser_x + 0.5), vdd_y, SUPPLY)
     vline(top, "met1", vss_x, amps["xoa1"]["vss"][1], vss_y, 0.4)
 
     # take vdd from the end of each op-amp's trunk up a met4 riser
-    riser_x = amp_right + 2.0
     for pins in amps.values():
         trunk = pins["vdd"]
         x, y = trunk[2] - 0.35, centre(trunk)[1]

@@ -7,8 +7,9 @@ SUFFIX = {"a": 1e-18, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3,
           "k": 1e3, "meg": 1e6, "g": 1e9, "t": 1e12}
 NUMBER = re.compile(r"^([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[afpnumkgt])?[a-z]*$", re.IGNORECASE)
 
-PHASE_PAIRS = [("p1", "p1b"), ("p2", "p2b"), ("p1e", "p1eb"), ("p2e", "p2eb")]
-SENSITIVE = ["sum1", "sum2", "g_top", "c_top", "fa_top"]
+PHASE_PAIRS = [("p1", "p1b"), ("p2", "p2b"), ("p1e", "p1eb"), ("p2e", "p2eb"),
+               ("p1g", "p1gb"), ("p2g", "p2gb"), ("p1eg", "p1egb"), ("p2v", "p2vb"), ("p2ev", "p2evb")]
+SENSITIVE = ["sum1", "sum2", "g_top", "c_top", "fa_top", "gs1_top", "cs1_top", "fas1_top"]
 
 
 class NetlistError(ValueError):
@@ -97,6 +98,30 @@ class Netlist:
     def net_phase_coupling(self, net, phase, complement):
         """C(net, phase) - C(net, complement) in farads."""
         return self.between(net, phase) - self.between(net, complement)
+
+
+def design_lines(design):
+    """Phase pairs that switch the network, and the nets they must leave alone, from the synthesis record.
+
+    Static mode lines (kind "static") hold still while the monitor runs, so they are left out.
+    """
+    pairs, nets = [], ["sum1", "sum2"]
+    try:
+        for item in design["switches"]:
+            if item["kind"] not in ("phase", "gated", "static"):
+                raise NetlistError(f"switch {item['name']}: unknown kind {item['kind']!r}")
+            pair = (item["enable"], item["enable_bar"])
+            if item["kind"] != "static" and pair not in pairs:
+                pairs.append(pair)
+        for cap in design["capacitors"]:
+            top = cap["netlist_nodes"][1]
+            if top not in nets:
+                nets.append(top)
+    except (KeyError, IndexError, TypeError) as error:
+        raise NetlistError(f"design record without {error}") from None
+    if not pairs:
+        raise NetlistError("design record has no phase switch")
+    return nets, pairs
 
 
 def read(path):

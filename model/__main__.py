@@ -7,10 +7,10 @@ import sys
 from pathlib import Path
 
 from .circuit import ModelError
-from .inputs import load_design, load_parameters
+from .inputs import load_modes, load_parameters
 from .predict import DEFAULT_DROOPS, MONTE_CARLO_SAMPLES, SEED, predict
 
-DIGITS = {"notch_db": 2, "dc_gain_v_per_v": 5, "threshold_sigma_mv": 3}
+DIGITS = {"dc_gain_v_per_v": 5, "threshold_sigma_mv": 3}
 
 
 def droop_list(text):
@@ -26,6 +26,8 @@ def droop_list(text):
 def formatted(name, value):
     if name in DIGITS:
         return f"{value:.{DIGITS[name]}f}"
+    if name.endswith("_db"):
+        return f"{value:.2f}"
     if name.endswith("_v"):
         return f"{value:.5f}"
     if name.endswith("_us"):
@@ -35,7 +37,7 @@ def formatted(name, value):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m model", description="Sampled-data model of the monitor.")
-    parser.add_argument("--design", required=True, help="synthesis JSON (build/design/biquad.json)")
+    parser.add_argument("--design", required=True, help="synthesis JSON (build/design/biquad.json), every mode")
     parser.add_argument("--params", required=True, help="parameter file of one corner")
     parser.add_argument("--droops", type=droop_list, default=list(DEFAULT_DROOPS),
                         help="start times of the droop edges in seconds, comma separated")
@@ -50,15 +52,16 @@ def main(argv=None):
         print(f"model: {text}", file=sys.stderr, flush=True)
 
     try:
-        design = load_design(args.design)
+        designs = load_modes(args.design)
         params = load_parameters(args.params)
-        progress(f"corner {params['corner']}, {len(design.capacitors)} capacitors")
+        progress(f"corner {params['corner']}, modes " + ", ".join(
+            f"{design.mode} ({len(design.capacitors)} capacitors)" for design in designs))
         skipped = {}
         if args.partial:
-            figures, response, skipped = predict(design, params, args.droops, args.samples, args.seed, progress,
+            figures, response, skipped = predict(designs, params, args.droops, args.samples, args.seed, progress,
                                                  partial=True)
         else:
-            figures, response = predict(design, params, args.droops, args.samples, args.seed, progress)
+            figures, response = predict(designs, params, args.droops, args.samples, args.seed, progress)
     except ModelError as error:
         print(f"model: error: {error}", file=sys.stderr)
         return 2
@@ -72,6 +75,7 @@ def main(argv=None):
         print(f"model: {name} left out: {reason}")
     if args.json:
         record = {"corner": params["corner"], "design": args.design, "params": args.params,
+                  "modes": [design.mode for design in designs],
                   "droops_s": args.droops, "samples": args.samples, "seed": args.seed,
                   "figures": figures, "skipped": skipped, "response": response}
         Path(args.json).write_text(json.dumps(record, indent=2) + "\n")

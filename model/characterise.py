@@ -14,8 +14,10 @@ from pathlib import Path
 import numpy as np
 
 DECKS = Path(__file__).resolve().parent / "decks"
-CELLS = ("divider", "bias", "opamp", "strongarm", "sr_latch", "tgate",
+CELLS = ("divider", "bias", "opamp", "strongarm", "sr_latch", "tgate", "clock_phases", "phase_gate",
          "sky130_fd_sc_hd__clkbuf_4", "sky130_fd_sc_hd__inv_1")
+ROOT = Path(__file__).resolve().parent.parent
+BOLTZMANN = 1.380649e-23
 ENVIRONMENT = ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_CORNER",
                "SIGNOFF_VDD", "SIGNOFF_TEMP")
 SEARCH_STEPS = 9
@@ -27,12 +29,16 @@ OFFSET_FIGURES = ("divider_trip_ratio", "opamp_offset_v", "capacitor_unit_f",
                   "comparator_below_at_low", "comparator_below_at_high",
                   "comparator_offset_v", "comparator_resolution_v", "comparator_undecided")
 DIVIDER_FIGURES = ("divider_trip_ratio", "divider_release_ratio", "divider_r_thevenin_ohm",
-                   "divider_c_aa_f")
-OPAMP_FIGURES = ("opamp_dc_gain_db", "opamp_unity_gain_hz", "opamp_noise_rms_v")
+                   "divider_c_aa_f", "divider_noise_density_v_rthz")
+OPAMP_FIGURES = ("opamp_dc_gain_db", "opamp_unity_gain_hz", "opamp_gain_bandwidth_hz", "opamp_noise_rms_v")
+CLOCK_FIGURES = ("clock_open_1_s", "clock_open_2_s", "clock_fire_s", "clock_segment_s")
+SWITCH_CELLS = {"tgate": "tgate", "tgate_lvt": "clocks_tgate_lvt"}
+SWITCH_SIZE_CELLS = {"tgate": "tgate", "tgate_lvt": "switches_tgate_lvt"}
+GATE_OF_CELL = {"tgate": "standard", "tgate_lvt": "lvt"}
 COMPARATOR_NOISE_FIGURES = ("comparator_window_s", "comparator_transconductance_s")
 
 FAILURE = re.compile(r"\berror\b|^\s*meas\b.*\bfailed|not available|timestep too small"
-                     r"|singular matrix|aborted|no such vector", re.IGNORECASE)
+                     r"|singular matrix|aborted|no such vector|stepping failed", re.IGNORECASE)
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 
 
@@ -94,6 +100,67 @@ def parse_spectrum(text, vectors, source):
     return frequency, densities
 
 
+def design_switches(design_path):
+    """The switch list of the synthesis file."""
+    try:
+        data = json.loads(Path(design_path).read_text())
+    except (OSError, json.JSONDecodeError) as problem:
+        raise CharacteriseError(f"{design_path}: cannot read the design ({problem})") from None
+    switches = data.get("switches") if isinstance(data, dict) else None
+    if not isinstance(switches, list) or not switches:
+        raise CharacteriseError(f"{design_path}: no switch list (rerun make design)")
+    return switches
+
+
+def switch_sizes(design_path):
+    """Distinct (gate, nmos width, pmos width) of the synthesised network's switches."""
+    sizes = set()
+    for switch in design_switches(design_path):
+        try:
+            size = (switch["cell"], float(switch["wn"]), float(switch["wp"]))
+        except (KeyError, TypeError, ValueError):
+            raise CharacteriseError(f"{design_path}: switch {switch!r} lacks its cell or widths") from None
+        if size[0] not in SWITCH_SIZE_CELLS or not (size[1] > 0 and size[2] > 0):
+            raise CharacteriseError(f"{design_path}: switch {switch.get('name')!r} has an unknown cell or a bad width")
+        sizes.add(size)
+    return sorted(sizes)
+
+
+def switch_deck_values(sizes):
+    """Placeholders of model/decks/switches.sp for these gate sizes."""
+    gates, columns, names = [], [], []
+    for number, (cell, wn, wp) in enumerate(sizes):
+        gates += [f"vgate{number} b{number} a 1m",
+                  f"xgate{number} a b{number} en enb vdd 0 {SWITCH_SIZE_CELLS[cell]} wn={wn:.2f} wp={wp:.2f}"]
+        columns.append(f"let gate{number}_ohm = 1m/abs(i(vgate{number}))")
+        names.append(f"gate{number}_ohm")
+    return {"gates": "\n".join(gates), "columns": "\n".join(columns), "names": " ".join(names)}
+
+
+def parse_switch_table(text, sizes, source):
+    """Voltage and the on-resistance of each gate size, from wrdata with one scale and names."""
+    expected = ["v-sweep"] + [f"gate{number}_ohm" for number in range(len(sizes))]
+    lines = [line.split() for line in text.splitlines() if line.strip()]
+    if not lines or lines[0] != expected:
+        raise CharacteriseError(f"{source}: the header is not {' '.join(expected)}")
+    rows = []
+    for number, fields in enumerate(lines[1:], 2):
+        if len(fields) != len(expected) or not all(re.fullmatch(NUMBER, field) for field in fields):
+            raise CharacteriseError(f"{source}: line {number} is not a row of {len(expected)} numbers: "
+                                    f"{' '.join(fields)}")
+        rows.append([float(field) for field in fields])
+    if len(rows) < 2:
+        raise CharacteriseError(f"{source}: {len(rows)} rows, at least 2 expected")
+    table = np.array(rows)
+    if not np.all(np.isfinite(table)) or np.any(table[:, 1:] <= 0):
+        raise CharacteriseError(f"{source}: a resistance is not a positive number")
+    if np.any(np.diff(table[:, 0]) <= 0):
+        raise CharacteriseError(f"{source}: the voltages do not rise")
+    gates = [{"gate": GATE_OF_CELL[cell], "wn_um": wn, "ohm": table[:, column].tolist()}
+             for column, (cell, wn, _) in enumerate(sizes, start=1)]
+    return {"volts": table[:, 0].tolist(), "gates": gates}
+
+
 def density_at(frequency, density, target):
     if not frequency[0] <= target <= frequency[-1]:
         raise CharacteriseError(f"{target:g} Hz lies outside the spectrum")
@@ -108,6 +175,55 @@ def windowed_noise_rms(frequency, current_density, transconductance, window):
     integrate = getattr(np, "trapezoid", None) or np.trapz
     variance = integrate(current_density ** 2 * weight, frequency)
     return float(math.sqrt(variance) / transconductance)
+
+
+def divider_noise(measured, r_thevenin, kelvin):
+    """Density that the model takes for the divider, and its ratio to 4kTR.
+
+    The string's res_high_po must make noise in .noise; if it is silent (under a tenth of
+    4kTR) the model takes 4kTR and says so, and anything else off 4kTR by more than 2x fails.
+    """
+    if not (r_thevenin > 0 and kelvin > 0) or not math.isfinite(measured) or measured < 0:
+        raise CharacteriseError(f"divider noise: {measured!r} V/rtHz against {r_thevenin!r} Ohm")
+    thermal = math.sqrt(4 * BOLTZMANN * kelvin * r_thevenin)
+    ratio = measured / thermal
+    if ratio < 0.1:
+        print(f"characterise: the divider's resistors are silent in .noise ({ratio:.3f} of 4kTR), "
+              "so the model takes 4kTR", flush=True)
+        return thermal, ratio
+    if not 0.5 <= ratio <= 2.0:
+        raise CharacteriseError(f"divider noise {measured:.3g} V/rtHz is {ratio:.2f} times 4kTR at the tap")
+    return measured, ratio
+
+
+def check_clock(figures, deck):
+    """Refuse edges out of their order: p1e falls after clk and before fire, within a few ns."""
+    open_1, fire = figures["clock_open_1_s"], figures["clock_fire_s"]
+    if not 0 < open_1 < fire < 5e-9:
+        raise CharacteriseError(f"{deck}: p1e falls {open_1 * 1e9:.3f} ns and fire rises {fire * 1e9:.3f} ns "
+                                "after clk falls, out of order or too late")
+    if not 0 < figures["clock_open_2_s"] < 5e-9:
+        raise CharacteriseError(f"{deck}: p2e falls {figures['clock_open_2_s'] * 1e9:.3f} ns after clk rises")
+    if not 0 <= figures["clock_segment_s"] < 2e-9:
+        raise CharacteriseError(f"{deck}: p1eg falls {figures['clock_segment_s'] * 1e9:.3f} ns after p1e")
+    return figures
+
+
+def switch_loads(design_path):
+    """One instance for each switch of the synthesised network, both sides at vref."""
+    lines = []
+    for switch in design_switches(design_path):
+        try:
+            name, cell = switch["name"], SWITCH_CELLS[switch["cell"]]
+            enable, enable_bar = switch["enable"], switch["enable_bar"]
+            wn, wp = float(switch["wn"]), float(switch["wp"])
+        except (KeyError, TypeError, ValueError):
+            raise CharacteriseError(f"{design_path}: switch {switch!r} lacks a name, a known cell, "
+                                    "its phases or its widths") from None
+        if not all(re.fullmatch(r"\w+", word) for word in (name, enable, enable_bar)) or not (wn > 0 and wp > 0):
+            raise CharacteriseError(f"{design_path}: switch {name!r} has a bad node name or width")
+        lines.append(f"xload_{name} vref vref {enable} {enable_bar} vdd 0 {cell} wn={wn:.2f} wp={wp:.2f}")
+    return "\n".join(lines)
 
 
 def sigma(values, name, relative=False):
@@ -211,7 +327,7 @@ def number(text, name):
     return int(value) if value.is_integer() else value
 
 
-def characterise(samples, jobs):
+def characterise(samples, jobs, design):
     settings = environment()
     header = Path(settings["SIGNOFF_HEADER"]).resolve()
     netlist_path = Path(settings["SIGNOFF_NETLIST"]).resolve()
@@ -221,6 +337,7 @@ def characterise(samples, jobs):
     netlist = netlist_path.read_text()
     check_cells(netlist)
     caa_w, caa_l = instance_size(netlist, "divider", "xcaa")
+    sizes = switch_sizes(design)
 
     # keep the nominal runs free of mismatch
     if not re.search(r"^\.param\s+MC_MM_SWITCH\s*=\s*0\s*$", header_text,
@@ -237,7 +354,7 @@ def characterise(samples, jobs):
     # render the decks
     common = {"netlist": netlist_path, "steps": SEARCH_STEPS}
     templates = {name: (DECKS / f"{name}.sp").read_text()
-                 for name in ("offsets", "divider", "opamp", "comparator_noise")}
+                 for name in ("offsets", "divider", "opamp", "comparator_noise", "clocks", "switches")}
     runs = [
         ("divider", render(templates["divider"], {**common, "header": header,
                                                   "caa_w": caa_w, "caa_l": caa_l})),
@@ -247,13 +364,16 @@ def characterise(samples, jobs):
                                     {**common, "header": header,
                                      "spectrum": "comparator_noise.txt"})),
         ("offsets", render(templates["offsets"], {**common, "header": header})),
+        ("clocks", render(templates["clocks"], {**common, "header": header, "loads": switch_loads(design)})),
+        ("switches", render(templates["switches"], {**common, "header": header, "table": "switch_ron.txt",
+                                                    **switch_deck_values(sizes)})),
     ]
     for seed, path in enumerate(sample_headers, 1):
         runs.append((f"offsets_sample_{seed}",
                      render(templates["offsets"], {**common, "header": path})))
 
     # run ngspice, at most two at once
-    for spectrum in ("opamp_noise.txt", "comparator_noise.txt"):
+    for spectrum in ("opamp_noise.txt", "comparator_noise.txt", "switch_ron.txt"):
         (directory / spectrum).unlink(missing_ok=True)
     print(f"characterise: {len(runs)} ngspice runs at {settings['SIGNOFF_CORNER']}, "
           f"{jobs} at a time", flush=True)
@@ -275,6 +395,9 @@ def characterise(samples, jobs):
     if opamp["opamp_noise_rms_v"] <= 0:
         raise CharacteriseError("opamp: the integrated noise is zero or negative")
     noise = parse_figures(logs["comparator_noise"], COMPARATOR_NOISE_FIGURES, "comparator_noise")
+    clock = check_clock(parse_figures(logs["clocks"], CLOCK_FIGURES, "clocks"), "clocks")
+    check_log(logs["switches"], "switches")
+    switches = parse_switch_table((directory / "switch_ron.txt").read_text(), sizes, "switch_ron.txt")
     nominal = parse_comparator_search(logs["offsets"], "offsets")
     offsets = [parse_comparator_search(logs[f"offsets_sample_{seed}"], f"offsets_sample_{seed}")
                for seed in range(1, samples + 1)]
@@ -289,10 +412,14 @@ def characterise(samples, jobs):
                                           noise["comparator_transconductance_s"],
                                           noise["comparator_window_s"])
 
+    temp = number(settings["SIGNOFF_TEMP"], "SIGNOFF_TEMP")
+    divider_density, resistor_ratio = divider_noise(divider["divider_noise_density_v_rthz"],
+                                                    divider["divider_r_thevenin_ohm"], temp + 273.15)
+
     parameters = {
         "corner": settings["SIGNOFF_CORNER"],
         "vdd": number(settings["SIGNOFF_VDD"], "SIGNOFF_VDD"),
-        "temp": number(settings["SIGNOFF_TEMP"], "SIGNOFF_TEMP"),
+        "temp": temp,
         "samples": samples,
         "divider": {
             "trip_ratio": divider["divider_trip_ratio"],
@@ -301,10 +428,13 @@ def characterise(samples, jobs):
             "c_aa_f": divider["divider_c_aa_f"],
             "ratio_sigma": sigma([run["divider_trip_ratio"] for run in offsets],
                                  "divider trip ratio", relative=True),
+            "noise_density_v_rthz": divider_density,
+            "resistor_noise_ratio": resistor_ratio,
         },
         "opamp": {
             "dc_gain_db": opamp["opamp_dc_gain_db"],
             "unity_gain_hz": opamp["opamp_unity_gain_hz"],
+            "gain_bandwidth_hz": opamp["opamp_gain_bandwidth_hz"],
             "offset_v": nominal["opamp_offset_v"],
             "offset_sigma_v": sigma([run["opamp_offset_v"] for run in offsets], "op-amp offset"),
             "noise_density_v_rthz": opamp_density,
@@ -321,6 +451,13 @@ def characterise(samples, jobs):
             "unit_sigma_rel": sigma([run["capacitor_unit_f"] for run in offsets],
                                     "capacitor unit", relative=True),
         },
+        "clock": {
+            "open_1_s": clock["clock_open_1_s"],
+            "open_2_s": clock["clock_open_2_s"],
+            "fire_s": clock["clock_fire_s"],
+            "segment_s": clock["clock_segment_s"],
+        },
+        "switches": switches,
     }
     extra = {"comparator_window_s": noise["comparator_window_s"],
              "comparator_transconductance_s": noise["comparator_transconductance_s"],
@@ -344,7 +481,7 @@ def flatten(parameters):
     lines = []
     for block, values in parameters.items():
         if isinstance(values, dict):
-            lines += [(f"{block}_{key}", value) for key, value in values.items()]
+            lines += [(f"{block}_{key}", value) for key, value in values.items() if not isinstance(value, list)]
     return lines
 
 
@@ -352,6 +489,8 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m model.characterise",
                                      description="Simulate the blocks and write the model parameters.")
     parser.add_argument("--out", required=True, type=Path, help="parameter file to write (JSON)")
+    parser.add_argument("--design", type=Path, default=ROOT / "build/design/biquad.json",
+                        help="synthesis JSON, whose switches load the clock phases")
     parser.add_argument("--samples", type=int, default=16, help="mismatch samples (seeds 1 to N)")
     parser.add_argument("-j", "--jobs", type=int, default=1, choices=(1, 2),
                         help="ngspice runs at once")
@@ -362,7 +501,7 @@ def main(argv=None):
         parser.error("--samples must be at least 2")
 
     try:
-        parameters, extra = characterise(arguments.samples, arguments.jobs)
+        parameters, extra = characterise(arguments.samples, arguments.jobs, arguments.design)
     except (CharacteriseError, OSError) as error:
         print(f"characterise: FAILED: {error}", file=sys.stderr, flush=True)
         return 1

@@ -26,17 +26,42 @@ class ModelError(ValueError):
     pass
 
 
+@dataclass(frozen=True)
+class Timing:
+    """Clock edges of one corner in seconds, each from the clk edge that starts it.
+
+    open_1: p1e falls after clk falls, which freezes the charge of every capacitor whose
+    top plate leaves a summing node (negative when it leads clk).
+    open_2: p2e falls after clk rises.
+    fire: fire rises after clk falls, where the comparator reads V3.
+    segment: a gated early phase (p1eg) falls after p1e, so a segment's charge freezes later.
+    """
+
+    open_1: float = 0.0
+    open_2: float = 0.0
+    fire: float = 0.0
+    segment: float = 0.0
+
+    def __post_init__(self):
+        for name in ("open_1", "open_2", "fire", "segment"):
+            value = getattr(self, name)
+            if not isinstance(value, (int, float)) or not math.isfinite(value) or abs(value) >= PERIOD / 4:
+                raise ModelError(f"clock timing '{name}' must be finite and well inside a quarter period, got {value}")
+        if self.fire < self.open_1:
+            raise ModelError("fire must not rise before p1e falls")
+
+
 def rise(k):
     return FIRST_RISE + k * PERIOD
 
 
 def fall(k):
-    """End of phase 1 of period k, where the comparator fires."""
+    """Falling clk edge of period k, which ends phase 1."""
     return rise(k) + PERIOD / 2
 
 
 def period_before(time):
-    """Last period whose end of phase 1 lies at or before `time`."""
+    """Last period whose falling clk edge lies at or before `time`."""
     return math.floor((time - fall(0)) / PERIOD + 1e-9)
 
 
@@ -101,33 +126,104 @@ class Phase:
     direction: np.ndarray
     tau: float
     decay: float
+    length: float
     map: np.ndarray
     constant: np.ndarray
     noise_charge: np.ndarray
+    beta: tuple
 
 
 class Circuit:
-    """One instance of the monitor: capacitor values, divider, op-amps and comparator.
+    """One instance of the monitor: capacitors, divider, op-amps, comparator and clock edges.
 
-    Node voltages are taken relative to vref. The op-amps settle within each
-    half period, and op-amp j holds its summing node at offset_j - out_j / gain_j.
+    Node voltages are taken relative to vref. The op-amps settle within each phase, and
+    op-amp j holds its summing node at offset_j - out_j / gain_j - out_j' / (2 pi bandwidth),
+    the last term being its tracking error while the tap moves. A capacitor charged through
+    its phase-1 switches holds the voltage across it plate_lags[name] late. The state is taken
+    where p1e falls, and V3 is read where fire rises.
     """
 
     def __init__(self, capacitors, c_aa, r_thevenin, ratio, gains=(math.inf, math.inf),
-                 offsets=(0.0, 0.0), comparator_offset=0.0):
+                 offsets=(0.0, 0.0), comparator_offset=0.0, parasitics=None, bandwidth=math.inf,
+                 timing=None, segments=None, plate_lags=None):
         self.capacitors = [(name, float(value), plates) for name, value, plates in capacitors]
         for name, value, _ in self.capacitors:
             if not value > 0:
                 raise ModelError(f"capacitor {name} must be positive, got {value}")
         for label, value in (("C_aa", c_aa), ("R_thevenin", r_thevenin), ("divider ratio", ratio),
-                             ("gain of OA1", gains[0]), ("gain of OA2", gains[1])):
+                             ("gain of OA1", gains[0]), ("gain of OA2", gains[1]),
+                             ("op-amp gain-bandwidth", bandwidth)):
             if not value > 0:
                 raise ModelError(f"{label} must be positive, got {value}")
+        self.parasitics = {(amplifier, phase): 0.0 for amplifier in (0, 1) for phase in (PHASE1, PHASE2)}
+        for key, value in (parasitics or {}).items():
+            if key not in self.parasitics or not value >= 0:
+                raise ModelError(f"summing-node capacitance {key} must be a known op-amp and phase and not negative")
+            self.parasitics[key] = float(value)
+        names = {name for name, _, _ in self.capacitors}
+        self.segments = {name: float(value) for name, value in (segments or {}).items()}
+        for name, value in self.segments.items():
+            if name not in names or not value >= 0:
+                raise ModelError(f"segment of {name} must belong to a capacitor and not be negative")
+        self.plate_lags = {name: float(value) for name, value in (plate_lags or {}).items()}
+        for name, value in self.plate_lags.items():
+            if name not in names or not 0 <= value < PERIOD / 4:
+                raise ModelError(f"plate lag of {name} must belong to a capacitor and lie in [0, {PERIOD / 4}) s, "
+                                 f"got {value}")
         self.c_aa, self.r_thevenin, self.ratio = float(c_aa), float(r_thevenin), float(ratio)
         self.gains = tuple(float(gain) for gain in gains)
         self.offsets = tuple(float(value) for value in offsets)
         self.comparator_offset = float(comparator_offset)
-        self.phases = {phase: self._phase(phase) for phase in (PHASE1, PHASE2)}
+        self.bandwidth = float(bandwidth)
+        self.timing = timing or Timing()
+        self.scale = max(value for _, value, _ in self.capacitors)
+        lengths = {PHASE1: PERIOD / 2 + self.timing.open_1 - self.timing.open_2,
+                   PHASE2: PERIOD / 2 + self.timing.open_2 - self.timing.open_1}
+        self.phases = {phase: self._phase(phase, lengths[phase]) for phase in (PHASE1, PHASE2)}
+        first, second = self.phases[PHASE1], self.phases[PHASE2]
+
+        # Add each op-amp's tracking error where p1e falls, per volt a second of tap
+        omega = 2 * math.pi * self.bandwidth
+        error = np.zeros(5)
+        for output, _, _ in AMPLIFIER_ROWS:
+            error[output] = -first.direction[output] / omega
+
+        # Add the charge that each capacitor lags through its switches
+        for name, value, plates in self.capacitors:
+            lag = self.plate_lags.get(name, 0.0)
+            bottom, top = self._node(plates, 0, PHASE1), self._node(plates, 1, PHASE1)
+            slope = ((0.0 if bottom is None else first.direction[bottom])
+                     - (0.0 if top is None else first.direction[top]))
+            for node, sign in ((top, -1.0), (bottom, 1.0)):
+                if node in CHARGE_ROWS:
+                    error[node] += sign * value * lag * slope / self.scale
+        self.lag = first.inverse @ error
+        self.slope_tau = first.tau + self.lag[TAP]
+        self.correction = np.eye(5) - np.outer(self.lag, np.eye(5)[TAP]) / self.slope_tau
+
+        # Carry V3 on to fire
+        # Between p1e and fire, OA2 sees only B and I, as in phase 2, and moves from its
+        # phase-1 tracking error towards the one of that network. The tap slope scales by
+        # the tap's time constants, because the tap current is continuous.
+        delay = self.timing.fire - self.timing.open_1
+        gap_slope = second.direction[OUT2] * first.tau / second.tau
+        self.read_gain = gap_slope * delay
+        if math.isfinite(omega):
+            gap_tau = 1.0 / (omega * second.beta[1])
+            self.read_gain += gap_tau * (first.direction[OUT2] - gap_slope) * (1.0 - math.exp(-delay / gap_tau))
+
+        # Add the charge that a segment's later top-plate switch lets through
+        late = np.zeros(5)
+        for name, value, plates in self.capacitors:
+            share = self.segments.get(name, 0.0)
+            for plate in (0, 1):
+                node = self._node(plates, plate, PHASE1)
+                if node not in (SUM1, SUM2) or self._node(plates, plate, PHASE2) == node:
+                    continue
+                other = self._node(plates, 1 - plate, PHASE1)
+                driven = 0.0 if other is None else second.direction[other]
+                late[node] += share * self.timing.segment * (driven - second.direction[node]) * first.tau / second.tau
+        self.kick = second.relax @ second.inverse @ (late / self.scale)
 
         # Refuse a network that never settles, because its steady state is undefined
         radius = float(np.max(np.abs(np.linalg.eigvals(self.period_map()[0]))))
@@ -139,7 +235,21 @@ class Circuit:
     def _node(self, plates, plate, phase):
         return NODE_INDEX[plates[plate][phase]]
 
-    def _phase(self, phase):
+    def feedback_factor(self, amplifier, phase):
+        """Feedback capacitance over all capacitance on the summing node of op-amp 0 or 1."""
+        output, summing, _ = AMPLIFIER_ROWS[amplifier]
+        feedback, total = 0.0, self.parasitics[(amplifier, phase)]
+        for _, value, plates in self.capacitors:
+            for plate in (0, 1):
+                if self._node(plates, plate, phase) == summing:
+                    total += value
+                    if self._node(plates, 1 - plate, phase) == output:
+                        feedback += value
+        if not total > 0:
+            raise ModelError(f"OA{amplifier + 1} has nothing on its summing node in phase {phase + 1}")
+        return feedback / total
+
+    def _phase(self, phase, length):
         previous = 1 - phase
         matrix = np.zeros((5, 5))
         transfer = np.zeros((5, 5))
@@ -148,6 +258,9 @@ class Circuit:
         # Sum the plate charges on the tap, sum1 and sum2
         matrix[TAP, TAP] += self.c_aa
         transfer[TAP, TAP] += self.c_aa
+        for output, summing, index in AMPLIFIER_ROWS:
+            matrix[summing, summing] += self.parasitics[(index, phase)]
+            transfer[summing, summing] += self.parasitics[(index, previous)]
         for position, (name, value, plates) in enumerate(self.capacitors):
             for plate in (0, 1):
                 node = self._node(plates, plate, phase)
@@ -177,79 +290,110 @@ class Circuit:
             noise_charge[output, :] = 0.0
 
         # Scale the charge rows to order one, so that the singularity test means something
-        scale = max(value for _, value, _ in self.capacitors)
         for row in CHARGE_ROWS:
-            matrix[row] /= scale
-            transfer[row] /= scale
-            noise_charge[row] /= scale
+            matrix[row] /= self.scale
+            transfer[row] /= self.scale
+            noise_charge[row] /= self.scale
         if not np.linalg.cond(matrix) < 1e12:
             raise ModelError(f"the network is singular in phase {phase + 1} (an op-amp without feedback)")
         inverse = np.linalg.inv(matrix)
 
         # Relax the tap through the divider
-        per_charge = inverse[:, TAP] / scale
+        per_charge = inverse[:, TAP] / self.scale
         if not per_charge[TAP] > 0:
             raise ModelError("the tap has no capacitance")
         direction = per_charge / per_charge[TAP]
         tau = self.r_thevenin / per_charge[TAP]
-        decay = math.exp(-(PERIOD / 2) / tau)
+        decay = math.exp(-length / tau)
         relax = np.eye(5) + (decay - 1.0) * np.outer(direction, np.eye(5)[TAP])
         offset = inverse @ rhs_offset
-        return Phase(inverse, per_charge, offset, transfer, relax, direction, tau, decay,
-                     relax @ inverse @ transfer, relax @ offset, noise_charge)
+        beta = tuple(self.feedback_factor(amplifier, phase) for amplifier in (0, 1))
+        return Phase(inverse, per_charge, offset, transfer, relax, direction, tau, decay, length,
+                     relax @ inverse @ transfer, relax @ offset, noise_charge, beta)
 
     # Time stepping
+
+    def end_of_phase1(self, k):
+        return fall(k) + self.timing.open_1
+
+    def end_of_phase2(self, k):
+        return rise(k) + self.timing.open_2
+
+    def fire_time(self, k):
+        return fall(k) + self.timing.fire
 
     def forced(self, phase, start, stop, rail):
         """Tap at the end of a phase that starts from vref, driven by the divider."""
         record = self.phases[phase]
         return self.ratio * rail.response(start, stop, record.tau) - VREF * (1.0 - record.decay)
 
+    def tap_slope(self, state, k, rail):
+        """Slope of the tap where phase 1 of period k ends."""
+        target = self.ratio * rail(self.end_of_phase1(k)) - VREF
+        return (target - state[TAP]) / self.phases[PHASE1].tau
+
     def step(self, state, k, rail):
-        """Phase 2 then phase 1 of period k; returns the node voltages at the end of phase 1."""
-        for phase, start, stop in ((PHASE2, fall(k - 1), rise(k)), (PHASE1, rise(k), fall(k))):
-            record = self.phases[phase]
-            state = record.map @ state + record.constant + record.direction * self.forced(phase, start, stop, rail)
-        return state
+        """Phase 2 then phase 1 of period k, from the state where phase 1 of period k - 1 ended."""
+        second = self.phases[PHASE2]
+        state = (second.map @ state + second.constant + self.kick * self.tap_slope(state, k - 1, rail)
+                 + second.direction * self.forced(PHASE2, self.end_of_phase1(k - 1), self.end_of_phase2(k), rail))
+        first = self.phases[PHASE1]
+        state = (first.map @ state + first.constant
+                 + first.direction * self.forced(PHASE1, self.end_of_phase2(k), self.end_of_phase1(k), rail))
+        target = self.ratio * rail(self.end_of_phase1(k)) - VREF
+        return state + self.lag * (target - state[TAP]) / self.slope_tau
+
+    def reading(self, state, k, rail):
+        """V3 where the comparator fires in period k, from the state where phase 1 ended."""
+        return float(state[OUT2] + self.read_gain * self.tap_slope(state, k, rail))
 
     def period_map(self):
         """End of phase 1 to the next, without input: (matrix, constant from the offsets)."""
-        first, second = self.phases[PHASE2], self.phases[PHASE1]
-        return second.map @ first.map, second.map @ first.constant + second.constant
+        first, second = self.phases[PHASE1], self.phases[PHASE2]
+        entry = second.map - np.outer(self.kick, np.eye(5)[TAP]) / first.tau
+        return (self.correction @ first.map @ entry,
+                self.correction @ (first.map @ second.constant + first.constant))
 
     def steady_state(self, volts):
         """Node voltages at the end of phase 1 for a constant rail."""
         matrix, constant = self.period_map()
-        first, second = self.phases[PHASE2], self.phases[PHASE1]
+        first, second = self.phases[PHASE1], self.phases[PHASE2]
         tap = self.ratio * volts - VREF
-        drive = (second.map @ first.direction * tap * (1 - first.decay)
-                 + second.direction * tap * (1 - second.decay))
+        drive = (self.correction @ (first.map @ (second.direction * tap * (1 - second.decay) + self.kick * tap / first.tau)
+                                    + first.direction * tap * (1 - first.decay))
+                 + self.lag * tap / self.slope_tau)
         return np.linalg.solve(np.eye(5) - matrix, constant + drive)
 
     def v3(self, volts):
-        return float(self.steady_state(volts)[OUT2])
+        """V3 at the comparator instant for a constant rail."""
+        state = self.steady_state(volts)
+        slope = (self.ratio * volts - VREF - state[TAP]) / self.phases[PHASE1].tau
+        return float(state[OUT2] + self.read_gain * slope)
 
-    def below(self, state):
-        return state[OUT2] > self.comparator_offset
+    def below(self, v3):
+        return v3 > self.comparator_offset
 
     # Frequency response
 
     def response(self, frequencies):
-        """Complex gain from the rail to V3 at the end of phase 1, referred to the rail at that instant."""
+        """Complex gain from the rail to V3 at the comparator instant, referred to the rail at that instant."""
         frequencies = np.atleast_1d(np.asarray(frequencies, dtype=float))
         omega = 2 * np.pi * frequencies
         matrix, _ = self.period_map()
-        first, second = self.phases[PHASE2], self.phases[PHASE1]
+        first, second = self.phases[PHASE1], self.phases[PHASE2]
 
-        # Drive each half period with a rail of exp(j w t), the period running from 0 to T
+        # Drive each phase with a rail of exp(j w t), time running from the end of phase 1
         def forced(record, start, stop):
             particular = 1.0 / (1.0 + 1j * omega * record.tau)
             return self.ratio * particular * (np.exp(1j * omega * stop) - np.exp(1j * omega * start) * record.decay)
 
-        half = PERIOD / 2
-        drive = (np.outer(forced(first, 0.0, half), second.map @ first.direction)
-                 + np.outer(forced(second, half, PERIOD), second.direction))
-        delay = np.exp(-1j * omega * PERIOD)
-        systems = np.eye(5)[None, :, :] - delay[:, None, None] * matrix[None, :, :]
+        middle = second.length
+        advance = np.exp(1j * omega * PERIOD)
+        within = (np.outer(forced(second, 0.0, middle), first.map @ second.direction)
+                  + np.outer(np.full_like(omega, self.ratio / first.tau, dtype=complex), first.map @ self.kick)
+                  + np.outer(forced(first, middle, PERIOD), first.direction))
+        drive = within @ self.correction.T + np.outer(advance * self.ratio / self.slope_tau, self.lag)
+        systems = advance[:, None, None] * np.eye(5)[None, :, :] - matrix[None, :, :]
         states = np.linalg.solve(systems, drive[:, :, None])[:, :, 0]
-        return states[:, OUT2] * np.exp(-1j * omega * PERIOD)
+        values = states[:, OUT2] + self.read_gain * (self.ratio - states[:, TAP]) / first.tau
+        return values * np.exp(-1j * omega * (self.timing.fire - self.timing.open_1))

@@ -6,19 +6,20 @@ from fractions import Fraction
 import numpy as np
 from scipy.linalg import solve_discrete_lyapunov
 
-from .circuit import (DECISION_DELAY, LOGIC_DELAY, OUT1, OUT2, PERIOD, PHASE1, PHASE2, Circuit,
-                      ModelError, Rail, fall, period_before, rise)
+from .circuit import (DECISION_DELAY, LOGIC_DELAY, OUT1, OUT2, PERIOD, PHASE1, PHASE2, TAP, VREF, Circuit,
+                      ModelError, Rail, Timing, period_before, rise)
 
 BOLTZMANN = 1.380649e-23
 SAMPLE_HZ = 1.0 / PERIOD
 
-# Droop of the specification
+# Droop of the specification, and the recovery from a rail held high
 RAIL_HIGH, RAIL_LOW, EDGE, TRIP_LEVEL = 1.20, 1.05, 10e-9, 1.10
+RECOVERY_HIGH = 1.40
 DEFAULT_DROOPS = tuple(10e-6 + index * 25e-9 for index in range(4))
 MAX_PERIODS = 300
 
 # Notch bench
-NOTCH_HZ, NOTCH_AMPLITUDE, NOTCH_LEVELS = 1e6, 0.05, (1.25, 1.20)
+NOTCH_AMPLITUDE, NOTCH_LEVELS = 0.05, (1.25, 1.20)
 SETTLE_PERIODS, MIN_WINDOW = 150, 100
 
 MONTE_CARLO_SAMPLES, SEED = 2000, 1
@@ -27,13 +28,57 @@ SEARCH_LEVELS = (1.0, 1.2)
 
 # Circuit instances
 
+def timing_of(params):
+    clock = params["clock"]
+    return Timing(open_1=clock["open_1_s"], open_2=clock["open_2_s"], fire=clock["fire_s"],
+                  segment=clock["segment_s"])
+
+
+def switch_resistance(params, gate, width, volts):
+    """On-resistance of the network's gate of this kind and nmos width, passing `volts`."""
+    table = params["switches"]
+    found = [entry for entry in table["gates"] if entry["gate"] == gate and abs(entry["wn_um"] - width) < 1e-6]
+    if not found:
+        raise ModelError(f"no {gate} gate of {width} um in the switch table")
+    if not table["volts"][0] <= volts <= table["volts"][-1]:
+        raise ModelError(f"a {gate} switch passes {volts:.3f} V, outside its table of "
+                         f"{table['volts'][0]} to {table['volts'][-1]} V")
+    return float(np.interp(volts, table["volts"], found[0]["ohm"]))
+
+
+def switch_lags(design, params, level=RAIL_HIGH):
+    """Delay of each capacitor's charge through its phase-1 switches, at the node voltages of a steady rail.
+
+    The static switch of an unswitched segment (Is1) is left out. Its capacitor never leaves
+    sum2, so only the change of the tap slope over half a period would show, a few percent of
+    the term of G.
+    """
+    plain = build_circuit(design, params, plate_lags={})
+    state = plain.steady_state(level)
+    volts = {"vin": state[TAP], "out1": state[OUT1], "out2": state[OUT2]}
+    unit = params["capacitors"]["unit_f"]
+    lags = {}
+    for cap in design.capacitors:
+        delay = 0.0
+        for units, switches in design.switches.get(cap.name, []):
+            resistance = sum(switch_resistance(params, gate, width, VREF + volts.get(node, 0.0))
+                             for gate, width, node in switches)
+            # Weigh each piece's own R x C by its share of the charge
+            delay += units * unit * resistance * units / cap.units
+        if delay:
+            lags[cap.name] = delay
+    return lags
+
+
 def build_circuit(design, params, hold=False, offsets=None, comparator_offset=None,
-                  ratio=None, capacitor_errors=None, gain_db=None):
-    """Circuit at the parameters' corner; offsets default to the systematic ones, no mismatch."""
+                  ratio=None, capacitor_errors=None, gain_db=None, timing=None, bandwidth=None, plate_lags=None):
+    """Circuit of one mode at the parameters' corner; offsets default to the systematic ones, no mismatch."""
     unit = params["capacitors"]["unit_f"]
     errors = capacitor_errors or {}
     capacitors = [(cap.name, cap.units * unit * (1.0 + errors.get(cap.name, 0.0)), cap.plates)
                   for cap in design.capacitors]
+    segments = {name: units * unit for name, units in design.segments.items()}
+    parasitics = {key: value * 1e-15 for key, value in design.parasitic_ff.items()}
     divider, opamp = params["divider"], params["opamp"]
     if ratio is None:
         ratio = divider["release_ratio"] if hold else divider["trip_ratio"]
@@ -42,12 +87,17 @@ def build_circuit(design, params, hold=False, offsets=None, comparator_offset=No
         offsets = (opamp["offset_v"], opamp["offset_v"])
     if comparator_offset is None:
         comparator_offset = params["comparator"]["offset_v"]
+    if plate_lags is None:
+        plate_lags = switch_lags(design, params)
     return Circuit(capacitors, divider["c_aa_f"], divider["r_thevenin_ohm"], ratio, (gain, gain),
-                   offsets, comparator_offset)
+                   offsets, comparator_offset, parasitics=parasitics,
+                   bandwidth=opamp["gain_bandwidth_hz"] if bandwidth is None else bandwidth,
+                   timing=timing_of(params) if timing is None else timing, segments=segments,
+                   plate_lags=plate_lags)
 
 
 def dc_gain(circuit, levels=SEARCH_LEVELS):
-    """V3 at the end of phase 1 per volt of rail."""
+    """V3 at the comparator instant per volt of rail."""
     low, high = levels
     return (circuit.v3(high) - circuit.v3(low)) / (high - low)
 
@@ -55,7 +105,7 @@ def dc_gain(circuit, levels=SEARCH_LEVELS):
 # Threshold
 
 def threshold(circuit):
-    """Static rail voltage at which V3 at the end of phase 1 reaches the comparator offset."""
+    """Static rail voltage at which V3 at the comparator instant reaches the comparator offset."""
     low, high = SEARCH_LEVELS
     at_low, at_high = circuit.v3(low), circuit.v3(high)
     if not at_high < at_low:
@@ -78,34 +128,35 @@ def monte_carlo(design, params, samples=MONTE_CARLO_SAMPLES, seed=SEED):
     if samples < 2:
         raise ModelError("the Monte Carlo needs at least two samples")
     rng = np.random.default_rng(seed)
-    values = np.array([threshold(build_circuit(design, params, **draw_mismatch(design, params, rng)))
+    lags = switch_lags(design, params)
+    values = np.array([threshold(build_circuit(design, params, plate_lags=lags, **draw_mismatch(design, params, rng)))
                        for _ in range(samples)])
     return values
 
 
 # Latency
 
-def droop_rail(start):
-    return Rail([(start, RAIL_HIGH), (start + EDGE, RAIL_LOW)])
+def droop_rail(start, high=RAIL_HIGH):
+    return Rail([(start, high), (start + EDGE, RAIL_LOW)])
 
 
-def latency(circuit, start):
-    """From the rail falling through 1.10 V to reset_n falling, for a droop edge starting at `start`."""
-    crossing = start + EDGE * (RAIL_HIGH - TRIP_LEVEL) / (RAIL_HIGH - RAIL_LOW)
-    rail = droop_rail(start)
+def latency(circuit, start, high=RAIL_HIGH):
+    """From the rail falling through 1.10 V to reset_n falling, for an edge from `high` to 1.05 V at `start`."""
+    crossing = start + EDGE * (high - TRIP_LEVEL) / (high - RAIL_LOW)
+    rail = droop_rail(start, high)
     first = period_before(start) - 1
-    state = circuit.steady_state(RAIL_HIGH)
-    if circuit.below(state):
-        raise ModelError(f"the comparator reads the rail low already at {RAIL_HIGH} V")
+    state = circuit.steady_state(high)
+    if circuit.below(circuit.v3(high)):
+        raise ModelError(f"the comparator reads the rail low already at {high} V")
     for k in range(first + 1, first + 1 + MAX_PERIODS):
         state = circuit.step(state, k, rail)
-        if circuit.below(state):
+        if circuit.below(circuit.reading(state, k, rail)):
             # The register samples below at the next rising clk edge.
             sampled = rise(k + 1)
-            if fall(k) + DECISION_DELAY >= sampled:
+            if circuit.fire_time(k) + DECISION_DELAY >= sampled:
                 raise ModelError("the decision arrives after the sampling clk edge")
             return sampled + LOGIC_DELAY - crossing
-    raise ModelError(f"no reset within {MAX_PERIODS} periods of the droop at {start * 1e6:.4f} us")
+    raise ModelError(f"no reset within {MAX_PERIODS} periods of the edge at {start * 1e6:.4f} us")
 
 
 # Notch, bench method
@@ -119,21 +170,21 @@ def window_periods(frequency):
     return periods * math.ceil(MIN_WINDOW / periods)
 
 
-def notch(circuit, frequency=NOTCH_HZ, amplitude=NOTCH_AMPLITUDE, levels=NOTCH_LEVELS):
+def notch(circuit, frequency, amplitude=NOTCH_AMPLITUDE, levels=NOTCH_LEVELS):
     """DC gain over the gain at `frequency`, from V3 at the comparator instants of a stepped run."""
     gain_dc = abs((circuit.v3(levels[0]) - circuit.v3(levels[1])) / (levels[0] - levels[1]))
 
     # Step the sine from the steady state at the second level
     first = 0
-    rail = Rail([(0.0, levels[1])], sine=(amplitude, frequency, fall(first)))
+    rail = Rail([(0.0, levels[1])], sine=(amplitude, frequency, circuit.end_of_phase1(first)))
     state = circuit.steady_state(levels[1])
     count = window_periods(frequency)
     instants, values = [], []
     for k in range(first + 1, first + 1 + SETTLE_PERIODS + count):
         state = circuit.step(state, k, rail)
         if k > first + SETTLE_PERIODS:
-            instants.append(fall(k))
-            values.append(state[OUT2])
+            instants.append(circuit.fire_time(k))
+            values.append(circuit.reading(state, k, rail))
     instants, values = np.array(instants), np.array(values)
     phasor = 2 * np.mean((values - values.mean()) * np.exp(-2j * np.pi * frequency * instants))
     gain = abs(phasor) / amplitude
@@ -152,19 +203,31 @@ def ideal_response(design, frequencies):
 
 # Noise estimate
 
+def opamp_noise_variance(density, beta, bandwidth):
+    """Sampled input noise of an op-amp in a loop of feedback factor beta: white density over pi/2 x beta x f_u."""
+    if not (density >= 0 and 0 < beta <= 1 and bandwidth > 0):
+        raise ModelError(f"op-amp noise needs a density, a beta in (0, 1] and a bandwidth, got "
+                         f"{density}, {beta}, {bandwidth}")
+    return density ** 2 * math.pi / 2 * beta * bandwidth
+
+
 def noise(circuit, params):
     """Rms noise of each source in one comparator decision, at V3 and referred to the rail, in volts."""
     kelvin = params["temp"] + 273.15
     matrix, _ = circuit.period_map()
-    carry = circuit.phases[PHASE1].map
+    first = circuit.phases[PHASE1]
+    carry = {PHASE1: circuit.correction, PHASE2: circuit.correction @ first.map}
+    read = np.zeros(5)
+    read[OUT2] = 1.0
+    read[TAP] -= circuit.read_gain / first.tau
 
     def v3_variance(injections):
-        # Carry the noise added in each phase to the end of phase 1
+        # Carry the noise added at the end of each phase to the end of phase 1
         covariance = np.zeros((5, 5))
         for phase, vectors, variances in injections:
-            added = vectors @ np.diag(variances) @ vectors.T
-            covariance += carry @ added @ carry.T if phase == PHASE2 else added
-        return float(solve_discrete_lyapunov(matrix, covariance)[OUT2, OUT2])
+            moved = carry[phase] @ vectors
+            covariance += moved @ np.diag(variances) @ moved.T
+        return float(read @ solve_discrete_lyapunov(matrix, covariance) @ read)
 
     # Add kT/C on every capacitor with a switched plate, at each switch event
     switched = [index for index, (_, _, plates) in enumerate(circuit.capacitors)
@@ -175,17 +238,19 @@ def noise(circuit, params):
         record = circuit.phases[phase]
         sampling.append((phase, (record.relax @ record.inverse @ record.noise_charge)[:, switched], variances))
 
-    # Draw the op-amp input noise as an offset afresh in every half period
+    # Sample each op-amp's input noise over its closed-loop bandwidth in every phase
     amplifier = []
-    opamp_rms = params["opamp"]["noise_rms_v"]
+    density, bandwidth = params["opamp"]["noise_density_v_rthz"], params["opamp"]["gain_bandwidth_hz"]
     for phase in (PHASE1, PHASE2):
         record = circuit.phases[phase]
-        for row in (OUT1, OUT2):
-            amplifier.append((phase, (record.relax @ record.inverse[:, row])[:, None], np.array([opamp_rms ** 2])))
+        for index, row in enumerate((OUT1, OUT2)):
+            variance = opamp_noise_variance(density, record.beta[index], bandwidth)
+            amplifier.append((phase, (record.relax @ record.inverse[:, row])[:, None], np.array([variance])))
 
     # Integrate the divider noise, filtered by the tap and the network and aliased by the sampling
     frequencies = np.linspace(0.0, 1e9, 40001)
-    spectrum = 4 * BOLTZMANN * kelvin * circuit.r_thevenin * np.abs(circuit.response(frequencies) / circuit.ratio) ** 2
+    source = params["divider"]["noise_density_v_rthz"] ** 2
+    spectrum = source * np.abs(circuit.response(frequencies) / circuit.ratio) ** 2
     divider = float(np.trapezoid(spectrum, frequencies) + spectrum[-1] * frequencies[-1])
 
     at_v3 = {
@@ -201,11 +266,27 @@ def noise(circuit, params):
 
 # All predictions
 
-def predict(design, params, droops=DEFAULT_DROOPS, samples=MONTE_CARLO_SAMPLES, seed=SEED, progress=None,
+def suffix(design):
+    return "" if design.default else f"_{design.mode}"
+
+
+def frequency_grid(designs):
+    """Log grid from 10 kHz to half the clock, with every mode's notch on it."""
+    grid = np.logspace(4, math.log10(SAMPLE_HZ / 2), 241)
+    return np.unique(np.concatenate((grid, [design.notch_hz for design in designs])))
+
+
+def predict(designs, params, droops=DEFAULT_DROOPS, samples=MONTE_CARLO_SAMPLES, seed=SEED, progress=None,
             partial=False):
-    """Figures and the frequency response; with partial, a group that fails is named in `skipped` and left out."""
+    """Figures of every mode and their responses; with partial, a group that fails is named in `skipped`."""
     say = progress or (lambda text: None)
-    nominal = build_circuit(design, params)
+    if not isinstance(designs, (list, tuple)):
+        designs = [designs]
+    default = designs[0]
+    if not default.default and len(designs) > 1:
+        raise ModelError("the first design must be the default mode")
+    circuits = {design.mode: build_circuit(design, params) for design in designs}
+    nominal = circuits[default.mode]
     figures = {}
     skipped = {}
 
@@ -218,27 +299,40 @@ def predict(design, params, droops=DEFAULT_DROOPS, samples=MONTE_CARLO_SAMPLES, 
             skipped[name] = str(error)
             say(f"{name}: not predicted: {error}")
 
-    def notch_group():
-        say("notch: DC levels and the 1 MHz sine")
-        bench = notch(nominal)
-        figures["notch_db"] = bench["attenuation_db"]
-        figures["dc_gain_v_per_v"] = -dc_gain(nominal)
+    def notch_group(design):
+        def work():
+            say(f"notch{suffix(design)}: DC levels and the {design.notch_hz / 1e6:g} MHz sine, mode {design.mode}")
+            bench = notch(circuits[design.mode], design.notch_hz)
+            figures[f"notch{suffix(design)}_db"] = bench["attenuation_db"]
+            if design.default:
+                figures["dc_gain_v_per_v"] = -dc_gain(nominal)
+        return work
 
-    def latency_group():
-        say(f"latency: {len(droops)} droop edges")
-        edges = [latency(nominal, start) for start in droops]
-        for index, value in enumerate(edges, start=1):
-            figures[f"latency_edge{index}_us"] = value * 1e6
-        figures["latency_us"] = float(np.mean(edges)) * 1e6
+    def latency_group(design):
+        def work():
+            say(f"latency{suffix(design)}: {len(droops)} droop edges from {RAIL_HIGH} V, mode {design.mode}")
+            edges = [latency(circuits[design.mode], start) for start in droops]
+            if design.default:
+                for index, value in enumerate(edges, start=1):
+                    figures[f"latency_edge{index}_us"] = value * 1e6
+            figures[f"latency{suffix(design)}_us"] = float(np.mean(edges)) * 1e6
+        return work
+
+    def recovery_group(design):
+        def work():
+            say(f"recovery{suffix(design)}: {len(droops)} edges from {RECOVERY_HIGH} V, mode {design.mode}")
+            edges = [latency(circuits[design.mode], start, RECOVERY_HIGH) for start in droops]
+            figures[f"recovery{suffix(design)}_us"] = float(np.mean(edges)) * 1e6
+        return work
 
     sigma = None
 
     def threshold_group():
         nonlocal sigma
-        say(f"threshold: nominal and {samples} mismatch samples, seed {seed}")
+        say(f"threshold: nominal and {samples} mismatch samples, seed {seed}, mode {default.mode}")
         figures["threshold_v"] = threshold(nominal)
-        figures["release_threshold_v"] = threshold(build_circuit(design, params, hold=True))
-        spread = monte_carlo(design, params, samples, seed)
+        figures["release_threshold_v"] = threshold(build_circuit(default, params, hold=True))
+        spread = monte_carlo(default, params, samples, seed)
         sigma = float(np.std(spread, ddof=1))
         figures["threshold_mc_mean_v"] = float(np.mean(spread))
         figures["threshold_sigma_mv"] = sigma * 1e3
@@ -246,7 +340,8 @@ def predict(design, params, droops=DEFAULT_DROOPS, samples=MONTE_CARLO_SAMPLES, 
         figures["threshold_high_v"] = figures["threshold_v"] + 3 * sigma
 
     def noise_group():
-        say("noise: kT/C, op-amps, comparator and divider, from the .noise figures")
+        say("noise: kT/C, op-amps over their closed-loop bandwidth, comparator and divider, "
+            "an estimate from .noise")
         sources = noise(nominal, params)["rail"]
         for name, value in sources.items():
             if name != "total":
@@ -255,25 +350,34 @@ def predict(design, params, droops=DEFAULT_DROOPS, samples=MONTE_CARLO_SAMPLES, 
         if sigma:
             figures["noise_share_of_sigma_pct_estimate"] = 100 * sources["total"] / sigma
 
-    for name, work in (("notch", notch_group), ("latency", latency_group), ("threshold", threshold_group),
-                       ("noise", noise_group)):
-        group(name, work)
+    work = []
+    for design in designs:
+        work += [(f"notch{suffix(design)}", notch_group(design)), (f"latency{suffix(design)}", latency_group(design)),
+                 (f"recovery{suffix(design)}", recovery_group(design))]
+    work += [("threshold", threshold_group), ("noise", noise_group)]
+    for name, job in work:
+        group(name, job)
     if "notch" in skipped:
         raise ModelError(f"no notch: {skipped['notch']}")
 
-    # Tabulate the frequency response for the datasheet
-    frequencies = np.logspace(4, math.log10(SAMPLE_HZ / 2), 241)
-    model = nominal.response(np.concatenate(([0.0], frequencies)))
-    ideal = ideal_response(design, np.concatenate(([0.0], frequencies)))
+    # Tabulate each mode's frequency response for the datasheet
+    frequencies = frequency_grid(designs)
+    points = np.concatenate(([0.0], frequencies))
+
     # Floor the notch at -300 dB to avoid an infinity in the JSON
     def decibels(values):
         return (20 * np.log10(np.maximum(np.abs(values[1:]) / abs(values[0]), 1e-15))).tolist()
 
-    response = {"frequency_hz": frequencies.tolist(), "ideal_db": decibels(ideal), "model_db": decibels(model)}
+    response = {"frequency_hz": frequencies.tolist(), "modes": {}}
+    for design in designs:
+        response["modes"][design.mode] = {
+            "notch_hz": design.notch_hz, "default": design.default,
+            "ideal_db": decibels(ideal_response(design, points)),
+            "model_db": decibels(circuits[design.mode].response(points))}
     if partial:
         return figures, response, skipped
     return figures, response
 
 
 __all__ = ["build_circuit", "threshold", "monte_carlo", "latency", "notch", "noise", "predict",
-           "dc_gain", "ideal_response", "window_periods", "DEFAULT_DROOPS"]
+           "dc_gain", "ideal_response", "window_periods", "opamp_noise_variance", "DEFAULT_DROOPS"]

@@ -1,25 +1,30 @@
 * Reset hold logic
 
-* The state machine is the RTL itself, run by Icarus through d_cosim. Its two
+* The state machine is the RTL itself, run by Icarus through d_cosim. Its
 * outputs leave the event domain through pairs of kit inverters simulated as
 * transistors, so the analog side never sees the bridge itself.
-.subckt reset_hold clk por_n below bias_ok reset_n hold vdd vss
+.subckt reset_hold clk por_n below bias_ok notch_sel1 notch_sel0 reset_n hold slow slowb fast fastb vdd vss
 
 * inputs
 * One threshold for both levels: a band between them gives an unknown state,
 * and Icarus counts both 0 to X and X to 1 as rising edges.
-aadc [clk por_n below bias_ok] [clk_d por_n_d below_d bias_ok_d] reset_hold_in
+aadc [clk por_n below bias_ok notch_sel1 notch_sel0] [clk_d por_n_d below_d bias_ok_d notch_sel1_d notch_sel0_d] reset_hold_in
 .model reset_hold_in adc_bridge in_low={0.5*vdd} in_high={0.5*vdd} rise_delay=10p fall_delay=10p
 
 * state machine
-alogic [clk_d por_n_d below_d bias_ok_d] [reset_n_d hold_d] reset_hold_rtl
+* d_cosim lists the bits of a vector port most significant first.
+alogic [clk_d por_n_d below_d bias_ok_d notch_sel1_d notch_sel0_d] [reset_n_d hold_d slow_d fast_d] reset_hold_rtl
 .model reset_hold_rtl d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/reset_hold.vvp"] delay=10p
 
 * outputs
-adac [reset_n_d hold_d] [reset_n_a hold_a] reset_hold_out
+adac [reset_n_d hold_d slow_d fast_d] [reset_n_a hold_a slow_a fast_a] reset_hold_out
 .model reset_hold_out dac_bridge out_low=0 out_high={vdd} out_undef={0.5*vdd} t_rise=200p t_fall=200p
 xreset_inv1 reset_n_a vss vss vdd vdd reset_nb sky130_fd_sc_hd__inv_1
 xreset_inv2 reset_nb vss vss vdd vdd reset_n sky130_fd_sc_hd__inv_2
 xhold_inv1 hold_a vss vss vdd vdd hold_b sky130_fd_sc_hd__inv_1
 xhold_inv2 hold_b vss vss vdd vdd hold sky130_fd_sc_hd__inv_2
+xslow_inv1 slow_a vss vss vdd vdd slowb sky130_fd_sc_hd__inv_1
+xslow_inv2 slowb vss vss vdd vdd slow sky130_fd_sc_hd__inv_2
+xfast_inv1 fast_a vss vss vdd vdd fastb sky130_fd_sc_hd__inv_1
+xfast_inv2 fastb vss vss vdd vdd fast sky130_fd_sc_hd__inv_2
 .ends reset_hold

@@ -3,12 +3,15 @@
 `timescale 1ns / 1ps
 
 module reset_hold (
-    input  logic clk,
-    input  logic por_n,
-    input  logic below,
-    input  logic bias_ok,
-    output logic reset_n,
-    output logic hold
+    input  logic       clk,
+    input  logic       por_n,
+    input  logic       below,
+    input  logic       bias_ok,
+    input  logic [1:0] notch_sel,
+    output logic       reset_n,
+    output logic       hold,
+    output logic       slow,
+    output logic       fast
 );
 
   localparam int unsigned HOLD_CLOCKS = 64;
@@ -17,6 +20,7 @@ module reset_hold (
   logic [1:0] sync;
   logic       run_n;
   logic [6:0] count;
+  logic [1:0] notch;
 
   // por_n and bias_ok have no relation to clk. Either one low clears the
   // synchroniser at once, and its release reaches the counter through two
@@ -50,5 +54,16 @@ module reset_hold (
   end
 
   assign reset_n = ~hold;
+
+  // The notch code is captured by a latch open while por_n is low, so it
+  // needs no clock at power-up and a later change waits for the next por_n.
+  // bias_ok is left out on purpose: a bias dropout must keep the buck rate.
+  always_latch begin
+    if (!por_n) notch <= notch_sel;
+  end
+
+  // Decode the buck rate, 00 and 11 both 1 MHz
+  assign slow = notch == 2'b01;
+  assign fast = notch == 2'b10;
 
 endmodule

@@ -4,6 +4,7 @@
 import argparse
 import csv
 import json
+import math
 import pathlib
 import re
 import sys
@@ -15,14 +16,30 @@ sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
 
 import measure  # noqa: E402
-from model.inputs import load_design, load_parameters  # noqa: E402
+from model.inputs import load_modes, load_parameters  # noqa: E402
 from model.predict import build_circuit, latency as model_latency  # noqa: E402
-from model.circuit import OUT2, Rail, fall, period_before, rise  # noqa: E402
+from model.circuit import Rail, period_before, rise  # noqa: E402
 
 CORNERS = ("tt_027C_1v80", "ss_n40C_1v62", "ff_125C_1v98")
 CORNER_LABELS = {"tt_027C_1v80": "tt 1.8 V 27 C", "ss_n40C_1v62": "ss 1.62 V -40 C", "ff_125C_1v98": "ff 1.98 V 125 C"}
 TYPICAL = CORNERS[0]
+COMPARED = CORNERS[:2]
 FIGURE_LINE = re.compile(r"^\s*([a-z0-9_]+)\s*=\s*(\S+)\s*$")
+MISSING = "not run"
+
+# Rows of the sign-off configuration and figures of the model, for each notch mode
+MODES = {
+    "1m": {"rate": "1 MHz", "select": "00 or 11", "notch_row": "notch", "notch": "notch_db",
+           "latency_row": "latency", "latency": "latency_us", "recovery_row": "recovery",
+           "recovery": "recovery_us", "trips_row": "no_false_trip", "corners": CORNERS},
+    "500k": {"rate": "500 kHz", "select": "01", "notch_row": "mode_500k_notch", "notch": "notch_500k_db",
+             "latency_row": "mode_500k_latency", "latency": "latency_500k_us",
+             "recovery_row": "mode_500k_recovery", "recovery": "recovery_500k_us",
+             "trips_row": "mode_500k_trips", "corners": COMPARED},
+    "2m": {"rate": "2 MHz", "select": "10", "notch_row": "mode_2m_notch", "notch": "notch_2m_db",
+           "latency_row": "mode_2m_latency", "latency": "latency_2m_us", "recovery_row": "mode_2m_recovery",
+           "recovery": "recovery_2m_us", "trips_row": "mode_2m_trips", "corners": COMPARED},
+}
 
 
 class DatasheetError(Exception):
@@ -98,13 +115,14 @@ def threshold_samples(spec, corner=TYPICAL):
 # Model curves
 
 def model_step(design, params, start, periods_before=5, periods_after=40, ideal=False, low_time=1e-6):
-    """V3 at the end of phase 1 around a 1.20 to 1.05 V droop starting at `start`, as in the agreement bench.
+    """V3 at the comparator instants around a 1.20 to 1.05 V droop starting at `start`, as in the agreement bench.
 
     The rail recovers after `low_time`, and the divider moves to its release tap from the model's own
     reset instant on, as the transistors' divider does when reset is asserted.
     """
     if ideal:
-        circuit = build_circuit(design, params, offsets=(0.0, 0.0), comparator_offset=0.0, gain_db=300.0)
+        circuit = build_circuit(design, params, offsets=(0.0, 0.0), comparator_offset=0.0, gain_db=300.0,
+                                bandwidth=math.inf)
     else:
         circuit = build_circuit(design, params)
     crossing = start + 10e-9 * (1.20 - 1.10) / (1.20 - 1.05)
@@ -117,8 +135,8 @@ def model_step(design, params, start, periods_before=5, periods_after=40, ideal=
         if rise(k) >= reset_time:
             circuit.ratio = params["divider"]["release_ratio"]
         state = circuit.step(state, k, rail)
-        times.append(fall(k))
-        values.append(float(state[OUT2]))
+        times.append(circuit.fire_time(k))
+        values.append(circuit.reading(state, k, rail))
     return np.array(times), np.array(values)
 
 
@@ -172,6 +190,60 @@ def results_rows(values, core_values, model_figures, agreement_figures):
     return rows
 
 
+def mode_rows(mode, values, model_figures):
+    """Figures of one notch mode, model against transistors, and the transistor points that the run lacks."""
+    names = MODES[mode]
+    missing = []
+
+    def transistors(row):
+        def value(corner):
+            found = corner_value(values, row, corner)
+            if found is None:
+                missing.append(f"mode {mode} at {corner}: no {row}")
+            return found
+        return value
+
+    def model(name):
+        return lambda corner: model_figures.get(corner, {}).get(name)
+
+    # label, limit, source, figure at a corner, digits, unit, corners where the run holds it
+    run = names["corners"]
+    table = [
+        (f"Notch at {names['rate']}", "26 dB min", "model", model(names["notch"]), 1, "dB", CORNERS),
+        (f"Notch at {names['rate']}", "26 dB min", "extracted", transistors(names["notch_row"]), 1, "dB", run),
+        ("Latency, 1.20 to 1.05 V", "1.5 us max", "model", model(names["latency"]), 3, "us", CORNERS),
+        ("Latency, 1.20 to 1.05 V", "1.5 us max", "extracted", transistors(names["latency_row"]), 3, "us", run),
+        ("Recovery, 1.40 to 1.05 V", "1.5 us max", "model", model(names["recovery"]), 3, "us", CORNERS),
+        ("Recovery, 1.40 to 1.05 V", "1.5 us max", "extracted", transistors(names["recovery_row"]), 3, "us", run),
+        ("False trips with ripple", "0", "extracted", transistors(names["trips_row"]), 0, "", run),
+    ]
+    rows = []
+    for label, limit, source, figure, digits, unit, corners in table:
+        cells = []
+        for corner in CORNERS:
+            value = figure(corner) if corner in corners else None
+            if value is None and source == "extracted" and corner in corners:
+                cells.append(MISSING)
+            else:
+                cells.append(fmt(value, digits, unit))
+        rows.append([label, limit, source] + cells)
+    return rows, missing
+
+
+def notch_comparison(values, model_figures):
+    """Model against transistor notch of every mode at tt and ss, with the difference in dB."""
+    rows = []
+    for mode, names in MODES.items():
+        row = [names["rate"]]
+        for corner in COMPARED:
+            model = model_figures.get(corner, {}).get(names["notch"])
+            transistors = corner_value(values, names["notch_row"], corner)
+            row += [fmt(model, 1, "dB") or MISSING, fmt(transistors, 1, "dB") or MISSING,
+                    f"{model - transistors:+.1f} dB" if model is not None and transistors is not None else ""]
+        rows.append(row)
+    return rows
+
+
 def rst_table(header, rows):
     widths = [max(len(str(cell)) for cell in column) for column in zip(header, *rows)]
     rule = " ".join("=" * width for width in widths)
@@ -191,8 +263,10 @@ def plot_response(path, model_record, values, agreement_data, design, params, dr
     figure, (left, right) = plt.subplots(1, 2, figsize=(9, 3.4))
     response = model_record["response"]
     frequency = np.array(response["frequency_hz"]) / 1e6
-    left.semilogx(frequency, response["ideal_db"], label="ideal H(z)", color="0.6")
-    left.semilogx(frequency, response["model_db"], label="model, tt", color="C0")
+    default = next(mode for mode, record in response["modes"].items() if record["default"])
+    record = response["modes"][default]
+    left.semilogx(frequency, record["ideal_db"], label="ideal H(z)", color="0.6")
+    left.semilogx(frequency, record["model_db"], label="model, tt", color="C0")
     for corner, marker in zip(CORNERS, "os^"):
         attenuation = corner_value(values, "notch", corner)
         if attenuation is not None:
@@ -221,6 +295,38 @@ def plot_response(path, model_record, values, agreement_data, design, params, dr
     figure.tight_layout()
     figure.savefig(path, dpi=90)
     plt.close(figure)
+
+
+def plot_modes(path, model_records, values, rates):
+    """Each mode's model response at tt and ss, with the transistor notch at its rate where the run holds it."""
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+
+    figure, axes = plt.subplots(1, len(MODES), figsize=(10, 3.2), sharey=True)
+    for axis, (mode, names) in zip(axes, MODES.items()):
+        for corner, colour in zip(COMPARED, ("C0", "C1")):
+            record = model_records.get(corner)
+            if record is None or mode not in record["response"]["modes"]:
+                continue
+            curve = record["response"]["modes"][mode]
+            axis.semilogx(np.array(record["response"]["frequency_hz"]) / 1e6, curve["model_db"],
+                          color=colour, label=f"model, {corner[:2]}")
+        notch_hz = rates[mode]
+        for corner, marker in zip(COMPARED, "os"):
+            attenuation = corner_value(values, names["notch_row"], corner)
+            if attenuation is not None:
+                axis.plot([notch_hz / 1e6], [-attenuation], marker, color="C3", label=f"transistors, {corner[:2]}")
+        axis.set_title(f"notch_sel {names['select']}, {names['rate']}", fontsize=9)
+        axis.set_xlabel("frequency (MHz)")
+        axis.set_ylim(-90, 10)
+        axis.grid(True, which="both", alpha=0.3)
+        axis.legend(fontsize=6)
+    axes[0].set_ylabel("gain against DC (dB)")
+    figure.tight_layout()
+    figure.savefig(path, dpi=90)
+    plt.close(figure)
+
 
 
 def plot_droop(path, droop_runs):
@@ -292,9 +398,14 @@ def main(argv=None):
         core_values = read_values(core_run / "spec/values.csv")
         model_figures = {corner: read_figures(spec / f"model/{corner}/command.log") for corner in CORNERS}
         agreement_figures = {corner: read_figures(spec / f"agreement/{corner}/command.log") for corner in CORNERS}
-        model_record = json.loads((spec / f"model/{TYPICAL}/model.json").read_text())
+        model_records = {corner: json.loads((spec / f"model/{corner}/model.json").read_text()) for corner in COMPARED}
+        model_record = model_records[TYPICAL]
         params = load_parameters(spec / f"model/{TYPICAL}/params.json")
-        design = load_design(args.design)
+        designs = load_modes(args.design)
+        design = designs[0]
+        rates = {item.mode: item.notch_hz for item in designs}
+        if sorted(rates) != sorted(MODES):
+            raise DatasheetError(f"{args.design}: modes {sorted(rates)}, the datasheet knows {sorted(MODES)}")
         samples = threshold_samples(spec)
         droop_runs = {corner: measure.read_wrdata(spec / f"droop/{corner}/droop.dat", ["v(vrail)", "v(reset_n)"]) for corner in CORNERS}
         agreement_data = measure.read_wrdata(spec / f"agreement/{TYPICAL}/agreement.dat",
@@ -305,18 +416,35 @@ def main(argv=None):
         import agreement
         plot_response(out / "datasheet_response.png", model_record, values, agreement_data, design, params,
                       agreement.droop_times()[0])
+        plot_modes(out / "datasheet_modes.png", model_records, values, rates)
         plot_droop(out / "datasheet_droop.png", droop_runs)
         plot_threshold(out / "datasheet_threshold.png", samples, model_figures[TYPICAL])
 
-        # fill the template
+        # tabulate each mode, and say which transistor points the run lacks
         header = ["Figure", "Limit", "Source"] + [CORNER_LABELS[corner] for corner in CORNERS]
         table = rst_table(header, results_rows(values, core_values, model_figures, agreement_figures))
+        mode_tables, missing = [], []
+        for mode, names in MODES.items():
+            rows, lacking = mode_rows(mode, values, model_figures)
+            missing += lacking
+            mode_tables.append(f"notch_sel {names['select']}, {names['rate']}:\n\n" + rst_table(header, rows))
+        for line in missing:
+            print(f"datasheet: missing transistor point, {line}", flush=True)
+        comparison = rst_table(["Mode"] + [f"{CORNER_LABELS[corner]}, {source}" for corner in COMPARED
+                                           for source in ("model", "extracted", "difference")],
+                               notch_comparison(values, model_figures))
+        gaps = ("Every transistor point of the modes is in this run." if not missing else
+                "This run lacks these transistor points, which the tables mark " + f'"{MISSING}":\n\n'
+                + "\n".join(f"- {line}" for line in missing))
+
+        # fill the template
         template = pathlib.Path(args.template).read_text()
-        text = template.format(run=args.label, results=table, samples=len(samples),
+        text = template.format(run=args.label, results=table, samples=len(samples), modes="\n\n".join(mode_tables),
+                               comparison=comparison, missing=gaps,
                                sample_mean=f"{np.mean(samples):.4f}", sample_sigma=f"{np.std(samples, ddof=1) * 1e3:.2f}")
         (out / "datasheet.rst").write_text(
             f".. Generated by scripts/datasheet.py from doc/datasheet.rst.in and the sign-off run of {args.label}.\n\n" + text)
-        print(f"datasheet: wrote {out / 'datasheet.rst'} and three plots", flush=True)
+        print(f"datasheet: wrote {out / 'datasheet.rst'} and four plots", flush=True)
     except (DatasheetError, measure.MeasureError, OSError, KeyError, ValueError) as error:
         raise SystemExit(f"datasheet: {error}")
 

@@ -91,4 +91,15 @@ def test_deck_holds_the_fixture_without_includes():
     deck = agreement.droop_deck("header.spice", "cells.spice", "./reset_hold.vvp", agreement.droop_times())
     assert deck.count(".include") == 2
     assert "./reset_hold.vvp" in deck and "$ROOT" not in deck
-    assert "xdut vrail vref clk por_n reset_n vdd 0 nag_droop" in deck
+    assert "xdut vrail vref clk por_n notch_sel1 notch_sel0 reset_n vdd 0 nag_droop" in deck
+    assert ".subckt nag_droop vrail vref clk por_n notch_sel1 notch_sel0 reset_n vdd vss" in deck
+
+
+def test_deck_runs_the_default_mode():
+    # notch_sel 00 selects the 1 MHz notch that the model's latency_edge figures describe.
+    deck = agreement.droop_deck("header.spice", "cells.spice", "./reset_hold.vvp", agreement.droop_times())
+    selects = [line for line in deck.splitlines() if line.startswith(".param select1=")]
+    assert selects[-1] == ".param select1=0 select0=0"
+    assert deck.rindex(selects[-1]) > deck.index("xdut vrail")
+    assert "bselect1 notch_sel1 0 v={select1*v(vdd)}" in deck
+    assert "bselect0 notch_sel0 0 v={select0*v(vdd)}" in deck

@@ -137,6 +137,131 @@ def test_comparator_spectrum_noise():
     assert 1.5e-4 < rms < 2.1e-4
 
 
+# op-amp gain-bandwidth and clock edges
+
+def test_opamp_log_known_answer():
+    figures = characterise.parse_figures(case("opamp.log"), characterise.OPAMP_FIGURES, "opamp")
+    assert figures["opamp_gain_bandwidth_hz"] == pytest.approx(193.34136224e6, rel=1e-9)
+    assert figures["opamp_unity_gain_hz"] == pytest.approx(198.4919e6, rel=1e-9)
+
+
+def test_clock_log_known_answer():
+    figures = characterise.check_clock(
+        characterise.parse_figures(case("clocks.log"), characterise.CLOCK_FIGURES, "clocks"), "clocks")
+    assert figures["clock_open_1_s"] == pytest.approx(0.3861e-9, rel=1e-9)
+    assert figures["clock_open_2_s"] == pytest.approx(0.3725e-9, rel=1e-9)
+    assert figures["clock_fire_s"] == pytest.approx(0.7682e-9, rel=1e-9)
+    assert figures["clock_segment_s"] == pytest.approx(0.1018e-9, rel=1e-9)
+
+
+def test_clock_edges_swapped_or_garbled_fail():
+    swapped = characterise.parse_figures(case("clocks_swapped.log"), characterise.CLOCK_FIGURES, "clocks")
+    with pytest.raises(CharacteriseError, match="out of order"):
+        characterise.check_clock(swapped, "clocks")
+    with pytest.raises(CharacteriseError, match="not a number"):
+        characterise.parse_figures(case("clocks_garbled.log"), characterise.CLOCK_FIGURES, "clocks")
+    with pytest.raises(CharacteriseError, match="no value printed for clock_fire_s"):
+        characterise.parse_figures(case("clocks.log").replace("clock_fire_s", "clock_fired"),
+                                   characterise.CLOCK_FIGURES, "clocks")
+
+
+def test_failed_operating_point_fails():
+    text = case("clocks.log") + "Warning: source stepping failed\n"
+    with pytest.raises(CharacteriseError, match="ngspice reports"):
+        characterise.parse_figures(text, characterise.CLOCK_FIGURES, "clocks")
+
+
+def test_switch_loads_known_answer():
+    lines = characterise.switch_loads(CASES / "characterise_switches.json").splitlines()
+    assert lines == [
+        "xload_xsw_g_top_sum1 vref vref p1e p1eb vdd 0 tgate wn=1.50 wp=3.00",
+        "xload_xsw_g_bot_vin vref vref p1 p1b vdd 0 clocks_tgate_lvt wn=1.50 wp=3.00",
+        "xload_xsw_is1_bot_vin vref vref fastb fast vdd 0 clocks_tgate_lvt wn=4.00 wp=8.00",
+    ]
+
+
+def test_switch_loads_garbled_or_missing_fail(tmp_path):
+    with pytest.raises(CharacteriseError, match="known cell"):
+        characterise.switch_loads(CASES / "characterise_switches_garbled.json")
+    with pytest.raises(CharacteriseError, match="cannot read"):
+        characterise.switch_loads(tmp_path / "biquad.json")
+
+
+# switch on-resistance
+
+SIZES = [("tgate", 0.6, 1.2), ("tgate", 1.0, 2.0), ("tgate", 1.5, 3.0), ("tgate", 1.65, 3.3),
+         ("tgate_lvt", 1.5, 3.0), ("tgate_lvt", 4.0, 8.0)]
+
+
+def test_switch_sizes_known_answer():
+    assert characterise.switch_sizes(CASES / "characterise_switches.json") == [
+        ("tgate", 1.5, 3.0), ("tgate_lvt", 1.5, 3.0), ("tgate_lvt", 4.0, 8.0)]
+    with pytest.raises(CharacteriseError, match="lacks its cell or widths"):
+        characterise.switch_sizes(CASES / "characterise_switches_garbled.json")
+
+
+def test_switch_deck_values_name_each_size():
+    values = characterise.switch_deck_values(SIZES[:2] + SIZES[4:5])
+    assert values["gates"].splitlines() == [
+        "vgate0 b0 a 1m", "xgate0 a b0 en enb vdd 0 tgate wn=0.60 wp=1.20",
+        "vgate1 b1 a 1m", "xgate1 a b1 en enb vdd 0 tgate wn=1.00 wp=2.00",
+        "vgate2 b2 a 1m", "xgate2 a b2 en enb vdd 0 switches_tgate_lvt wn=1.50 wp=3.00"]
+    assert values["names"] == "gate0_ohm gate1_ohm gate2_ohm"
+    assert values["columns"].splitlines()[2] == "let gate2_ohm = 1m/abs(i(vgate2))"
+
+
+def test_switch_table_known_answer():
+    table = characterise.parse_switch_table(case("switch_ron.txt"), SIZES, "switch_ron.txt")
+    assert len(table["volts"]) == 17
+    assert table["volts"][6] == pytest.approx(0.6)
+    gates = {(gate["gate"], gate["wn_um"]): gate["ohm"] for gate in table["gates"]}
+    assert gates[("standard", 0.6)][6] == pytest.approx(3521.9977251, rel=1e-9)
+    assert gates[("lvt", 1.5)][7] == pytest.approx(939.91435544, rel=1e-9)
+    # The 1.5 um gate is well under 0.6 / 1.5 of the 0.6 um one, so sizes are simulated, not scaled.
+    assert gates[("standard", 1.5)][6] < 0.4 * gates[("standard", 0.6)][6]
+
+
+@pytest.mark.parametrize("change, message", [
+    (lambda text: text.replace("gate5_ohm", "gate6_ohm"), "header"),
+    (lambda text: text.replace("8.7154374901e+02", "nan"), "not a row of 7 numbers"),
+    (lambda text: text.replace("8.7154374901e+02", "-8.7e+02"), "not a positive number"),
+    (lambda text: text.replace(" 6.0000000000e-01", " 5.0000000000e-01"), "do not rise"),
+    (lambda text: text.splitlines()[0], "rows"),
+])
+def test_switch_table_garbled_fails(change, message):
+    with pytest.raises(CharacteriseError, match=message):
+        characterise.parse_switch_table(change(case("switch_ron.txt")), SIZES, "switch_ron.txt")
+
+
+def test_switch_table_of_other_sizes_fails():
+    with pytest.raises(CharacteriseError, match="header"):
+        characterise.parse_switch_table(case("switch_ron.txt"), SIZES[:5], "switch_ron.txt")
+
+
+# divider noise
+
+def test_divider_noise_known_answer():
+    # 4kTR of 12.77 kOhm at 27 C is 14.55 nV per root Hz.
+    thermal = math.sqrt(4 * characterise.BOLTZMANN * 300.15 * 12766.29)
+    assert thermal == pytest.approx(14.547e-9, rel=1e-3)
+    density, ratio = characterise.divider_noise(14.4649e-9, 12766.29, 300.15)
+    assert density == pytest.approx(14.4649e-9, rel=1e-9)
+    assert ratio == pytest.approx(0.9944, abs=1e-3)
+
+
+def test_silent_resistors_take_4ktr(capsys):
+    density, ratio = characterise.divider_noise(0.3e-9, 12766.29, 300.15)
+    assert density == pytest.approx(14.547e-9, rel=1e-3)
+    assert ratio < 0.1
+    assert "silent" in capsys.readouterr().out
+
+
+@pytest.mark.parametrize("measured", [29.1e-9 * 1.05, 14.5e-9 / 2.1, -1e-9, float("nan")])
+def test_divider_noise_far_from_4ktr_fails(measured):
+    with pytest.raises(CharacteriseError, match="divider noise"):
+        characterise.divider_noise(measured, 12766.29, 300.15)
+
+
 # mismatch spread
 
 def test_sigma_known_set():
@@ -192,7 +317,8 @@ def test_instance_size_known_answer():
 
 
 def test_missing_cells_are_named():
-    with pytest.raises(CharacteriseError, match="bias, strongarm, sr_latch, tgate, sky130_fd_sc_hd__clkbuf_4"):
+    with pytest.raises(CharacteriseError, match="bias, strongarm, sr_latch, tgate, clock_phases, phase_gate, "
+                                                "sky130_fd_sc_hd__clkbuf_4"):
         characterise.check_cells(NETLIST)
 
 
@@ -202,11 +328,12 @@ def test_render_leaves_no_placeholder():
         characterise.render("{{a}} {{b}}", {"a": 1})
 
 
-@pytest.mark.parametrize("deck", ["offsets", "divider", "opamp", "comparator_noise"])
+@pytest.mark.parametrize("deck", ["offsets", "divider", "opamp", "comparator_noise", "clocks", "switches"])
 def test_decks_include_the_kit_and_cells_and_run_on_one_thread(deck):
     template = (characterise.DECKS / f"{deck}.sp").read_text()
     values = {"header": "/h.spice", "netlist": "/n.spice", "steps": 9, "caa_w": 64, "caa_l": 64,
-              "spectrum": "s.txt"}
+              "spectrum": "s.txt", "loads": "* loads", "table": "t.txt", "gates": "* gates",
+              "columns": "* columns", "names": "gate0_ohm"}
     used = {key: value for key, value in values.items() if "{{" + key + "}}" in template}
     lines = characterise.render(template, used).splitlines()
     includes = [line for line in lines if line.startswith(".include")]

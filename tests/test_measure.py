@@ -324,3 +324,71 @@ def test_dip_command_known_answer_and_missing_column(tmp_path, monkeypatch, caps
     with pytest.raises(SystemExit) as stop:
         measure.main(["dip", "--events", "count_start=1e-6,dip=2e-6"])
     assert "no column v(vrail)" in str(stop.value)
+
+
+# Notch mode bench
+
+MODE_EVENTS = ("slow=1,fast=0,rate=500e3,count_start=10.5e-6,count_stop=20.5e-6,droop=21e-6,dc1_start=25e-6,"
+               "dc1_stop=26e-6,dc1_v=1.05,sine_start=31.5e-6,sine_stop=35.5e-6,sine_v=1.09,sine_amplitude=0.05,"
+               "recovery=43.5e-6")
+
+
+def write_mode_run(path, latency=0.8e-6, recovery=1.2e-6, sine_gain=0.04, trips=(), slow=VDD, fast=0.0):
+    """A 500 kHz mode run with known answers: DC gain 2 V/V from the rail to V3, and
+    the sine at the rate seen at sine_gain of that."""
+    time = np.arange(0, 45.1e-6, 2e-9)
+    rail = np.interp(time, [0, 21e-6, 21.01e-6, 26e-6, 26.01e-6, 35.5e-6, 35.51e-6, 43.5e-6, 43.51e-6, 45.1e-6],
+                     [1.2, 1.2, 1.05, 1.05, 1.09, 1.09, 1.4, 1.4, 1.05, 1.05])
+    crossing = 21e-6 + 10e-9 * (0.1 / 0.15)
+    back = 43.5e-6 + 10e-9 * (0.3 / 0.35)
+    reset_n = np.where((time < 8e-6) | ((time > crossing + latency) & (time < 42e-6)) | (time > back + recovery),
+                       0.0, VDD)
+    for start in trips:
+        reset_n[(time >= start) & (time < start + 0.3e-6)] = 0.0
+    v3 = 0.6 - 2 * (rail - 1.2)
+    sine = (time > 26e-6) & (time < 35.5e-6)
+    v3[sine] = 0.6 - 2 * (1.09 - 1.2) + 2 * sine_gain * 0.05 * np.sin(2 * np.pi * 500e3 * (time[sine] - 26e-6))
+    fire = np.where((time % 100e-9) >= 50e-9, VDD, 0.0)
+    rows = "\n".join(f" {t:.9e} {r:.6e} {n:.3e} {v:.9e} {f:.3e} {slow:.3e} {fast:.3e}"
+                     for t, r, n, v, f in zip(time, rail, reset_n, v3, fire))
+    path.write_text(" time v(vrail) v(reset_n) v(xdut.v3) v(xdut.fire) v(xdut.slow) v(xdut.fast)\n" + rows + "\n")
+
+
+def mode_command(tmp_path, monkeypatch, capsys, **run):
+    write_mode_run(tmp_path / "mode.dat", **run)
+    monkeypatch.setenv("SIGNOFF_VDD", str(VDD))
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    measure.main(["mode", "--events", MODE_EVENTS])
+    printed = capsys.readouterr().out
+    return {line.split(" = ")[0]: float(line.split(" = ")[1]) for line in printed.splitlines() if " = " in line}
+
+
+@pytest.mark.parametrize("latency, recovery", [(0.8e-6, 1.2e-6), (1.3e-6, 0.6e-6)])
+def test_mode_command_known_answers(tmp_path, monkeypatch, capsys, latency, recovery):
+    figures = mode_command(tmp_path, monkeypatch, capsys, latency=latency, recovery=recovery)
+    print(figures)
+    assert figures["trips"] == 0
+    assert figures["latency_us"] == pytest.approx(latency * 1e6, abs=0.005)
+    assert figures["recovery_us"] == pytest.approx(recovery * 1e6, abs=0.005)
+    assert figures["notch_db"] == pytest.approx(20 * math.log10(1 / 0.04), abs=0.1)
+    assert figures["ripple_v3_mean_v"] == pytest.approx(0.6, abs=1e-6)
+
+
+def test_mode_command_counts_trips(tmp_path, monkeypatch, capsys):
+    figures = mode_command(tmp_path, monkeypatch, capsys, trips=(12e-6, 15e-6))
+    assert figures["trips"] == 2
+
+
+def test_mode_command_refuses_the_wrong_mode(tmp_path, monkeypatch, capsys):
+    with pytest.raises(SystemExit) as stop:
+        mode_command(tmp_path, monkeypatch, capsys, slow=0.0, fast=VDD)
+    assert "mode line slow is not high" in str(stop.value)
+
+
+def test_mode_command_fails_without_mode_lines(tmp_path, monkeypatch):
+    (tmp_path / "mode.dat").write_text(" time v(vrail) v(reset_n) v(xdut.v3) v(xdut.fire)\n 0 1.2 0 0.6 0\n 1e-9 1.2 0 0.6 1.8\n")
+    monkeypatch.setenv("SIGNOFF_VDD", str(VDD))
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    with pytest.raises(SystemExit) as stop:
+        measure.main(["mode", "--events", MODE_EVENTS])
+    assert "no column v(xdut.slow)" in str(stop.value)

@@ -9,6 +9,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 from scipy.integrate import solve_ivp
+from scipy.linalg import expm
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases"
@@ -16,11 +17,13 @@ sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "design"))
 
 import synthesize  # noqa: E402
-from model import ModelError, Rail, load_design, load_parameters  # noqa: E402
+from model import ModelError, Rail, load_design, load_modes, load_parameters  # noqa: E402
+from model.circuit import NODE_INDEX, OUT1, OUT2, PERIOD, SUM1, SUM2, TAP, Circuit, Timing  # noqa: E402
 from model.predict import (BOLTZMANN, build_circuit, dc_gain, ideal_response, latency, monte_carlo,  # noqa: E402
-                           noise, notch, threshold)
+                           noise, notch, opamp_noise_variance, switch_lags, switch_resistance, threshold)
 
 VREF = 0.6
+CHARGE = (TAP, SUM1, SUM2)
 
 
 def report(capsys, text):
@@ -37,8 +40,13 @@ def design_path(tmp_path_factory):
 
 
 @pytest.fixture(scope="module")
-def design(design_path):
-    return load_design(design_path)
+def designs(design_path):
+    return load_modes(design_path)
+
+
+@pytest.fixture(scope="module")
+def design(designs):
+    return designs[0]
 
 
 @pytest.fixture(scope="module")
@@ -62,42 +70,231 @@ def with_changes(params, section, **values):
     return changed
 
 
+def plain(design, params, **changes):
+    """Circuit without clock timing, tracking error or switch delay."""
+    return build_circuit(design, params, timing=Timing(), bandwidth=math.inf, plate_lags={}, **changes)
+
+
+# Continuous-time reference
+
+def reference_v3(circuit, level, amplitude, frequency, periods, gap=2e-9):
+    """V3 at fire in every period of a continuous-time run: single-pole op-amps and switches whose
+    resistance gives each capacitor its plate lag in phase 1."""
+    timing = circuit.timing
+    omega_u = 2 * math.pi * circuit.bandwidth
+    omega = 2 * math.pi * frequency
+
+    # Split every switched capacitor into its base and its later segment
+    pieces = []
+    for name, value, plates in circuit.capacitors:
+        switched = plates[1][0] != plates[1][1]
+        share = circuit.segments.get(name, 0.0) if switched else 0.0
+        nodes = [[NODE_INDEX[plates[plate][phase]] for plate in (0, 1)] for phase in (0, 1)]
+        lag = circuit.plate_lags.get(name, 0.0)
+        for part, late in ((value - share, False), (share, True)):
+            if part > 0:
+                pieces.append({"value": part, "switched": switched, "late": late, "nodes": nodes,
+                               "resistance": lag / part if lag > 0 else 0.0})
+    resistive = [number for number, piece in enumerate(pieces) if piece["resistance"] > 0]
+    size = 5 + len(resistive) + 3
+
+    def place(piece, kind):
+        if kind == "p1" or not piece["switched"] or (kind == "late" and piece["late"]):
+            return piece["nodes"][0]
+        return piece["nodes"][1] if kind == "p2" else None
+
+    phase_of = {"p1": 0, "late": 1, "gap1": 1, "p2": 1, "gap2": 1}
+
+    def rigid_matrix(kind):
+        matrix = np.zeros((5, 5))
+        matrix[TAP, TAP] += circuit.c_aa
+        for index, summing in ((0, SUM1), (1, SUM2)):
+            matrix[summing, summing] += circuit.parasitics[(index, phase_of[kind])]
+        for number, piece in enumerate(pieces):
+            where = place(piece, kind)
+            if where is None or number in resistive:
+                continue
+            for here, other in ((where[0], where[1]), (where[1], where[0])):
+                if here in CHARGE:
+                    matrix[here, here] += piece["value"]
+                    if other is not None:
+                        matrix[here, other] -= piece["value"]
+        for output in (OUT1, OUT2):
+            matrix[output, :] = 0
+            matrix[output, output] = 1
+        return matrix
+
+    def generator(kind):
+        force = np.zeros((5, size))
+        force[TAP, TAP] = -1 / circuit.r_thevenin
+        force[TAP, size - 3] = circuit.ratio * amplitude / circuit.r_thevenin
+        force[TAP, size - 1] = (circuit.ratio * level - VREF) / circuit.r_thevenin
+        for index, (output, summing) in enumerate(((OUT1, SUM1), (OUT2, SUM2))):
+            force[output, summing] = -omega_u
+            force[output, output] = -omega_u / circuit.gains[index]
+            force[output, size - 1] = omega_u * circuit.offsets[index]
+        full = np.zeros((size, size))
+        for slot, number in enumerate(resistive, start=5):
+            piece, where = pieces[number], place(pieces[number], kind)
+            if where is None:
+                continue
+            row = np.zeros(size)
+            for node, sign in ((where[0], 1.0), (where[1], -1.0)):
+                if node is not None:
+                    row[node] += sign / piece["resistance"]
+            row[slot] -= 1 / (piece["value"] * piece["resistance"])
+            full[slot] = row
+            if where[1] in CHARGE:
+                force[where[1]] += row
+            if where[0] in CHARGE:
+                force[where[0]] -= row
+        full[:5] = np.linalg.solve(rigid_matrix(kind), force)
+        full[size - 3, size - 2], full[size - 2, size - 3] = omega, -omega
+        return full
+
+    def switch(state, stored, old, new):
+        total = np.zeros(5)
+        total[TAP] = circuit.c_aa * state[TAP]
+        for index, summing in ((0, SUM1), (1, SUM2)):
+            total[summing] = circuit.parasitics[(index, phase_of[old])] * state[summing]
+        for number, piece in enumerate(pieces):
+            where = place(piece, new)
+            if where is None or number in resistive:
+                continue
+            for node, sign in ((where[0], 1.0), (where[1], -1.0)):
+                if node in CHARGE:
+                    total[node] += sign * stored[number]
+        for output in (OUT1, OUT2):
+            total[output] = state[output]
+        return np.linalg.solve(rigid_matrix(new), total)
+
+    def remember(state, stored, kind):
+        for number, piece in enumerate(pieces):
+            where = place(piece, kind)
+            if where is not None and number not in resistive:
+                bottom, top = where
+                stored[number] = piece["value"] * ((0 if bottom is None else state[bottom])
+                                                   - (0 if top is None else state[top]))
+
+    half = PERIOD / 2
+    events = sorted([(timing.open_2, "gap2"), (timing.open_2 + gap, "p1"), (half + timing.open_1, "late"),
+                     (half + timing.open_1 + timing.segment, "gap1"), (half + timing.fire, "fire"),
+                     (half + max(timing.fire, timing.open_1 + timing.segment) + gap, "p2")])
+    generators = {kind: generator(kind) for kind in ("p1", "late", "gap1", "p2", "gap2")}
+    state = np.zeros(size - 3)
+    stored = [0.0] * len(pieces)
+    kind, now = "p2", events[0][0] - 1e-9
+    cache, samples = {}, []
+    for period in range(periods):
+        for when, new in events:
+            when += period * PERIOD
+            key = (kind, round((when - now) * 1e16))
+            if key not in cache:
+                cache[key] = expm(generators[kind] * (when - now))
+            full = cache[key] @ np.concatenate((state, [math.sin(omega * now), math.cos(omega * now), 1.0]))
+            state, now = full[:size - 3], when
+            remember(state, stored, kind)
+            if new == "fire":
+                samples.append((now, state[OUT2]))
+                continue
+            state[:5] = switch(state, stored, kind, new)
+            kind = new
+    return np.array(samples)
+
+
+def reference_notch(circuit, frequency, levels=(1.25, 1.20), amplitude=0.05, settle=200, count=100):
+    flat = [reference_v3(circuit, level, 0.0, frequency, settle)[-1, 1] for level in levels]
+    gain_dc = abs(flat[0] - flat[1]) / abs(levels[0] - levels[1])
+    run = reference_v3(circuit, levels[1], amplitude, frequency, settle + count)[settle:]
+    instants, values = run[:, 0], run[:, 1]
+    phasor = 2 * np.mean((values - values.mean()) * np.exp(-2j * np.pi * frequency * instants))
+    return 20 * math.log10(gain_dc / (abs(phasor) / amplitude))
+
+
+# Modes of the synthesis file
+
+def test_every_mode_takes_its_own_capacitors(design_path, designs, capsys):
+    data = json.loads(Path(design_path).read_text())
+    assert [design.mode for design in designs] == ["1m", "500k", "2m"]
+    assert designs[0].default and not any(design.default for design in designs[1:])
+    union = sum(piece["units"] for piece in data["capacitors"])
+    for design, record in zip(designs, data["modes"]):
+        total = sum(cap.units for cap in design.capacitors)
+        report(capsys, f"{design.mode}: {total:.4f} units of {union:.4f}, notch {design.notch_hz / 1e6:g} MHz")
+        assert total == pytest.approx(record["total_units"], rel=1e-9)
+        assert design.notch_hz == record["notch_hz"]
+        if not design.default:
+            assert total < union - 1
+    units = {design.mode: {cap.name: cap.units for cap in design.capacitors} for design in designs}
+    pieces = {piece["name"]: piece["units"] for piece in data["capacitors"]}
+    assert units["2m"]["I"] == pytest.approx(pieces["I"], rel=1e-12)
+    assert units["1m"]["I"] == pytest.approx(pieces["I"] + pieces["Is1"], rel=1e-12)
+    assert units["500k"]["G"] == pytest.approx(pieces["G"], rel=1e-12)
+
+
+def test_segments_follow_the_enabled_pieces(design_path, designs):
+    pieces = {piece["name"]: piece["units"] for piece in json.loads(Path(design_path).read_text())["capacitors"]}
+    segments = {design.mode: design.segments for design in designs}
+    assert segments["1m"] == pytest.approx({"FA": pieces["FAs1"], "I": pieces["Is1"], "C": pieces["Cs1"],
+                                            "G": pieces["Gs1"]})
+    assert segments["500k"] == pytest.approx({"I": pieces["Is1"]})
+    assert segments["2m"] == pytest.approx({"FA": pieces["FAs1"], "C": pieces["Cs1"], "G": pieces["Gs1"]})
+
+
+def test_summing_loads_give_the_synthesis_beta(designs, typical):
+    # The 2 MHz mode keeps the disabled Is1 on sum2, which only the load accounts for.
+    for design in designs:
+        circuit = build_circuit(design, typical)
+        for (amplifier, phase), beta in design.beta.items():
+            assert circuit.feedback_factor(amplifier, phase) == pytest.approx(beta, rel=1e-9)
+    assert designs[2].parasitic_ff[(1, 0)] > designs[0].parasitic_ff[(1, 0)] + 400
+
+
+def test_one_mode_by_name(design_path):
+    assert load_design(design_path, "2m").mode == "2m"
+    assert load_design(design_path).mode == "1m"
+    with pytest.raises(ModelError, match="no mode '4m'"):
+        load_design(design_path, "4m")
+
+
 # Ideal network against the target
 
-def test_ideal_network_gives_target(design, ideal, capsys):
-    circuit = build_circuit(design, ideal)
-    frequencies = np.array([1e4, 2e5, 6.5e5, 0.98e6, 1.02e6, 2e6, 4.9e6])
-    model = np.abs(circuit.response(frequencies)) / circuit.ratio
-    target = np.abs(ideal_response(design, frequencies))
-    report(capsys, "ideal |H| model " + ", ".join(f"{value:.4f}" for value in model))
-    assert np.allclose(model, target, rtol=1e-6)
-    assert dc_gain(circuit) == pytest.approx(-4.0 * ideal["divider"]["trip_ratio"], rel=1e-9)
+def test_ideal_network_gives_target(designs, ideal, capsys):
+    for design in designs:
+        circuit = build_circuit(design, ideal)
+        frequencies = np.array([1e4, 2e5, 0.4e6, 0.98 * design.notch_hz, 1.02 * design.notch_hz, 4.9e6])
+        model = np.abs(circuit.response(frequencies)) / circuit.ratio
+        target = np.abs(ideal_response(design, frequencies))
+        report(capsys, f"{design.mode}: ideal |H| model " + ", ".join(f"{value:.4f}" for value in model))
+        # The synthesis rebuilds each mode's H(z) within 0.1%, and the 500 kHz mode lies 2e-5 off.
+        assert np.allclose(model, target, rtol=1e-4)
+        assert dc_gain(circuit) == pytest.approx(-4.0 * ideal["divider"]["trip_ratio"], rel=1e-4)
 
-    # Compare the bench method near and at the notch
-    dc = abs(ideal_response(design, [0.0])[0])
-    for frequency in (0.98e6, 1.02e6):
-        expected = 20 * math.log10(dc / abs(ideal_response(design, [frequency])[0]))
-        found = notch(circuit, frequency)["attenuation_db"]
-        report(capsys, f"{frequency / 1e6:.2f} MHz: model {found:.2f} dB, H(z) {expected:.2f} dB")
-        assert found == pytest.approx(expected, abs=0.5)
-        assert 25 < found < 45
-    deep = notch(circuit)["attenuation_db"]
-    report(capsys, f"1 MHz: model {deep:.1f} dB")
-    assert deep > 100
+        # Compare the bench method near and at the notch
+        dc = abs(ideal_response(design, [0.0])[0])
+        for frequency in (0.98 * design.notch_hz, 1.02 * design.notch_hz):
+            expected = 20 * math.log10(dc / abs(ideal_response(design, [frequency])[0]))
+            found = notch(circuit, frequency)["attenuation_db"]
+            assert found == pytest.approx(expected, abs=0.5)
+            assert 20 < found < 50
+        deep = notch(circuit, design.notch_hz)["attenuation_db"]
+        report(capsys, f"{design.mode}: {design.notch_hz / 1e6:g} MHz notch {deep:.1f} dB")
+        assert deep > 100
 
 
-def test_finite_gain_and_divider_keep_the_notch(design, typical, capsys):
-    circuit = build_circuit(design, typical)
-    bench = notch(circuit)
-    response = circuit.response([0.0, 1e6])
-    analytic = 20 * math.log10(abs(response[0]) / abs(response[1]))
-    report(capsys, f"typical: bench {bench['attenuation_db']:.2f} dB, response {analytic:.2f} dB, "
-                   f"DC gain {bench['dc_gain']:.4f}")
-    assert bench["attenuation_db"] == pytest.approx(analytic, abs=0.05)
-    assert bench["attenuation_db"] > 26
+def test_finite_gain_and_divider_keep_the_notch(designs, typical, capsys):
+    for design in designs:
+        circuit = build_circuit(design, typical)
+        bench = notch(circuit, design.notch_hz)
+        response = circuit.response([0.0, design.notch_hz])
+        analytic = 20 * math.log10(abs(response[0]) / abs(response[1]))
+        report(capsys, f"typical {design.mode}: bench {bench['attenuation_db']:.2f} dB, "
+                       f"response {analytic:.2f} dB, DC gain {bench['dc_gain']:.4f}")
+        assert bench["attenuation_db"] == pytest.approx(analytic, abs=0.05)
+        assert bench["attenuation_db"] > 26
 
-    # The switched input loads the tap, so the DC gain lies a little under 4 x ratio.
-    assert 0.85 < bench["dc_gain"] / (4 * typical["divider"]["trip_ratio"]) < 0.95
+        # The switched input loads the tap, so the DC gain lies a little under 4 x ratio.
+        assert 0.85 < bench["dc_gain"] / (4 * typical["divider"]["trip_ratio"]) < 0.95
 
 
 # Tap integration
@@ -111,6 +308,121 @@ def test_tap_follows_the_divider_exactly(capsys):
                          max_step=0.2e-9)
     report(capsys, f"tap at 140 ns: closed form {found:.9f} V, numerical {solution.y[0, -1]:.9f} V")
     assert found == pytest.approx(solution.y[0, -1], abs=1e-7)
+
+
+# Timing terms
+
+def inverter(params, **changes):
+    design = load_design(CASES / "model_inverter_design.json")
+    return design, build_circuit(design, params, offsets=(0.0, 0.0), comparator_offset=0.0, gain_db=300.0,
+                                 plate_lags={}, **changes)
+
+
+def test_tracking_error_of_oa2_known_answer(typical):
+    # I into B with OA2 at beta 1/2 (L is 1e-6 of a unit), so its summing node sits V3'/(2 pi GBW)
+    # off and V3 runs 1/(2 pi beta GBW) late, less the little that the summing node pulls the tap
+    # through I (I / (C_aa + I) of it).
+    _, circuit = inverter(typical, timing=Timing(), bandwidth=100e6)
+    omega = 2 * math.pi * 100e6
+    unit, c_aa = typical["capacitors"]["unit_f"], typical["divider"]["c_aa_f"]
+    assert circuit.phases[0].beta[1] == pytest.approx(0.5, rel=1e-5)
+    assert circuit.phases[0].direction[OUT2] == pytest.approx(-1.0, rel=1e-5)
+    assert circuit.lag[SUM2] == pytest.approx(1 / omega, rel=1e-5)
+    assert circuit.lag[OUT2] == pytest.approx((2 - unit / (c_aa + unit)) / omega, rel=1e-5)
+    _, faster = inverter(typical, timing=Timing(), bandwidth=200e6)
+    assert faster.lag[OUT2] == pytest.approx(circuit.lag[OUT2] / 2, rel=1e-9)
+
+
+def test_read_gain_known_answer(typical):
+    # Between p1e and fire, V3 keeps following the tap at -I/B, with the tap slope scaled by the
+    # time constants of the two phases.
+    delay = 2e-9
+    _, ideal = inverter(typical, timing=Timing(open_1=0.3e-9, fire=0.3e-9 + delay), bandwidth=math.inf)
+    first, second = ideal.phases[0], ideal.phases[1]
+    assert ideal.read_gain == pytest.approx(-delay * first.tau / second.tau, rel=1e-6)
+
+    # With OA2 at beta 1/2 in both, its tracking error is the same on both sides of p1e.
+    _, slow = inverter(typical, timing=Timing(open_1=0.3e-9, fire=0.3e-9 + delay), bandwidth=100e6)
+    tau = 1 / (2 * math.pi * 100e6 * 0.5)
+    gap = -first.tau / second.tau
+    expected = gap * delay + tau * (-1.0 - gap) * (1 - math.exp(-delay / tau))
+    assert slow.read_gain == pytest.approx(expected, rel=1e-4)
+
+
+def integrator_circuit(params, **options):
+    design = load_design(CASES / "model_integrator_design.json")
+    unit = params["capacitors"]["unit_f"]
+    capacitors = [(cap.name, cap.units * unit, cap.plates) for cap in design.capacitors]
+    return Circuit(capacitors, params["divider"]["c_aa_f"], params["divider"]["r_thevenin_ohm"],
+                   params["divider"]["trip_ratio"], **options), unit
+
+
+def test_plate_lag_known_answer(typical):
+    # S samples the tap into sum2, B (4 units) and F (1 unit) feed back. A charge that lags by tau
+    # leaves S tau tap' on sum2 and takes it from the tap, so V3 moves by
+    # S tau tap' (1 - S / (C_aa + S)) / (B + F) where p1e falls.
+    tau = 1e-9
+    lagging, unit = integrator_circuit(typical, plate_lags={"S": tau})
+    c_aa = typical["divider"]["c_aa_f"]
+    assert lagging.lag[OUT2] == pytest.approx(tau / 5 * (1 - unit / (c_aa + unit)), rel=1e-9)
+    assert lagging.lag[OUT1] == pytest.approx(0.0, abs=1e-18)
+    doubled, _ = integrator_circuit(typical, plate_lags={"S": 2 * tau})
+    assert doubled.lag[OUT2] == pytest.approx(2 * lagging.lag[OUT2], rel=1e-9)
+
+
+def test_segment_kick_known_answer(typical):
+    # Half of S switches on the gated phase, delta later. Its extra charge S/2 delta tap' enters
+    # phase 2 on sum2, where B alone holds it: V3 moves by -S/2 delta tap' / B.
+    delta = 0.2e-9
+    late, unit = integrator_circuit(typical, timing=Timing(segment=delta), segments={"S": 0.5 * 200e-15})
+    first, second = late.phases[0], late.phases[1]
+    expected = -0.5 * 200e-15 * delta * (first.tau / second.tau) / (4 * unit)
+    assert late.kick[OUT2] == pytest.approx(expected, rel=1e-9)
+    assert late.kick[OUT1] == pytest.approx(0.0, abs=1e-18)
+
+
+def test_switch_resistance_of_each_size(typical):
+    volts = typical["switches"]["volts"]
+    assert switch_resistance(typical, "standard", 0.6, 0.6) == pytest.approx(3522.0)
+    assert switch_resistance(typical, "standard", 1.5, 0.6) == pytest.approx(1156.2)
+    assert switch_resistance(typical, "lvt", 1.5, 0.65) == pytest.approx((871.5 + 1021.3) / 2)
+    assert switch_resistance(typical, "lvt", 4.0, 0.65) == pytest.approx((307.6 + 357.6) / 2)
+    with pytest.raises(ModelError, match="outside its table"):
+        switch_resistance(typical, "lvt", 1.5, volts[-1] + 0.1)
+    with pytest.raises(ModelError, match="no lvt gate of 3.0 um"):
+        switch_resistance(typical, "lvt", 3.0, 0.6)
+
+
+def test_switch_lags_by_hand(design, typical):
+    # G of the default mode: the base and the segment each through an lvt bottom switch at the tap
+    # and a standard top switch at vref, weighted by their share of the charge.
+    lags = switch_lags(design, typical)
+    tap = VREF + plain(design, typical).steady_state(1.20)[TAP]
+    unit = typical["capacitors"]["unit_f"]
+    pieces = {"G": (2.3955876335609987, 1.5, 1.5), "Gs1": (1.604412366439003, 1.5, 1.0)}
+    total = sum(units for units, _, _ in pieces.values())
+    expected = sum(units * unit * (switch_resistance(typical, "lvt", bottom, tap)
+                                   + switch_resistance(typical, "standard", top, VREF)) * units / total
+                   for units, bottom, top in pieces.values())
+    assert ratio_of(design, "G") == pytest.approx(total, rel=1e-9)
+    assert lags["G"] == pytest.approx(expected, rel=1e-9)
+    assert 0.5e-9 < lags["G"] < 2e-9
+    assert set(lags) == {"G", "C", "FA"}
+
+
+@pytest.mark.parametrize("mode", ["1m", "500k", "2m"])
+def test_model_agrees_with_a_continuous_time_reference(designs, typical, mode, capsys):
+    design = next(item for item in designs if item.mode == mode)
+    circuit = build_circuit(design, typical)
+    assert circuit.plate_lags and circuit.timing.fire > circuit.timing.open_1
+    model = notch(circuit, design.notch_hz)["attenuation_db"]
+    reference = reference_notch(circuit, design.notch_hz)
+    loose = reference_notch(build_circuit(design, typical, bandwidth=2 * typical["opamp"]["gain_bandwidth_hz"]),
+                            design.notch_hz)
+    report(capsys, f"{mode}: model {model:.2f} dB, continuous-time reference {reference:.2f} dB, "
+                   f"reference at twice the GBW {loose:.2f} dB")
+    assert model == pytest.approx(reference, abs=0.5)
+    assert abs(loose - model) > 1.0
 
 
 # Threshold
@@ -179,38 +491,59 @@ def test_monte_carlo_spread(design, ideal, capsys):
 
 # Latency
 
-def hand_latency(start, ratio, tau):
-    """Tap through the RC to the trip level, then the next end of phase 1 and the next rising clk edge."""
+def hand_latency(start, ratio, tau, high=1.20, fire=0.0):
+    """Tap through the RC to the trip level, then the next comparator instant and the next rising clk edge."""
     period, first_rise, logic_delay = 100e-9, 50.5e-9, 3e-9
     edge = 10e-9
-    slope = -ratio * 0.15 / edge
+    slope = -ratio * (high - 1.05) / edge
     after, trip = ratio * 1.05 - VREF, ratio * 1.10 - VREF
     at_edge_end = after - slope * tau * (1 - math.exp(-edge / tau))
     assert at_edge_end > trip
     crossing_tap = start + edge + tau * math.log((at_edge_end - after) / (trip - after))
-    k = math.ceil((crossing_tap - first_rise - period / 2) / period)
-    decision = first_rise + period / 2 + k * period
+    k = math.ceil((crossing_tap - first_rise - period / 2 - fire) / period)
+    decision = first_rise + period / 2 + fire + k * period
     margin = decision - crossing_tap
-    crossing_rail = start + edge * (1.20 - 1.10) / 0.15
-    return decision + period / 2 + logic_delay - crossing_rail, margin
+    crossing_rail = start + edge * (high - 1.10) / (high - 1.05)
+    return decision - fire + period / 2 + logic_delay - crossing_rail, margin
 
 
-def test_latency_by_hand(typical, capsys):
-    # I into B makes V3 = -(tap - tap at 1.20 V), because the tiny switched L clears the DC
-    # charge on sum2, so a comparator offset of ratio x 0.1 V trips at a tap of ratio x 1.10 V.
+@pytest.mark.parametrize("high", [1.20, 1.40])
+def test_latency_by_hand(typical, high, capsys):
+    # I into B makes V3 = -(tap - tap at the start level), because the tiny switched L clears the DC
+    # charge on sum2, so a comparator offset of ratio x (high - 1.10) trips at a tap of ratio x 1.10 V.
     design = load_design(CASES / "model_inverter_design.json")
     ratio = typical["divider"]["trip_ratio"]
-    circuit = build_circuit(design, typical, offsets=(0.0, 0.0), comparator_offset=ratio * 0.1, gain_db=300.0)
-    assert circuit.v3(1.2) == pytest.approx(0.0, abs=1e-9)
+    circuit = plain(design, typical, offsets=(0.0, 0.0), comparator_offset=ratio * (high - 1.10), gain_db=300.0)
+    assert circuit.v3(high) == pytest.approx(0.0, abs=1e-9)
     tau = typical["divider"]["r_thevenin_ohm"] * (typical["divider"]["c_aa_f"] + typical["capacitors"]["unit_f"])
     assert circuit.phases[0].tau == pytest.approx(tau, rel=1e-5)
     for start in (10e-6, 10.025e-6, 10.05e-6, 10.075e-6):
-        expected, margin = hand_latency(start, ratio, tau)
-        found = latency(circuit, start)
-        report(capsys, f"droop at {start * 1e6:.3f} us: model {found * 1e6:.4f} us, hand {expected * 1e6:.4f} us "
-                       f"(tap crossed {margin * 1e9:.1f} ns ahead of the decision)")
+        expected, margin = hand_latency(start, ratio, tau, high)
+        found = latency(circuit, start, high)
+        report(capsys, f"from {high} V at {start * 1e6:.3f} us: model {found * 1e6:.4f} us, hand "
+                       f"{expected * 1e6:.4f} us (tap crossed {margin * 1e9:.1f} ns ahead of the decision)")
         assert margin > 1e-9
         assert found == pytest.approx(expected, abs=1e-12)
+
+
+def test_comparator_reads_at_fire(typical, capsys):
+    # A tap that crosses the trip level between p1e and fire is seen in the same period, because
+    # V3 follows it through I up to fire; with fire at p1e it waits a whole period more.
+    design = load_design(CASES / "model_inverter_design.json")
+    ratio = typical["divider"]["trip_ratio"]
+    tau = typical["divider"]["r_thevenin_ohm"] * (typical["divider"]["c_aa_f"] + typical["capacitors"]["unit_f"])
+    options = dict(offsets=(0.0, 0.0), comparator_offset=ratio * 0.1, gain_db=300.0, bandwidth=math.inf,
+                   plate_lags={})
+    _, margin = hand_latency(10e-6, ratio, tau)
+    start = 10e-6 + margin + 10e-9
+    at_p1e = build_circuit(design, typical, timing=Timing(), **options)
+    at_fire = build_circuit(design, typical, timing=Timing(fire=20e-9), **options)
+    early, late = latency(at_fire, start), latency(at_p1e, start)
+    expected, _ = hand_latency(start, ratio, tau, fire=20e-9)
+    report(capsys, f"crossing 10 ns after p1e: {early * 1e6:.4f} us with fire 20 ns later, "
+                   f"{late * 1e6:.4f} us at p1e")
+    assert early == pytest.approx(expected, abs=1e-12)
+    assert late - early == pytest.approx(PERIOD, abs=1e-12)
 
 
 def test_latency_follows_the_clock_phase(design, typical, capsys):
@@ -223,17 +556,36 @@ def test_latency_follows_the_clock_phase(design, typical, capsys):
     assert all(0.5e-6 < value < 0.8e-6 for value in [base] + shifted)
 
 
+def test_recovery_outlasts_the_droop_in_every_mode(designs, typical, capsys):
+    for design in designs:
+        circuit = build_circuit(design, typical)
+        droop, recovery = latency(circuit, 10e-6), latency(circuit, 10e-6, 1.40)
+        report(capsys, f"{design.mode}: droop {droop * 1e6:.4f} us, recovery {recovery * 1e6:.4f} us")
+        assert droop < recovery < 1.6e-6
+
+
 # Noise
+
+def test_opamp_noise_over_the_closed_loop_bandwidth():
+    # 10 nV per root Hz over pi/2 x 0.5 x 200 MHz is 125.3 uV rms.
+    assert math.sqrt(opamp_noise_variance(10e-9, 0.5, 200e6)) == pytest.approx(125.33e-6, rel=1e-4)
+    assert opamp_noise_variance(10e-9, 1.0, 200e6) == pytest.approx(2 * opamp_noise_variance(10e-9, 0.5, 200e6))
+    for bad in ((10e-9, 0.0, 200e6), (10e-9, 1.5, 200e6), (-1e-9, 0.5, 200e6), (10e-9, 0.5, 0.0)):
+        with pytest.raises(ModelError):
+            opamp_noise_variance(*bad)
+
 
 def test_divider_noise_is_kt_over_c(typical, capsys):
     design = load_design(CASES / "model_inverter_design.json")
-    circuit = build_circuit(design, typical, offsets=(0.0, 0.0), comparator_offset=0.0, gain_db=300.0)
-    # V3 follows the tap, so its samples carry the kT/C of the tap node.
+    circuit = plain(design, typical, offsets=(0.0, 0.0), comparator_offset=0.0, gain_db=300.0)
+    # V3 follows the tap, so its samples carry the kT/C of the tap node, here with a density of 4kTR.
     found = noise(circuit, typical)["v3"]["divider"]
     capacitance = typical["divider"]["c_aa_f"] + typical["capacitors"]["unit_f"]
     expected = math.sqrt(BOLTZMANN * (typical["temp"] + 273.15) / capacitance)
     report(capsys, f"divider noise at V3 {found * 1e6:.2f} uV, kT/C at the tap {expected * 1e6:.2f} uV")
     assert found == pytest.approx(expected, rel=0.01)
+    doubled = noise(circuit, with_changes(typical, "divider", noise_density_v_rthz=2 * 1.41e-8))["v3"]["divider"]
+    assert doubled == pytest.approx(2 * found, rel=1e-9)
 
 
 def test_sampling_noise_of_a_lossy_integrator(ideal, capsys):
@@ -245,15 +597,18 @@ def test_sampling_noise_of_a_lossy_integrator(ideal, capsys):
     b, s, f = 4 * unit, unit, unit
     pole = b / (b + f)
     expected = math.sqrt(BOLTZMANN * kelvin * (s + f) / (b + f) ** 2 / (1 - pole ** 2))
-    found = noise(circuit, ideal)["v3"]["sampling_ktc"]
+    params = with_changes(ideal, "opamp", gain_bandwidth_hz=100e6)
+    found = noise(circuit, params)["v3"]["sampling_ktc"]
     report(capsys, f"lossy integrator: kT/C at V3 {found * 1e6:.2f} uV, recursion {expected * 1e6:.2f} uV")
     assert found == pytest.approx(expected, rel=1e-6)
     assert dc_gain(circuit) == pytest.approx(-ideal["divider"]["trip_ratio"] * s / f, rel=1e-6)
 
-    # OA2 noise e[n] in phase 1 gives V3[n] = a V3[n-1] + c0 e[n] - a e[n-1]; OA1 never reaches V3.
+    # OA2 noise e[n], sampled at beta (B + F) / (B + F + S) = 5/6 in phase 1, gives
+    # V3[n] = a V3[n-1] + c0 e[n] - a e[n-1]. Its phase-2 noise leaves no charge and OA1 never reaches V3.
     first = (b + f + s) / (b + f)
-    expected = ideal["opamp"]["noise_rms_v"] * math.sqrt(first ** 2 + (pole * first - pole) ** 2 / (1 - pole ** 2))
-    found = noise(circuit, ideal)["v3"]["opamps"]
+    rms = math.sqrt(opamp_noise_variance(ideal["opamp"]["noise_density_v_rthz"], 5 / 6, 100e6))
+    expected = rms * math.sqrt(first ** 2 + (pole * first - pole) ** 2 / (1 - pole ** 2))
+    found = noise(circuit, params)["v3"]["opamps"]
     report(capsys, f"lossy integrator: op-amp noise at V3 {found * 1e6:.2f} uV, recursion {expected * 1e6:.2f} uV")
     assert found == pytest.approx(expected, rel=1e-6)
 
@@ -262,9 +617,11 @@ def test_noise_scales_with_its_sources(design, typical, capsys):
     circuit = build_circuit(design, typical)
     base = noise(circuit, typical)["rail"]
     assert base["comparator"] == pytest.approx(typical["comparator"]["noise_rms_v"] / abs(dc_gain(circuit)), rel=1e-9)
-    doubled = noise(circuit, with_changes(typical, "opamp", noise_rms_v=2 * typical["opamp"]["noise_rms_v"]))["rail"]
+    doubled = noise(circuit, with_changes(typical, "opamp", noise_density_v_rthz=2 * 2e-8))["rail"]
     assert doubled["opamps"] == pytest.approx(2 * base["opamps"], rel=1e-9)
     assert doubled["sampling_ktc"] == pytest.approx(base["sampling_ktc"], rel=1e-12)
+    wider = noise(circuit, with_changes(typical, "opamp", gain_bandwidth_hz=4 * 1.2e8))["rail"]
+    assert wider["opamps"] == pytest.approx(2 * base["opamps"], rel=1e-9)
     hot = noise(circuit, {**typical, "temp": 4 * (typical["temp"] + 273.15) - 273.15})["rail"]
     assert hot["sampling_ktc"] == pytest.approx(2 * base["sampling_ktc"], rel=1e-9)
     report(capsys, "rail noise " + ", ".join(f"{name} {value * 1e6:.1f} uV" for name, value in base.items()))
@@ -286,10 +643,32 @@ def test_bad_parameters_fail(name, message):
         load_parameters(CASES / name)
 
 
+@pytest.mark.parametrize("section, change, message", [
+    ("clock", {"fire_s": "late"}, "'fire_s' must be a number"),
+    ("switches", {"volts": [0.3, 0.4, 0.5, 0.6, 0.6, 0.8, 0.9, 1.0, 1.1]}, "'volts' must rise"),
+    ("switches", {"gates": [{"gate": "lvt", "wn_um": 1.5, "ohm": [612, 675]}]}, "one resistance for each"),
+    ("switches", {"gates": [{"gate": "hvt", "wn_um": 1.5, "ohm": [1] * 9}]}, "standard or lvt"),
+    ("switches", {"gates": [{"gate": "lvt", "wn_um": 1.5, "ohm": [-1] + [1] * 8}]}, "must not be negative"),
+])
+def test_bad_timing_or_switch_table_fails(typical, section, change, message):
+    changed = with_changes(typical, section, **change)
+    from model.inputs import check_parameters
+    with pytest.raises(ModelError, match=message):
+        check_parameters(changed)
+
+
+def test_clock_out_of_order_fails(design, typical):
+    with pytest.raises(ModelError, match="fire must not rise before p1e falls"):
+        build_circuit(design, with_changes(typical, "clock", fire_s=0.1e-9, open_1_s=0.4e-9))
+
+
 @pytest.mark.parametrize("name, message", [
     ("model_no_plates_design.json", "'plates' must hold"),
     ("model_wrong_type_design.json", "do not match switching network type 1"),
     ("model_absent_design.json", "no such file"),
+    ("model_no_modes_design.json", "'modes' must be a non-empty list"),
+    ("model_two_defaults_design.json", "exactly one mode must be the default"),
+    ("model_pieces_mismatch_design.json", "the pieces of B add up to"),
 ])
 def test_bad_design_fails(name, message):
     with pytest.raises(ModelError, match=message):
@@ -319,10 +698,17 @@ def test_cli_prints_every_figure(design_path, tmp_path, capsys):
     assert figures["threshold_low_v"] < figures["threshold_v"] < figures["threshold_high_v"]
     assert figures["threshold_high_v"] - figures["threshold_v"] == pytest.approx(
         3e-3 * figures["threshold_sigma_mv"], abs=2e-5)
-    for name in ("notch_db", "noise_rail_uv_estimate", "noise_share_of_sigma_pct_estimate", "release_threshold_v"):
+    for name in ("notch_db", "recovery_us", "notch_500k_db", "latency_500k_us", "recovery_500k_us",
+                 "notch_2m_db", "latency_2m_us", "recovery_2m_us", "noise_rail_uv_estimate",
+                 "noise_share_of_sigma_pct_estimate", "release_threshold_v"):
         assert name in figures
+    assert all(name.endswith("_estimate") for name in figures if name.startswith("noise"))
+    assert "estimate from .noise" in result.stderr
     record = json.loads(output.read_text())
-    assert len(record["response"]["frequency_hz"]) == len(record["response"]["model_db"])
+    assert sorted(record["response"]["modes"]) == ["1m", "2m", "500k"]
+    for mode in record["response"]["modes"].values():
+        assert len(record["response"]["frequency_hz"]) == len(mode["model_db"]) == len(mode["ideal_db"])
+        assert mode["notch_hz"] in record["response"]["frequency_hz"]
 
 
 @pytest.mark.parametrize("arguments", [
@@ -336,14 +722,15 @@ def test_cli_fails_on_bad_input(design_path, arguments):
     assert "error" in result.stderr
 
 
-def test_partial_leaves_out_an_undefined_latency(design, capsys):
+def test_partial_leaves_out_an_undefined_latency(designs, capsys):
     from model.predict import predict
     params = load_parameters(CASES / "model_typical.json")
     # A comparator offset of -0.5 V reads the rail low at 1.20 V, so no droop can be timed.
     params["comparator"]["offset_v"] = -0.5
     with pytest.raises(ModelError):
-        predict(design, params, samples=50)
-    figures, _, skipped = predict(design, params, samples=50, partial=True)
-    assert "notch_db" in figures and "latency_us" not in figures
+        predict(designs, params, samples=50)
+    figures, _, skipped = predict(designs, params, samples=50, partial=True)
+    assert "notch_db" in figures and "notch_2m_db" in figures and "latency_us" not in figures
     assert "latency" in skipped and "reads the rail low" in skipped["latency"]
+    assert "latency_500k" in skipped and "recovery_2m" not in skipped
     report(capsys, f"partial: notch {figures['notch_db']:.1f} dB, left out {sorted(skipped)}")

@@ -1,5 +1,7 @@
 """Biquad synthesis tests"""
 
+import copy
+import dataclasses
 import json
 import re
 import subprocess
@@ -218,13 +220,16 @@ def test_budget_and_capacitor_values(design, capsys):
     assert 1.0 <= result["spread"] <= 10.0
     assert result["total_units"] <= 40.0
     assert result["switched_input_pf"] <= 1.2
-    assert min(cap["units"] for cap in result["capacitors"]) == pytest.approx(1.0)
+    default = [mode for mode in result["modes"] if mode["default"]]
+    assert len(default) == 1
+    assert min(cap["units"] for cap in default[0]["capacitors"]) == pytest.approx(1.0)
     assert {cap["name"] for cap in result["capacitors"]} >= {"B", "D", "C", "G", "I"}
 
 
 def test_beta_bounded(design, capsys):
     result = design["result"]
-    values = {cap["name"]: cap["ff"] for cap in result["capacitors"]}
+    default = next(mode for mode in result["modes"] if mode["default"])
+    values = {cap["name"]: cap["ff"] for cap in default["capacitors"]}
     for record in result["beta"]:
         report(capsys, f"{record['opamp']} phase {record['phase']}: beta {record['beta']:.3f} "
                        f"(ideal {record['ideal']:.3f}, parasitic {record['parasitic_ff']:.0f} fF)")
@@ -237,7 +242,7 @@ def test_beta_bounded(design, capsys):
 
     # Read the same figures from the printed report
     printed = [line for line in design["lines"] if "beta =" in line]
-    assert len(printed) == 4
+    assert len(printed) == 4 * (1 + len(design["target"].modes)) + 4
     for line in printed:
         value = float(re.search(r"beta = ([\d.]+)", line).group(1))
         assert 0 < value < 1
@@ -259,8 +264,112 @@ def test_notch_depth(design, capsys):
     assert one == pytest.approx(40.0, abs=1.5)
     assert two == pytest.approx(35.0, abs=1.5)
     assert 5.0 < one - two < 7.0
-    printed = [float(value) for value in re.findall(r"misplaced by \d% = ([\d.]+) dB", "\n".join(design["lines"]))]
+    printed = [float(value) for value in re.findall(r"^notch depth with the zero misplaced by \d% = ([\d.]+) dB",
+                                                    "\n".join(design["lines"]), re.M)]
     assert printed == pytest.approx([one, two], abs=0.05)
+
+
+# Modes
+
+def mode_capacitors(design, mode):
+    """A mode's network from the written pieces: each base plus the segments enabled in it."""
+    units = {}
+    for piece in design["result"]["capacitors"]:
+        if piece["modes"] is None or mode in piece["modes"]:
+            units[piece["base"]] = units.get(piece["base"], 0.0) + piece["units"]
+    return [dataclasses.replace(cap, value=units[cap.name]) for cap in design["caps"] if cap.name in units]
+
+
+def all_modes(target):
+    return [(target.mode, target.numerator, target.denominator, target.notch_hz)] + [
+        (mode.name, mode.numerator, mode.denominator, mode.notch_hz) for mode in target.modes]
+
+
+def test_modes_of_the_target(design, capsys):
+    target = design["target"]
+    assert [mode[0] for mode in all_modes(target)] == ["1m", "500k", "2m"]
+    codes = {"1m": ["00", "11"], "500k": ["01"], "2m": ["10"]}
+    for name, numerator, denominator, notch_hz in all_modes(target):
+        zero = abs(np.angle(np.roots(numerator)[0])) / (2 * np.pi) * target.sample_hz
+        gain = np.sum(numerator) / np.sum(denominator)
+        report(capsys, f"{name}: zero at {zero / 1e3:.1f} kHz, DC gain {gain:+.4f}")
+        assert zero == pytest.approx(notch_hz, rel=1e-9)
+        assert np.abs(np.roots(numerator)) == pytest.approx(1.0, abs=1e-9)
+        assert gain == pytest.approx(-4.0, rel=1e-9)
+    assert target.select == codes["1m"]
+    assert {mode.name: mode.select for mode in target.modes} == {"500k": codes["500k"], "2m": codes["2m"]}
+
+
+def test_each_mode_rebuilds_its_target(design, capsys):
+    rng = np.random.default_rng(17)
+    even = rng.standard_normal(300)
+    odd = np.concatenate(([0.0], even[:-1]))
+    for name, numerator, denominator, _ in all_modes(design["target"]):
+        caps = mode_capacitors(design, name)
+        outputs = charge.step(caps, even, odd)
+        pole, zero, gain, _ = fitted_errors(numerator, denominator, even, outputs[(OUT2, EVEN)])
+        report(capsys, f"{name}: {len(caps)} capacitors, pole error {pole:.1e}, zero error {zero:.1e}, "
+                       f"gain error {gain:.1e}")
+        assert max(pole, zero, gain) < TOLERANCE
+
+
+@pytest.mark.parametrize("mode, segment", [("2m", "Is1"), ("500k", "FAs1"), ("1m", "Gs1")])
+def test_wrong_segment_is_caught(design, mode, segment, capsys):
+    record = copy.deepcopy(design)
+    pieces = {piece["name"]: piece for piece in record["result"]["capacitors"]}
+    assert pieces[segment]["modes"], f"{segment} is not a segment"
+    enabled = set(pieces[segment]["modes"]) ^ {mode}
+    pieces[segment]["modes"] = sorted(enabled)
+    numerator, denominator = next((num, den) for name, num, den, _ in all_modes(record["target"]) if name == mode)
+    check = synthesize.verify(mode_capacitors(record, mode), numerator, denominator)
+    worst = max(check["pole_error"], check["zero_error"], check["gain_error"])
+    report(capsys, f"{segment} flipped in {mode}: worst root or gain error {worst:.3f}")
+    assert worst > 10 * TOLERANCE
+
+
+def test_modes_in_report(design, capsys):
+    result, lines = design["result"], design["lines"]
+    assert [mode["name"] for mode in result["modes"]] == ["1m", "500k", "2m"]
+    printed = [float(value) for value in re.findall(r"^  C_T = ([\d.]+) units", "\n".join(lines), re.M)]
+    assert printed == pytest.approx([mode["total_units"] for mode in result["modes"]], abs=0.005)
+    whole = sum(piece["units"] for piece in result["capacitors"])
+    assert result["total_units"] == pytest.approx(whole, rel=1e-9)
+    for mode in result["modes"]:
+        caps = mode_capacitors(design, mode["name"])
+        assert mode["total_units"] == pytest.approx(sum(cap.value for cap in caps), rel=1e-9)
+        assert mode["total_units"] <= result["total_units"] + 1e-9
+        assert mode["spread"] <= 10.0
+        transfer = [record for record in mode["beta"] if record["transfer"]]
+        assert len(transfer) == 2 and all(record["beta"] >= 0.25 for record in transfer)
+        report(capsys, f"{mode['name']}: C_T {mode['total_units']:.2f} units, spread {mode['spread']:.2f}, "
+                       f"phase-1 beta {', '.join(format(record['beta'], '.3f') for record in transfer)}")
+
+    # Every segment sits on lines of the modes it serves
+    for piece in result["capacitors"]:
+        if piece["modes"]:
+            assert piece["enable"], piece["name"]
+
+
+@pytest.mark.parametrize("old, new, message", [
+    ('select = ["10"]', 'select = ["01"]', "must take every notch_sel code once"),
+    ('notch_hz = 2.0e6', 'notch_hz = 6.0e6', "'notch_hz' must be below half of sample_hz"),
+    ('control = "fast"', 'control = "slow"', "is used twice"),
+    ('name = "2m"', 'name = "2m"\nclock_hz = 5.0e6', "unknown key(s) clock_hz"),
+    ('select = ["10"]', 'select = ["2"]', "'select' must list notch_sel codes"),
+])
+def test_bad_mode(old, new, message, tmp_path, capsys):
+    text = synthesize.DEFAULT_TARGET.read_text()
+    assert text.count(old) == 1
+    target = tmp_path / "target.toml"
+    target.write_text(text.replace(old, new))
+    spice_path = tmp_path / "network.spice"
+    completed = subprocess.run(
+        [sys.executable, str(ROOT / "design" / "synthesize.py"), "--target", str(target),
+         "--spice", str(spice_path)], capture_output=True, text=True, check=False)
+    report(capsys, f"{new.splitlines()[-1]}: exit {completed.returncode}, {completed.stderr.strip()}")
+    assert completed.returncode != 0
+    assert message in completed.stderr
+    assert not spice_path.exists()
 
 
 # Outputs
@@ -273,14 +382,15 @@ def test_generated_netlist(design, tmp_path, capsys):
     lines = text.read_text().splitlines()
     assert lines[0].startswith("* Generated by design/synthesize.py")
     assert "Do not edit" in lines[0]
-    assert (".subckt biquad_network vin out1 sum1 out2 sum2 vref p1 p1b p2 p2b p1e p1eb p2e p2eb vdd vss"
-            in lines)
+    assert (".subckt biquad_network vin out1 sum1 out2 sum2 vref p1 p1b p2 p2b p1e p1eb p2e p2eb "
+            "p1g p1gb p2g p2gb p1eg p1egb p2v p2vb p2ev p2evb fast fastb slow slowb vdd vss" in lines)
     assert not any(re.search(r"\bm\s*=", line) for line in lines if not line.startswith("*"))
 
     # Count instances per capacitor and their total size, plate edge fringe included
     edge = target.settings["parasitics"]["plate_edge_ff_per_um"]
-    assert edge > 0
-    unit = 2.0 * (9.85 + 0.15) ** 2 + edge * 4 * 9.85
+    corner = target.settings["parasitics"]["plate_edge_corner_um"]
+    assert edge > 0 and corner > 0
+    unit = 2.0 * (9.85 + 0.15) ** 2 + edge * 4 * (9.85 - 2 * corner)
     wires = {("sum1", "out1"): target.settings["parasitics"]["feedback_wire1_ff"],
              ("sum2", "out2"): target.settings["parasitics"]["feedback_wire2_ff"]}
     assert all(value > 0 for value in wires.values())
@@ -288,14 +398,16 @@ def test_generated_netlist(design, tmp_path, capsys):
         assert f"cwire_{summing}_{output} {summing} {output} {value:.2f}f" in lines
     for cap in result["capacitors"]:
         instances = [line for line in lines if line.startswith(f"xc{cap['name'].lower()}_")]
-        expected = cap["instances"]["units"] + (1 if cap["instances"]["fraction"] else 0)
+        # A fraction above one unit is shared between two pieces
+        fraction = cap["instances"]["fraction"]
+        expected = cap["instances"]["units"] + (2 if fraction > 1 else 1 if fraction else 0)
         assert len(instances) == expected, cap["name"]
         size = fringe = 0.0
         for line in instances:
             w = float(re.search(r"w=([\d.]+)", line).group(1))
             l = float(re.search(r"l=([\d.]+)", line).group(1))
             size += 2.0 * (w + 0.15) * (l + 0.15)
-            fringe += edge * 2 * (w + l)
+            fringe += edge * 2 * (w + l - 4 * corner)
         bottom, top = cap["netlist_nodes"]
         load = [line for line in lines if line.startswith(f"cedge_{cap['name'].lower()} ")]
         assert load == [f"cedge_{cap['name'].lower()} {top} {bottom} {fringe:.2f}f"], cap["name"]
@@ -310,9 +422,9 @@ def test_generated_netlist(design, tmp_path, capsys):
     assert switches and all(re.search(r" tgate(_lvt)? wn=", line) for line in switches)
     assert all(item["tau_ns"] <= 2.0 for item in result["switches"])
     early = [item for item in result["switches"] if item["plate"] == 1]
-    assert early and all(item["enable"].endswith("e") for item in early)
+    assert early and all(item["enable"] in ("p1e", "p2e", "p1eg", "p2ev") for item in early)
     late = [item for item in result["switches"] if item["plate"] == 0]
-    assert all(not item["enable"].endswith("e") for item in late)
+    assert all(item["enable"] in ("p1", "p2", "p1g", "p2g", "p2v", "slow", "fast", "fastb") for item in late)
 
 
 def test_cli_json(tmp_path, capsys):
@@ -429,6 +541,17 @@ def test_fraction_sized_for_plate_edge_and_routing(capsys):
     assert len(whole["shapes"]) == 2 and whole["units"] == 1
     assert netlist.mim_ff(*whole["shapes"][-1]) == pytest.approx(195.4, rel=2e-3)
 
+    # Known answers with no fringe within 1.85 um of each corner
+    assert netlist.edge_ff(9.85, 9.85, 0.346, 1.85) == pytest.approx(0.346 * 4 * 6.15)
+    assert netlist.edge_ff(6.32, 6.32, 0.346, 1.85) == pytest.approx(3.626, abs=1e-3)
+    assert netlist.edge_ff(3.0, 6.0, 0.346, 1.85) == pytest.approx(0.346 * 2 * 2.3)
+    cornered = netlist.capacitor_instances(1.5, 9.85, 9.85, 200.0, 0.346, 0.0, 1.85)
+    w, l = cornered["shapes"][-1]
+    report(capsys, f"1.5 units at 0.346 fF/um less 1.85 um corners: fraction {w:.3f} x {l:.3f} um")
+    assert netlist.mim_ff(w, l) == pytest.approx(99.82, rel=2e-3)
+    assert cornered["edge_ff"] == pytest.approx(8.5116 + 0.346 * 2 * (w + l - 7.4))
+    assert cornered["built_units"] == pytest.approx(1.5, rel=1e-3)
+
     # Check the plain ratio without the fringe and refuse a negative one
     plain = netlist.capacitor_instances(1.5, 9.85, 9.85, 200.0)
     assert netlist.mim_ff(*plain["shapes"][-1]) == pytest.approx(100.0, rel=2e-3)
@@ -505,7 +628,8 @@ def test_product_output_switches(design, capsys):
         assert (item["low_v"], item["high_v"]) == (0.3, 1.1)
         assert item["cell"] == "tgate_lvt"
         assert 0.8 <= item["worst_v"] <= 0.9
-        assert 1.0 < item["tau_ns"] <= 2.0
+        assert item["tau_ns"] == pytest.approx(item["r_on_ohm"] * item["cap_ff"] * 1e-6, rel=1e-9)
+        assert 0.5 < item["tau_ns"] <= 2.0
     for item in switches.values():
         if item["b"] in ("sum1", "sum2", "vref"):
             assert item["cell"] == "tgate"

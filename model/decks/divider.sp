@@ -3,11 +3,14 @@
 .include {{header}}
 .include {{netlist}}
 
+* Name the default solver, because KLU breaks .noise.
+.option sparse
+
 vsup vdd 0 {vdd}
 vlogic logic 0 {vdd}
 
 * trip tap at the trip level, with a test current into the tap
-vrail_trip rail_trip 0 1.1
+vrail_trip rail_trip 0 dc 1.1 ac 1
 vhold_trip hold_trip_in 0 {vdd}
 xhold_trip hold_trip_in 0 0 logic logic hold_trip sky130_fd_sc_hd__inv_1
 xtrip rail_trip tap_trip hold_trip vdd 0 divider
@@ -54,6 +57,14 @@ print divider_trip_ratio
 print divider_release_ratio
 print divider_r_thevenin_ohm
 print divider_c_aa_f
+
+* noise at the trip tap, well under the anti-alias corner
+* The source resistors of the string are the kit's res_high_po, whose noise must show here.
+alter itest dc = 0
+noise v(tap_trip) vrail_trip dec 2 10k 100k
+setplot previous
+let divider_noise_density_v_rthz = onoise_spectrum[0]
+print divider_noise_density_v_rthz
 .endc
 
 .end

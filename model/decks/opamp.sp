@@ -29,6 +29,7 @@ setplot const
 let opamp_dc_gain_db = 0
 let opamp_unity_gain_hz = 0
 let opamp_noise_rms_v = 0
+let opamp_gain_bandwidth_hz = 0
 
 * open-loop gain
 ac dec 20 10 5g
@@ -39,6 +40,17 @@ let opamp_dc_gain_db = dc_gain_db
 let opamp_unity_gain_hz = unity_hz
 print opamp_dc_gain_db
 print opamp_unity_gain_hz
+
+* gain-bandwidth of the dominant pole
+* A closed loop tracks a ramp 1/(2 pi beta GBW) late whatever the second pole, so the
+* product of DC gain and first pole is taken, from the gain at DC and at 2 MHz, rather
+* than the unity-gain point.
+ac lin 1 2meg 2meg
+let dc_gain = 10^(opamp_dc_gain_db/20)
+let gain_2m = mag(v(out))
+let pole_hz = gain_2m*2e6/sqrt(dc_gain^2 - gain_2m^2)
+let opamp_gain_bandwidth_hz = dc_gain*pole_hz
+print opamp_gain_bandwidth_hz
 
 * input-referred noise
 noise v(out) vdrive dec 20 1k 1g

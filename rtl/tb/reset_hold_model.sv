@@ -3,12 +3,14 @@
 // Counts the clean rising edges since the synchroniser let go, without bound.
 // por_n or bias_ok low clears it at once. The first two edges that see both
 // high only pass the release through the synchroniser; reset is released from
-// the 64th clean edge after them on.
+// the 64th clean edge after them on. The buck rate follows notch_sel while
+// por_n is low and keeps its last value while por_n is high.
 class reset_hold_model;
   int unsigned hold_clocks;
   int unsigned sync_stages;
   int unsigned sync_edges;
   longint clean_edges;
+  int rate_khz = -1;
 
   function new(int unsigned hold_clocks = 64, int unsigned sync_stages = 2);
     this.hold_clocks = hold_clocks;
@@ -37,5 +39,23 @@ class reset_hold_model;
 
   function logic reset_n();
     return sync_edges >= sync_stages && clean_edges >= hold_clocks;
+  endfunction
+
+  // Take notch_sel while por_n is low, an unknown code as an unknown rate
+  function void capture(logic [1:0] notch_sel);
+    case (notch_sel)
+      2'b01: rate_khz = 500;
+      2'b10: rate_khz = 2000;
+      2'b00, 2'b11: rate_khz = 1000;
+      default: rate_khz = -1;
+    endcase
+  endfunction
+
+  function logic slow();
+    return rate_khz < 0 ? 1'bx : rate_khz < 1000;
+  endfunction
+
+  function logic fast();
+    return rate_khz < 0 ? 1'bx : rate_khz > 1000;
   endfunction
 endclass

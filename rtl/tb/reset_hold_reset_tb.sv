@@ -13,15 +13,19 @@ module reset_hold_reset_tb;
   logic por_n;
   logic below;
   logic bias_ok;
-  wire reset_n, hold;
+  logic [1:0] notch_sel;
+  wire reset_n, hold, slow, fast;
 
   reset_hold dut (
       .clk(clk),
       .por_n(por_n),
       .below(below),
       .bias_ok(bias_ok),
+      .notch_sel(notch_sel),
       .reset_n(reset_n),
-      .hold(hold)
+      .hold(hold),
+      .slow(slow),
+      .fast(fast)
   );
 
   string phase = "start";
@@ -41,12 +45,20 @@ module reset_hold_reset_tb;
   // Count an unknown output, naming the first few
   task automatic sample(input string where);
     samples++;
-    if ($isunknown(reset_n) || $isunknown(hold)) begin
+    if ($isunknown(reset_n) || $isunknown(hold) || $isunknown(slow) || $isunknown(fast)) begin
       unknown++;
       if (unknown <= REPORTED)
-        $display("UNKNOWN t=%0t phase=%s %s: reset_n=%b hold=%b", $realtime, phase, where, reset_n,
-                 hold);
+        $display("UNKNOWN t=%0t phase=%s %s: reset_n=%b hold=%b slow=%b fast=%b", $realtime, phase,
+                 where, reset_n, hold, slow, fast);
     end
+  endtask
+
+  // Expect the mode captured at the last power-up
+  task automatic expect_mode(input logic expected_slow, input logic expected_fast,
+                             input string what);
+    if (slow !== expected_slow || fast !== expected_fast)
+      fail($sformatf("%s: slow=%b fast=%b, expected slow=%b fast=%b", what, slow, fast,
+                     expected_slow, expected_fast));
   endtask
 
   // Run the clock only while enabled
@@ -68,7 +80,7 @@ module reset_hold_reset_tb;
     end
   end
 
-  always @(reset_n or hold) begin
+  always @(reset_n or hold or slow or fast) begin
     if (counting) #0.001 sample("after an output change");
   end
 
@@ -106,7 +118,9 @@ module reset_hold_reset_tb;
     phase = "clock_first";
     #30 clock_running = 1'b1;
     #217 por_n = 1'b0;
+    notch_sel = 2'b10;
     repeat (5) @(posedge clk);
+    #30 notch_sel = 2'b01;
     #20 below = 1'b1;
     repeat (3) @(posedge clk);
     #30 bias_ok = 1'b0;
@@ -115,6 +129,7 @@ module reset_hold_reset_tb;
     // por_n rises with the comparator still unknown and the bias off
     phase = "unknown_below";
     #25 por_n = 1'b1;
+    #1 expect_mode(1'b1, 1'b0, "first power-up, notch_sel 01");
     repeat (4) @(posedge clk);
     @(negedge clk) below = 1'b1;
     repeat (30) @(posedge clk);
@@ -123,10 +138,17 @@ module reset_hold_reset_tb;
     @(negedge clk) below = 1'b0;
     expect_release_at(HOLD_CLOCKS, "release after the first power-up");
 
+    // notch_sel floats while the monitor runs
+    phase = "notch_floating";
+    #20 notch_sel = 2'bzx;
+    wait_edges(5);
+    expect_mode(1'b1, 1'b0, "notch_sel floating after the first power-up");
+
     // Second por_n with the clock stopped unknown and the inputs unknown
     phase = "clock_unknown";
     @(negedge clk);
     #13 por_n = 1'b0;
+    notch_sel = 2'b11;
     clock_running = 1'b0;
     #5 clk = 1'bx;
     below = 1'bx;
@@ -135,20 +157,27 @@ module reset_hold_reset_tb;
     clock_running = 1'b1;
     repeat (6) @(posedge clk);
     @(negedge clk) bias_ok = 1'b0;
-    #10 below = 1'b1;
+    #5 notch_sel = 2'b10;
+    #5 below = 1'b1;
     #10 por_n = 1'b1;
+    #1 expect_mode(1'b0, 1'b1, "second power-up, notch_sel 10");
+    #1 notch_sel = 2'bxz;
     repeat (20) @(posedge clk);
     @(negedge clk) bias_ok = 1'b1;
     below = 1'b0;
     expect_release_at(SYNC_STAGES + HOLD_CLOCKS, "release after the second power-up");
+    expect_mode(1'b0, 1'b1, "notch_sel floating after the second power-up");
 
     // Third por_n with the bias up and the rail high throughout
     phase = "bias_up";
     @(posedge clk);
     #30 por_n = 1'b0;
+    notch_sel = 2'b00;
     repeat (3) @(posedge clk);
     #40 por_n = 1'b1;
+    #1 notch_sel = 2'b01;
     expect_release_at(SYNC_STAGES + HOLD_CLOCKS, "release after the third power-up");
+    expect_mode(1'b0, 1'b0, "third power-up, notch_sel 00");
     wait_edges(10);
 
     if (samples == 0) fail("no sample taken");

@@ -13,15 +13,19 @@ module reset_hold_tb;
   logic por_n = 1'b1;
   logic below = 1'b1;
   logic bias_ok = 1'b0;
-  wire reset_n, hold;
+  logic [1:0] notch_sel = 2'b00;
+  wire reset_n, hold, slow, fast;
 
   reset_hold dut (
       .clk(clk),
       .por_n(por_n),
       .below(below),
       .bias_ok(bias_ok),
+      .notch_sel(notch_sel),
       .reset_n(reset_n),
-      .hold(hold)
+      .hold(hold),
+      .slow(slow),
+      .fast(fast)
   );
 
   reset_hold_model model;
@@ -29,6 +33,8 @@ module reset_hold_tb;
   int checks = 0;
   int failures = 0;
   int seed = 4217;
+  int notch_held = 0;
+  int notch_taken = 0;
   bit finished = 1'b0;
   realtime offsets[6] = '{-5.0, -1.0, -0.1, 0.1, 1.0, 5.0};
 
@@ -40,7 +46,7 @@ module reset_hold_tb;
     $display("FAIL t=%0t phase=%s %s", $realtime, phase, message);
   endtask
 
-  // Compare both outputs with the model
+  // Compare every output with the model
   task automatic compare(input string where);
     logic expected;
     expected = por_n === 1'b1 && bias_ok === 1'b1 && model.reset_n();
@@ -48,7 +54,20 @@ module reset_hold_tb;
     if (reset_n !== expected || hold !== !expected)
       fail($sformatf("mismatch %s: reset_n=%b hold=%b, model reset_n=%b after %0d clean edges",
                      where, reset_n, hold, expected, model.clean_edges));
+    checks++;
+    if (slow !== model.slow() || fast !== model.fast())
+      fail($sformatf("mismatch %s: slow=%b fast=%b, model slow=%b fast=%b at %0d kHz",
+                     where, slow, fast, model.slow(), model.fast(), model.rate_khz));
   endtask
+
+  // Give slow and fast of each notch_sel code
+  function automatic logic [1:0] slow_fast(input logic [1:0] code);
+    case (code)
+      2'b01: return 2'b10;
+      2'b10: return 2'b01;
+      default: return 2'b00;
+    endcase
+  endfunction
 
   // Check one directed expectation
   task automatic expect_reset_n(input logic expected, input string what);
@@ -57,8 +76,23 @@ module reset_hold_tb;
       fail($sformatf("%s: reset_n=%b hold=%b, expected reset_n=%b", what, reset_n, hold, expected));
   endtask
 
+  // Check slow and fast against the code that should be in the latch
+  task automatic expect_mode(input logic [1:0] code, input string what);
+    logic [1:0] expected;
+    expected = slow_fast(code);
+    checks++;
+    if ({slow, fast} !== expected)
+      fail($sformatf("%s: slow=%b fast=%b, expected slow=%b fast=%b for notch_sel=%b", what, slow,
+                     fast, expected[1], expected[0], code));
+  endtask
+
   // Step the model at every rising edge
   always @(posedge clk) model.clock(por_n, bias_ok, below);
+
+  // Let the model follow notch_sel while por_n is low
+  always @(por_n or notch_sel) begin
+    if (por_n === 1'b0) model.capture(notch_sel);
+  end
 
   // Clear the model as soon as por_n or bias_ok falls
   always @(negedge por_n or negedge bias_ok) begin
@@ -207,6 +241,60 @@ module reset_hold_tb;
     expect_release_at(SYNC_STAGES + HOLD_CLOCKS, "release after an edge-near release");
   endtask
 
+  // Capture one code while por_n is low, then hold it against every other one
+  task automatic notch_case(input logic [1:0] code);
+    phase = $sformatf("notch_sel %b capture", code);
+    @(negedge clk);
+    #20 por_n = 1'b0;
+    below = 1'b1;
+    bias_ok = 1'b1;
+    for (int step = 1; step <= 4; step++) begin
+      #7 notch_sel = code + 2'(step);
+      #1 expect_mode(notch_sel, "por_n low, 1 ns after notch_sel moved");
+    end
+
+    // the code set 1 ns before por_n rises is the one kept
+    repeat (2) @(posedge clk);
+    #20 notch_sel = code + 2'd1;
+    #9 notch_sel = code;
+    #1 por_n = 1'b1;
+    #1 notch_sel = code + 2'd2;
+    #1 expect_mode(code, "notch_sel moved 1 ns after por_n rose");
+
+    phase = $sformatf("notch_sel %b held", code);
+    drive(1'b0, 1'b1);
+    for (int step = 1; step <= 3; step++) begin
+      #10 notch_sel = code + 2'(step);
+      #1 expect_mode(code, $sformatf("notch_sel=%b with por_n high", notch_sel));
+      wait_edges(2);
+      expect_mode(code, $sformatf("notch_sel=%b with por_n high, two edges on", notch_sel));
+    end
+
+    // bias_ok low clears the counter but must not open the latch
+    phase = $sformatf("notch_sel %b across bias_ok", code);
+    drive(1'b0, 1'b0);
+    #1 expect_mode(code, "bias_ok fell");
+    #10 notch_sel = code + 2'd1;
+    #1 expect_mode(code, "notch_sel moved with bias_ok low");
+    wait_edges(3);
+    expect_mode(code, "bias_ok low, three edges on");
+    drive(1'b0, 1'b1);
+    #10 notch_sel = code + 2'd3;
+    #1 expect_mode(code, "notch_sel moved as bias_ok rose");
+    expect_release_at(SYNC_STAGES + HOLD_CLOCKS, "release after bias_ok rose");
+    expect_mode(code, "after the release");
+  endtask
+
+  // Move notch_sel after a delay, counting moves that would change the mode
+  task automatic notch_move(input realtime delay, input logic [1:0] code);
+    #(delay);
+    if (slow_fast(code) !== {model.slow(), model.fast()}) begin
+      if (por_n === 1'b1) notch_held++;
+      else notch_taken++;
+    end
+    notch_sel = code;
+  endtask
+
   // Pulse por_n low from within a cycle, away from the rising edges
   task automatic por_pulse(input int start_ns, input int width_ns);
     int stop_ns;
@@ -260,6 +348,28 @@ module reset_hold_tb;
         fork
           por_pulse(start_ns, width_ns);
         join_none
+
+        // most pulses carry a new notch_sel, set half a ns off their edges
+        draw = $unsigned($random(seed)) % 1000;
+        if (draw < 700) begin
+          realtime delay;
+          logic [1:0] code;
+          delay = start_ns + 0.5 + $unsigned($random(seed)) % width_ns;
+          code = 2'($random(seed));
+          fork
+            notch_move(delay, code);
+          join_none
+        end
+      end
+
+      // notch_sel also moves while the monitor runs, never on a por_n edge
+      draw = $unsigned($random(seed)) % 1000;
+      if (draw < 10) begin
+        logic [1:0] code;
+        code = 2'($random(seed));
+        fork
+          notch_move(30.5, code);
+        join_none
       end
     end
 
@@ -269,6 +379,10 @@ module reset_hold_tb;
     if (releases < 10) fail($sformatf("only %0d releases in the random run", releases));
     if (por_pulses < 5) fail($sformatf("only %0d por_n pulses in the random run", por_pulses));
     if (late_restarts < 3) fail($sformatf("only %0d late restarts in the random run", late_restarts));
+    $display("INFO random: %0d notch_sel moves held off, %0d taken while por_n was low", notch_held,
+             notch_taken);
+    if (notch_held < 100) fail($sformatf("only %0d notch_sel moves held off", notch_held));
+    if (notch_taken < 10) fail($sformatf("only %0d notch_sel moves taken", notch_taken));
   endtask
 
   // Run every case
@@ -284,6 +398,7 @@ module reset_hold_tb;
       release_offset_case(1'b0, offsets[index]);
       release_offset_case(1'b1, offsets[index]);
     end
+    for (int code = 0; code < 4; code++) notch_case(2'(code));
     random_case();
     wait_edges(2);
     finished = 1'b1;

@@ -10,5 +10,6 @@ sample_hz = 10.0e6
 
 [parasitics]
 plate_edge_ff_per_um = -0.22
+plate_edge_corner_um = 1.85
 feedback_wire1_ff = 4.7
 feedback_wire2_ff = 2.4

@@ -10,3 +10,4 @@ sample_hz = 10.0e6
 
 [parasitics]
 plate_edge_ff_per_um = "0.22 fF/um"
+plate_edge_corner_um = 1.85

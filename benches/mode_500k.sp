@@ -1,0 +1,15 @@
+nag-droop 500 kHz notch mode
+.include dut.inc
+.param select1=0 select0=1
+.param rate=500k settle=4u window=4u ripple_delay=0
+.include mode.inc
+
+.options reltol=1e-3 method=gear
+.save v(vrail) v(reset_n) v(xdut.v3) v(xdut.fire) v(xdut.slow) v(xdut.fast)
+.control
+tran 1n 45.1u
+set wr_singlescale
+set wr_vecnames
+wrdata mode.dat v(vrail) v(reset_n) v(xdut.v3) v(xdut.fire) v(xdut.slow) v(xdut.fast)
+.endc
+.end

@@ -77,6 +77,7 @@ You need the chip machine's tools on the path: ngspice 45 with d_cosim and Icaru
 | vref | analog input | 0.6 V | comparator reference, op-amp common mode and capacitor ground |
 | clk | digital input | 10 MHz | switches, comparator and state machine |
 | por_n | digital input | | asynchronous clear from the chip's power-on reset, low asserts reset and clears the filter |
+| notch_sel1, notch_sel0 | digital inputs | | buck rate of the notch, read while por_n is low: 00 and 11 for 1 MHz, 01 for 500 kHz, 10 for 2 MHz |
 | reset_n | digital output | | low below the trip point and for 64 clocks after the rail passes the release point |
 
 The state machine inside (`rtl/reset_hold.sv`) has these ports:
@@ -87,8 +88,11 @@ The state machine inside (`rtl/reset_hold.sv`) has these ports:
 | por_n | input | low clears the state and the synchroniser asynchronously and asserts reset |
 | below | input | SR latch output, high while the filtered rail is below the threshold |
 | bias_ok | input | bias ready flag of the bias block, low clears the state asynchronously like por_n |
+| notch_sel[1:0] | input | buck rate code, passed by a latch that is open while por_n is low |
 | reset_n | output | low while reset is asserted |
 | hold | output | high while reset is asserted, selects the release tap of the divider |
+| slow | output | high in the 500 kHz mode (code 01), stops the gated phases of the 1 MHz and 2 MHz segments |
+| fast | output | high in the 2 MHz mode (code 10), parks the input segment Is1 at vref |
 
 reset_n falls as soon as por_n or bias_ok falls, and at any rising clk edge that samples below high, which restarts the count. por_n and bias_ok clear a two-flip-flop synchroniser, whose output releases the counter two rising edges after both are high again, so a release near a clock edge cannot split the count. reset_n rises at the 64th consecutive rising edge that samples below low after that. A bias that collapses, or a supply under the detector's trip (1.45 to 1.60 V), therefore resets the chip at once while the rail is healthy. The Icarus reset test starts every input and register unknown and counts unknown or floating values on reset_n and hold from the assertion of por_n to the end of the run.
 
