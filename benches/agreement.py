@@ -83,7 +83,9 @@ def droop_deck(header, netlist, logic, times):
         "",
         ".options reltol=1e-3 method=gear",
         ".save v(vrail) v(reset_n) v(xdut.v3) v(xdut.fire)",
+        # the default trtol of 7, which ngspice cuts to 1 for the d_cosim logic otherwise
         ".control",
+        "set xtrtol=7",
         f"tran 1n {stop:.9g}",
         "set wr_singlescale",
         "set wr_vecnames",

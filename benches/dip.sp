@@ -17,7 +17,12 @@ vrail vrail_in 0 pwl(0 1.2 24u 1.2 24.01u 1.05)
 
 .options reltol=1e-3 method=gear
 .save v(vdd) v(vrail) v(reset_n)
+* ngspice cuts trtol from 7 to 1 for the whole circuit when it holds an XSPICE device,
+* here the d_cosim logic; xtrtol keeps the default 7, at which the trip point, the
+* latencies and the trips read the same and the notch within 1.1 dB, at half to two
+* thirds of the CPU (design notes, Simulation time of the modes).
 .control
+set xtrtol=7
 tran 1n 49.5u
 set wr_singlescale
 set wr_vecnames

@@ -14,7 +14,12 @@ vrail vrail_in 0 pwl(0 1.2 10u 1.2 10.01u 1.05 11.5u 1.05 11.51u 1.4 19.5u 1.4 1
 
 .options reltol=1e-3 method=gear
 .save v(vrail) v(reset_n)
+* ngspice cuts trtol from 7 to 1 for the whole circuit when it holds an XSPICE device,
+* here the d_cosim logic; xtrtol keeps the default 7, at which the trip point, the
+* latencies and the trips read the same and the notch within 1.1 dB, at half to two
+* thirds of the CPU (design notes, Simulation time of the modes).
 .control
+set xtrtol=7
 tran 1n 21.1u
 set wr_singlescale
 set wr_vecnames

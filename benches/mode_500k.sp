@@ -6,7 +6,12 @@ nag-droop 500 kHz notch mode
 
 .options reltol=1e-3 method=gear
 .save v(vrail) v(reset_n) v(xdut.v3) v(xdut.fire) v(xdut.slow) v(xdut.fast)
+* ngspice cuts trtol from 7 to 1 for the whole circuit when it holds an XSPICE device,
+* here the d_cosim logic; xtrtol keeps the default 7, at which the trip point, the
+* latencies and the trips read the same and the notch within 1.1 dB, at half to two
+* thirds of the CPU (design notes, Simulation time of the modes).
 .control
+set xtrtol=7
 tran 1n 45.1u
 set wr_singlescale
 set wr_vecnames

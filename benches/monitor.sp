@@ -14,7 +14,12 @@ vrail vrail_in 0 pwl(0 0 11u 0 13u 1.2 22u 1.2 22.01u 1.05 24.5u 1.05 24.6u 1.11
 
 .options reltol=1e-3 method=gear
 .save v(vrail) v(reset_n) v(clk) v(xdut.below)
+* ngspice cuts trtol from 7 to 1 for the whole circuit when it holds an XSPICE device,
+* here the d_cosim logic; xtrtol keeps the default 7, at which the trip point, the
+* latencies and the trips read the same and the notch within 1.1 dB, at half to two
+* thirds of the CPU (design notes, Simulation time of the modes).
 .control
+set xtrtol=7
 tran 1n 42u
 set wr_singlescale
 set wr_vecnames

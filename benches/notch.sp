@@ -14,7 +14,12 @@ vsine vrail_in vrail_dc sin(0 0.05 1meg 13.5u)
 
 .options reltol=1e-3 method=gear
 .save v(xdut.v3) v(xdut.fire) v(reset_n)
+* ngspice cuts trtol from 7 to 1 for the whole circuit when it holds an XSPICE device,
+* here the d_cosim logic; xtrtol keeps the default 7, at which the trip point, the
+* latencies and the trips read the same and the notch within 1.1 dB, at half to two
+* thirds of the CPU (design notes, Simulation time of the modes).
 .control
+set xtrtol=7
 tran 1n 23.5u
 set wr_singlescale
 set wr_vecnames

@@ -29,7 +29,12 @@ btrip tripped 0 v={(v(since) > 0.2 && v(reset_n) < 0.5*vdd) ? 1 : 0}
 
 .options reltol=1e-3 method=gear
 .save v(vrail) v(reset_n) v(tripped)
+* ngspice cuts trtol from 7 to 1 for the whole circuit when it holds an XSPICE device,
+* here the d_cosim logic; xtrtol keeps the default 7, at which the trip point, the
+* latencies and the trips read the same and the notch within 1.1 dB, at half to two
+* thirds of the CPU (design notes, Simulation time of the modes).
 .control
+set xtrtol=7
 stop when v(tripped) > 0.5
 tran 1n 30u
 set wr_singlescale

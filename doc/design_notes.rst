@@ -596,26 +596,69 @@ tt, and the model's nominal threshold lies within 2.5 mV of the transistors'
 at every corner. The divider's mismatch (2.6 mV at the rail) is the largest
 term, above the 1.6 mV of the budget.
 
-The model's notch is an upper bound. It takes the synthesised capacitor
-ratios and has no charge injection, switch timing or non-overlap gap, so it
-does not show the 36.1 dB of the transistors at ss, where the timing of the
-delay-free path sets the notch (Corners and mismatch, above). It still
-follows the op-amp gain, and a mirror load drawn diode-connected
-(``tests/cases/fault_opamp_mirror.patch``) brings the gain to 26 dB and the
-model's notch to 24.4, 18.7 and 23.8 dB, which fails the own row
-``model_notch``.
+The model's notch carries the timing of the sampled network. Four terms come
+from block simulations at the same corner (``model/decks/clocks.sp`` and
+``model/decks/switches.sp``):
+
+- each op-amp's tracking error at the end of a phase, its output's slope over
+  2 pi times its gain-bandwidth times that phase's feedback factor (OA2 through
+  I in phase 1 is the delay-free path);
+- the charge lag of each capacitor through its phase-1 switches, R_on x C from
+  the switch table at the plate's voltage, weighed by each piece's share of
+  the charge (0.96 ns for G at tt and 2.73 ns at ss);
+- the clock edges of the clock generator: the early phase opens 0.39 ns (tt)
+  and 0.62 ns (ss) after clk, the comparator fires 0.38 and 0.63 ns after
+  that, and the gated early phase follows by 0.10 and 0.13 ns;
+- the rail read at the comparator instant, not at the clock edge.
+
+With every term set to zero the model agrees with the continuous-time
+reference of the target within 0.1 dB. The model bench (``signoff sim
+signoff/nag_droop.toml model``, working tree of commit 2a71f89) gives the
+model's figures below; the transistor figures are those of the whole monitor
+with the extracted core (README results table).
+
+=========== ======= ============= ================== ==========
+Mode        Corner  Model notch   Transistor notch   Gap
+=========== ======= ============= ================== ==========
+1 MHz       tt      55.94 dB      52.16 dB           3.8 dB
+1 MHz       ss      54.72 dB      50.83 dB           3.9 dB
+500 kHz     tt      49.11 dB      56.40 dB           -7.3 dB
+500 kHz     ss      50.45 dB      50.11 dB           0.3 dB
+2 MHz       tt      76.01 dB      58.42 dB           17.6 dB
+2 MHz       ss      56.50 dB      52.07 dB           4.4 dB
+=========== ======= ============= ================== ==========
+
+One of six figures lies within the 3 dB aimed at. At these depths the
+residual at the rate is 0.1 to 0.35% of the DC gain, and the model shows how
+finely it is balanced: a 0.1% change of a single capacitor of the delay-free
+path (I, D, FA or G) moves the model's notch by 0.5 to 1 dB in the 1 MHz mode
+and by 2.6 dB in the 2 MHz mode at tt, where the model's own terms cancel to
+76 dB. The transistors add terms that the model leaves out: the switches'
+signal-dependent charge injection, the extracted capacitor ratios, whose edge
+estimate matches the extraction only to about 1% on the small pieces
+(Design failures met on the way), the MIM voltage coefficient and the
+op-amps' slewing. The transient's own tolerance moves the transistor figure as
+well: the 1 MHz notch at tt reads 51.07 dB with trtol 7 against 52.16 dB with
+trtol 1 (Simulation time of the modes). The gap stays in ``signoff/pending``.
+
+The latencies agree within a clock step in every mode: 0.684, 1.059 and
+0.634 us from the model at tt (mean of four droop edges) against 0.644,
+1.144 and 0.644 us from the transistors (one edge), and the recovery 0.832,
+1.332 and 0.757 us against 0.842, 1.342 and 0.742 us.
 
 The noise figures are estimates from ``.noise``, because ngspice has no
-periodic noise analysis and its devices are silent in transient. kT/C of the
-switched capacitors gives 76 uV rms at the rail at tt, and the comparator
-100 uV. The op-amp term (1.69 mV) is far too large. It draws the op-amp's
-input noise integrated from 1 kHz to 1 GHz (0.98 mV) afresh in every half
-period, while the sampled noise of an op-amp in a switched-capacitor loop is
-bounded by its density over the closed-loop noise bandwidth, 9.7 nV per root
-Hz over pi/2 x 0.62 x 199 MHz for OA1 in phase 2, or 136 uV. The op-amp term
-should be reduced by about 7 when the model takes the feedback factor of each
-phase. The transistor threshold samples carry no noise at all, because the
-devices are silent in transient.
+periodic noise analysis and its devices are silent in transient. Each op-amp's
+input density (9.7 nV per root Hz at tt) is sampled once a phase over its
+closed-loop noise bandwidth, pi/2 times that phase's feedback factor times the
+gain-bandwidth, and carried to the comparator instant through the network of
+each phase. The op-amp term is 204 uV rms at the rail at tt and 169 uV at ss,
+against 1.69 mV before, when the input noise to 1 GHz was drawn afresh every
+half period. kT/C of the switched capacitors gives 76 uV, the comparator 100
+uV and the divider 24 uV, 241 uV in all at tt (193 uV at ss), 5.9% of the
+threshold sigma in power. The divider deck checks that the poly resistors make
+noise in ``.noise``: its density is 0.994 (tt) and 0.979 (ss) of the 4kTR of
+the tap's Thevenin resistance. The transistor threshold samples carry no noise
+at all.
 
 Simulation time
 ---------------
@@ -1533,3 +1576,88 @@ CPU               9.4 min    10.2 min   8.5 min    9.7 min
 
 The latencies move in clock steps, so tt and ss agree to 0.1 ns. The default
 mode's recovery is 0.842 us at tt (``droop`` bench).
+
+At ff_125C_1v98 (``signoff sim signoff/nag_droop.toml mode_500k mode_2m --corner
+ff_125C_1v98``, the same runs that ``make corners`` makes, on the working tree
+with the decks at trtol 7) every mode row is met: the 500 kHz mode reads a
+notch of 43.34 dB, 0 false trips, a latency of 1.144 us and a recovery of
+1.342 us, and the 2 MHz mode 57.76 dB, 0, 0.644 us and 0.742 us.
+
+2 MHz ripple against the clock
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The fifth harmonic of a 2 MHz triangle lies on the 10 MHz clock and aliases to
+DC, so the mean of V3 under the ripple depends on where the triangle sits
+against the clock. ``make ripple-phase`` runs the 2 MHz mode bench twice at
+tt, once with the triangle of the CI bench and once started half a clock later
+(``benches/ripple_phase.toml``). The mean of V3 at the comparator instants of the 10 us count reads
+0.49959 V and 0.49940 V, a DC shift of -0.19 mV at V3, about 0.1 mV at the
+rail through the DC gain of 1.98, and neither run trips. The same pair gives
+notches of 58.88 and 57.96 dB, whose sine is the same in both runs, which
+shows how far the transient alone moves a notch of this depth.
+
+Simulation time of the modes
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The modes add the phase gating (40 MOS devices) and 7 switches to the core,
+and every whole-monitor run became about two thirds dearer a simulated
+microsecond. The droop bench cut to 12 us at tt, three runs side by side with
+``signoff sim`` on the extracted core (``/usr/bin/time``, user CPU):
+
+=================================================== ========== ===========
+Netlist                                             CPU        Timepoints
+=================================================== ========== ===========
+commit f20fba9, before the modes                    66.1 s     42,650
+with the modes                                      111.2 s    44,593
+with the modes, phase gating replaced by wires      88.1 s     42,134
+with the modes, trtol 7                             76.7 s     25,960
+=================================================== ========== ===========
+
+The wired gating is a diagnostic copy outside the tree, and it shows that the
+gates cost about a fifth of each run through their device count alone, with 6%
+more timepoints. The timepoints themselves were held down by a tolerance that
+the benches never set: ngspice cuts trtol from 7 to 1 for the whole circuit
+when it holds an XSPICE device, and the d_cosim logic is one. The note
+"Simulation time" above found that trtol changed nothing, because that cut
+overrode it. ``set xtrtol=7`` keeps the default, and it was checked against
+trtol 1 on the same tree at tt:
+
+=============== ========================= =========================== ==============
+Bench           trtol 1                   trtol 7                     CPU
+=============== ========================= =========================== ==============
+threshold       1.09798 V                 1.09798 V                   146.0 to 95.0 s
+droop, 12 us    latency 0.6438 us         0.6433 us                   111.2 to 76.7 s
+notch           52.16 dB                  51.07 dB                    209.1 to 148.0 s
+mode_500k       56.40 dB, 0 trips,        57.01 dB, 0 trips,          566 to 290 s
+                1.1441 / 1.3422 us        1.1442 / 1.3423 us
+mode_2m         58.42 dB, 0 trips,        58.88 dB, 0 trips,          511 to 251 s
+                0.6441 / 0.7422 us        0.6442 / 0.7423 us
+=============== ========================= =========================== ==============
+
+The decisions read the same to 0.01 mV and 0.5 ns, and the notches move by
+-1.1, +0.6 and +0.5 dB at depths where the residual is 0.1 to 0.3% of the DC
+gain, against a limit of 26 dB. Every whole-monitor deck now sets
+``xtrtol=7``; the block benches hold no XSPICE device and run at 7 already.
+A larger maximum step helps little: the notch bench with a 4 ns limit in
+place of the 1 ns step took 195.1 s against 209.1 s, because the steps
+crowd at the clock edges.
+
+Failures met in the modes
+~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The first drawn core with the segments read ``core_notch`` 42.7, 42.5 and
+38.9 dB at tt, ss and ff (``signoff run signoff/biquad_core.toml``), against
+52.3, 44.7 and 50.3 dB before the modes. The segments split the small pieces,
+and the fringe that the extraction gave them lay 1.2 to 2.3% below the flat
+0.22 fF per um of capm edge with which the synthesis had sized them, so the
+ratios on the delay-free path were off by about 1%. The edge estimate now
+counts no fringe in the last 1.85 um at each end of an edge and 0.346 fF per
+um between (``[parasitics]`` of the target, fit to the ten pieces of the drawn
+core within 0.16 fF). After the fix the same run reads 51.59, 49.19 and
+43.07 dB and signs off (393 s of CPU).
+
+The schematic core at ff reads 42.6 dB with the modes against 47.1 dB before
+them. Runs with Is1's static switch taken out and with the gated phases
+driven straight from the clock generator did not bring it back, so neither is
+the cause, and the cause has not been found. The extracted core, which the
+row judges, meets it with 17 dB to spare.
