@@ -25,8 +25,8 @@ build/rtl/reset_hold.vvp: rtl/reset_hold.sv
 	mkdir -p build/rtl
 	iverilog -g2012 -o $@ $<
 
-# whole monitor at typical, schematic core
-typ: rtl
+# whole monitor at typical, schematic core (its LVS copy comes with the drawn core)
+typ: rtl layout
 	signoff sim $(CONFIG) droop ripple --corner $(TYPICAL) --schematic -j 2
 
 # every bench at every corner, drawn core extracted, no mismatch
