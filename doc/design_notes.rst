@@ -567,34 +567,36 @@ Thevenin resistance and C_aa, the op-amp's gain, unity-gain frequency, offset
 and ``.noise`` density, the comparator's offset from a trim search with a
 resolution of 78 uV, and the unit capacitor. Every sigma comes from 16
 fixed-seed mismatch runs of the block (seeds 1 to 16). The figures below are
-from the sign-off run that ``make check`` made in the working copy of commit
-e7037ea, and from the block simulations of its ``model`` bench.
+from the sign-off run of the clean-clone ``.ci/run`` of RUNREF, from the
+block simulations of its ``model`` bench and the transistor droops of its
+``agreement`` bench.
 
 ====================== ============= ============= ==============
 Figure                 tt            ss            ff
 ====================== ============= ============= ==============
 Op-amp DC gain         63.6 dB       63.6 dB       57.3 dB
-Op-amp unity gain      199 MHz       133 MHz       262 MHz
-Op-amp offset, sigma   0.21, 1.08 mV 0.82, 1.15 mV -1.48, 0.99 mV
-Comparator sigma       2.15 mV       2.30 mV       2.36 mV
+Op-amp unity gain      198 MHz       133 MHz       263 MHz
+Op-amp offset, sigma   0.21, 1.34 mV 0.82, 1.43 mV -1.49, 1.26 mV
+Comparator sigma       1.66 mV       1.78 mV       1.71 mV
 Divider ratio sigma    0.232%        0.234%        0.228%
-Unit capacitor sigma   0.040%        0.040%        0.041%
-Model notch            61.5 dB       62.4 dB       54.7 dB
+Unit capacitor sigma   0.051%        0.050%        0.051%
+Model notch            55.94 dB      54.72 dB      51.38 dB
 Model threshold        1.1005 V      1.1019 V      1.0966 V
-Model sigma            3.70 mV       3.88 mV       3.56 mV
+Model sigma            4.07 mV       4.28 mV       3.89 mV
 Model latency, 4 edges 0.684 us      0.709 us      0.684 us
 Transistor latency     0.682 us      0.707 us      0.682 us
-Agreement              0.39%         0.36%         0.40%
+Agreement              0.38%         0.36%         0.39%
 ====================== ============= ============= ==============
 
 The latency agrees to 0.4% at every corner, and so does each of the four
 edges (0.647, 0.722, 0.697 and 0.672 us against 0.644, 0.719, 0.694 and
 0.669 us at tt). A review run with every edge 50 ns later in the clock
 period (``tests/cases/agreement_edges_50ns.patch``, ``make review``) gave
-0.39% at tt. The threshold sigma is within 4% of the transistors' 3.86 mV at
-tt, and the model's nominal threshold lies within 2.5 mV of the transistors'
-at every corner. The divider's mismatch (2.6 mV at the rail) is the largest
-term, above the 1.6 mV of the budget.
+0.39% at tt on an earlier revision and was not rerun here. The model's
+threshold sigma at tt is 15% under the transistors' 4.77 mV over the 20
+samples of the same run, and the model's nominal threshold lies within 2.6 mV
+of the transistors' at every corner. The divider's mismatch (2.6 mV at the
+rail) is the largest term, above the 1.6 mV of the budget.
 
 The model's notch carries the timing of the sampled network. Four terms come
 from block simulations at the same corner (``model/decks/clocks.sp`` and
@@ -612,20 +614,20 @@ from block simulations at the same corner (``model/decks/clocks.sp`` and
 - the rail read at the comparator instant, not at the clock edge.
 
 With every term set to zero the model agrees with the continuous-time
-reference of the target within 0.1 dB. The model bench (``signoff sim
-signoff/nag_droop.toml model``, working tree of commit 2a71f89) gives the
-model's figures below; the transistor figures are those of the whole monitor
-with the extracted core (README results table).
+reference of the target within 0.1 dB. The figures below come from the
+sign-off run of the clean-clone ``.ci/run`` of RUNREF, the model's from its
+``model`` bench and the transistors' from the ``notch`` and mode benches, with
+the extracted core and the decks at trtol 7.
 
 =========== ======= ============= ================== ==========
 Mode        Corner  Model notch   Transistor notch   Gap
 =========== ======= ============= ================== ==========
-1 MHz       tt      55.94 dB      52.16 dB           3.8 dB
-1 MHz       ss      54.72 dB      50.83 dB           3.9 dB
-500 kHz     tt      49.11 dB      56.40 dB           -7.3 dB
-500 kHz     ss      50.45 dB      50.11 dB           0.3 dB
-2 MHz       tt      76.01 dB      58.42 dB           17.6 dB
-2 MHz       ss      56.50 dB      52.07 dB           4.4 dB
+1 MHz       tt      55.94 dB      51.07 dB           4.9 dB
+1 MHz       ss      54.72 dB      50.54 dB           4.2 dB
+500 kHz     tt      49.11 dB      57.01 dB           -7.9 dB
+500 kHz     ss      50.45 dB      49.88 dB           0.6 dB
+2 MHz       tt      76.01 dB      58.88 dB           17.1 dB
+2 MHz       ss      56.50 dB      51.90 dB           4.6 dB
 =========== ======= ============= ================== ==========
 
 One of six figures lies within the 3 dB aimed at. At these depths the
@@ -639,7 +641,8 @@ estimate matches the extraction only to about 1% on the small pieces
 (Design failures met on the way), the MIM voltage coefficient and the
 op-amps' slewing. The transient's own tolerance moves the transistor figure as
 well: the 1 MHz notch at tt reads 51.07 dB with trtol 7 against 52.16 dB with
-trtol 1 (Simulation time of the modes). The gap stays in ``signoff/pending``.
+trtol 1, and the 2 MHz notch moves by 0.9 dB when only the ripple before it
+moves (Simulation time of the modes, 2 MHz ripple against the clock). The gap stays in ``signoff/pending``.
 
 The latencies agree within a clock step in every mode: 0.684, 1.059 and
 0.634 us from the model at tt (mean of four droop edges) against 0.644,
@@ -1561,21 +1564,20 @@ triangle at the rate on a 1.15 V mean over 10 us, the latency of a 1.20 to
 is held, and the latency of a droop from 1.40 to 1.05 V after the rail has been
 held at 1.40 V until reset released. The measurement checks that ``slow`` and
 ``fast`` read the mode's code. The ``droop`` bench gives the recovery of the
-default mode in the same way. Figures from ``signoff sim`` runs of the working
-tree on the extracted core (before the commit that carries them):
+default mode in the same way. Figures from the sign-off run of the clean-clone
+``.ci/run`` of RUNREF, extracted core:
 
 ================= ========== ========== ========== ==========
 Figure            500 kHz tt 500 kHz ss 2 MHz tt   2 MHz ss
 ================= ========== ========== ========== ==========
-Notch             56.4 dB    50.1 dB    58.4 dB    52.1 dB
+Notch             57.01 dB   49.88 dB   58.88 dB   51.90 dB
 False trips       0          0          0          0
 Latency           1.144 us   1.144 us   0.644 us   0.644 us
 Recovery          1.342 us   1.342 us   0.742 us   0.842 us
-CPU               9.4 min    10.2 min   8.5 min    9.7 min
 ================= ========== ========== ========== ==========
 
 The latencies move in clock steps, so tt and ss agree to 0.1 ns. The default
-mode's recovery is 0.842 us at tt (``droop`` bench).
+mode's recovery is 0.842 us at tt, ss and ff (``droop`` bench, the same run).
 
 At ff_125C_1v98 (``signoff sim signoff/nag_droop.toml mode_500k mode_2m --corner
 ff_125C_1v98``, the same runs that ``make corners`` makes, on the working tree
@@ -1642,6 +1644,13 @@ A larger maximum step helps little: the notch bench with a 4 ns limit in
 place of the 1 ns step took 195.1 s against 209.1 s, because the steps
 crowd at the clock edges.
 
+The clean-clone ``.ci/run`` of RUNREF took CIWALL minutes on 8 cores and
+CICPU minutes of CPU (``/usr/bin/time``), with both configurations signed
+off, against 134 minutes for commit 79613e7 before the modes. The runs keep
+no CPU time of their own, so the run is not split by bench here; the priced
+runs above give the proportions, and on the 2-core machine of the CI the run
+would take about CIHALF minutes.
+
 Failures met in the modes
 ~~~~~~~~~~~~~~~~~~~~~~~~~
 
@@ -1655,6 +1664,16 @@ counts no fringe in the last 1.85 um at each end of an edge and 0.346 fF per
 um between (``[parasitics]`` of the target, fit to the ten pieces of the drawn
 core within 0.16 fF). After the fix the same run reads 51.59, 49.19 and
 43.07 dB and signs off (393 s of CPU).
+
+The first clean-clone ``.ci/run`` of the modes (commit 7af09a5) did not catch
+the planted diode-connected mirror (``tests/cases/fault_opamp_mirror.patch``):
+the model read 23.6 and 18.5 dB at tt and ss, under the 26 dB of
+``model_notch``, but stopped at ff with an error, because the faulty op-amp
+left a plate at 0.256 V and the switch table of the plate-lag term spanned
+only 0.3 to 1.1 V. An error is not a catch. The table now spans 0 to 1.6 V,
+under the lowest supply, and the same fault reads 23.0 dB at ff
+(``signoff sim`` of ``model`` on a patched copy), while the model's figures
+without it stay at 55.94, 54.72 and 51.38 dB.
 
 The schematic core at ff reads 42.6 dB with the modes against 47.1 dB before
 them. Runs with Is1's static switch taken out and with the gated phases

@@ -5,10 +5,11 @@ The plan was reviewed before any circuit was designed, by working concrete
 cases through it by hand. A second reading of the plan and the specification
 added two more cases (rows 11 and 12). A review of the first cut, rerun from a
 clean clone and read as netlists and waveforms, added rows 13 to 21. A review
-of the first sign-off, rerun from a clean clone, added rows 22 to 26. Each finding below is kept with the
+of the first sign-off, rerun from a clean clone, added rows 22 to 26, and its findings on the
+selectable notch rows 27 and 28. Each finding below is kept with the
 test or run that now covers it and the result of that run. Results of rows 1 to 12 are from
 schematic simulations from the sign-off run on commit 14b2316 unless the
-last column names another run. Rows 13 to 26 name their own runs. A finding whose test is not built yet is listed in ``signoff/pending``.
+last column names another run. Rows 13 to 28 name their own runs. A finding whose test is not built yet is listed in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -255,10 +256,16 @@ last column names another run. Rows 13 to 26 name their own runs. A finding whos
        transistors, because it has no timing on the delay-free path, and its
        op-amp noise term is about 7 times too high.
      - medium
-     - Not mended yet. OA2's tracking lag through I and the early-phase lead
-       are to be taken from block runs of the same corner.
-     - ``model_notch`` still reads the upper bound. Listed in
-       ``signoff/pending``.
+     - The model takes each op-amp's tracking error with each phase's
+       feedback factor, each capacitor's charge lag through its phase-1
+       switches and the clock edges, all from block runs at the same corner,
+       and samples the op-amp noise over each phase's closed-loop bandwidth.
+     - Clean-clone CI of RUNREF: model against transistors 55.9/51.1 dB
+       (1 MHz tt), 54.7/50.5 (1 MHz ss), 49.1/57.0 (500 kHz tt), 50.5/49.9
+       (500 kHz ss), 76.0/58.9 (2 MHz tt), 56.5/51.9 dB (2 MHz ss); within
+       3 dB in one of six, the gap and its cause listed in
+       ``signoff/pending`` (design notes, Error and noise model). Op-amp noise
+       204 uV rms at tt against 1691 uV, an estimate from ``.noise``.
    * - 26
      - The 0.6/1.2 um switches at out1 and out2 measure 0.47 to 1.2 MOhm near
        0.85 V at ss, -40 C, 1.62 V with the passives low, and OA2 settled in
@@ -269,3 +276,26 @@ last column names another run. Rows 13 to 26 name their own runs. A finding whos
      - ``make design`` (worst 1.99 ns). ``make crossings`` settling at
        ss_n40C_1v62_rc_low: OA1 28.0 ns, OA2 32.2 ns. ``leakage`` at ff:
        4.9 uV a period on out1.
+   * - 27
+     - The modes add devices to every whole-monitor run, and their rows at
+       tt and ss with a fault rerun at each corner could take the CI past its
+       budget (third review, finding 24, for the modes).
+     - high
+     - Each bench priced before it went in (design notes, Simulation time of
+       the modes). The whole-monitor decks keep ngspice's default trtol of 7,
+       which the d_cosim logic had cut to 1, with every decision the same and
+       the notches within 1.1 dB.
+     - Clean-clone ``.ci/run`` of RUNREF: CICPU CPU minutes in CIWALL
+       minutes on 8 cores, with the mode rows at tt and ss and the two select
+       faults.
+   * - 28
+     - The 500 kHz mode's poles at 325 kHz were judged on the 1.20 to 1.05 V
+       droop; a recovery from 1.40 V needs about 86% of the step and would
+       take about 1.55 us at ss (third review, finding 25).
+     - medium
+     - Poles chosen on the recovery: 351.79 kHz at Q 0.95, where I to B
+       keeps the default mode's ratio and no segment of B is needed (design
+       notes, Poles of the 500 kHz mode). A recovery row in every mode.
+     - Clean-clone CI of RUNREF, extracted core: recovery 1.342 us at tt and
+       ss in the 500 kHz mode, 0.742 and 0.842 us in the 2 MHz mode, 0.842 us
+       in the default mode at tt, ss and ff; 1.342 us at ff (``signoff sim``).

@@ -62,6 +62,9 @@ The threshold samples have a mean of 1.0995 V and a sigma of 4.71 mV. One sample
 | `make crossings` | each block's shortest bench at the two passives crossings (`benches/crossings.toml`) |
 | `make review` | the design-review variants, each on a patched copy |
 | `make picture` | draws `doc/biquad_core_layout.png` from the drawn core with the kit's layer colours |
+| `make model`, `make datasheet` | the error model from block simulations at every corner, and `doc/datasheet.rst` with its plots from the last sign-off run |
+| `make ripple-phase` | the 2 MHz mode bench at two phases of the ripple against the clock, extracted core, typical |
+| `make logic`, `make flow` | the RTL bench and reset test of the state machine in Icarus, and its OpenROAD flow on sky130hd |
 
 You need the chip machine's tools on the path: ngspice 45 with d_cosim and Icarus (`ivlng`), Icarus Verilog, KLayout's Python module in `$PYTHON_EXE`, Magic and Netgen, and the sign-off command `signoff`. Python 3.11 needs numpy, scipy and pytest (`.ci/run` installs them).
 
