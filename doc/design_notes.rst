@@ -179,17 +179,19 @@ Drawn core
 
 ``make layout`` draws ``biquad_core`` with ``layout/biquad_core.py`` from the
 capacitor list of ``make design``, and ``make pex`` extracts it with
-``signoff extract`` and checks its phase coupling. The core is 185 x 142 um
-(26,305 um^2). The capacitor array is a 4 x 4 grid of the synthesised pieces
-inside a ring of 20 dummy units whose plates are both tied to vref. The three
+``signoff extract`` and checks its phase coupling. With the modes the core is
+216.5 x 150.5 um (32,585 um^2), and it holds ten capacitors, the six of the
+network and the segments FAs1, Is1, Cs1 and Gs1, and 27 switches. The
+capacitor array is a 4 x 5 grid of the synthesised pieces (one slot faces a
+dummy) inside a ring of dummy units whose plates are both tied to vref. The
 fractional pieces take the centre slots, and the whole units of each capacitor
-sit on mirrored slots, so that every capacitor's centroid lies within 0.31 of a
-slot pitch of the array centre. Top plates are jumped on met5 to met4 tracks,
-and sum1 and sum2 run on met4 over the array. Bottom plates drop on met3 to met2
-tracks and leave the array on the left. The six top-plate switches sit in a row
-above the array with the early phases beside it, and the six bottom-plate
-switches sit in a column on the left with the late phases. Each phase rail runs
-beside its complement.
+sit in pairs on slots mirrored about the array centre, segments as well as
+base pieces. Top plates are jumped on met5 to met4 tracks, and sum1 and sum2 run
+on met4 over the array. Bottom plates drop on met3 to met2 tracks and leave the
+array on the left. The top-plate switches sit in a row above the array with the
+early phases beside it, and the bottom-plate switches sit in a column on the
+left with the late phases. The gated phase lines of the segments are rails of
+their own, and each phase rail runs beside its complement.
 
 The two op-amps are one cell (``layout/opamp.py``, 54.9 x 47.4 um). The input
 pair is two rows of ABBA fingers, the second row mirrored, with shorted dummy
@@ -218,8 +220,11 @@ c_top    0.000      0.000      +0.052      +0.037
 fa_top   0.000      0.000      +0.052      +0.037
 ======== ========== ========== =========== ===========
 
-The figures are in fF. The early phases couple only at the switches, where each
-gate line runs beside its complement.
+The figures are in fF, from the core before the modes. With the modes the test
+reads 9 phase pairs, the five gated lines included, onto 8 nets (``make pex``
+on the tree of commit ae42443): the largest is -0.065 fF from p1eg to sum1, and the
+segments' top plates take at most +0.038 fF. The early phases couple only at
+the switches, where each gate line runs beside its complement.
 
 Magic extracts every finger as a device of its own, 246 MOS devices in the core
 against 60 in the schematic. The whole monitor then took about twice the CPU
@@ -567,7 +572,7 @@ Thevenin resistance and C_aa, the op-amp's gain, unity-gain frequency, offset
 and ``.noise`` density, the comparator's offset from a trim search with a
 resolution of 78 uV, and the unit capacitor. Every sigma comes from 16
 fixed-seed mismatch runs of the block (seeds 1 to 16). The figures below are
-from the sign-off run of the clean-clone ``.ci/run`` of RUNREF, from the
+from the sign-off run of the clean-clone ``.ci/run`` of commit ae42443, from the
 block simulations of its ``model`` bench and the transistor droops of its
 ``agreement`` bench.
 
@@ -615,7 +620,7 @@ from block simulations at the same corner (``model/decks/clocks.sp`` and
 
 With every term set to zero the model agrees with the continuous-time
 reference of the target within 0.1 dB. The figures below come from the
-sign-off run of the clean-clone ``.ci/run`` of RUNREF, the model's from its
+sign-off run of the clean-clone ``.ci/run`` of commit ae42443, the model's from its
 ``model`` bench and the transistors' from the ``notch`` and mode benches, with
 the extracted core and the decks at trtol 7.
 
@@ -1565,7 +1570,7 @@ is held, and the latency of a droop from 1.40 to 1.05 V after the rail has been
 held at 1.40 V until reset released. The measurement checks that ``slow`` and
 ``fast`` read the mode's code. The ``droop`` bench gives the recovery of the
 default mode in the same way. Figures from the sign-off run of the clean-clone
-``.ci/run`` of RUNREF, extracted core:
+``.ci/run`` of commit ae42443, extracted core:
 
 ================= ========== ========== ========== ==========
 Figure            500 kHz tt 500 kHz ss 2 MHz tt   2 MHz ss
@@ -1644,12 +1649,15 @@ A larger maximum step helps little: the notch bench with a 4 ns limit in
 place of the 1 ns step took 195.1 s against 209.1 s, because the steps
 crowd at the clock edges.
 
-The clean-clone ``.ci/run`` of RUNREF took CIWALL minutes on 8 cores and
-CICPU minutes of CPU (``/usr/bin/time``), with both configurations signed
+The clean-clone ``.ci/run`` of commit ae42443 took 29.2 minutes on 8 cores and
+152.8 minutes of CPU (``/usr/bin/time``), with both configurations signed
 off, against 134 minutes for commit 79613e7 before the modes. The runs keep
 no CPU time of their own, so the run is not split by bench here; the priced
-runs above give the proportions, and on the 2-core machine of the CI the run
-would take about CIHALF minutes.
+runs above give the proportions. On a 2-core CI machine the run needs about
+76 minutes, inside the 120 minutes in which a run must end. The first
+clean-clone run of the modes (commit 7af09a5, the model's switch table still
+0.3 to 1.1 V) took 30.0 minutes and 160.7 minutes of CPU with the same
+figures.
 
 Failures met in the modes
 ~~~~~~~~~~~~~~~~~~~~~~~~~
