@@ -1678,10 +1678,25 @@ the planted diode-connected mirror (``tests/cases/fault_opamp_mirror.patch``):
 the model read 23.6 and 18.5 dB at tt and ss, under the 26 dB of
 ``model_notch``, but stopped at ff with an error, because the faulty op-amp
 left a plate at 0.256 V and the switch table of the plate-lag term spanned
-only 0.3 to 1.1 V. An error is not a catch. The table now spans 0 to 1.6 V,
-under the lowest supply, and the same fault reads 23.0 dB at ff
-(``signoff sim`` of ``model`` on a patched copy), while the model's figures
-without it stay at 55.94, 54.72 and 51.38 dB.
+only 0.3 to 1.1 V. An error is not a catch. The table now spans 0 V to the
+corner's supply, rounded up onto its 50 mV grid, where every plate must lie,
+and the same fault reads 23.0 dB at ff (``signoff sim`` of ``model`` on a
+patched copy), while every figure of the model without it is unchanged
+(55.94, 54.72 and 51.38 dB), because the old grid points are kept.
+
+``make design typ``, the README's main command, failed on a clean clone: the
+whole monitor's configuration takes the core's schematic from the LVS copy in
+``build/lvs``, which only ``make layout`` writes, and ``.ci/run`` had never
+run the command, so no run had shown it. ``make typ`` now draws the core
+first, and ``.ci/run`` runs ``make design typ`` before the test command.
+
+The planted select slip that the plan suggested, the segments' phases gated
+by the 2 MHz line in place of the 500 kHz one, gives the 2 MHz mode the 500 kHz
+mode's poles but keeps its zero near 2 MHz, so its notch still reads 26.03 dB
+at tt and 27.32 dB at ss and its latencies stay under 1.5 us: no row catches
+it, and it stays a listed miss. A slip of the other select path, the core's
+fast and fastb pins swapped at its instance, moves the zero and reads 14.19 dB
+at tt (the model predicted 14.1 dB), and ``mode_2m_notch`` catches it.
 
 The schematic core at ff reads 42.6 dB with the modes against 47.1 dB before
 them. Runs with Is1's static switch taken out and with the gated phases

@@ -126,6 +126,17 @@ def switch_sizes(design_path):
     return sorted(sizes)
 
 
+SWITCH_STEP_V = 0.05
+
+
+def switch_sweep_top(vdd):
+    """Top of the switch table's sweep: the corner's supply, rounded up onto the 50 mV grid from 0 V."""
+    if not vdd > 0:
+        raise CharacteriseError(f"the supply {vdd} V is not positive")
+    steps = math.ceil(round(vdd / SWITCH_STEP_V, 6))
+    return round(steps * SWITCH_STEP_V, 6)
+
+
 def switch_deck_values(sizes):
     """Placeholders of model/decks/switches.sp for these gate sizes."""
     gates, columns, names = [], [], []
@@ -366,7 +377,8 @@ def characterise(samples, jobs, design):
         ("offsets", render(templates["offsets"], {**common, "header": header})),
         ("clocks", render(templates["clocks"], {**common, "header": header, "loads": switch_loads(design)})),
         ("switches", render(templates["switches"], {**common, "header": header, "table": "switch_ron.txt",
-                                                    **switch_deck_values(sizes)})),
+                                                    "top": switch_sweep_top(float(settings["SIGNOFF_VDD"])),
+                                                    "step": SWITCH_STEP_V, **switch_deck_values(sizes)})),
     ]
     for seed, path in enumerate(sample_headers, 1):
         runs.append((f"offsets_sample_{seed}",

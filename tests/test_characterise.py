@@ -200,6 +200,14 @@ def test_switch_sizes_known_answer():
         characterise.switch_sizes(CASES / "characterise_switches_garbled.json")
 
 
+def test_switch_sweep_top_covers_the_supply():
+    assert characterise.switch_sweep_top(1.62) == 1.65
+    assert characterise.switch_sweep_top(1.8) == 1.8
+    assert characterise.switch_sweep_top(1.98) == 2.0
+    with pytest.raises(characterise.CharacteriseError, match="not positive"):
+        characterise.switch_sweep_top(0.0)
+
+
 def test_switch_deck_values_name_each_size():
     values = characterise.switch_deck_values(SIZES[:2] + SIZES[4:5])
     assert values["gates"].splitlines() == [
@@ -333,7 +341,7 @@ def test_decks_include_the_kit_and_cells_and_run_on_one_thread(deck):
     template = (characterise.DECKS / f"{deck}.sp").read_text()
     values = {"header": "/h.spice", "netlist": "/n.spice", "steps": 9, "caa_w": 64, "caa_l": 64,
               "spectrum": "s.txt", "loads": "* loads", "table": "t.txt", "gates": "* gates",
-              "columns": "* columns", "names": "gate0_ohm"}
+              "columns": "* columns", "names": "gate0_ohm", "top": 1.8, "step": 0.05}
     used = {key: value for key, value in values.items() if "{{" + key + "}}" in template}
     lines = characterise.render(template, used).splitlines()
     includes = [line for line in lines if line.startswith(".include")]

@@ -17,8 +17,8 @@ venb enb 0 0
 * every gate size of the network
 * Each gate carries 1 mV, fully on, with its bodies at the rails. Each size is simulated
 * rather than scaled, because a narrow channel loses more than its width. The sweep
-* spans 0 to 1.6 V, under the lowest supply, so that a plate far from its designed
-* level, as behind a faulty op-amp, still finds its switch in the table.
+* spans 0 V to the corner's supply, rounded up onto its grid, so that a plate far from
+* its designed level, as behind a faulty op-amp, still finds its switch in the table.
 vcommon a 0 0.6
 {{gates}}
 
@@ -29,7 +29,7 @@ set num_threads=1
 set numdgt=10
 set wr_singlescale
 set wr_vecnames
-dc vcommon 0 1.6 0.05
+dc vcommon 0 {{top}} {{step}}
 {{columns}}
 wrdata {{table}} {{names}}
 echo "switches: table written"
