@@ -196,9 +196,10 @@ def feedback_wire(cap, parasitics):
 
 
 def gated(plate, phase, target):
-    """Phase lines of a segment's switch: the phase while the segment is enabled, or,
-    for a switch to vref, the phase or a disabled segment."""
-    enable, enable_bar = PHASE_ENABLE[(plate, phase)]
+    """Phase lines of a segment's switch. A switch to vref runs on the phase line that
+    also stays on while the segment is disabled (suffix v); any other switch on the one
+    that runs only while it is enabled (suffix g)."""
+    enable = PHASE_ENABLE[(plate, phase)][0]
     suffix = "v" if target == GROUND else "g"
     return enable + suffix, enable + suffix + "b"
 
