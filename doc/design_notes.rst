@@ -222,7 +222,7 @@ fa_top   0.000      0.000      +0.052      +0.037
 
 The figures are in fF, from the core before the modes. With the modes the test
 reads 9 phase pairs, the five gated lines included, onto 8 nets (``make pex``
-on the tree of commit ae42443): the largest is -0.065 fF from p1eg to sum1, and the
+on the tree of commit 4976de7): the largest is -0.065 fF from p1eg to sum1, and the
 segments' top plates take at most +0.038 fF. The early phases couple only at
 the switches, where each gate line runs beside its complement.
 
@@ -572,7 +572,7 @@ Thevenin resistance and C_aa, the op-amp's gain, unity-gain frequency, offset
 and ``.noise`` density, the comparator's offset from a trim search with a
 resolution of 78 uV, and the unit capacitor. Every sigma comes from 16
 fixed-seed mismatch runs of the block (seeds 1 to 16). The figures below are
-from the sign-off run of the clean-clone ``.ci/run`` of commit ae42443, from the
+from the sign-off run of the clean-clone ``.ci/run`` of commit 4976de7, from the
 block simulations of its ``model`` bench and the transistor droops of its
 ``agreement`` bench.
 
@@ -620,7 +620,7 @@ from block simulations at the same corner (``model/decks/clocks.sp`` and
 
 With every term set to zero the model agrees with the continuous-time
 reference of the target within 0.1 dB. The figures below come from the
-sign-off run of the clean-clone ``.ci/run`` of commit ae42443, the model's from its
+sign-off run of the clean-clone ``.ci/run`` of commit 4976de7, the model's from its
 ``model`` bench and the transistors' from the ``notch`` and mode benches, with
 the extracted core and the decks at trtol 7.
 
@@ -1570,7 +1570,7 @@ is held, and the latency of a droop from 1.40 to 1.05 V after the rail has been
 held at 1.40 V until reset released. The measurement checks that ``slow`` and
 ``fast`` read the mode's code. The ``droop`` bench gives the recovery of the
 default mode in the same way. Figures from the sign-off run of the clean-clone
-``.ci/run`` of commit ae42443, extracted core:
+``.ci/run`` of commit 4976de7, extracted core:
 
 ================= ========== ========== ========== ==========
 Figure            500 kHz tt 500 kHz ss 2 MHz tt   2 MHz ss
@@ -1649,15 +1649,16 @@ A larger maximum step helps little: the notch bench with a 4 ns limit in
 place of the 1 ns step took 195.1 s against 209.1 s, because the steps
 crowd at the clock edges.
 
-The clean-clone ``.ci/run`` of commit ae42443 took 29.2 minutes on 8 cores and
-152.8 minutes of CPU (``/usr/bin/time``), with both configurations signed
-off, against 134 minutes for commit 79613e7 before the modes. The runs keep
-no CPU time of their own, so the run is not split by bench here; the priced
-runs above give the proportions. On a 2-core CI machine the run needs about
-76 minutes, inside the 120 minutes in which a run must end. The first
-clean-clone run of the modes (commit 7af09a5, the model's switch table still
-0.3 to 1.1 V) took 30.0 minutes and 160.7 minutes of CPU with the same
-figures.
+The clean-clone ``.ci/run`` of commit 4976de7 took 26.5 minutes on 8 cores and
+144.9 minutes of CPU (``/usr/bin/time``, user and system), against 134
+minutes for commit 79613e7 before the modes. The drawn core's configuration
+signed off, and the whole monitor's is open on its one listed fault. The runs
+keep no CPU time of their own, so the run is not split by bench here; the
+priced runs above give the proportions. On a 2-core CI machine the run needs
+about 73 minutes, inside the 120 minutes in which a run must end. Two earlier
+clean-clone runs gave the same figures: commit ae42443 in 29.2 minutes and
+152.8 minutes of CPU, and commit 7af09a5 (the model's switch table still 0.3
+to 1.1 V, so the mirror fault was not caught) in 30.0 and 160.7 minutes.
 
 Failures met in the modes
 ~~~~~~~~~~~~~~~~~~~~~~~~~

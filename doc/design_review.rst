@@ -260,7 +260,7 @@ last column names another run. Rows 13 to 28 name their own runs. A finding whos
        feedback factor, each capacitor's charge lag through its phase-1
        switches and the clock edges, all from block runs at the same corner,
        and samples the op-amp noise over each phase's closed-loop bandwidth.
-     - Clean-clone CI of commit ae42443: model against transistors 55.9/51.1 dB
+     - Clean-clone CI of commit 4976de7: model against transistors 55.9/51.1 dB
        (1 MHz tt), 54.7/50.5 (1 MHz ss), 49.1/57.0 (500 kHz tt), 50.5/49.9
        (500 kHz ss), 76.0/58.9 (2 MHz tt), 56.5/51.9 dB (2 MHz ss); within
        3 dB in one of six, the gap and its cause listed in
@@ -285,7 +285,7 @@ last column names another run. Rows 13 to 28 name their own runs. A finding whos
        the modes). The whole-monitor decks keep ngspice's default trtol of 7,
        which the d_cosim logic had cut to 1, with every decision the same and
        the notches within 1.1 dB.
-     - Clean-clone ``.ci/run`` of commit ae42443: 152.8 CPU minutes in 29.2
+     - Clean-clone ``.ci/run`` of commit 4976de7: 144.9 CPU minutes in 26.5
        minutes on 8 cores, with the mode rows at tt and ss and the two select
        faults.
    * - 28
@@ -296,6 +296,6 @@ last column names another run. Rows 13 to 28 name their own runs. A finding whos
      - Poles chosen on the recovery: 351.79 kHz at Q 0.95, where I to B
        keeps the default mode's ratio and no segment of B is needed (design
        notes, Poles of the 500 kHz mode). A recovery row in every mode.
-     - Clean-clone CI of commit ae42443, extracted core: recovery 1.342 us at tt and
+     - Clean-clone CI of commit 4976de7, extracted core: recovery 1.342 us at tt and
        ss in the 500 kHz mode, 0.742 and 0.842 us in the 2 MHz mode, 0.842 us
        in the default mode at tt, ss and ff; 1.342 us at ff (``signoff sim``).

@@ -16,7 +16,7 @@ nag-droop is a clocked brown-out monitor for the 1.2 V buck rail of a power-mana
 
 ## Results
 
-Every figure below comes from the sign-off runs that `.ci/run` made on a clean clone of commit commit ae42443 (2026-12-25): `signoff run signoff/biquad_core.toml` and `signoff run signoff/nag_droop.toml`, the first SIGNOFF PASS and the second SIGNOFF OPEN, whose one failing item is the listed planted fault `select_slip` (below). The 500 kHz and 2 MHz figures at ff come from `signoff sim signoff/nag_droop.toml mode_500k mode_2m --corner ff_125C_1v98` on the working tree of commit 29daf21, whose netlists and decks are those of commit ae42443; these are the runs that `make corners` makes for the two benches, and `make corners` itself was not run. The whole run took 29.2 minutes on 8 cores and 152.8 minutes of CPU. The limits are the specification's, and rows marked "own row" are the project's. The source column says what was simulated. "Extracted" means the whole monitor on transistors with the biquad core taken from its extracted layout (C only, fingers joined by `scripts/merge_fingers.py`) and every other block from its schematic. `signoff` prints these rows as "met on the schematic", because the blocks around the core have no layout. "Core, extracted" is the extracted core alone, and "schematic" means no layout at all. Every whole-monitor deck runs at ngspice's default trtol of 7, which the d_cosim logic would otherwise cut to 1 (design notes, Simulation time of the modes). Later commits change documents only.
+Every figure below comes from the sign-off runs that `.ci/run` made on a clean clone of commit 4976de7 (2026-12-25): `signoff run signoff/biquad_core.toml` and `signoff run signoff/nag_droop.toml`, the first SIGNOFF PASS and the second SIGNOFF OPEN, whose one failing item is the listed planted fault `select_slip` (below). The 500 kHz and 2 MHz figures at ff come from `signoff sim signoff/nag_droop.toml mode_500k mode_2m --corner ff_125C_1v98` on the working tree of commit 29daf21, whose netlists and decks are those of commit 4976de7; these are the runs that `make corners` makes for the two benches, and `make corners` itself was not run. The whole run took 26.5 minutes on 8 cores and 144.9 minutes of CPU (`/usr/bin/time`). The limits are the specification's, and rows marked "own row" are the project's. The source column says what was simulated. "Extracted" means the whole monitor on transistors with the biquad core taken from its extracted layout (C only, fingers joined by `scripts/merge_fingers.py`) and every other block from its schematic. `signoff` prints these rows as "met on the schematic", because the blocks around the core have no layout. "Core, extracted" is the extracted core alone, and "schematic" means no layout at all. Every whole-monitor deck runs at ngspice's default trtol of 7, which the d_cosim logic would otherwise cut to 1 (design notes, Simulation time of the modes). Later commits change documents only.
 
 | Row | Limit | Source | tt 1.8 V 27 C | ss 1.62 V -40 C | ff 1.98 V 125 C |
 |---|---|---|---|---|---|
