@@ -5,7 +5,7 @@ TARGET ?= design/target.toml
 CONFIG := signoff/nag_droop.toml
 TYPICAL := tt_027C_1v80
 CORNERS := tt_027C_1v80 ss_n40C_1v62 ff_125C_1v98
-MONITOR_BENCHES := monitor droop ripple notch current mode_500k mode_2m
+MONITOR_BENCHES := monitor droop ripple notch current mode_500k mode_2m overvoltage
 comma := ,
 space := $(subst ,, )
 PASSIVE_CROSSINGS := ss_n40C_1v62_rc_low,ff_125C_1v98_rc_high
@@ -31,12 +31,13 @@ typ: rtl layout
 
 # every bench at every corner, drawn core extracted, no mismatch
 corners: rtl pex
-	signoff sim $(CONFIG) $(MONITOR_BENCHES) threshold settling loop startup --corner $(subst $(space),$(comma),$(CORNERS)) \
+	signoff sim $(CONFIG) $(MONITOR_BENCHES) threshold ov_threshold settling loop startup --corner $(subst $(space),$(comma),$(CORNERS)) \
 	  --samples 0 -j 8 --out build/corners
 
-# threshold over 20 mismatch samples at every corner, notch over 20 at typical
+# threshold over 20 mismatch samples at every corner, notch and overvoltage threshold over 20 at typical
 mc: rtl pex
 	signoff sim benches/mismatch.toml threshold --corner $(subst $(space),$(comma),$(CORNERS)) --samples 20 -j 8 --out build/mc/threshold
+	signoff sim benches/mismatch.toml ov_threshold --corner $(TYPICAL) --samples 20 -j 8 --out build/mc/ov_threshold
 	signoff sim benches/mismatch.toml notch --corner $(TYPICAL) --samples 20 -j 8 --out build/mc/notch
 
 # 2 MHz ripple at two phases against the clock, extracted core, typical

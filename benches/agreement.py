@@ -27,6 +27,15 @@ EDGE = 10e-9
 LOW_TIME = 1e-6
 RAIL_HIGH, RAIL_LOW = 1.20, 1.05
 
+# One overvoltage step in each wait for a release, 2 us after the droop's recovery, so the
+# steps move 25 ns through the clock period with the droops. ov_n is released about 6.8 us
+# after a step ends, 0.5 us before the next step, and the undervoltage channel has over 4 us
+# at 1.20 V before its next droop. The last droop has no step, because the run ends 0.2 us
+# after its recovery.
+STEP_DELAY = 2e-6
+STEP_TIME = 1e-6
+RAIL_OVER, OVER_LEVEL = 1.37, 1.32
+
 
 class BenchError(Exception):
     pass
@@ -36,11 +45,20 @@ def droop_times(count=DROOPS, first=FIRST_DROOP, spacing=DROOP_SPACING):
     return [first + index * spacing for index in range(count)]
 
 
-def rail_source(times):
+def step_times(times):
+    """Start of the overvoltage step between each droop and the next."""
+    return [start + LOW_TIME + EDGE + STEP_DELAY for start in times[:-1]]
+
+
+def rail_source(times, steps=()):
+    excursions = sorted([(start, RAIL_LOW, LOW_TIME) for start in times]
+                        + [(start, RAIL_OVER, STEP_TIME) for start in steps])
     points = [(0.0, RAIL_HIGH)]
-    for start in times:
-        points += [(start, RAIL_HIGH), (start + EDGE, RAIL_LOW),
-                   (start + LOW_TIME, RAIL_LOW), (start + LOW_TIME + EDGE, RAIL_HIGH)]
+    for start, volts, length in excursions:
+        points += [(start, RAIL_HIGH), (start + EDGE, volts),
+                   (start + length, volts), (start + length + EDGE, RAIL_HIGH)]
+    if any(later <= earlier for (earlier, _), (later, _) in zip(points, points[1:])):
+        raise BenchError("the droops and the overvoltage steps overlap")
     return "pwl(" + " ".join(f"{time:.9g} {volts:g}" for time, volts in points) + ")"
 
 
@@ -59,8 +77,10 @@ def fixture_lines(path):
     return "\n".join(line for line in lines if not line.lower().startswith(".include"))
 
 
-def droop_deck(header, netlist, logic, times):
+def droop_deck(header, netlist, logic, times, steps=()):
     stop = times[-1] + LOW_TIME + 0.2e-6
+    if steps and max(steps) + STEP_TIME + EDGE > times[-1]:
+        raise BenchError("an overvoltage step ends after the last droop")
     reset_hold = subcircuit(ROOT / "netlist/reset_hold.spice", "reset_hold").replace("$ROOT/build/rtl/reset_hold.vvp", logic)
     return "\n".join([
         "nag-droop agreement droops",
@@ -79,17 +99,17 @@ def droop_deck(header, netlist, logic, times):
         "rpor por_in por_n 1k",
         "",
         "* rail",
-        f"vrail vrail_in 0 {rail_source(times)}",
+        f"vrail vrail_in 0 {rail_source(times, steps)}",
         "",
         ".options reltol=1e-3 method=gear",
-        ".save v(vrail) v(reset_n) v(xdut.v3) v(xdut.fire)",
+        ".save v(vrail) v(reset_n) v(ov_n) v(xdut.v3) v(xdut.v3_ov) v(xdut.fire)",
         # the default trtol of 7, which ngspice cuts to 1 for the d_cosim logic otherwise
         ".control",
         "set xtrtol=7",
         f"tran 1n {stop:.9g}",
         "set wr_singlescale",
         "set wr_vecnames",
-        "wrdata agreement.dat v(vrail) v(reset_n) v(xdut.v3) v(xdut.fire)",
+        "wrdata agreement.dat v(vrail) v(reset_n) v(ov_n) v(xdut.v3) v(xdut.v3_ov) v(xdut.fire)",
         ".endc",
         ".end",
         "",
@@ -104,9 +124,27 @@ def transistor_latencies(data, vdd, times):
     return values
 
 
+def overvoltage_latencies(data, vdd, steps):
+    """From the rail rising through 1.32 V to ov_n falling, for each step, in us."""
+    columns = measure.read_wrdata(data, ["v(vrail)", "v(ov_n)"])
+    time, rail, ov_n = columns["time"], columns["v(vrail)"], columns["v(ov_n)"]
+    rising = measure.crossings(time, rail, OVER_LEVEL, +1)
+    falling = measure.crossings(time, ov_n, vdd / 2, -1)
+    values = []
+    for start in steps:
+        crossing = measure.first_after(rising, start - 1e-7)
+        if crossing > start + EDGE:
+            raise measure.MeasureError(f"the rail does not cross {OVER_LEVEL} V on the step at {start * 1e6:.3f} us")
+        if measure.sample(time, ov_n, crossing) < vdd / 2:
+            raise measure.MeasureError(f"ov_n was already low when the rail crossed {OVER_LEVEL} V "
+                                       f"at {crossing * 1e6:.3f} us")
+        values.append((measure.first_after(falling, crossing) - crossing) * 1e6)
+    return values
+
+
 def error_pct(model, transistors):
     if len(model) != len(transistors) or not model:
-        raise BenchError("the model and the transistor runs differ in their number of droops")
+        raise BenchError("the model and the transistor runs differ in their number of edges")
     reference = float(np.mean(transistors))
     if not reference > 0:
         raise BenchError(f"transistor latency {reference} us is not positive")
@@ -156,6 +194,7 @@ def main(argv=None):
         header, netlist = environment("SIGNOFF_HEADER"), environment("SIGNOFF_NETLIST")
         vdd = measure.supply_volts()
         times = droop_times()
+        steps = step_times(times)
 
         # block simulations
         # The latency rests on nominal blocks alone, so the droops take two mismatch
@@ -179,11 +218,11 @@ def main(argv=None):
                     print(line)
             return
 
-        # transistor droops
+        # transistor droops and overvoltage steps
         # ngspice lowers the case of the path in sim_args, so the logic is given by a
         # lower-case name relative to the run folder.
         shutil.copyfile(ROOT / "build/rtl/reset_hold.vvp", folder / "reset_hold.vvp")
-        (folder / "agreement.sp").write_text(droop_deck(header, netlist, "./reset_hold.vvp", times))
+        (folder / "agreement.sp").write_text(droop_deck(header, netlist, "./reset_hold.vvp", times, steps))
         log = run(["ngspice", "-b", "agreement.sp"], folder, folder / "agreement.log")
         for pattern in (r"^\s*error", r"unable to open", r"mismatched xspice/co-simulator"):
             if re.search(pattern, log, re.M | re.I):
@@ -192,22 +231,32 @@ def main(argv=None):
         for index, value in enumerate(transistors, start=1):
             print(f"transistor_edge{index}_us = {value:.4f}")
         print(f"transistor_latency_us = {np.mean(transistors):.4f}")
+        transistors_ov = overvoltage_latencies(folder / "agreement.dat", vdd, steps)
+        for index, value in enumerate(transistors_ov, start=1):
+            print(f"transistor_ov_edge{index}_us = {value:.4f}")
+        print(f"transistor_ov_latency_us = {np.mean(transistors_ov):.4f}")
         if args.skip_model:
             return
 
         # model at the same edges
         output = run([sys.executable, "-m", "model", "--design", args.design, "--params", str(params),
-                      "--droops", ",".join(f"{time:.9g}" for time in times), "--json", str(folder / "model.json")],
+                      "--droops", ",".join(f"{time:.9g}" for time in times),
+                      "--ov-steps", ",".join(f"{time:.9g}" for time in steps), "--json", str(folder / "model.json")],
                      ROOT, folder / "model.log")
         figures = parse_figures(output)
         try:
-            model = [figures[f"latency_edge{index}_us"] for index in range(1, DROOPS + 1)]
+            model = [figures[f"latency_edge{index}_us"] for index in range(1, len(times) + 1)]
+            model_ov = [figures[f"ov_latency_edge{index}_us"] for index in range(1, len(steps) + 1)]
         except KeyError as missing:
             raise BenchError(f"the model printed no {missing}") from None
         for index, value in enumerate(model, start=1):
             print(f"model_edge{index}_us = {value:.4f}")
         print(f"model_latency_us = {np.mean(model):.4f}")
         print(f"latency_error_pct = {error_pct(model, transistors):.2f}")
+        for index, value in enumerate(model_ov, start=1):
+            print(f"model_ov_edge{index}_us = {value:.4f}")
+        print(f"model_ov_latency_us = {np.mean(model_ov):.4f}")
+        print(f"ov_latency_error_pct = {error_pct(model_ov, transistors_ov):.2f}")
     except (BenchError, measure.MeasureError) as error:
         raise SystemExit(f"agreement: {error}")
 

@@ -9,17 +9,17 @@ rclk clksrc clk 100
 xdut clk p1 p1b p2 p2b p1e p1eb p2e p2eb fire vdd 0 clock_phases
 
 * switch loads
-* Each phase line carries its switch gates and routing in the core, 100 to 150 fF,
-* and fire the StrongARM's clock input.
-cp1 p1 0 150f
-cp1b p1b 0 150f
-cp2 p2 0 150f
-cp2b p2b 0 150f
-cp1e p1e 0 150f
-cp1eb p1eb 0 150f
-cp2e p2e 0 150f
-cp2eb p2eb 0 150f
-cfire fire 0 50f
+* Each phase line carries the switch gates and routing of both cores, 100 to 150 fF
+* a core, and fire the clock inputs of both StrongARMs.
+cp1 p1 0 300f
+cp1b p1b 0 300f
+cp2 p2 0 300f
+cp2b p2b 0 300f
+cp1e p1e 0 300f
+cp1eb p1eb 0 300f
+cp2e p2e 0 300f
+cp2eb p2eb 0 300f
+cfire fire 0 100f
 
 .options reltol=1e-3 method=gear
 

@@ -49,7 +49,7 @@ rtap tap_in vin 11.9k
 caa vin 0 8.3p
 
 * core and bias
-xbias ib1 ib2 bias_ok vdd 0 bias
+xbias ib1 ib2 ib3 ib4 bias_ok vdd 0 bias
 xcore vin v3 vref ib1 ib2 p1 p1b p2 p2b p1e p1eb p2e p2eb
 + p1g p1gb p2g p2gb p1eg p1egb p2v p2vb p2ev p2evb fast fastb slow slowb clr clrb vdd 0 biquad_core
 

@@ -12,7 +12,11 @@ vrail vrail_in 0 1.2
 
 .options reltol=1e-3 method=gear
 .save i(vdd)
+* ngspice cuts trtol from 7 to 1 for the whole circuit when it holds an XSPICE device,
+* here the d_cosim logic; xtrtol keeps the default 7 (design notes, Simulation time
+* of the modes).
 .control
+set xtrtol=7
 tran 1n 8u
 meas tran idd_avg avg i(vdd) from=6u to=8u
 let idd_ma = -idd_avg*1000

@@ -2,6 +2,12 @@
 
 .include ../netlist/nag_droop.spice
 
+* solver
+* KLU in place of the default sparse solver takes about a fifth off each run of the
+* two-channel monitor with the same decisions (design notes, Simulation time of the
+* window monitor).
+.options klu
+
 * reference
 * 0.6 V from a 200 Ohm source with a 100 pF decoupling capacitor at the pin.
 vref_source vref_in 0 0.6
@@ -27,8 +33,10 @@ bselect1 notch_sel1 0 v={select1*v(vdd)}
 bselect0 notch_sel0 0 v={select0*v(vdd)}
 
 * monitor
-xdut vrail vref clk por_n notch_sel1 notch_sel0 reset_n vdd 0 nag_droop
+xdut vrail vref clk por_n notch_sel1 notch_sel0 reset_n ov_n vdd 0 nag_droop
 
-* reset load
+* output loads
 xload reset_n 0 0 vdd vdd reset_load sky130_fd_sc_hd__inv_2
 cload reset_n 0 20f
+xload_ov ov_n 0 0 vdd vdd ov_load sky130_fd_sc_hd__inv_2
+cload_ov ov_n 0 20f

@@ -19,6 +19,14 @@ CORNERS = ("slow", "fast")
 # OpenSTA reports an unconstrained worst slack as about 1e30.
 LARGEST_SLACK_NS = 1e6
 
+# A port without an input or output delay carries no timed path and leaves the
+# worst slack looking clean, so only the ports that are false paths on purpose
+# may go without one: the asynchronous clears, the static notch code and the
+# mode outputs.
+UNTIMED_PORTS = {"por_n", "bias_ok", "notch_sel[0]", "notch_sel[1]", "slow", "fast"}
+MISSING_DELAY = re.compile(r"^Warning: There (?:is|are) (\d+) (?:input|output) ports? "
+                           r"missing set_(?:input|output)_delay\.$")
+
 
 class FlowError(Exception):
     pass
@@ -59,8 +67,29 @@ def sta_figure(text, name, convert):
         raise FlowError(f"{name} = {found[0]} is not a number") from error
 
 
+def undelayed_ports(text):
+    """Ports that check_setup lists without an input or output delay."""
+    lines = text.splitlines()
+    ports = set()
+    for index, line in enumerate(lines):
+        match = MISSING_DELAY.match(line)
+        if not match:
+            continue
+        count = int(match.group(1))
+        names = [name.strip() for name in lines[index + 1:index + 1 + count]
+                 if name.startswith("  ") and name.strip()]
+        if len(names) != count:
+            raise FlowError(f"check_setup announces {count} ports without a delay "
+                            f"and lists {len(names)}")
+        ports.update(names)
+    return ports
+
+
 def corner_slack(text):
     """Worse of the setup and hold slack printed by flow/sta.tcl, in ns."""
+    untimed = sorted(undelayed_ports(text) - UNTIMED_PORTS)
+    if untimed:
+        raise FlowError(f"no input or output delay on {', '.join(untimed)}")
     endpoints = sta_figure(text, "endpoints", int)
     if endpoints == 0:
         raise FlowError("no timing endpoint")

@@ -34,10 +34,10 @@ rtap tap_in vin 12k
 caa vin 0 8.3p
 
 * bias
-xbias_a ib1_a ib2_a ok_a vdd 0 bias
-xbias_b ib1_b ib2_b ok_b vdd 0 bias
-xbias_c ib1_c ib2_c ok_c vdd 0 bias
-xbias_d ib1_d ib2_d ok_d vdd 0 bias
+xbias_a ib1_a ib2_a ib3_a ib4_a ok_a vdd 0 bias
+xbias_b ib1_b ib2_b ib3_b ib4_b ok_b vdd 0 bias
+xbias_c ib1_c ib2_c ib3_c ib4_c ok_c vdd 0 bias
+xbias_d ib1_d ib2_d ib3_d ib4_d ok_d vdd 0 bias
 
 * OA1 in phase 1 and phase 2
 * fire is low in phase 1 and high in phase 2, as the clock generator sets it.

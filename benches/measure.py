@@ -11,6 +11,7 @@ import numpy as np
 
 CLOCK_HZ = 10e6
 NOTCH_HZ = 1e6
+OV_TRIP_V = 1.32
 
 
 class MeasureError(Exception):
@@ -79,30 +80,37 @@ def first_after(times, start):
 
 # Figures
 
-def latency_us(time, rail, reset_n, vdd, trip_level=1.10, after=0.0):
-    """From the rail falling through trip_level to reset_n falling, for the first droop after 'after'."""
-    crossing = first_after(crossings(time, rail, trip_level, -1), after)
-    if reset_n[np.searchsorted(time, crossing)] < vdd / 2:
-        raise MeasureError("reset_n was already low when the rail crossed the trip level")
-    fall = first_after(crossings(time, reset_n, vdd / 2, -1), crossing)
+def latency_us(time, rail, output, vdd, trip_level=1.10, after=0.0, direction=-1):
+    """From the rail crossing trip_level to the output falling, for the first crossing after 'after'.
+
+    direction -1 is a droop through the undervoltage trip, +1 a rise through the
+    overvoltage trip; the output is reset_n or ov_n.
+    """
+    crossing = first_after(crossings(time, rail, trip_level, direction), after)
+    if output[np.searchsorted(time, crossing)] < vdd / 2:
+        raise MeasureError("the output was already low when the rail crossed the trip level")
+    fall = first_after(crossings(time, output, vdd / 2, -1), crossing)
     return (fall - crossing) * 1e6
 
 
-def trips(time, reset_n, vdd, start, stop):
-    """Falling edges of reset_n between start and stop; reset_n must be high at start."""
+def trips(time, output, vdd, start, stop):
+    """Falling edges of the output (reset_n or ov_n) between start and stop; it must be high at start."""
     if stop <= start or stop > time[-1]:
         raise MeasureError("the counting window lies outside the run")
-    if sample(time, reset_n, start) < vdd / 2:
-        raise MeasureError(f"reset_n is low at {start * 1e6:.3f} us, when counting starts")
-    falls = crossings(time, reset_n, vdd / 2, -1)
+    if sample(time, output, start) < vdd / 2:
+        raise MeasureError(f"the output is low at {start * 1e6:.3f} us, when counting starts")
+    falls = crossings(time, output, vdd / 2, -1)
     return int(np.count_nonzero((falls > start) & (falls <= stop)))
 
 
 def hold_clocks(time, clk, below, reset_n, vdd):
-    """Rising clk edges that sampled below low, up to and including the one that raised reset_n last."""
+    """Rising clk edges that sampled the decision low, up to and including the one that raised the output last.
+
+    The decision and output are below and reset_n, or above and ov_n.
+    """
     rises = crossings(time, reset_n, vdd / 2, +1)
     if not len(rises):
-        raise MeasureError("reset_n never rises")
+        raise MeasureError("the output never rises")
     edges = crossings(time, clk, vdd / 2, +1)
     edges = edges[edges < rises[-1]]
     if not len(edges):
@@ -241,6 +249,18 @@ def _events(text):
         raise MeasureError(f"events not of the form name=seconds,...: {text!r}") from None
 
 
+def overvoltage_figures(columns, vdd, events, trip_level=OV_TRIP_V):
+    """Overvoltage latency, false overvoltage trips, both recoveries and the hold of ov_n."""
+    time, rail, reset_n, ov_n = columns["time"], columns["v(vrail)"], columns["v(reset_n)"], columns["v(ov_n)"]
+    return {
+        "trips": trips(time, ov_n, vdd, events["count_start"], events["count_stop"]),
+        "latency_us": latency_us(time, rail, ov_n, vdd, trip_level, events["step"] - 1e-7, +1),
+        "recovery_droop_us": latency_us(time, rail, reset_n, vdd, after=events["droop"] - 1e-7),
+        "recovery_overshoot_us": latency_us(time, rail, ov_n, vdd, trip_level, events["overshoot"] - 1e-7, +1),
+        "hold_clocks": hold_clocks(time, columns["v(clk)"], columns["v(xdut.above)"], ov_n, vdd),
+    }
+
+
 def mode_figures(columns, vdd, events):
     """Trips, latency, notch at the mode's rate, recovery latency and the V3 mean under ripple."""
     time, rail, reset_n = columns["time"], columns["v(vrail)"], columns["v(reset_n)"]
@@ -265,7 +285,8 @@ def mode_figures(columns, vdd, events):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("bench", choices=["monitor", "droop", "ripple", "threshold", "notch", "core", "dip", "mode"])
+    parser.add_argument("bench", choices=["monitor", "droop", "ripple", "threshold", "notch", "core", "dip", "mode",
+                                          "overvoltage", "ov_threshold"])
     parser.add_argument("--data", default=None, help="wrdata file (default BENCH.dat in SIGNOFF_DIR)")
     parser.add_argument("--events", default="", help="name=seconds,... of the bench's stimulus")
     args = parser.parse_args(argv)
@@ -296,6 +317,18 @@ def main(argv=None):
             print(f"notch_db = {figures['notch_db']:.3f}")
             print(f"recovery_us = {figures['recovery_us']:.4f}")
             print(f"ripple_v3_mean_v = {figures['ripple_v3_mean_v']:.5f}")
+        elif args.bench == "overvoltage":
+            columns = read_wrdata(data, ["v(vrail)", "v(reset_n)", "v(ov_n)", "v(clk)", "v(xdut.above)"])
+            figures = overvoltage_figures(columns, vdd, events)
+            print(f"trips = {figures['trips']}")
+            print(f"latency_us = {figures['latency_us']:.4f}")
+            print(f"recovery_droop_us = {figures['recovery_droop_us']:.4f}")
+            print(f"recovery_overshoot_us = {figures['recovery_overshoot_us']:.4f}")
+            print(f"hold_clocks = {figures['hold_clocks']}")
+        elif args.bench == "ov_threshold":
+            columns = read_wrdata(data, ["v(vrail)", "v(ov_n)"])
+            value = trip_voltage(columns["time"], columns["v(vrail)"], columns["v(ov_n)"], vdd, events["ramp"])
+            print(f"trip_v = {value:.5f}")
         elif args.bench == "ripple":
             columns = read_wrdata(data, ["v(reset_n)"])
             print(f"trips = {trips(columns['time'], columns['v(reset_n)'], vdd, events['count_start'], events['count_stop'])}")

@@ -6,8 +6,8 @@ vref vref 0 0.6
 
 * bias
 * The fourth reference output drives a spare op-amp, so each bias block sees its usual load.
-xbias1 ib_open ib_low ok1 vdd 0 bias
-xbias2 ib_high ib_spare ok2 vdd 0 bias
+xbias1 ib_open ib_low ib3_1 ib4_1 ok1 vdd 0 bias
+xbias2 ib_high ib_spare ib3_2 ib4_2 ok2 vdd 0 bias
 xspare vref out_spare out_spare ib_spare vdd 0 opamp
 
 * open loop, closed at DC only

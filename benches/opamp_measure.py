@@ -16,6 +16,9 @@ END_GUARD = 1e-9
 DRIFT_SPAN = 8e-9
 RELEASE = 0.27e-6
 
+# Settling bench outputs of both channels
+OUTPUTS = {"opamp1": "v(xcore.out1)", "opamp2": "v(out2)", "opamp1_ov": "v(xcore_ov.out1)", "opamp2_ov": "v(out2_ov)"}
+
 # Loop bench configurations of each op-amp (OA1 and OA2, each in phase 1 and phase 2)
 CONFIGURATIONS = {"opamp1": ("a", "b"), "opamp2": ("c", "d")}
 
@@ -174,11 +177,11 @@ def main(argv=None):
         if args.bench == "settling":
             half = supply_volts() / 2
             data = args.data or run_folder() / "settling.dat"
-            columns = read_wrdata(data, ["v(xcore.out1)", "v(out2)", "v(vref)", "v(p1)", "v(p2)", "v(p1e)", "v(p2e)"])
+            columns = read_wrdata(data, [node for node in OUTPUTS.values()] + ["v(vref)", "v(p1)", "v(p2)", "v(p1e)", "v(p2e)"])
             time = columns["time"]
             phases = {"phase1": (columns["v(p2)"], columns["v(p1e)"]), "phase2": (columns["v(p1)"], columns["v(p2e)"])}
             figures = {}
-            for amplifier, node in (("opamp1", "v(xcore.out1)"), ("opamp2", "v(out2)")):
+            for amplifier, node in OUTPUTS.items():
                 out = columns[node] - columns["v(vref)"]
                 figures[f"{amplifier}_ns"] = settling_ns(time, out, phases, half, args.release, amplifier)
         else:

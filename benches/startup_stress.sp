@@ -15,7 +15,7 @@ vref vref 0 0.6
 
 * bias and op-amp loads, one copy a supply
 .subckt stress_load vdd ib1p ib2 bias_ok vref
-xbias ib1p ib2 bias_ok vdd 0 bias
+xbias ib1p ib2 ib3 ib4 bias_ok vdd 0 bias
 vprobe ib1p ib1 0
 xoa1 vref out1 out1 ib1 vdd 0 opamp
 xoa2 vref out2 out2 ib2 vdd 0 opamp

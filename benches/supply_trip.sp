@@ -9,7 +9,7 @@ rsup ramp vdd 1
 vref vref 0 0.6
 
 * bias with both op-amps as its load
-xbias ib1p ib2 bias_ok vdd 0 bias
+xbias ib1p ib2 ib3 ib4 bias_ok vdd 0 bias
 vprobe ib1p ib1 0
 xoa1 vref out1 out1 ib1 vdd 0 opamp
 xoa2 vref out2 out2 ib2 vdd 0 opamp

@@ -1704,3 +1704,123 @@ them. Runs with Is1's static switch taken out and with the gated phases
 driven straight from the clock generator did not bring it back, so neither is
 the cause, and the cause has not been found. The extracted core, which the
 row judges, meets it with 17 dB to spare.
+
+Window monitor
+--------------
+
+The overvoltage channel is a second copy of the undervoltage channel on a
+string of its own. ``ov_n`` is low while the rail is above 1.32 V and for 64
+clocks after it falls below 1.291 V, and from por_n or a low ``bias_ok`` until
+the channel has counted 64 clean clocks. Both channels share the clock phases,
+the segment gating, the filter clear, the bias (two more mirror outputs, ib3 and
+ib4) and the synchroniser of ``reset_hold``, whose second counter runs on the
+overvoltage comparator's ``above``.
+
+Divider of the overvoltage channel
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+0.6 V is 30 units of 66 at 1.32 V and 30.7 units at 1.29 V, so the release
+point needs a finer string. ``divider_ov`` has 198 units with the trip tap at
+90 (1.320 V) and the release tap at 92 (1.2913 V). Its unit is 5.73 x 3.0 um,
+238.5 Ohm at tt against 715.4 Ohm for the 1.41 x 1.95 um unit of the
+undervoltage string, a third within 0.1%, so the string draws the same 25 uA at
+1.2 V and its tap has the same 11.7 kOhm Thevenin resistance and the same
+8.3 pF anti-alias capacitor (R C near 100 ns). A single string with four taps
+was not used, because each channel's switched input draws charge from its tap
+while the other decides, and a second capacitor on one string slows both taps.
+
+With both channels in the netlist the undervoltage trip at tt, nominal,
+reads 1.09795 V against 1.09798 V before (``signoff sim`` of ``threshold``,
+extracted core), so the second string and channel do not move it.
+
+The string's 198 units cost about 5% of each whole-monitor run: the droop
+bench cut to 12 us took 122.7 s of CPU with a 66-unit copy of the string in
+place of the 198-unit one, against 129.8 s (diagnostic copies outside the
+tree).
+
+Overvoltage comparator and decision
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The second core sees the tap fall below vref as the rail rises, so V3_ov falls
+below vref over the trip. The second StrongARM takes vref on its positive input
+and V3_ov on its negative one, so its latch output is high while the rail is
+above the trip point, in the same sense as ``below``. Above the overvoltage
+point the undervoltage channel's V3 is driven to its low limit, and below
+about 0.9 V the overvoltage channel's V3_ov is driven to its high limit, so the
+``overvoltage`` bench runs a droop straight after an overshoot to 1.40 V and an
+overshoot straight after a droop to 0.7 V.
+
+Clock and gating drivers
+~~~~~~~~~~~~~~~~~~~~~~~~
+
+The phase lines and the gated segment lines now carry the switch gates of two
+cores. The output stages of ``clock_phases_driver`` were doubled to 6/12 um,
+and the first stage was kept, so the loop NORs see no more load. The gates of
+``phase_gate`` were doubled as well, and the comparator clock inverter drives
+two StrongARMs. Only widths changed, so the device count stays. The ``clocks``
+bench, now loaded with 300 fF a phase line and 100 fF on fire, reads these
+against the one-core generator with its own loads (``signoff sim
+benches/crossings.toml clocks``, schematic):
+
+============================== ========= ========= =========
+Figure                         tt        ss        ff
+============================== ========= ========= =========
+non-overlap, one core          2.42 ns   3.67 ns   1.95 ns
+non-overlap, two cores         2.57 ns   3.81 ns   2.08 ns
+early-phase lead, one core     0.48 ns   0.73 ns   0.36 ns
+early-phase lead, two cores    0.60 ns   0.94 ns   0.45 ns
+clock generator current        29.5 uA   26.3 uA   40.3 uA
+same, two cores                55.7 uA   49.6 uA   75.8 uA
+============================== ========= ========= =========
+
+The first stage now drives a fanout of about 7, which lengthens the lead by
+0.1 to 0.2 ns, and the non-overlap stays above 1.5 ns at ff.
+
+Settling with two cores
+~~~~~~~~~~~~~~~~~~~~~~~
+
+The settling bench now holds both cores on the same phases, bias and
+reference, as in the monitor. The second core's tap sits 120 mV below vref,
+the tap of a 1.056 V rail on the upper string, where its OA1 steps from vref to
+near 1.1 V, the top of that channel's working range (third review, finding
+26). With the second core on the same 200 Ohm reference, every undervoltage
+figure moved (``signoff sim`` of ``settling``, schematic blocks, against the
+clean-clone CI of commit 4976de7):
+
+============================== ========= ========= =========
+Figure                         tt        ss        ff
+============================== ========= ========= =========
+OA1, one core                  26.85 ns  36.53 ns  19.58 ns
+OA1, two cores                 27.62 ns  36.50 ns  23.13 ns
+OA2, one core                  32.85 ns  33.24 ns  33.13 ns
+OA2, two cores                 33.40 ns  32.95 ns  34.13 ns
+OA1 of the overvoltage channel 28.03 ns  36.61 ns  25.42 ns
+OA2 of the overvoltage channel 33.73 ns  32.77 ns  34.59 ns
+============================== ========= ========= =========
+
+Every figure stays within 40 ns. The cause of the 1 to 3.5 ns at ff was not
+separated between the doubled charge that both cores draw from vref at each
+phase edge and the heavier phase lines. At the passives crossings (``signoff
+sim benches/crossings.toml settling``, the settling run of ``make
+crossings``) the overvoltage channel's OA1 and OA2 read 28.42 and 32.39 ns at
+ss_n40C_1v62_rc_low and 32.42 and 35.16 ns at ff_125C_1v98_rc_high, against
+28.11, 32.22, 32.13 and 34.79 ns for the undervoltage channel.
+
+Second counter
+~~~~~~~~~~~~~~
+
+``reset_hold`` holds one ``hold_count`` module a channel, each with the rules of
+the first counter, behind the one synchroniser, so both outputs leave on the
+same edge after por_n or ``bias_ok``. The ``logic`` bench's reference model
+counts both channels, and its directed cases restart each channel alone at
+every count from 1 to 63, trip both at once and overlap their faults, so that
+each channel releases 64 edges after its own last fault (412,771 checks against
+209,397 before, 0 failures). The reset test starts ``above`` unknown as well and
+counts no unknown value on either output over 39,064 samples. Four planted
+faults of the second counter (it reads below, it bypasses the synchroniser,
+ov_n comes from hold, it holds for 65 clocks) fail both benches in the unit
+tests. The flow constrains ``above`` like ``below`` and the new outputs like
+reset_n. Two counters filled the 60 x 60 um die to 90%, so the die is now
+80 x 80 um with a 60 x 60 um core (41% utilisation). The routed block has no
+violation, and its worst slacks are 1.013 ns at the slow corner and 0.243 ns
+(hold, the synchroniser into the second counter) at the fast corner.

@@ -11,9 +11,9 @@ export VERILOG_FILES = $(PROJECT_DIR)/rtl/reset_hold.sv
 export SDC_FILE = $(FLOW_DIR)/reset_hold.sdc
 export SYNTH_HDL_FRONTEND = slang
 
-# small fixed die, about 20 cells
-export DIE_AREA = 0 0 60 60
-export CORE_AREA = 10 10 50 50
+# small fixed die, about 80 cells
+export DIE_AREA = 0 0 80 80
+export CORE_AREA = 10 10 70 70
 export PLACE_DENSITY = 0.4
 
 # repair at both sign-off corners

@@ -22,6 +22,14 @@ set async_pins [all_registers -async_pins]
 report_checks -path_delay max -to $async_pins -format full_clock_expanded -digits 4
 report_checks -path_delay min -to $async_pins -format full_clock_expanded -digits 4
 
+# report each comparator input and each channel's outputs
+foreach port {below above} {
+  report_checks -path_delay min_max -from [get_ports $port] -format full_clock_expanded -digits 4
+}
+foreach port {reset_n hold ov_n hold_ov} {
+  report_checks -path_delay min_max -to [get_ports $port] -format full_clock_expanded -digits 4
+}
+
 # print the figures last
 puts "endpoints = [llength [sta::endpoints]]"
 puts "setup_slack_ns = [format %.4f [sta::time_sta_ui [sta::worst_slack_cmd max]]]"

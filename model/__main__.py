@@ -8,18 +8,18 @@ from pathlib import Path
 
 from .circuit import ModelError
 from .inputs import load_modes, load_parameters
-from .predict import DEFAULT_DROOPS, MONTE_CARLO_SAMPLES, SEED, predict
+from .predict import DEFAULT_DROOPS, DEFAULT_STEPS, MONTE_CARLO_SAMPLES, SEED, predict
 
-DIGITS = {"dc_gain_v_per_v": 5, "threshold_sigma_mv": 3}
+DIGITS = {"dc_gain_v_per_v": 5, "threshold_sigma_mv": 3, "ov_threshold_sigma_mv": 3}
 
 
-def droop_list(text):
+def time_list(text):
     try:
         values = [float(item) for item in text.split(",")]
     except ValueError:
         raise argparse.ArgumentTypeError(f"not a list of times: {text!r}") from None
     if not values or not all(math.isfinite(value) and value >= 0 for value in values):
-        raise argparse.ArgumentTypeError(f"droop times must be non-negative numbers: {text!r}")
+        raise argparse.ArgumentTypeError(f"edge times must be non-negative numbers: {text!r}")
     return values
 
 
@@ -39,13 +39,16 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m model", description="Sampled-data model of the monitor.")
     parser.add_argument("--design", required=True, help="synthesis JSON (build/design/biquad.json), every mode")
     parser.add_argument("--params", required=True, help="parameter file of one corner")
-    parser.add_argument("--droops", type=droop_list, default=list(DEFAULT_DROOPS),
+    parser.add_argument("--droops", type=time_list, default=list(DEFAULT_DROOPS),
                         help="start times of the droop edges in seconds, comma separated")
+    parser.add_argument("--ov-steps", type=time_list, default=list(DEFAULT_STEPS),
+                        help="start times of the overvoltage steps (1.20 to 1.37 V) in seconds, comma separated")
     parser.add_argument("--samples", type=int, default=MONTE_CARLO_SAMPLES, help="Monte Carlo samples")
     parser.add_argument("--seed", type=int, default=SEED)
     parser.add_argument("--json", default=None, help="write the figures and the frequency response here")
     parser.add_argument("--partial", action="store_true",
-                        help="leave out latency, threshold or noise where they are undefined, and say why")
+                        help="leave out latency, threshold, noise or overvoltage figures where they are undefined, "
+                             "and say why")
     args = parser.parse_args(argv)
 
     def progress(text):
@@ -59,9 +62,10 @@ def main(argv=None):
         skipped = {}
         if args.partial:
             figures, response, skipped = predict(designs, params, args.droops, args.samples, args.seed, progress,
-                                                 partial=True)
+                                                 partial=True, steps=args.ov_steps)
         else:
-            figures, response = predict(designs, params, args.droops, args.samples, args.seed, progress)
+            figures, response = predict(designs, params, args.droops, args.samples, args.seed, progress,
+                                        steps=args.ov_steps)
     except ModelError as error:
         print(f"model: error: {error}", file=sys.stderr)
         return 2
@@ -76,7 +80,7 @@ def main(argv=None):
     if args.json:
         record = {"corner": params["corner"], "design": args.design, "params": args.params,
                   "modes": [design.mode for design in designs],
-                  "droops_s": args.droops, "samples": args.samples, "seed": args.seed,
+                  "droops_s": args.droops, "ov_steps_s": args.ov_steps, "samples": args.samples, "seed": args.seed,
                   "figures": figures, "skipped": skipped, "response": response}
         Path(args.json).write_text(json.dumps(record, indent=2) + "\n")
         progress(f"wrote {args.json}")

@@ -14,7 +14,7 @@ from pathlib import Path
 import numpy as np
 
 DECKS = Path(__file__).resolve().parent / "decks"
-CELLS = ("divider", "bias", "opamp", "strongarm", "sr_latch", "tgate", "clock_phases", "phase_gate",
+CELLS = ("divider", "divider_ov", "bias", "opamp", "strongarm", "sr_latch", "tgate", "clock_phases", "phase_gate",
          "sky130_fd_sc_hd__clkbuf_4", "sky130_fd_sc_hd__inv_1")
 ROOT = Path(__file__).resolve().parent.parent
 BOLTZMANN = 1.380649e-23
@@ -28,6 +28,11 @@ RUN_TIMEOUT_S = 900
 OFFSET_FIGURES = ("divider_trip_ratio", "opamp_offset_v", "capacitor_unit_f",
                   "comparator_below_at_low", "comparator_below_at_high",
                   "comparator_offset_v", "comparator_resolution_v", "comparator_undecided")
+OVER_OFFSET_FIGURES = ("divider_ov_trip_ratio", "opamp_ov_offset_v",
+                       "comparator_above_at_low", "comparator_above_at_high",
+                       "comparator_ov_offset_v", "comparator_ov_resolution_v", "comparator_ov_undecided")
+# Each string at its own trip and release levels: (trip, release) in volts at the rail
+STRING_LEVELS = {"divider": (1.1, 1.131), "divider_ov": (1.32, 1.2913)}
 DIVIDER_FIGURES = ("divider_trip_ratio", "divider_release_ratio", "divider_r_thevenin_ohm",
                    "divider_c_aa_f", "divider_noise_density_v_rthz")
 OPAMP_FIGURES = ("opamp_dc_gain_db", "opamp_unity_gain_hz", "opamp_gain_bandwidth_hz", "opamp_noise_rms_v")
@@ -347,7 +352,7 @@ def characterise(samples, jobs, design):
     header_text = header.read_text()
     netlist = netlist_path.read_text()
     check_cells(netlist)
-    caa_w, caa_l = instance_size(netlist, "divider", "xcaa")
+    anti_alias = {cell: instance_size(netlist, cell, "xcaa") for cell in STRING_LEVELS}
     sizes = switch_sizes(design)
 
     # keep the nominal runs free of mismatch
@@ -365,10 +370,14 @@ def characterise(samples, jobs, design):
     # render the decks
     common = {"netlist": netlist_path, "steps": SEARCH_STEPS}
     templates = {name: (DECKS / f"{name}.sp").read_text()
-                 for name in ("offsets", "divider", "opamp", "comparator_noise", "clocks", "switches")}
+                 for name in ("offsets", "offsets_ov", "divider", "opamp", "comparator_noise", "clocks",
+                              "switches")}
+    strings = {cell: render(templates["divider"], {**common, "header": header, "cell": cell,
+                                                   "trip_v": trip, "release_v": release,
+                                                   "caa_w": anti_alias[cell][0], "caa_l": anti_alias[cell][1]})
+               for cell, (trip, release) in STRING_LEVELS.items()}
     runs = [
-        ("divider", render(templates["divider"], {**common, "header": header,
-                                                  "caa_w": caa_w, "caa_l": caa_l})),
+        ("divider", strings["divider"]),
         ("opamp", render(templates["opamp"], {**common, "header": header,
                                               "spectrum": "opamp_noise.txt"})),
         ("comparator_noise", render(templates["comparator_noise"],
@@ -383,6 +392,13 @@ def characterise(samples, jobs, design):
     for seed, path in enumerate(sample_headers, 1):
         runs.append((f"offsets_sample_{seed}",
                      render(templates["offsets"], {**common, "header": path})))
+
+    # add the overvoltage channel's string, op-amp and comparator, on the same seeds
+    runs += [("divider_ov", strings["divider_ov"]),
+             ("offsets_ov", render(templates["offsets_ov"], {**common, "header": header}))]
+    for seed, path in enumerate(sample_headers, 1):
+        runs.append((f"offsets_ov_sample_{seed}",
+                     render(templates["offsets_ov"], {**common, "header": path})))
 
     # run ngspice, at most two at once
     for spectrum in ("opamp_noise.txt", "comparator_noise.txt", "switch_ron.txt"):
@@ -413,6 +429,10 @@ def characterise(samples, jobs, design):
     nominal = parse_comparator_search(logs["offsets"], "offsets")
     offsets = [parse_comparator_search(logs[f"offsets_sample_{seed}"], f"offsets_sample_{seed}")
                for seed in range(1, samples + 1)]
+    string_ov = parse_figures(logs["divider_ov"], DIVIDER_FIGURES, "divider_ov")
+    nominal_ov = parse_overvoltage_search(logs["offsets_ov"], "offsets_ov")
+    offsets_ov = [parse_overvoltage_search(logs[f"offsets_ov_sample_{seed}"], f"offsets_ov_sample_{seed}")
+                  for seed in range(1, samples + 1)]
 
     # derive the noise from the spectra
     frequency, density = parse_spectrum((directory / "opamp_noise.txt").read_text(), 1,
@@ -427,6 +447,8 @@ def characterise(samples, jobs, design):
     temp = number(settings["SIGNOFF_TEMP"], "SIGNOFF_TEMP")
     divider_density, resistor_ratio = divider_noise(divider["divider_noise_density_v_rthz"],
                                                     divider["divider_r_thevenin_ohm"], temp + 273.15)
+    string_ov_density, string_ov_ratio = divider_noise(string_ov["divider_noise_density_v_rthz"],
+                                                       string_ov["divider_r_thevenin_ohm"], temp + 273.15)
 
     parameters = {
         "corner": settings["SIGNOFF_CORNER"],
@@ -470,6 +492,25 @@ def characterise(samples, jobs, design):
             "segment_s": clock["clock_segment_s"],
         },
         "switches": switches,
+        "divider_ov": {
+            "trip_ratio": string_ov["divider_trip_ratio"],
+            "release_ratio": string_ov["divider_release_ratio"],
+            "r_thevenin_ohm": string_ov["divider_r_thevenin_ohm"],
+            "c_aa_f": string_ov["divider_c_aa_f"],
+            "ratio_sigma": sigma([run["divider_ov_trip_ratio"] for run in offsets_ov],
+                                 "overvoltage divider trip ratio", relative=True),
+            "noise_density_v_rthz": string_ov_density,
+            "resistor_noise_ratio": string_ov_ratio,
+        },
+        "opamp_ov": {
+            "offset_v": nominal_ov["opamp_ov_offset_v"],
+            "offset_sigma_v": sigma([run["opamp_ov_offset_v"] for run in offsets_ov], "overvoltage op-amp offset"),
+        },
+        "comparator_ov": {
+            "offset_v": nominal_ov["comparator_ov_offset_v"],
+            "offset_sigma_v": sigma([run["comparator_ov_offset_v"] for run in offsets_ov],
+                                    "overvoltage comparator offset"),
+        },
     }
     extra = {"comparator_window_s": noise["comparator_window_s"],
              "comparator_transconductance_s": noise["comparator_transconductance_s"],
@@ -486,6 +527,19 @@ def parse_comparator_search(text, deck):
                                 "were still unresolved at the end of the run")
     if not 0 < figures["comparator_resolution_v"] <= SEARCH_RESOLUTION_V:
         raise CharacteriseError(f"{deck}: search resolution {figures['comparator_resolution_v']:g} V")
+    return figures
+
+
+def parse_overvoltage_search(text, deck):
+    """Figures of the overvoltage deck, whose comparator sets above under the level, not over it."""
+    figures = parse_figures(text, OVER_OFFSET_FIGURES, deck)
+    if figures["comparator_above_at_low"] != 1 or figures["comparator_above_at_high"] != 0:
+        raise CharacteriseError(f"{deck}: the comparator trip lies outside the search range")
+    if figures["comparator_ov_undecided"] != 0:
+        raise CharacteriseError(f"{deck}: {figures['comparator_ov_undecided']:g} decisions "
+                                "were still unresolved at the end of the run")
+    if not 0 < figures["comparator_ov_resolution_v"] <= SEARCH_RESOLUTION_V:
+        raise CharacteriseError(f"{deck}: search resolution {figures['comparator_ov_resolution_v']:g} V")
     return figures
 
 

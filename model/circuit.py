@@ -16,6 +16,7 @@ DECISION_DELAY = 5e-9
 LOGIC_DELAY = 3e-9
 
 PHASE1, PHASE2 = 0, 1
+BELOW, ABOVE = "below", "above"
 TAP, OUT1, SUM1, OUT2, SUM2 = range(5)
 NODE_INDEX = {"vin": TAP, "out1": OUT1, "sum1": SUM1, "out2": OUT2, "sum2": SUM2, "vref": None}
 CHARGE_ROWS = (TAP, SUM1, SUM2)
@@ -145,7 +146,10 @@ class Circuit:
 
     def __init__(self, capacitors, c_aa, r_thevenin, ratio, gains=(math.inf, math.inf),
                  offsets=(0.0, 0.0), comparator_offset=0.0, parasitics=None, bandwidth=math.inf,
-                 timing=None, segments=None, plate_lags=None):
+                 timing=None, segments=None, plate_lags=None, sense=BELOW):
+        if sense not in (BELOW, ABOVE):
+            raise ModelError(f"the comparator's sense must be {BELOW} or {ABOVE}, got {sense!r}")
+        self.sense = sense
         self.capacitors = [(name, float(value), plates) for name, value, plates in capacitors]
         for name, value, _ in self.capacitors:
             if not value > 0:
@@ -370,8 +374,11 @@ class Circuit:
         slope = (self.ratio * volts - VREF - state[TAP]) / self.phases[PHASE1].tau
         return float(state[OUT2] + self.read_gain * slope)
 
-    def below(self, v3):
-        return v3 > self.comparator_offset
+    def trips(self, v3):
+        """The latch output that the state machine reads: below, or above for the overvoltage channel."""
+        if self.sense == BELOW:
+            return v3 > self.comparator_offset
+        return v3 < self.comparator_offset
 
     # Frequency response
 

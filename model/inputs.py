@@ -101,6 +101,14 @@ PARAMETER_SCHEMA = {
     "clock": {"open_1_s": "any", "open_2_s": "any", "fire_s": "any", "segment_s": "any"},
 }
 
+# The overvoltage channel's own string, op-amps and comparator. Its comparator offset is the
+# V3 less vref at which `above` sets, with the inputs the other way round.
+OVER_SCHEMA = {
+    "divider_ov": PARAMETER_SCHEMA["divider"],
+    "opamp_ov": {"offset_v": "any", "offset_sigma_v": "non-negative"},
+    "comparator_ov": {"offset_v": "any", "offset_sigma_v": "non-negative"},
+}
+
 
 def check_parameters(data, where="parameters"):
     """Validate a parameter dictionary and return a clean copy with every value a float."""
@@ -128,6 +136,20 @@ def check_parameters(data, where="parameters"):
     if divider["release_ratio"] >= divider["trip_ratio"]:
         raise ParameterError(f"{where} [divider]: 'release_ratio' must be below 'trip_ratio'")
     clean["switches"] = _switch_table(data.get("switches"), f"{where} [switches]")
+
+    # Take the overvoltage channel whole or not at all; the model refuses its figures without it
+    present = [section for section in OVER_SCHEMA if section in data]
+    if present:
+        if len(present) != len(OVER_SCHEMA):
+            raise ParameterError(f"{where}: the overvoltage channel needs {', '.join(OVER_SCHEMA)}, "
+                                 f"found only {', '.join(present)}")
+        for section, keys in OVER_SCHEMA.items():
+            clean[section] = {key: _number(data[section], key, f"{where} [{section}]", ParameterError, kind)
+                              for key, kind in keys.items()}
+        string = clean["divider_ov"]
+        if string["release_ratio"] <= string["trip_ratio"]:
+            raise ParameterError(f"{where} [divider_ov]: 'release_ratio' must be above 'trip_ratio', "
+                                 "because the channel trips on a rising rail")
     return clean
 
 

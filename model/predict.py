@@ -6,8 +6,8 @@ from fractions import Fraction
 import numpy as np
 from scipy.linalg import solve_discrete_lyapunov
 
-from .circuit import (DECISION_DELAY, LOGIC_DELAY, OUT1, OUT2, PERIOD, PHASE1, PHASE2, TAP, VREF, Circuit,
-                      ModelError, Rail, Timing, period_before, rise)
+from .circuit import (ABOVE, BELOW, DECISION_DELAY, LOGIC_DELAY, OUT1, OUT2, PERIOD, PHASE1, PHASE2, TAP, VREF,
+                      Circuit, ModelError, Rail, Timing, period_before, rise)
 
 BOLTZMANN = 1.380649e-23
 SAMPLE_HZ = 1.0 / PERIOD
@@ -18,6 +18,11 @@ RECOVERY_HIGH = 1.40
 DEFAULT_DROOPS = tuple(10e-6 + index * 25e-9 for index in range(4))
 MAX_PERIODS = 300
 
+# Overvoltage step of the window monitor, at the droops' edge phases unless given
+OVER_HIGH, OVER_LEVEL = 1.37, 1.32
+DEFAULT_STEPS = DEFAULT_DROOPS
+OVER_SECTIONS = ("divider_ov", "opamp_ov", "comparator_ov")
+
 # Notch bench
 NOTCH_AMPLITUDE, NOTCH_LEVELS = 0.05, (1.25, 1.20)
 SETTLE_PERIODS, MIN_WINDOW = 150, 100
@@ -27,6 +32,28 @@ SEARCH_LEVELS = (1.0, 1.2)
 
 
 # Circuit instances
+
+def overvoltage(params):
+    """The parameters as the overvoltage channel sees them.
+
+    The channel has its own string, and its own op-amps and comparator with their offsets; the
+    op-amp's gain, bandwidth and noise, the capacitors, the clock and the switches are shared.
+    """
+    missing = [section for section in OVER_SECTIONS if section not in params]
+    if missing:
+        raise ModelError("the parameters hold no overvoltage channel (no " + ", ".join(missing) + ")")
+    view = dict(params)
+    view["divider"] = dict(params["divider_ov"])
+    view["opamp"] = {**params["opamp"], **params["opamp_ov"]}
+    view["comparator"] = {**params["comparator"], **params["comparator_ov"]}
+    view["sense"] = ABOVE
+    return view
+
+
+def overvoltage_seed(seed):
+    """A child of the seed, so the overvoltage channel's mismatch is drawn apart from the other channel's."""
+    return np.random.SeedSequence(seed).spawn(1)[0]
+
 
 def timing_of(params):
     clock = params["clock"]
@@ -93,7 +120,7 @@ def build_circuit(design, params, hold=False, offsets=None, comparator_offset=No
                    offsets, comparator_offset, parasitics=parasitics,
                    bandwidth=opamp["gain_bandwidth_hz"] if bandwidth is None else bandwidth,
                    timing=timing_of(params) if timing is None else timing, segments=segments,
-                   plate_lags=plate_lags)
+                   plate_lags=plate_lags, sense=params.get("sense", BELOW))
 
 
 def dc_gain(circuit, levels=SEARCH_LEVELS):
@@ -125,6 +152,7 @@ def draw_mismatch(design, params, rng):
 
 
 def monte_carlo(design, params, samples=MONTE_CARLO_SAMPLES, seed=SEED):
+    """Thresholds of mismatch samples; seed is a number or a numpy SeedSequence."""
     if samples < 2:
         raise ModelError("the Monte Carlo needs at least two samples")
     rng = np.random.default_rng(seed)
@@ -136,27 +164,29 @@ def monte_carlo(design, params, samples=MONTE_CARLO_SAMPLES, seed=SEED):
 
 # Latency
 
-def droop_rail(start, high=RAIL_HIGH):
-    return Rail([(start, high), (start + EDGE, RAIL_LOW)])
+def step_rail(start, before=RAIL_HIGH, after=RAIL_LOW):
+    return Rail([(start, before), (start + EDGE, after)])
 
 
-def latency(circuit, start, high=RAIL_HIGH):
-    """From the rail falling through 1.10 V to reset_n falling, for an edge from `high` to 1.05 V at `start`."""
-    crossing = start + EDGE * (high - TRIP_LEVEL) / (high - RAIL_LOW)
-    rail = droop_rail(start, high)
+def latency(circuit, start, before=RAIL_HIGH, after=RAIL_LOW, level=TRIP_LEVEL):
+    """From the rail passing `level` to the channel's output falling, for an edge from `before` to `after`
+    at `start`: a droop through 1.10 V by default, or the overvoltage step through 1.32 V."""
+    crossing = start + EDGE * (before - level) / (before - after)
+    rail = step_rail(start, before, after)
     first = period_before(start) - 1
-    state = circuit.steady_state(high)
-    if circuit.below(circuit.v3(high)):
-        raise ModelError(f"the comparator reads the rail low already at {high} V")
+    state = circuit.steady_state(before)
+    if circuit.trips(circuit.v3(before)):
+        side = "low" if circuit.sense == BELOW else "high"
+        raise ModelError(f"the comparator reads the rail {side} already at {before} V")
     for k in range(first + 1, first + 1 + MAX_PERIODS):
         state = circuit.step(state, k, rail)
-        if circuit.below(circuit.reading(state, k, rail)):
-            # The register samples below at the next rising clk edge.
+        if circuit.trips(circuit.reading(state, k, rail)):
+            # The register samples the latch at the next rising clk edge.
             sampled = rise(k + 1)
             if circuit.fire_time(k) + DECISION_DELAY >= sampled:
                 raise ModelError("the decision arrives after the sampling clk edge")
             return sampled + LOGIC_DELAY - crossing
-    raise ModelError(f"no reset within {MAX_PERIODS} periods of the edge at {start * 1e6:.4f} us")
+    raise ModelError(f"no decision within {MAX_PERIODS} periods of the edge at {start * 1e6:.4f} us")
 
 
 # Notch, bench method
@@ -277,8 +307,11 @@ def frequency_grid(designs):
 
 
 def predict(designs, params, droops=DEFAULT_DROOPS, samples=MONTE_CARLO_SAMPLES, seed=SEED, progress=None,
-            partial=False):
-    """Figures of every mode and their responses; with partial, a group that fails is named in `skipped`."""
+            partial=False, steps=DEFAULT_STEPS):
+    """Figures of every mode and their responses; with partial, a group that fails is named in `skipped`.
+
+    The overvoltage channel is predicted in the default mode, with overvoltage steps at `steps`.
+    """
     say = progress or (lambda text: None)
     if not isinstance(designs, (list, tuple)):
         designs = [designs]
@@ -350,11 +383,36 @@ def predict(designs, params, droops=DEFAULT_DROOPS, samples=MONTE_CARLO_SAMPLES,
         if sigma:
             figures["noise_share_of_sigma_pct_estimate"] = 100 * sources["total"] / sigma
 
+    def over_threshold_group():
+        say(f"ov_threshold: nominal and {samples} mismatch samples of the overvoltage channel, "
+            f"a stream of its own from seed {seed}, mode {default.mode}")
+        over = overvoltage(params)
+        figures["ov_threshold_v"] = threshold(build_circuit(default, over))
+        figures["ov_release_threshold_v"] = threshold(build_circuit(default, over, hold=True))
+
+        # Draw the channel's mismatch from a stream of its own
+        spread = monte_carlo(default, over, samples, overvoltage_seed(seed))
+        spread_sigma = float(np.std(spread, ddof=1))
+        figures["ov_threshold_mc_mean_v"] = float(np.mean(spread))
+        figures["ov_threshold_sigma_mv"] = spread_sigma * 1e3
+        figures["ov_threshold_low_v"] = figures["ov_threshold_v"] - 3 * spread_sigma
+        figures["ov_threshold_high_v"] = figures["ov_threshold_v"] + 3 * spread_sigma
+
+    def over_latency_group():
+        say(f"ov_latency: {len(steps)} steps from {RAIL_HIGH} to {OVER_HIGH} V, from the rail crossing "
+            f"{OVER_LEVEL} V, mode {default.mode}")
+        circuit = build_circuit(default, overvoltage(params))
+        edges = [latency(circuit, start, RAIL_HIGH, OVER_HIGH, OVER_LEVEL) for start in steps]
+        for index, value in enumerate(edges, start=1):
+            figures[f"ov_latency_edge{index}_us"] = value * 1e6
+        figures["ov_latency_us"] = float(np.mean(edges)) * 1e6
+
     work = []
     for design in designs:
         work += [(f"notch{suffix(design)}", notch_group(design)), (f"latency{suffix(design)}", latency_group(design)),
                  (f"recovery{suffix(design)}", recovery_group(design))]
-    work += [("threshold", threshold_group), ("noise", noise_group)]
+    work += [("threshold", threshold_group), ("noise", noise_group),
+             ("ov_threshold", over_threshold_group), ("ov_latency", over_latency_group)]
     for name, job in work:
         group(name, job)
     if "notch" in skipped:
@@ -379,5 +437,6 @@ def predict(designs, params, droops=DEFAULT_DROOPS, samples=MONTE_CARLO_SAMPLES,
     return figures, response
 
 
-__all__ = ["build_circuit", "threshold", "monte_carlo", "latency", "notch", "noise", "predict",
-           "dc_gain", "ideal_response", "window_periods", "opamp_noise_variance", "DEFAULT_DROOPS"]
+__all__ = ["build_circuit", "threshold", "monte_carlo", "latency", "notch", "noise", "predict", "overvoltage",
+           "overvoltage_seed", "dc_gain", "ideal_response", "window_periods", "opamp_noise_variance",
+           "DEFAULT_DROOPS", "DEFAULT_STEPS"]

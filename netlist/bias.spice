@@ -1,6 +1,6 @@
 * Constant-gm bias
 
-.subckt bias ib1 ib2 bias_ok vdd vss
+.subckt bias ib1 ib2 ib3 ib4 bias_ok vdd vss
 
 * beta multiplier core
 * Channels of 4 um (NMOS) and 8 um (PMOS) hold the current at 1.62 V within 3% of
@@ -14,6 +14,9 @@ xrs rs vss vss sky130_fd_pr__res_high_po w=1.41 l=31.8
 * reference outputs
 xmo1 ib1 nb vss vss sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xmo2 ib2 nb vss vss sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* the overvoltage channel's op-amps
+xmo3 ib3 nb vss vss sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmo4 ib4 nb vss vss sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * start-up
 * The long pull-up sources under 1 uA at every corner, and the detector sinks a quarter

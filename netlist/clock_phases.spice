@@ -25,12 +25,12 @@ cw y vss {cw}
 * The true side starts with an inverter and the complement side with an always-on
 * transmission gate of about the same delay, so both edges leave together.
 .subckt clock_phases_driver a p pb vdd vss
-* first stage, a fanout of about 4 into the output stage
+* first stage, a fanout of about 7 into the output stage, so the loop NOR sees no more load
 xi a ab vdd vss clock_phases_inv wn=0.84 wp=1.68
 xtg a t vdd vss vdd vss tgate wn=0.84 wp=1.68
-* output stage, 0.3 ns edges into 150 fF of switch gates and routing at tt
-xp ab p vdd vss clock_phases_inv wn=3 wp=6 cw=5f
-xpb t pb vdd vss clock_phases_inv wn=3 wp=6 cw=5f
+* output stage, 0.3 ns edges into 300 fF of switch gates and routing of both cores at tt
+xp ab p vdd vss clock_phases_inv wn=6 wp=12 cw=10f
+xpb t pb vdd vss clock_phases_inv wn=6 wp=12 cw=10f
 * wire load of the tgate node
 cw t vss 1f
 .ends clock_phases_driver
@@ -67,7 +67,7 @@ xcf1 f1 vss sky130_fd_pr__cap_mim_m3_1 w=3.5 l=3.5
 xcf2 f2 vss sky130_fd_pr__cap_mim_m3_1 w=3.5 l=3.5
 
 * comparator clock, rising just after p1 falls
-* One inverter on p1 keeps fire behind p1 by its own delay into the StrongARM's 50 fF.
-xr p1 fire vdd vss clock_phases_inv wn=0.84 wp=1.68
+* One inverter on p1 keeps fire behind p1 by its own delay into the two StrongARMs' 100 fF.
+xr p1 fire vdd vss clock_phases_inv wn=1.68 wp=3.36
 
 .ends clock_phases

@@ -4,7 +4,7 @@
 * Every gate output carries an estimated wire load (cw).
 
 * Two-input NAND
-.subckt phase_gate_nand2 a b y vdd vss wn=1.68 wp=1.68 cw=5f
+.subckt phase_gate_nand2 a b y vdd vss wn=3.36 wp=3.36 cw=10f
 xna y a mid vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={wn*0.29} as={wn*0.29} pd={2*(wn+0.29)} ps={2*(wn+0.29)}
 xnb mid b vss vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={wn*0.29} as={wn*0.29} pd={2*(wn+0.29)} ps={2*(wn+0.29)}
 xpa y a vdd vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={wp*0.29} as={wp*0.29} pd={2*(wp+0.29)} ps={2*(wp+0.29)}
@@ -14,7 +14,7 @@ cw y vss {cw}
 .ends phase_gate_nand2
 
 * Two-input NOR
-.subckt phase_gate_nor2 a b y vdd vss wn=0.84 wp=3.36 cw=5f
+.subckt phase_gate_nor2 a b y vdd vss wn=1.68 wp=6.72 cw=10f
 xna y a vss vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={wn*0.29} as={wn*0.29} pd={2*(wn+0.29)} ps={2*(wn+0.29)}
 xnb y b vss vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={wn*0.29} as={wn*0.29} pd={2*(wn+0.29)} ps={2*(wn+0.29)}
 xpa mid a vdd vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={wp*0.29} as={wp*0.29} pd={2*(wp+0.29)} ps={2*(wp+0.29)}

@@ -14,11 +14,13 @@ import numpy as np
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
+sys.path.insert(0, str(ROOT / "netlist"))
 
 import measure  # noqa: E402
 from model.inputs import load_modes, load_parameters  # noqa: E402
 from model.predict import build_circuit, latency as model_latency  # noqa: E402
-from model.circuit import Rail, period_before, rise  # noqa: E402
+from model.circuit import VREF, Rail, period_before, rise  # noqa: E402
+from make_divider import STRINGS  # noqa: E402
 
 CORNERS = ("tt_027C_1v80", "ss_n40C_1v62", "ff_125C_1v98")
 CORNER_LABELS = {"tt_027C_1v80": "tt 1.8 V 27 C", "ss_n40C_1v62": "ss 1.62 V -40 C", "ff_125C_1v98": "ff 1.98 V 125 C"}
@@ -26,6 +28,28 @@ TYPICAL = CORNERS[0]
 COMPARED = CORNERS[:2]
 FIGURE_LINE = re.compile(r"^\s*([a-z0-9_]+)\s*=\s*(\S+)\s*$")
 MISSING = "not run"
+
+# Trip and release points at the rail, vref over each string's tap fraction
+CHANNELS = {"undervoltage": ("reset_n", "divider", "falling", "rising"),
+            "overvoltage": ("ov_n", "divider_ov", "rising", "falling")}
+DIVIDERS = {string.cell: string for string in STRINGS}
+WINDOW = {channel: {"trip": VREF * DIVIDERS[cell].units / DIVIDERS[cell].trip,
+                    "release": VREF * DIVIDERS[cell].units / DIVIDERS[cell].release}
+          for channel, (_, cell, _, _) in CHANNELS.items()}
+
+# Part of the overvoltage bench with the overshoot and the droop, in seconds
+WINDOW_SPAN = (20.5e-6, 33.6e-6)
+
+# Rows of the overvoltage channel: label, limit, values row, digits, unit, corners that the configuration runs
+OVERVOLTAGE_ROWS = (
+    ("Overvoltage latency, one edge", "1.5 us max", "ov_latency", 3, "us", COMPARED),
+    ("False overvoltage trips with ripple", "0", "ov_no_false_trip", 0, "", COMPARED),
+    ("Undervoltage latency after 1.40 V", "1.5 us max", "ov_recovery_droop", 3, "us", COMPARED),
+    ("Overvoltage latency after 0.7 V", "1.5 us max", "ov_recovery_overshoot", 3, "us", COMPARED),
+    ("ov_n hold after the rail leaves 1.40 V", "64", "ov_hold", 0, "clocks", COMPARED),
+    ("OA1 settling to 0.1 %, overvoltage channel", "40 ns max", "settling_opamp1_ov", 1, "ns", CORNERS),
+    ("OA2 settling to 0.1 %, overvoltage channel", "40 ns max", "settling_opamp2_ov", 1, "ns", CORNERS),
+)
 
 # Rows of the sign-off configuration and figures of the model, for each notch mode
 MODES = {
@@ -62,7 +86,10 @@ def read_values(path):
             try:
                 value = float(line["value"])
             except (TypeError, ValueError):
-                raise DatasheetError(f"{path}: not a number in row {line['row']!r}: {line['value']!r}") from None
+                value = math.nan
+            if not math.isfinite(value):
+                raise DatasheetError(f"{path}:{reader.line_num}: not a number in row {line['row']!r}: "
+                                     f"{line['value']!r}")
             values.setdefault((line["row"], line["where"]), []).append(value)
     if not values:
         raise DatasheetError(f"{path}: no rows")
@@ -112,6 +139,40 @@ def threshold_samples(spec, corner=TYPICAL):
     return np.array(samples)
 
 
+def ov_thresholds(spec):
+    """Nominal overvoltage trip at each corner from the ov_threshold bench, None where the run lacks the bench.
+
+    The sign-off configuration has no row on this bench, so the values table never holds it and its log is read.
+    """
+    found = {}
+    for corner in CORNERS:
+        folder = spec / f"ov_threshold/{corner}"
+        if not folder.is_dir():
+            found[corner] = None
+            continue
+        value = read_figures(folder / "post.log").get("trip_v")
+        if value is None or not math.isfinite(value):
+            raise DatasheetError(f"{folder / 'post.log'}: no trip_v")
+        found[corner] = value
+    return found
+
+
+def window_run(spec, corner=TYPICAL):
+    """Rail, reset_n and ov_n of the overvoltage bench over WINDOW_SPAN."""
+    path = spec / f"overvoltage/{corner}/overvoltage.dat"
+    try:
+        columns = measure.read_wrdata(path, ["v(vrail)", "v(reset_n)", "v(ov_n)"])
+    except measure.MeasureError as error:
+        raise DatasheetError(f"overvoltage bench at {corner}: {error}") from None
+    time = columns["time"]
+    start, stop = WINDOW_SPAN
+    if time[0] > start or time[-1] < stop - 1e-9:
+        raise DatasheetError(f"{path}: runs from {time[0] * 1e6:.2f} to {time[-1] * 1e6:.2f} us, "
+                             f"short of {start * 1e6:.1f} to {stop * 1e6:.1f} us")
+    inside = (time >= start) & (time <= stop)
+    return {name: column[inside] for name, column in columns.items()}
+
+
 # Model curves
 
 def model_step(design, params, start, periods_before=5, periods_after=40, ideal=False, low_time=1e-6):
@@ -148,12 +209,27 @@ def fmt(value, digits, unit=""):
     return f"{value:.{digits}f}" + (f" {unit}" if unit else "")
 
 
-def results_rows(values, core_values, model_figures, agreement_figures):
+def results_rows(values, core_values, model_figures, agreement_figures, ov_trips):
+    """Rows of the results table, and the overvoltage points that the run lacks."""
+    missing = []
+
     def row(name):
         return lambda corner: corner_value(values, name, corner)
 
     def printed(table, name):
         return lambda corner: table.get(corner, {}).get(name)
+
+    def channel(name, corners, found=None):
+        def value(corner):
+            number = corner_value(values, name, corner) if found is None else found.get(corner)
+            if number is None and corner in corners:
+                missing.append(f"overvoltage channel at {corner}: no {name}")
+                return MISSING
+            return number
+        return value
+
+    ov = {name: (label, limit, "extracted", channel(name, corners), digits, unit)
+          for label, limit, name, digits, unit, corners in OVERVOLTAGE_ROWS}
 
     # label, limit, source, figure at a corner, digits, unit
     table = [
@@ -163,18 +239,26 @@ def results_rows(values, core_values, model_figures, agreement_figures):
         ("Latency, mean of four edges", "", "model", printed(agreement_figures, "model_latency_us"), 3, "us"),
         ("Latency, mean of four edges", "", "extracted", printed(agreement_figures, "transistor_latency_us"), 3, "us"),
         ("Model agreement", "15 % max", "model, extracted", row("model_agreement"), 1, "%"),
-        ("Latency, one edge", "1.5 us max", "extracted", row("latency"), 3, "us"),
-        ("Threshold, nominal", "", "model", printed(model_figures, "threshold_v"), 4, "V"),
-        ("Threshold sigma", "", "model", printed(model_figures, "threshold_sigma_mv"), 2, "mV"),
+        ("Undervoltage latency, one edge", "1.5 us max", "extracted", row("latency"), 3, "us"),
+        ov["ov_latency"],
+        ("Undervoltage threshold, nominal", "", "model", printed(model_figures, "threshold_v"), 4, "V"),
+        ("Undervoltage threshold sigma", "", "model", printed(model_figures, "threshold_sigma_mv"), 2, "mV"),
         None,
-        ("Threshold, nominal", "1.082 to 1.118 V", "extracted", row("trip_threshold_nominal_corners"), 4, "V"),
+        ("Undervoltage threshold, nominal", "1.082 to 1.118 V", "extracted", row("trip_threshold_nominal_corners"), 4, "V"),
+        ("Overvoltage threshold, nominal", "", "extracted", channel("ov_threshold run", CORNERS, ov_trips), 4, "V"),
         ("Rail noise, estimate from .noise", "", "model", printed(model_figures, "noise_rail_uv_estimate"), 0, "uV rms"),
-        ("False trips with ripple", "0", "extracted", row("no_false_trip"), 0, ""),
+        ("False undervoltage trips with ripple", "0", "extracted", row("no_false_trip"), 0, ""),
+        ov["ov_no_false_trip"],
+        ov["ov_recovery_droop"],
+        ov["ov_recovery_overshoot"],
+        ov["ov_hold"],
         ("OA1 settling to 0.1 %", "40 ns max", "extracted", row("settling_opamp1"), 1, "ns"),
         ("OA2 settling to 0.1 %", "40 ns max", "extracted", row("settling_opamp2"), 1, "ns"),
+        ov["settling_opamp1_ov"],
+        ov["settling_opamp2_ov"],
         ("OA1 phase margin", "55 deg min", "schematic", row("phase_margin_opamp1"), 1, "deg"),
         ("OA2 phase margin", "55 deg min", "schematic", row("phase_margin_opamp2"), 1, "deg"),
-        ("Supply current, divider excluded", "3.0 mA max", "extracted", row("supply_current"), 2, "mA"),
+        ("Supply current, both channels, dividers excluded", "3.0 mA max", "extracted", row("supply_current"), 2, "mA"),
         ("Bias start-up after a 10 us ramp", "5 us max", "schematic", row("bias_startup"), 2, "us"),
     ]
     rows = []
@@ -182,11 +266,25 @@ def results_rows(values, core_values, model_figures, agreement_figures):
         if entry is None:
             # the mismatch band stands at typical alone
             band = three_sigma(values, "trip_threshold", TYPICAL)
-            rows.append(["Threshold, 3 sigma of 20 samples", "1.07 to 1.13 V", "extracted",
+            rows.append(["Undervoltage threshold, 3 sigma of 20 samples", "1.07 to 1.13 V", "extracted",
                          f"{band[0]:.4f} to {band[1]:.4f} V" if band else "", "", ""])
             continue
         label, limit, source, figure, digits, unit = entry
-        rows.append([label, limit, source] + [fmt(figure(corner), digits, unit) for corner in CORNERS])
+        cells = []
+        for corner in CORNERS:
+            value = figure(corner)
+            cells.append(value if isinstance(value, str) else fmt(value, digits, unit))
+        rows.append([label, limit, source] + cells)
+    return rows, missing
+
+
+def window_rows():
+    """Trip and release point of each output, with the taps that set them."""
+    rows = []
+    for channel, (output, cell, trip_edge, release_edge) in CHANNELS.items():
+        string, points = DIVIDERS[cell], WINDOW[channel]
+        rows.append([output, channel, f"{string.trip}/{string.units}", f"{points['trip']:.2f} V, rail {trip_edge}",
+                     f"{string.release}/{string.units}", f"{points['release']:.2f} V, rail {release_edge}"])
     return rows
 
 
@@ -377,6 +475,34 @@ def plot_threshold(path, samples, model_figures):
     plt.close(figure)
 
 
+def plot_window(path, columns):
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+
+    figure, (top, middle, bottom) = plt.subplots(3, 1, figsize=(6, 4.4), sharex=True,
+                                                 gridspec_kw={"height_ratios": (2, 1, 1)})
+    time = columns["time"] * 1e6
+    top.plot(time, columns["v(vrail)"], color="C0", label="vrail")
+    for (channel, points), colour in zip(WINDOW.items(), ("C3", "C1")):
+        for point, style in (("trip", "-"), ("release", "--")):
+            top.axhline(points[point], color=colour, linestyle=style, linewidth=0.8,
+                        label=f"{channel} {point}, {points[point]:.2f} V")
+    middle.plot(time, columns["v(reset_n)"], color="C3")
+    bottom.plot(time, columns["v(ov_n)"], color="C1")
+    top.set_ylabel("vrail (V)")
+    middle.set_ylabel("reset_n (V)")
+    bottom.set_ylabel("ov_n (V)")
+    bottom.set_xlabel("time in the overvoltage bench (us)")
+    bottom.set_xlim(WINDOW_SPAN[0] * 1e6, WINDOW_SPAN[1] * 1e6)
+    top.legend(fontsize=6, loc="lower left")
+    for axis in (top, middle, bottom):
+        axis.grid(True, alpha=0.3)
+    figure.tight_layout()
+    figure.savefig(path, dpi=90)
+    plt.close(figure)
+
+
 # Main
 
 def main(argv=None):
@@ -408,6 +534,8 @@ def main(argv=None):
             raise DatasheetError(f"{args.design}: modes {sorted(rates)}, the datasheet knows {sorted(MODES)}")
         samples = threshold_samples(spec)
         droop_runs = {corner: measure.read_wrdata(spec / f"droop/{corner}/droop.dat", ["v(vrail)", "v(reset_n)"]) for corner in CORNERS}
+        window = window_run(spec)
+        ov_trips = ov_thresholds(spec)
         agreement_data = measure.read_wrdata(spec / f"agreement/{TYPICAL}/agreement.dat",
                                              ["v(vrail)", "v(reset_n)", "v(xdut.v3)", "v(xdut.fire)"])
 
@@ -419,10 +547,19 @@ def main(argv=None):
         plot_modes(out / "datasheet_modes.png", model_records, values, rates)
         plot_droop(out / "datasheet_droop.png", droop_runs)
         plot_threshold(out / "datasheet_threshold.png", samples, model_figures[TYPICAL])
+        plot_window(out / "datasheet_window.png", window)
+
+        # tabulate the results, and say which overvoltage points the run lacks
+        header = ["Figure", "Limit", "Source"] + [CORNER_LABELS[corner] for corner in CORNERS]
+        results, results_lacking = results_rows(values, core_values, model_figures, agreement_figures, ov_trips)
+        table = rst_table(header, results)
+        for line in results_lacking:
+            print(f"datasheet: missing transistor point, {line}", flush=True)
+        results_gaps = ("Every point of the overvoltage channel is in this run." if not results_lacking else
+                        "This run lacks these points of the overvoltage channel, which the table marks "
+                        + f'"{MISSING}":\n\n' + "\n".join(f"- {line}" for line in results_lacking))
 
         # tabulate each mode, and say which transistor points the run lacks
-        header = ["Figure", "Limit", "Source"] + [CORNER_LABELS[corner] for corner in CORNERS]
-        table = rst_table(header, results_rows(values, core_values, model_figures, agreement_figures))
         mode_tables, missing = [], []
         for mode, names in MODES.items():
             rows, lacking = mode_rows(mode, values, model_figures)
@@ -439,12 +576,16 @@ def main(argv=None):
 
         # fill the template
         template = pathlib.Path(args.template).read_text()
-        text = template.format(run=args.label, results=table, samples=len(samples), modes="\n\n".join(mode_tables),
-                               comparison=comparison, missing=gaps,
-                               sample_mean=f"{np.mean(samples):.4f}", sample_sigma=f"{np.std(samples, ddof=1) * 1e3:.2f}")
+        points = {f"{prefix}_{point}": f"{WINDOW[channel][point]:.2f}"
+                  for prefix, channel in (("uv", "undervoltage"), ("ov", "overvoltage")) for point in ("trip", "release")}
+        window_table = rst_table(["Output", "Channel", "Trip tap", "Trip", "Release tap", "Release"], window_rows())
+        text = template.format(run=args.label, window=window_table, results=table, results_missing=results_gaps,
+                               samples=len(samples), modes="\n\n".join(mode_tables), comparison=comparison,
+                               missing=gaps, sample_mean=f"{np.mean(samples):.4f}",
+                               sample_sigma=f"{np.std(samples, ddof=1) * 1e3:.2f}", **points)
         (out / "datasheet.rst").write_text(
             f".. Generated by scripts/datasheet.py from doc/datasheet.rst.in and the sign-off run of {args.label}.\n\n" + text)
-        print(f"datasheet: wrote {out / 'datasheet.rst'} and four plots", flush=True)
+        print(f"datasheet: wrote {out / 'datasheet.rst'} and five plots", flush=True)
     except (DatasheetError, measure.MeasureError, OSError, KeyError, ValueError) as error:
         raise SystemExit(f"datasheet: {error}")
 

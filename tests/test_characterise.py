@@ -17,6 +17,10 @@ def case(name):
     return (CASES / f"characterise_{name}").read_text()
 
 
+def model_case(name):
+    return (CASES / f"model_{name}").read_text()
+
+
 # figures printed by ngspice
 
 def test_offsets_log_known_answer():
@@ -36,6 +40,57 @@ def test_offsets_log_known_answer():
 def test_offsets_log_bad_input_fails(name, message):
     with pytest.raises(CharacteriseError, match=message):
         characterise.parse_comparator_search(case(name), "offsets")
+
+
+def test_overvoltage_offsets_log_known_answer():
+    figures = characterise.parse_overvoltage_search(model_case("offsets_ov.log"), "offsets_ov")
+    assert figures["divider_ov_trip_ratio"] == pytest.approx(0.45435423506, rel=1e-9)
+    assert figures["opamp_ov_offset_v"] == pytest.approx(-7.97246138e-4, rel=1e-9)
+    assert figures["comparator_ov_offset_v"] == pytest.approx(2.5390625e-3, rel=1e-9)
+    assert figures["comparator_ov_resolution_v"] == pytest.approx(7.8125e-5, rel=1e-9)
+
+
+@pytest.mark.parametrize("name, message", [
+    ("offsets_ov_garbled.log", "opamp_ov_offset_v = 3.2O4e-04 is not a number"),
+    ("offsets_ov_missing.log", "no value printed for opamp_ov_offset_v"),
+])
+def test_overvoltage_offsets_log_bad_input_fails(name, message):
+    with pytest.raises(CharacteriseError, match=message):
+        characterise.parse_overvoltage_search(model_case(name), "offsets_ov")
+
+
+@pytest.mark.parametrize("old, new, message", [
+    # the sense of the undervoltage search, above set over vref and not under it
+    ("comparator_above_at_low = 1.0000000000e+00", "comparator_above_at_low = 0.0000000000e+00",
+     "outside the search range"),
+    ("comparator_above_at_high = 0.0000000000e+00", "comparator_above_at_high = 1.0000000000e+00",
+     "outside the search range"),
+    ("comparator_ov_undecided = 0.0000000000e+00", "comparator_ov_undecided = 2.0000000000e+00",
+     "unresolved"),
+    ("comparator_ov_resolution_v = 7.8125000000e-05", "comparator_ov_resolution_v = 1.5625000000e-04",
+     "resolution"),
+])
+def test_overvoltage_search_checks(old, new, message):
+    text = model_case("offsets_ov.log")
+    assert old in text
+    with pytest.raises(CharacteriseError, match=message):
+        characterise.parse_overvoltage_search(text.replace(old, new), "offsets_ov")
+
+
+def test_overvoltage_search_is_not_the_undervoltage_one():
+    with pytest.raises(CharacteriseError, match="no value printed for divider_trip_ratio"):
+        characterise.parse_comparator_search(model_case("offsets_ov.log"), "offsets_ov")
+    with pytest.raises(CharacteriseError, match="no value printed for divider_ov_trip_ratio"):
+        characterise.parse_overvoltage_search(case("offsets.log"), "offsets")
+
+
+def test_overvoltage_divider_log_known_answer():
+    # The release tap sits two units above the trip tap of 198, at 92/198 against 90/198.
+    figures = characterise.parse_figures(model_case("divider_ov.log"), characterise.DIVIDER_FIGURES, "divider_ov")
+    assert figures["divider_trip_ratio"] == pytest.approx(90 / 198, rel=1e-6)
+    assert figures["divider_release_ratio"] == pytest.approx(92 / 198, rel=1e-6)
+    assert 11e3 < figures["divider_r_thevenin_ohm"] < 14e3
+    assert figures["divider_c_aa_f"] == pytest.approx(8.2304e-12, rel=1e-4)
 
 
 def test_figure_printed_twice_fails():
@@ -325,8 +380,8 @@ def test_instance_size_known_answer():
 
 
 def test_missing_cells_are_named():
-    with pytest.raises(CharacteriseError, match="bias, strongarm, sr_latch, tgate, clock_phases, phase_gate, "
-                                                "sky130_fd_sc_hd__clkbuf_4"):
+    with pytest.raises(CharacteriseError, match="lacks divider_ov, bias, strongarm, sr_latch, tgate, clock_phases, "
+                                                "phase_gate, sky130_fd_sc_hd__clkbuf_4"):
         characterise.check_cells(NETLIST)
 
 
@@ -336,18 +391,46 @@ def test_render_leaves_no_placeholder():
         characterise.render("{{a}} {{b}}", {"a": 1})
 
 
-@pytest.mark.parametrize("deck", ["offsets", "divider", "opamp", "comparator_noise", "clocks", "switches"])
+@pytest.mark.parametrize("deck", ["offsets", "offsets_ov", "divider", "opamp", "comparator_noise", "clocks",
+                                  "switches"])
 def test_decks_include_the_kit_and_cells_and_run_on_one_thread(deck):
     template = (characterise.DECKS / f"{deck}.sp").read_text()
     values = {"header": "/h.spice", "netlist": "/n.spice", "steps": 9, "caa_w": 64, "caa_l": 64,
               "spectrum": "s.txt", "loads": "* loads", "table": "t.txt", "gates": "* gates",
-              "columns": "* columns", "names": "gate0_ohm", "top": 1.8, "step": 0.05}
+              "columns": "* columns", "names": "gate0_ohm", "top": 1.8, "step": 0.05,
+              "cell": "divider", "trip_v": 1.1, "release_v": 1.131}
     used = {key: value for key, value in values.items() if "{{" + key + "}}" in template}
     lines = characterise.render(template, used).splitlines()
     includes = [line for line in lines if line.startswith(".include")]
     assert includes == [".include /h.spice", ".include /n.spice"]
     assert "set num_threads=1" in lines
     assert not any("klu" in line.lower() and not line.startswith("*") for line in lines)
+
+
+def test_string_levels_put_each_tap_at_vref(capsys):
+    # Trip and release taps of each string in units from vss, and the string's length
+    taps = {"divider": (36, 35, 66), "divider_ov": (90, 92, 198)}
+    assert set(characterise.STRING_LEVELS) == set(taps)
+    for cell, (trip, release) in characterise.STRING_LEVELS.items():
+        trip_units, release_units, units = taps[cell]
+        with capsys.disabled():
+            print(f"\n  {cell}: trip tap {trip * trip_units / units:.4f} V, "
+                  f"release tap {release * release_units / units:.4f} V", end="")
+        assert trip * trip_units / units == pytest.approx(0.6, abs=5e-4)
+        assert release * release_units / units == pytest.approx(0.6, abs=5e-4)
+
+
+def test_divider_deck_of_each_string():
+    template = (characterise.DECKS / "divider.sp").read_text()
+    common = {"header": "/h.spice", "netlist": "/n.spice", "caa_w": 64.0, "caa_l": 64.0}
+    lines = characterise.render(template, {**common, "cell": "divider_ov", "trip_v": 1.32,
+                                           "release_v": 1.2913}).splitlines()
+    assert "vrail_trip rail_trip 0 dc 1.32 ac 1" in lines
+    assert "vrail_release rail_release 0 1.2913" in lines
+    assert "xtrip rail_trip tap_trip hold_trip vdd 0 divider_ov" in lines
+    assert "xrelease rail_release tap_release hold_release vdd 0 divider_ov" in lines
+    under = characterise.render(template, {**common, "cell": "divider", "trip_v": 1.1, "release_v": 1.131})
+    assert "vrail_trip rail_trip 0 dc 1.1 ac 1" in under and "vdd 0 divider_ov" not in under
 
 
 def test_outside_a_command_bench_fails(monkeypatch, tmp_path, capsys):

@@ -83,12 +83,18 @@ def test_logic_bench_clean(capsys, tmp_path):
     assert figures == {"failures": 0, "unknown_outputs": 0}
 
 
-def test_logic_bench_catches_planted_fault(capsys, tmp_path):
+@pytest.mark.parametrize("patch", [
+    "fault_logic_release_late.patch",
+    "logic_fault_over_release_late.patch",
+    "logic_fault_over_on_below.patch",
+    "logic_fault_over_unsynchronised.patch",
+    "logic_fault_ov_n_from_hold.patch",
+])
+def test_logic_bench_catches_planted_fault(capsys, tmp_path, patch):
     copy = tmp_path / "rtl" / "reset_hold.sv"
     copy.parent.mkdir()
     shutil.copy(ROOT / "rtl" / "reset_hold.sv", copy)
-    subprocess.run(["patch", "-p1", "-s", "-i", str(CASES / "fault_logic_release_late.patch")],
-                   cwd=tmp_path, check=True)
+    subprocess.run(["patch", "-p1", "-s", "-i", str(CASES / patch)], cwd=tmp_path, check=True)
     status, figures = run_logic(capsys, tmp_path, copy)
     assert status == 0
     assert figures["failures"] > 0
@@ -124,6 +130,18 @@ def test_route_counts_refused():
         flow.route_counts(case("logic_flow_route_no_count.log"))
 
 
+def test_undelayed_ports_known():
+    assert flow.undelayed_ports(case("logic_sta_hold_worse.log")) == {"bias_ok", "por_n"}
+    assert flow.undelayed_ports(case("logic_sta_above_undelayed.log")) == {
+        "above", "bias_ok", "notch_sel[0]", "notch_sel[1]", "por_n", "fast", "ov_n", "slow"}
+    assert flow.undelayed_ports("") == set()
+
+
+def test_undelayed_ports_short_list_refused():
+    with pytest.raises(flow.FlowError):
+        flow.undelayed_ports(case("logic_sta_port_list_short.log"))
+
+
 def test_corner_slack_hold_worse():
     assert flow.corner_slack(case("logic_sta_hold_worse.log")) == pytest.approx(1.0769, abs=1e-6)
 
@@ -133,7 +151,8 @@ def test_corner_slack_setup_worse_and_negative():
 
 
 @pytest.mark.parametrize("name", ["logic_sta_unconstrained.log", "logic_sta_missing_hold.log",
-                                  "logic_sta_garbled.log"])
+                                  "logic_sta_garbled.log", "logic_sta_above_undelayed.log",
+                                  "logic_sta_ov_n_undelayed.log", "logic_sta_port_list_short.log"])
 def test_corner_slack_refused(name):
     with pytest.raises(flow.FlowError):
         flow.corner_slack(case(name))

@@ -19,8 +19,10 @@ sys.path.insert(0, str(ROOT / "design"))
 import synthesize  # noqa: E402
 from model import ModelError, Rail, load_design, load_modes, load_parameters  # noqa: E402
 from model.circuit import NODE_INDEX, OUT1, OUT2, PERIOD, SUM1, SUM2, TAP, Circuit, Timing  # noqa: E402
+from model.inputs import check_parameters  # noqa: E402
 from model.predict import (BOLTZMANN, build_circuit, dc_gain, ideal_response, latency, monte_carlo,  # noqa: E402
-                           noise, notch, opamp_noise_variance, switch_lags, switch_resistance, threshold)
+                           noise, notch, opamp_noise_variance, overvoltage, overvoltage_seed, predict, switch_lags,
+                           switch_resistance, threshold)
 
 VREF = 0.6
 CHARGE = (TAP, SUM1, SUM2)
@@ -57,6 +59,23 @@ def typical():
 @pytest.fixture(scope="module")
 def ideal():
     return load_parameters(CASES / "model_ideal.json")
+
+
+@pytest.fixture(scope="module")
+def window():
+    return load_parameters(CASES / "model_window_typical.json")
+
+
+OV_TRIP, OV_RELEASE = 90 / 198, 92 / 198
+
+
+def ideal_window(ideal, opamp=(0.0, 0.0), comparator=(0.0, 0.0), ratio_sigma=0.0):
+    """The ideal parameters with an overvoltage channel of the drawn taps and the given offsets and sigmas."""
+    return check_parameters({**ideal,
+                             "divider_ov": {**ideal["divider"], "trip_ratio": OV_TRIP, "release_ratio": OV_RELEASE,
+                                            "ratio_sigma": ratio_sigma},
+                             "opamp_ov": {"offset_v": opamp[0], "offset_sigma_v": opamp[1]},
+                             "comparator_ov": {"offset_v": comparator[0], "offset_sigma_v": comparator[1]}})
 
 
 def ratio_of(design, name):
@@ -491,19 +510,19 @@ def test_monte_carlo_spread(design, ideal, capsys):
 
 # Latency
 
-def hand_latency(start, ratio, tau, high=1.20, fire=0.0):
+def hand_latency(start, ratio, tau, before=1.20, fire=0.0, after=1.05, level=1.10):
     """Tap through the RC to the trip level, then the next comparator instant and the next rising clk edge."""
     period, first_rise, logic_delay = 100e-9, 50.5e-9, 3e-9
     edge = 10e-9
-    slope = -ratio * (high - 1.05) / edge
-    after, trip = ratio * 1.05 - VREF, ratio * 1.10 - VREF
-    at_edge_end = after - slope * tau * (1 - math.exp(-edge / tau))
-    assert at_edge_end > trip
-    crossing_tap = start + edge + tau * math.log((at_edge_end - after) / (trip - after))
+    slope = ratio * (after - before) / edge
+    final, trip = ratio * after - VREF, ratio * level - VREF
+    at_edge_end = final - slope * tau * (1 - math.exp(-edge / tau))
+    assert (trip - at_edge_end) * (after - before) > 0
+    crossing_tap = start + edge + tau * math.log((at_edge_end - final) / (trip - final))
     k = math.ceil((crossing_tap - first_rise - period / 2 - fire) / period)
     decision = first_rise + period / 2 + fire + k * period
     margin = decision - crossing_tap
-    crossing_rail = start + edge * (high - 1.10) / (high - 1.05)
+    crossing_rail = start + edge * (before - level) / (before - after)
     return decision - fire + period / 2 + logic_delay - crossing_rail, margin
 
 
@@ -562,6 +581,153 @@ def test_recovery_outlasts_the_droop_in_every_mode(designs, typical, capsys):
         droop, recovery = latency(circuit, 10e-6), latency(circuit, 10e-6, 1.40)
         report(capsys, f"{design.mode}: droop {droop * 1e6:.4f} us, recovery {recovery * 1e6:.4f} us")
         assert droop < recovery < 1.6e-6
+
+
+# Overvoltage channel
+
+def test_overvoltage_view_takes_its_own_blocks(window):
+    over = overvoltage(window)
+    assert over["divider"] == window["divider_ov"]
+    assert over["opamp"]["offset_v"] == window["opamp_ov"]["offset_v"] != window["opamp"]["offset_v"]
+    assert over["comparator"]["offset_v"] == window["comparator_ov"]["offset_v"]
+    assert over["opamp"]["dc_gain_db"] == window["opamp"]["dc_gain_db"]
+    assert over["sense"] == "above" and "sense" not in window
+    with pytest.raises(ModelError, match="no overvoltage channel"):
+        overvoltage(load_parameters(CASES / "model_typical.json"))
+
+
+def test_overvoltage_comparator_trips_on_a_rising_rail(design, window, capsys):
+    # V3 falls as the rail rises, so the swapped comparator trips above the threshold and the
+    # undervoltage one below it.
+    over = build_circuit(design, overvoltage(window))
+    under = build_circuit(design, window)
+    value = threshold(over)
+    report(capsys, f"overvoltage threshold {value:.5f} V")
+    assert 1.30 < value < 1.34
+    assert not over.trips(over.v3(value - 0.005)) and over.trips(over.v3(value + 0.005))
+    assert under.trips(under.v3(1.09)) and not under.trips(under.v3(1.12))
+    with pytest.raises(ModelError, match="sense must be below or above"):
+        Circuit([("B", 1e-12, (("out2", "out2"), ("sum2", "sum2")))], 8e-12, 1e4, 0.5, sense="rising")
+
+
+def test_overvoltage_taps_trip_at_their_divider_points(design, ideal, capsys):
+    over = overvoltage(ideal_window(ideal))
+    trip, release = (threshold(build_circuit(design, over, hold=hold)) for hold in (False, True))
+    report(capsys, f"overvoltage trip {trip:.6f} V, release {release:.6f} V")
+    assert trip == pytest.approx(VREF / OV_TRIP, abs=1e-6)
+    assert release == pytest.approx(VREF / OV_RELEASE, abs=1e-6)
+    assert release < trip
+
+
+@pytest.mark.parametrize("opamp1, comparator", [(1e-3, 3e-3), (-2e-3, 0.5e-3)])
+def test_overvoltage_offsets_move_the_threshold_by_formula(design, ideal, opamp1, comparator, capsys):
+    # The comparator offset is the V3 at which above sets, so the formula of the other channel holds.
+    over = overvoltage(ideal_window(ideal, opamp=(opamp1, 0.0), comparator=(comparator, 0.0)))
+    value = threshold(build_circuit(design, over))
+    expected = offset_formula(design, OV_TRIP, opamp1, comparator)
+    report(capsys, f"overvoltage Vos1 {opamp1 * 1e3:+.1f} mV, Vc {comparator * 1e3:+.1f} mV: "
+                   f"{value:.6f} V, formula {expected:.6f} V")
+    assert value == pytest.approx(expected, abs=1e-6)
+
+
+def test_overvoltage_monte_carlo_takes_its_own_sigmas(design, ideal, capsys):
+    gain = ratio_of(design, "G") / ratio_of(design, "C")
+    quiet = with_changes(ideal, "opamp", offset_sigma_v=5e-3)
+    quiet = with_changes(quiet, "comparator", offset_sigma_v=5e-3)
+    cases = [({"opamp": (0.0, 1e-3)}, (1 + gain) / gain * 1e-3 / OV_TRIP),
+             ({"comparator": (0.0, 2e-3)}, 2e-3 / gain / OV_TRIP),
+             ({"ratio_sigma": 1e-3}, VREF / OV_TRIP * 1e-3)]
+    for values, expected in cases:
+        over = overvoltage(ideal_window(quiet, **values))
+        sigma = float(np.std(monte_carlo(design, over, samples=2000, seed=overvoltage_seed(1)), ddof=1))
+        report(capsys, f"overvoltage {values}: sigma {sigma * 1e3:.3f} mV, formula {expected * 1e3:.3f} mV")
+        assert sigma == pytest.approx(expected, rel=0.06)
+
+
+def test_overvoltage_draws_apart_from_the_undervoltage_channel(design, ideal):
+    # The same sigmas on both channels: one seed would draw the same normals into both.
+    params = with_changes(ideal, "comparator", offset_sigma_v=2e-3)
+    over = overvoltage(ideal_window(ideal, comparator=(0.0, 2e-3)))
+    under = monte_carlo(design, params, samples=1000, seed=1)
+    apart = monte_carlo(design, over, samples=1000, seed=overvoltage_seed(1))
+    same = monte_carlo(design, over, samples=1000, seed=1)
+    assert abs(np.corrcoef(under, apart)[0, 1]) < 0.1
+    assert np.corrcoef(under, same)[0, 1] > 0.99
+    assert np.array_equal(apart, monte_carlo(design, over, samples=1000, seed=overvoltage_seed(1)))
+
+
+@pytest.mark.parametrize("start", [10e-6, 10.025e-6, 10.05e-6, 10.075e-6])
+def test_overvoltage_latency_by_hand(typical, start, capsys):
+    # The inverter of the droop test on the upper string: V3 = -(tap - tap at 1.20 V), and the
+    # swapped comparator trips where V3 falls under ratio x (1.20 - 1.32).
+    design = load_design(CASES / "model_inverter_design.json")
+    params = ideal_window(typical)
+    over = overvoltage(params)
+    circuit = plain(design, over, offsets=(0.0, 0.0), comparator_offset=OV_TRIP * (1.20 - 1.32), gain_db=300.0)
+    tau = over["divider"]["r_thevenin_ohm"] * (over["divider"]["c_aa_f"] + typical["capacitors"]["unit_f"])
+    assert circuit.phases[0].tau == pytest.approx(tau, rel=1e-5)
+    expected, margin = hand_latency(start, OV_TRIP, tau, before=1.20, after=1.37, level=1.32)
+    found = latency(circuit, start, 1.20, 1.37, 1.32)
+    report(capsys, f"step at {start * 1e6:.3f} us: model {found * 1e6:.4f} us, hand {expected * 1e6:.4f} us "
+                   f"(tap crossed {margin * 1e9:.1f} ns ahead of the decision)")
+    assert margin > 1e-9
+    assert found == pytest.approx(expected, abs=1e-12)
+
+
+def test_overvoltage_latency_needs_the_swapped_comparator(design, window, capsys):
+    over = overvoltage(window)
+    circuit = build_circuit(design, over)
+    edges = [latency(circuit, 10e-6 + step, 1.20, 1.37, 1.32) for step in (0.0, 25e-9, 50e-9, 75e-9)]
+    report(capsys, "overvoltage latency over the phase " + ", ".join(f"{value * 1e6:.4f}" for value in edges) + " us")
+    assert len({round(value * 1e12) for value in edges}) == 4
+    assert all(0.3e-6 < value < 1.0e-6 for value in edges)
+
+    # The same channel with the comparator of the other sense sees a fault at 1.20 V already.
+    wrong = build_circuit(design, {**over, "sense": "below"})
+    with pytest.raises(ModelError, match="reads the rail low already at 1.2 V"):
+        latency(wrong, 10e-6, 1.20, 1.37, 1.32)
+    high = build_circuit(design, over, comparator_offset=0.5)
+    with pytest.raises(ModelError, match="reads the rail high already at 1.2 V"):
+        latency(high, 10e-6, 1.20, 1.37, 1.32)
+
+
+def test_predict_gives_both_channels(designs, window, capsys):
+    figures, _ = predict(designs, window, samples=400, steps=(20e-6, 20.025e-6, 20.05e-6))
+    report(capsys, "overvoltage " + ", ".join(f"{name} {value:.4f}" for name, value in figures.items()
+                                              if name.startswith("ov_")))
+    assert figures["ov_release_threshold_v"] < figures["ov_threshold_v"] < figures["ov_threshold_high_v"]
+    assert figures["ov_threshold_v"] - figures["ov_threshold_low_v"] == pytest.approx(
+        3e-3 * figures["ov_threshold_sigma_mv"], rel=1e-9)
+    assert figures["ov_latency_us"] == pytest.approx(
+        np.mean([figures[f"ov_latency_edge{index}_us"] for index in (1, 2, 3)]), rel=1e-12)
+    assert "ov_latency_edge4_us" not in figures
+
+    # Check the steps are timed from the rail crossing 1.32 V, on the channel's own comparator
+    over = overvoltage(window)
+    circuit = build_circuit(designs[0], over)
+    for index, start in enumerate((20e-6, 20.025e-6, 20.05e-6), start=1):
+        assert figures[f"ov_latency_edge{index}_us"] == pytest.approx(
+            latency(circuit, start, 1.20, 1.37, 1.32) * 1e6, abs=1e-9)
+
+    # Check the mismatch comes from the channel's own stream, not from the other channel's seed
+    own = np.std(monte_carlo(designs[0], over, samples=400, seed=overvoltage_seed(1)), ddof=1) * 1e3
+    shared = np.std(monte_carlo(designs[0], over, samples=400, seed=1), ddof=1) * 1e3
+    assert figures["ov_threshold_sigma_mv"] == pytest.approx(own, rel=1e-12)
+    assert abs(own - shared) > 1e-3
+
+    # Check that the undervoltage figures do not depend on the overvoltage channel
+    plain_figures = predict(designs, {key: value for key, value in window.items() if not key.endswith("_ov")},
+                            samples=400, partial=True)[0]
+    for name, value in plain_figures.items():
+        assert figures[name] == value
+
+
+def test_predict_refuses_a_file_without_the_overvoltage_channel(designs, typical):
+    with pytest.raises(ModelError, match="no overvoltage channel"):
+        predict(designs, typical, samples=50)
+    figures, _, skipped = predict(designs, typical, samples=50, partial=True)
+    assert "threshold_v" in figures and not any(name.startswith("ov_") for name in figures)
+    assert set(skipped) == {"ov_threshold", "ov_latency"}
 
 
 # Noise
@@ -637,6 +803,9 @@ def test_noise_scales_with_its_sources(design, typical, capsys):
     ("model_swapped_ratios.json", "'release_ratio' must be below"),
     ("model_garbled.json", "not valid JSON"),
     ("model_absent.json", "no such file"),
+    ("model_window_no_comparator.json", "the overvoltage channel needs divider_ov, opamp_ov, comparator_ov"),
+    ("model_window_swapped_ratios.json", "'release_ratio' must be above"),
+    ("model_window_garbled.json", r"\[opamp_ov\]: 'offset_v' must be a number"),
 ])
 def test_bad_parameters_fail(name, message):
     with pytest.raises(ModelError, match=message):
@@ -684,8 +853,9 @@ def run_cli(*arguments):
 def test_cli_prints_every_figure(design_path, tmp_path, capsys):
     output = tmp_path / "model.json"
     droops = "20e-6,20.025e-6,20.05e-6,20.075e-6"
-    result = run_cli("--design", str(design_path), "--params", str(CASES / "model_typical.json"),
-                     "--droops", droops, "--samples", "200", "--json", str(output))
+    steps = "23.01e-6,31.335e-6,39.66e-6"
+    result = run_cli("--design", str(design_path), "--params", str(CASES / "model_window_typical.json"),
+                     "--droops", droops, "--ov-steps", steps, "--samples", "200", "--json", str(output))
     assert result.returncode == 0, result.stderr
     figures = {}
     for line in result.stdout.splitlines():
@@ -704,7 +874,19 @@ def test_cli_prints_every_figure(design_path, tmp_path, capsys):
         assert name in figures
     assert all(name.endswith("_estimate") for name in figures if name.startswith("noise"))
     assert "estimate from .noise" in result.stderr
+
+    # Check the overvoltage channel: three steps, and a band 3 sigma wide on each side
+    ov_edges = [figures[f"ov_latency_edge{index}_us"] for index in range(1, 4)]
+    report(capsys, f"overvoltage threshold {figures['ov_threshold_v']} V, sigma {figures['ov_threshold_sigma_mv']} mV, "
+                   f"latency {figures['ov_latency_us']} us")
+    assert "ov_latency_edge4_us" not in figures
+    assert figures["ov_latency_us"] == pytest.approx(np.mean(ov_edges), abs=1e-4)
+    assert figures["ov_release_threshold_v"] < figures["ov_threshold_v"]
+    assert figures["ov_threshold_low_v"] < figures["ov_threshold_v"] < figures["ov_threshold_high_v"]
+    assert figures["ov_threshold_high_v"] - figures["ov_threshold_v"] == pytest.approx(
+        3e-3 * figures["ov_threshold_sigma_mv"], abs=2e-5)
     record = json.loads(output.read_text())
+    assert record["ov_steps_s"] == pytest.approx([23.01e-6, 31.335e-6, 39.66e-6])
     assert sorted(record["response"]["modes"]) == ["1m", "2m", "500k"]
     for mode in record["response"]["modes"].values():
         assert len(record["response"]["frequency_hz"]) == len(mode["model_db"]) == len(mode["ideal_db"])
@@ -715,11 +897,23 @@ def test_cli_prints_every_figure(design_path, tmp_path, capsys):
     ("--params", str(CASES / "model_absent.json")),
     ("--params", str(CASES / "model_missing_key.json")),
     ("--params", str(CASES / "model_typical.json"), "--droops", "10e-6,ten"),
+    ("--params", str(CASES / "model_window_typical.json"), "--ov-steps", "13e-6,-1e-6"),
+    ("--params", str(CASES / "model_window_no_comparator.json")),
+    ("--params", str(CASES / "model_typical.json"), "--samples", "50"),
 ])
 def test_cli_fails_on_bad_input(design_path, arguments):
     result = run_cli("--design", str(design_path), *arguments)
     assert result.returncode != 0
     assert "error" in result.stderr
+
+
+def test_cli_partial_names_a_missing_overvoltage_channel(design_path):
+    result = run_cli("--design", str(design_path), "--params", str(CASES / "model_typical.json"), "--samples", "50",
+                     "--partial")
+    assert result.returncode == 0, result.stderr
+    assert "model: ov_threshold left out: the parameters hold no overvoltage channel" in result.stdout
+    assert "model: ov_latency left out:" in result.stdout
+    assert "\nthreshold_v = " in result.stdout and "ov_threshold_v = " not in result.stdout
 
 
 def test_partial_leaves_out_an_undefined_latency(designs, capsys):

@@ -87,7 +87,7 @@ def write_columns(path, columns):
     path.write_text("\n".join(lines) + "\n")
 
 
-def settling_file(path, opamp1, opamp2):
+def settling_file(path, opamp1, opamp2, opamp1_ov=None, opamp2_ov=None):
     time = np.arange(0, 1.2e-6, STEP)
     vref = np.full_like(time, 0.6)
     phases = clocks(time)
@@ -95,6 +95,8 @@ def settling_file(path, opamp1, opamp2):
         "time": time,
         "v(xcore.out1)": vref + settling_output(time, *opamp1),
         "v(out2)": vref + settling_output(time, *opamp2),
+        "v(xcore_ov.out1)": vref + settling_output(time, *(opamp1_ov or opamp1)),
+        "v(out2_ov)": vref + settling_output(time, *(opamp2_ov or opamp2)),
         "v(vref)": vref,
         "v(p1)": phases["p1"], "v(p2)": phases["p2"], "v(p1e)": phases["p1e"], "v(p2e)": phases["p2e"],
     }
@@ -134,6 +136,18 @@ def test_settling_single_pole_known_answer(tmp_path, monkeypatch, capsys):
     assert figures["opamp1_ns"] == pytest.approx(6.91 * 3, abs=0.1)
     assert figures["opamp1_ns"] == pytest.approx(expected_ns(amplitudes, taus), abs=0.1)
     assert figures["opamp2_ns"] == pytest.approx(figures["opamp1_ns"], abs=1e-3)
+
+
+def test_settling_reads_each_channel_from_its_own_outputs(tmp_path, monkeypatch, capsys):
+    # tau 3 ns on the undervoltage op-amps, 1.5 and 2.5 ns on the overvoltage ones
+    amplitudes = {"phase1": with_peak(-0.02, 2, -0.2), "phase2": flat(-0.005)}
+    taus = {tau: {"phase1": flat(tau * 1e-9), "phase2": flat(tau * 1e-9)} for tau in (1.5, 2.5, 3)}
+    settling_file(tmp_path / "settling.dat", (amplitudes, taus[3]), (amplitudes, taus[3]),
+                  (amplitudes, taus[1.5]), (amplitudes, taus[2.5]))
+    figures = run(["settling"], monkeypatch, capsys, tmp_path)
+    for name, tau in (("opamp1", 3), ("opamp2", 3), ("opamp1_ov", 1.5), ("opamp2_ov", 2.5)):
+        print(f"{name}: {figures[name + '_ns']:.3f} ns, expected {expected_ns(amplitudes, taus[tau]):.3f} ns")
+        assert figures[f"{name}_ns"] == pytest.approx(expected_ns(amplitudes, taus[tau]), abs=0.1)
 
 
 @pytest.mark.parametrize("larger", ["phase1", "phase2"])
@@ -189,7 +203,8 @@ def test_settling_fails_without_steps(tmp_path, monkeypatch):
     time = np.arange(0, 1.2e-6, STEP)
     phases = clocks(time)
     vref = np.full_like(time, 0.6)
-    columns = {"time": time, "v(xcore.out1)": vref, "v(out2)": vref, "v(vref)": vref,
+    columns = {"time": time, "v(xcore.out1)": vref, "v(out2)": vref, "v(xcore_ov.out1)": vref, "v(out2_ov)": vref,
+               "v(vref)": vref,
                "v(p1)": phases["p1"], "v(p2)": phases["p2"], "v(p1e)": phases["p1e"], "v(p2e)": phases["p2e"]}
     write_columns(tmp_path / "settling.dat", columns)
     monkeypatch.setenv("SIGNOFF_VDD", str(VDD))
@@ -204,7 +219,7 @@ def test_settling_fails_when_the_clock_stops(tmp_path, monkeypatch):
     stopped = np.where(time < 0.6e-6, phases["p2"], 0.0)
     vref = np.full_like(time, 0.6)
     out = vref + 0.1 * np.sin(2 * np.pi * 3e6 * time)
-    columns = {"time": time, "v(xcore.out1)": out, "v(out2)": out, "v(vref)": vref,
+    columns = {"time": time, "v(xcore.out1)": out, "v(out2)": out, "v(xcore_ov.out1)": out, "v(out2_ov)": out, "v(vref)": vref,
                "v(p1)": phases["p1"], "v(p2)": stopped, "v(p1e)": phases["p1e"], "v(p2e)": phases["p2e"]}
     write_columns(tmp_path / "settling.dat", columns)
     monkeypatch.setenv("SIGNOFF_VDD", str(VDD))

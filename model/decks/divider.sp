@@ -10,17 +10,17 @@ vsup vdd 0 {vdd}
 vlogic logic 0 {vdd}
 
 * trip tap at the trip level, with a test current into the tap
-vrail_trip rail_trip 0 dc 1.1 ac 1
+vrail_trip rail_trip 0 dc {{trip_v}} ac 1
 vhold_trip hold_trip_in 0 {vdd}
 xhold_trip hold_trip_in 0 0 logic logic hold_trip sky130_fd_sc_hd__inv_1
-xtrip rail_trip tap_trip hold_trip vdd 0 divider
+xtrip rail_trip tap_trip hold_trip vdd 0 {{cell}}
 itest 0 tap_trip dc 0
 
 * release tap at the release level
-vrail_release rail_release 0 1.131
+vrail_release rail_release 0 {{release_v}}
 vhold_release hold_release_in 0 0
 xhold_release hold_release_in 0 0 logic logic hold_release sky130_fd_sc_hd__inv_1
-xrelease rail_release tap_release hold_release vdd 0 divider
+xrelease rail_release tap_release hold_release vdd 0 {{cell}}
 
 * anti-alias capacitor as drawn in the divider
 vcaa caa 0 dc 0 ac 1

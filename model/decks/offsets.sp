@@ -14,7 +14,7 @@ xhold hold_in 0 0 logic logic hold sky130_fd_sc_hd__inv_1
 xdivider vrail tap hold vdd 0 divider
 
 * op-amp follower of vref with a spare on the second bias output
-xbias ib1 ib2 bias_ok vdd 0 bias
+xbias ib1 ib2 ib3 ib4 bias_ok vdd 0 bias
 xopamp vref out out ib1 vdd 0 opamp
 cload out vref 1.5p
 xspare vref spare_out spare_out ib2 vdd 0 opamp

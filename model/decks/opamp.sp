@@ -10,7 +10,7 @@ vsup vdd 0 {vdd}
 vref vref 0 0.6
 
 * bias, second output on a spare follower
-xbias ib1 ib2 bias_ok vdd 0 bias
+xbias ib1 ib2 ib3 ib4 bias_ok vdd 0 bias
 xspare vref spare_out spare_out ib2 vdd 0 opamp
 
 * open loop, closed at DC by the choke

@@ -12,18 +12,22 @@ module reset_hold_reset_tb;
   logic clk;
   logic por_n;
   logic below;
+  logic above;
   logic bias_ok;
   logic [1:0] notch_sel;
-  wire reset_n, hold, slow, fast;
+  wire reset_n, hold, ov_n, hold_ov, slow, fast;
 
   reset_hold dut (
       .clk(clk),
       .por_n(por_n),
       .below(below),
+      .above(above),
       .bias_ok(bias_ok),
       .notch_sel(notch_sel),
       .reset_n(reset_n),
       .hold(hold),
+      .ov_n(ov_n),
+      .hold_ov(hold_ov),
       .slow(slow),
       .fast(fast)
   );
@@ -35,6 +39,7 @@ module reset_hold_reset_tb;
   int unknown = 0;
   int failures = 0;
   int releases = 0;
+  int releases_ov = 0;
 
   // Report one failed expectation
   task automatic fail(input string message);
@@ -45,11 +50,12 @@ module reset_hold_reset_tb;
   // Count an unknown output, naming the first few
   task automatic sample(input string where);
     samples++;
-    if ($isunknown(reset_n) || $isunknown(hold) || $isunknown(slow) || $isunknown(fast)) begin
+    if ($isunknown(reset_n) || $isunknown(hold) || $isunknown(ov_n) || $isunknown(hold_ov) ||
+        $isunknown(slow) || $isunknown(fast)) begin
       unknown++;
       if (unknown <= REPORTED)
-        $display("UNKNOWN t=%0t phase=%s %s: reset_n=%b hold=%b slow=%b fast=%b", $realtime, phase,
-                 where, reset_n, hold, slow, fast);
+        $display("UNKNOWN t=%0t phase=%s %s: reset_n=%b hold=%b ov_n=%b hold_ov=%b slow=%b fast=%b",
+                 $realtime, phase, where, reset_n, hold, ov_n, hold_ov, slow, fast);
     end
   endtask
 
@@ -80,7 +86,7 @@ module reset_hold_reset_tb;
     end
   end
 
-  always @(reset_n or hold or slow or fast) begin
+  always @(reset_n or hold or ov_n or hold_ov or slow or fast) begin
     if (counting) #0.001 sample("after an output change");
   end
 
@@ -88,11 +94,25 @@ module reset_hold_reset_tb;
     if (counting) releases++;
   end
 
-  // Expect reset asserted while por_n is low
+  always @(posedge ov_n) begin
+    if (counting) releases_ov++;
+  end
+
+  // Expect both channels asserted while por_n is low
   always @(negedge por_n) begin
     #0.001;
     if (reset_n !== 1'b0 || hold !== 1'b1)
       fail($sformatf("por_n low but reset_n=%b hold=%b", reset_n, hold));
+    if (ov_n !== 1'b0 || hold_ov !== 1'b1)
+      fail($sformatf("por_n low but ov_n=%b hold_ov=%b", ov_n, hold_ov));
+  end
+
+  // Expect both channels asserted at once when bias_ok falls
+  always @(negedge bias_ok) begin
+    #0.001;
+    if (reset_n !== 1'b0 || hold !== 1'b1 || ov_n !== 1'b0 || hold_ov !== 1'b1)
+      fail($sformatf("bias_ok fell but reset_n=%b hold=%b ov_n=%b hold_ov=%b", reset_n, hold,
+                     ov_n, hold_ov));
   end
 
   task automatic wait_edges(input int count);
@@ -100,14 +120,18 @@ module reset_hold_reset_tb;
     #1;
   endtask
 
-  // Expect release at exactly the given edge after the inputs turned clean
-  task automatic expect_release_at(input int edge_count, input string what);
-    for (int edge_index = 1; edge_index <= edge_count; edge_index++) begin
+  // Expect each channel released at exactly its given edge after the inputs
+  // turned clean
+  task automatic expect_release_at(input int under_edge, input int over_edge, input string what);
+    int last_edge;
+    last_edge = under_edge > over_edge ? under_edge : over_edge;
+    for (int edge_index = 1; edge_index <= last_edge; edge_index++) begin
       wait_edges(1);
-      if (edge_index < edge_count && reset_n !== 1'b0)
-        fail($sformatf("%s: reset_n=%b at edge %0d", what, reset_n, edge_index));
-      if (edge_index == edge_count && reset_n !== 1'b1)
-        fail($sformatf("%s: reset_n=%b at edge %0d", what, reset_n, edge_index));
+      if (reset_n !== (edge_index >= under_edge))
+        fail($sformatf("%s: reset_n=%b at edge %0d, due at %0d", what, reset_n, edge_index,
+                       under_edge));
+      if (ov_n !== (edge_index >= over_edge))
+        fail($sformatf("%s: ov_n=%b at edge %0d, due at %0d", what, ov_n, edge_index, over_edge));
     end
   endtask
 
@@ -126,17 +150,23 @@ module reset_hold_reset_tb;
     #30 bias_ok = 1'b0;
     @(posedge clk);
 
-    // por_n rises with the comparator still unknown and the bias off
+    // por_n rises with both comparators still unknown and the bias off
     phase = "unknown_below";
     #25 por_n = 1'b1;
     #1 expect_mode(1'b1, 1'b0, "first power-up, notch_sel 01");
     repeat (4) @(posedge clk);
     @(negedge clk) below = 1'b1;
-    repeat (30) @(posedge clk);
+    repeat (6) @(posedge clk);
+    @(negedge clk) above = 1'b1;
+    repeat (24) @(posedge clk);
     @(negedge clk) bias_ok = 1'b1;
     repeat (3) @(posedge clk);
+
+    // above clears ten edges ahead of below, so ov_n leaves first
+    @(negedge clk) above = 1'b0;
+    repeat (10) @(posedge clk);
     @(negedge clk) below = 1'b0;
-    expect_release_at(HOLD_CLOCKS, "release after the first power-up");
+    expect_release_at(HOLD_CLOCKS, HOLD_CLOCKS - 10, "release after the first power-up");
 
     // notch_sel floats while the monitor runs
     phase = "notch_floating";
@@ -152,6 +182,7 @@ module reset_hold_reset_tb;
     clock_running = 1'b0;
     #5 clk = 1'bx;
     below = 1'bx;
+    above = 1'bx;
     bias_ok = 1'bx;
     #(10 * PERIOD) clk = 1'b1;
     clock_running = 1'b1;
@@ -159,13 +190,16 @@ module reset_hold_reset_tb;
     @(negedge clk) bias_ok = 1'b0;
     #5 notch_sel = 2'b10;
     #5 below = 1'b1;
+    above = 1'b1;
     #10 por_n = 1'b1;
     #1 expect_mode(1'b0, 1'b1, "second power-up, notch_sel 10");
     #1 notch_sel = 2'bxz;
     repeat (20) @(posedge clk);
     @(negedge clk) bias_ok = 1'b1;
     below = 1'b0;
-    expect_release_at(SYNC_STAGES + HOLD_CLOCKS, "release after the second power-up");
+    above = 1'b0;
+    expect_release_at(SYNC_STAGES + HOLD_CLOCKS, SYNC_STAGES + HOLD_CLOCKS,
+                      "release after the second power-up");
     expect_mode(1'b0, 1'b1, "notch_sel floating after the second power-up");
 
     // Third por_n with the bias up and the rail high throughout
@@ -176,12 +210,30 @@ module reset_hold_reset_tb;
     repeat (3) @(posedge clk);
     #40 por_n = 1'b1;
     #1 notch_sel = 2'b01;
-    expect_release_at(SYNC_STAGES + HOLD_CLOCKS, "release after the third power-up");
+    expect_release_at(SYNC_STAGES + HOLD_CLOCKS, SYNC_STAGES + HOLD_CLOCKS,
+                      "release after the third power-up");
     expect_mode(1'b0, 1'b0, "third power-up, notch_sel 00");
     wait_edges(10);
 
+    // bias_ok drops out while the overvoltage comparator is tripped
+    phase = "bias_drop";
+    @(negedge clk) above = 1'b1;
+    wait_edges(2);
+    if (reset_n !== 1'b1 || ov_n !== 1'b0)
+      fail($sformatf("above high: reset_n=%b ov_n=%b, expected 1 and 0", reset_n, ov_n));
+    @(negedge clk);
+    #10 bias_ok = 1'b0;
+    repeat (5) @(posedge clk);
+    @(negedge clk) bias_ok = 1'b1;
+    above = 1'b0;
+    expect_release_at(SYNC_STAGES + HOLD_CLOCKS, SYNC_STAGES + HOLD_CLOCKS,
+                      "release after the bias dropout");
+    expect_mode(1'b0, 1'b0, "bias dropout, notch_sel 00");
+    wait_edges(10);
+
     if (samples == 0) fail("no sample taken");
-    if (releases != 3) fail($sformatf("%0d releases, expected 3", releases));
+    if (releases != 4) fail($sformatf("%0d reset_n releases, expected 4", releases));
+    if (releases_ov != 4) fail($sformatf("%0d ov_n releases, expected 4", releases_ov));
     $display("SUMMARY samples=%0d unknown=%0d failures=%0d", samples, unknown, failures);
     $finish;
   end

@@ -12,18 +12,22 @@ module reset_hold_tb;
   logic clk = 1'b0;
   logic por_n = 1'b1;
   logic below = 1'b1;
+  logic above = 1'b1;
   logic bias_ok = 1'b0;
   logic [1:0] notch_sel = 2'b00;
-  wire reset_n, hold, slow, fast;
+  wire reset_n, hold, ov_n, hold_ov, slow, fast;
 
   reset_hold dut (
       .clk(clk),
       .por_n(por_n),
       .below(below),
+      .above(above),
       .bias_ok(bias_ok),
       .notch_sel(notch_sel),
       .reset_n(reset_n),
       .hold(hold),
+      .ov_n(ov_n),
+      .hold_ov(hold_ov),
       .slow(slow),
       .fast(fast)
   );
@@ -33,6 +37,7 @@ module reset_hold_tb;
   int checks = 0;
   int failures = 0;
   int seed = 4217;
+  int seed_ov = 7351;
   int notch_held = 0;
   int notch_taken = 0;
   bit finished = 1'b0;
@@ -49,11 +54,17 @@ module reset_hold_tb;
   // Compare every output with the model
   task automatic compare(input string where);
     logic expected;
+    logic expected_ov;
     expected = por_n === 1'b1 && bias_ok === 1'b1 && model.reset_n();
     checks++;
     if (reset_n !== expected || hold !== !expected)
       fail($sformatf("mismatch %s: reset_n=%b hold=%b, model reset_n=%b after %0d clean edges",
                      where, reset_n, hold, expected, model.clean_edges));
+    expected_ov = por_n === 1'b1 && bias_ok === 1'b1 && model.ov_n();
+    checks++;
+    if (ov_n !== expected_ov || hold_ov !== !expected_ov)
+      fail($sformatf("mismatch %s: ov_n=%b hold_ov=%b, model ov_n=%b after %0d clean edges",
+                     where, ov_n, hold_ov, expected_ov, model.clean_edges_ov));
     checks++;
     if (slow !== model.slow() || fast !== model.fast())
       fail($sformatf("mismatch %s: slow=%b fast=%b, model slow=%b fast=%b at %0d kHz",
@@ -76,6 +87,24 @@ module reset_hold_tb;
       fail($sformatf("%s: reset_n=%b hold=%b, expected reset_n=%b", what, reset_n, hold, expected));
   endtask
 
+  task automatic expect_ov_n(input logic expected, input string what);
+    checks++;
+    if (ov_n !== expected || hold_ov !== !expected)
+      fail($sformatf("%s: ov_n=%b hold_ov=%b, expected ov_n=%b", what, ov_n, hold_ov, expected));
+  endtask
+
+  // Check the undervoltage or the overvoltage channel
+  task automatic expect_channel(input bit over, input logic expected, input string what);
+    if (over) expect_ov_n(expected, what);
+    else expect_reset_n(expected, what);
+  endtask
+
+  task automatic expect_outputs(input logic reset_expected, input logic ov_expected,
+                                input string what);
+    expect_reset_n(reset_expected, what);
+    expect_ov_n(ov_expected, what);
+  endtask
+
   // Check slow and fast against the code that should be in the latch
   task automatic expect_mode(input logic [1:0] code, input string what);
     logic [1:0] expected;
@@ -87,7 +116,7 @@ module reset_hold_tb;
   endtask
 
   // Step the model at every rising edge
-  always @(posedge clk) model.clock(por_n, bias_ok, below);
+  always @(posedge clk) model.clock(por_n, bias_ok, below, above);
 
   // Let the model follow notch_sel while por_n is low
   always @(por_n or notch_sel) begin
@@ -107,10 +136,16 @@ module reset_hold_tb;
   end
 
   // Move the inputs at the falling edge
-  task automatic drive(input logic below_level, input logic bias_level);
+  task automatic drive(input logic below_level, input logic above_level, input logic bias_level);
     @(negedge clk);
     below = below_level;
+    above = above_level;
     bias_ok = bias_level;
+  endtask
+
+  // Fault one channel and leave the other clean
+  task automatic drive_fault(input bit over);
+    drive(!over, over, 1'b1);
   endtask
 
   task automatic wait_edges(input int count);
@@ -118,92 +153,198 @@ module reset_hold_tb;
     #1;
   endtask
 
-  // Power up with the rail low and the bias off
+  // Power up with both comparators tripped and the bias off
   task automatic power_up();
     @(negedge clk);
     #20 por_n = 1'b0;
     below = 1'b1;
+    above = 1'b1;
     bias_ok = 1'b0;
     repeat (3) @(posedge clk);
     #20 por_n = 1'b1;
   endtask
 
-  // Expect release at exactly the given edge after the inputs turned clean
-  task automatic expect_release_at(input int edge_count, input string what);
-    for (int edge_index = 1; edge_index <= edge_count + 1; edge_index++) begin
+  // Expect each channel released at exactly its given edge after the inputs
+  // turned clean. Edge 0 stands for a channel that is out already and must stay out.
+  task automatic expect_release_at(input int under_edge, input int over_edge, input string what);
+    int last_edge;
+    last_edge = under_edge > over_edge ? under_edge : over_edge;
+    for (int edge_index = 1; edge_index <= last_edge + 1; edge_index++) begin
       wait_edges(1);
-      if (edge_index < edge_count)
-        expect_reset_n(1'b0, $sformatf("%s, edge %0d of %0d", what, edge_index, edge_count));
-      else
-        expect_reset_n(1'b1, $sformatf("%s, edge %0d of %0d", what, edge_index, edge_count));
+      expect_reset_n(edge_index >= under_edge,
+                     $sformatf("%s, edge %0d, reset_n due at %0d", what, edge_index, under_edge));
+      expect_ov_n(edge_index >= over_edge,
+                  $sformatf("%s, edge %0d, ov_n due at %0d", what, edge_index, over_edge));
     end
+  endtask
+
+  // Expect one channel released at the given edge with the other out already
+  task automatic expect_channel_release_at(input bit over, input int edge_count,
+                                           input string what);
+    if (over) expect_release_at(0, edge_count, what);
+    else expect_release_at(edge_count, 0, what);
   endtask
 
   // Release at exactly 64 clocks
   task automatic release_case();
     phase = "release";
     power_up();
-    drive(1'b0, 1'b1);
-    expect_release_at(SYNC_STAGES + HOLD_CLOCKS, "release after power-up");
+    drive(1'b0, 1'b0, 1'b1);
+    expect_release_at(SYNC_STAGES + HOLD_CLOCKS, SYNC_STAGES + HOLD_CLOCKS,
+                      "release after power-up");
   endtask
 
-  // A below pulse sampled at edge 63 restarts the count
-  task automatic below_at_63_case();
-    phase = "below_at_63";
+  // One comparator stays tripped for 20 edges after power-up
+  task automatic late_clear_case(input bit over);
+    phase = over ? "above_late" : "below_late";
     power_up();
-    drive(1'b0, 1'b1);
-    wait_edges(SYNC_STAGES + HOLD_CLOCKS - 2);
-    drive(1'b1, 1'b1);
-    wait_edges(1);
-    expect_reset_n(1'b0, "below sampled at edge 63");
-    drive(1'b0, 1'b1);
-    expect_release_at(HOLD_CLOCKS, "release after the below pulse");
+    drive_fault(over);
+    wait_edges(20);
+    expect_outputs(1'b0, 1'b0, "20 edges after power-up, one comparator tripped");
+    drive(1'b0, 1'b0, 1'b1);
+    if (over)
+      expect_release_at(SYNC_STAGES + HOLD_CLOCKS - 20, HOLD_CLOCKS, "release after above fell");
+    else
+      expect_release_at(HOLD_CLOCKS, SYNC_STAGES + HOLD_CLOCKS - 20, "release after below fell");
   endtask
 
-  // Loss of bias asserts reset at once, a low rail at the next edge
+  // A pulse sampled at edge 63 restarts its own count only
+  task automatic fault_at_63_case(input bit over);
+    string name;
+    name = over ? "above" : "below";
+    phase = {name, "_at_63"};
+    power_up();
+    drive(1'b0, 1'b0, 1'b1);
+    wait_edges(SYNC_STAGES + HOLD_CLOCKS - 2);
+    drive_fault(over);
+    wait_edges(1);
+    expect_channel(over, 1'b0, {name, " sampled at edge 63"});
+    expect_channel(!over, 1'b0, {"other channel at edge 63 with ", name, " sampled"});
+    drive(1'b0, 1'b0, 1'b1);
+    expect_channel_release_at(over, HOLD_CLOCKS, {"release after the ", name, " pulse"});
+  endtask
+
+  // Loss of bias asserts both outputs at once, a tripped comparator its own at the next edge
   task automatic after_release_case();
     phase = "bias_fall";
-    drive(1'b0, 1'b0);
-    #1 expect_reset_n(1'b0, "bias_ok low, 1 ns later");
+    drive(1'b0, 1'b0, 1'b0);
+    #1 expect_outputs(1'b0, 1'b0, "bias_ok low, 1 ns later");
     wait_edges(1);
-    expect_reset_n(1'b0, "bias_ok low, after the edge");
-    drive(1'b0, 1'b1);
-    expect_release_at(SYNC_STAGES + HOLD_CLOCKS, "release after bias_ok returned");
+    expect_outputs(1'b0, 1'b0, "bias_ok low, after the edge");
+    drive(1'b0, 1'b0, 1'b1);
+    expect_release_at(SYNC_STAGES + HOLD_CLOCKS, SYNC_STAGES + HOLD_CLOCKS,
+                      "release after bias_ok returned");
 
     phase = "bias_glitch";
     @(negedge clk);
     #20 bias_ok = 1'b0;
-    #1 expect_reset_n(1'b0, "bias_ok glitch, 1 ns in");
+    #1 expect_outputs(1'b0, 1'b0, "bias_ok glitch, 1 ns in");
     #19 bias_ok = 1'b1;
-    #1 expect_reset_n(1'b0, "bias_ok back after a 20 ns glitch");
-    expect_release_at(SYNC_STAGES + HOLD_CLOCKS, "release after the bias_ok glitch");
+    #1 expect_outputs(1'b0, 1'b0, "bias_ok back after a 20 ns glitch");
+    expect_release_at(SYNC_STAGES + HOLD_CLOCKS, SYNC_STAGES + HOLD_CLOCKS,
+                      "release after the bias_ok glitch");
 
     phase = "below_after_release";
-    drive(1'b1, 1'b1);
+    drive(1'b1, 1'b0, 1'b1);
     wait_edges(1);
-    expect_reset_n(1'b0, "below high after release");
-    drive(1'b0, 1'b1);
-    expect_release_at(HOLD_CLOCKS, "release after below fell");
+    expect_outputs(1'b0, 1'b1, "below high after release");
+    drive(1'b0, 1'b0, 1'b1);
+    expect_release_at(HOLD_CLOCKS, 0, "release after below fell");
+
+    phase = "above_after_release";
+    drive(1'b0, 1'b1, 1'b1);
+    wait_edges(1);
+    expect_outputs(1'b1, 1'b0, "above high after release");
+    drive(1'b0, 1'b0, 1'b1);
+    expect_release_at(0, HOLD_CLOCKS, "release after above fell");
+
+    phase = "both_after_release";
+    drive(1'b1, 1'b1, 1'b1);
+    wait_edges(1);
+    expect_outputs(1'b0, 1'b0, "below and above high after release");
+    drive(1'b0, 1'b0, 1'b1);
+    expect_release_at(HOLD_CLOCKS, HOLD_CLOCKS, "release after both fell at one edge");
+
+    // below for two edges, above from the second for 21 edges
+    phase = "overlapping_faults";
+    drive(1'b1, 1'b0, 1'b1);
+    wait_edges(1);
+    expect_outputs(1'b0, 1'b1, "below high, above still low");
+    drive(1'b1, 1'b1, 1'b1);
+    wait_edges(1);
+    expect_outputs(1'b0, 1'b0, "below and above high");
+    drive(1'b0, 1'b1, 1'b1);
+    wait_edges(20);
+    expect_outputs(1'b0, 1'b0, "below low for 20 edges, above high");
+    drive(1'b0, 1'b0, 1'b1);
+    expect_release_at(HOLD_CLOCKS - 20, HOLD_CLOCKS, "release after overlapping faults");
+  endtask
+
+  // A one-edge fault after every count from 1 to 63 restarts that channel
+  // only, and an edge seeing the fault after release asserts it again.
+  task automatic restart_sweep_case(input bit over);
+    string name;
+    name = over ? "above" : "below";
+    phase = {name, "_restart_sweep"};
+    for (int count = 1; count < HOLD_CLOCKS; count++) begin
+      drive_fault(over);
+      wait_edges(1);
+      expect_channel(over, 1'b0, $sformatf("%s high, sweep step %0d", name, count));
+      drive(1'b0, 1'b0, 1'b1);
+      wait_edges(count);
+      drive_fault(over);
+      wait_edges(1);
+      expect_channel(over, 1'b0, $sformatf("%s high after %0d clean edges", name, count));
+      expect_channel(!over, 1'b1, $sformatf("other channel with %s high after %0d clean edges",
+                                           name, count));
+      drive(1'b0, 1'b0, 1'b1);
+      expect_channel_release_at(over, HOLD_CLOCKS,
+                                $sformatf("release after a restart at count %0d", count));
+    end
   endtask
 
   // por_n low during a count, and a short por_n pulse after release
   task automatic por_case();
     phase = "por_during_count";
     power_up();
-    drive(1'b0, 1'b1);
+    drive(1'b0, 1'b0, 1'b1);
     wait_edges(30);
     #20 por_n = 1'b0;
-    #1 expect_reset_n(1'b0, "por_n low during the count");
+    #1 expect_outputs(1'b0, 1'b0, "por_n low during the count");
     #(1.5 * PERIOD) por_n = 1'b1;
-    expect_release_at(SYNC_STAGES + HOLD_CLOCKS, "release after por_n rose");
+    expect_release_at(SYNC_STAGES + HOLD_CLOCKS, SYNC_STAGES + HOLD_CLOCKS,
+                      "release after por_n rose");
 
     phase = "por_after_release";
     @(negedge clk);
     #10 por_n = 1'b0;
-    #1 expect_reset_n(1'b0, "por_n low, before any clk edge");
+    #1 expect_outputs(1'b0, 1'b0, "por_n low, before any clk edge");
     #10 por_n = 1'b1;
-    #1 expect_reset_n(1'b0, "por_n high again, before any clk edge");
-    expect_release_at(SYNC_STAGES + HOLD_CLOCKS, "release after the short por_n pulse");
+    #1 expect_outputs(1'b0, 1'b0, "por_n high again, before any clk edge");
+    expect_release_at(SYNC_STAGES + HOLD_CLOCKS, SYNC_STAGES + HOLD_CLOCKS,
+                      "release after the short por_n pulse");
+  endtask
+
+  // por_n or bias_ok low while one channel holds for its comparator and the
+  // other is out: the clear takes the released one at once too
+  task automatic clear_one_held_case(input bit flag, input bit over);
+    phase = $sformatf("%s low with %s high", flag ? "bias_ok" : "por_n", over ? "above" : "below");
+    drive_fault(over);
+    wait_edges(3);
+    expect_channel(over, 1'b0, "comparator tripped for three edges");
+    expect_channel(!over, 1'b1, "other channel out");
+    @(negedge clk);
+    #10;
+    if (flag) bias_ok = 1'b0;
+    else por_n = 1'b0;
+    #1 expect_outputs(1'b0, 1'b0, "1 ns into the clear");
+    #(1.5 * PERIOD);
+    if (flag) bias_ok = 1'b1;
+    else por_n = 1'b1;
+    #1 expect_outputs(1'b0, 1'b0, "1 ns after the clear, before any clk edge");
+    drive(1'b0, 1'b0, 1'b1);
+    expect_release_at(SYNC_STAGES + HOLD_CLOCKS, SYNC_STAGES + HOLD_CLOCKS,
+                      "release after the clear");
   endtask
 
   // bias_ok stays low for tens of clocks after por_n rises
@@ -212,15 +353,17 @@ module reset_hold_tb;
     @(negedge clk);
     #20 por_n = 1'b0;
     below = 1'b0;
+    above = 1'b0;
     bias_ok = 1'b0;
     repeat (2) @(posedge clk);
     #20 por_n = 1'b1;
     for (int edge_index = 1; edge_index <= 40; edge_index++) begin
       wait_edges(1);
-      expect_reset_n(1'b0, $sformatf("bias_ok low, edge %0d after por_n", edge_index));
+      expect_outputs(1'b0, 1'b0, $sformatf("bias_ok low, edge %0d after por_n", edge_index));
     end
-    drive(1'b0, 1'b1);
-    expect_release_at(SYNC_STAGES + HOLD_CLOCKS, "release after bias_ok rose");
+    drive(1'b0, 1'b0, 1'b1);
+    expect_release_at(SYNC_STAGES + HOLD_CLOCKS, SYNC_STAGES + HOLD_CLOCKS,
+                      "release after bias_ok rose");
   endtask
 
   // Release por_n or bias_ok close to a rising edge
@@ -230,6 +373,7 @@ module reset_hold_tb;
     phase = $sformatf("%s release at %0.2f ns from an edge", flag ? "bias_ok" : "por_n", offset);
     @(negedge clk);
     below = 1'b0;
+    above = 1'b0;
     if (flag) bias_ok = 1'b0;
     else por_n = 1'b0;
     repeat (2) @(posedge clk);
@@ -237,8 +381,9 @@ module reset_hold_tb;
     #(PERIOD / 2 + offset);
     if (flag) bias_ok = 1'b1;
     else por_n = 1'b1;
-    #0.01 expect_reset_n(1'b0, "just after the release");
-    expect_release_at(SYNC_STAGES + HOLD_CLOCKS, "release after an edge-near release");
+    #0.01 expect_outputs(1'b0, 1'b0, "just after the release");
+    expect_release_at(SYNC_STAGES + HOLD_CLOCKS, SYNC_STAGES + HOLD_CLOCKS,
+                      "release after an edge-near release");
   endtask
 
   // Capture one code while por_n is low, then hold it against every other one
@@ -247,6 +392,7 @@ module reset_hold_tb;
     @(negedge clk);
     #20 por_n = 1'b0;
     below = 1'b1;
+    above = 1'b1;
     bias_ok = 1'b1;
     for (int step = 1; step <= 4; step++) begin
       #7 notch_sel = code + 2'(step);
@@ -262,7 +408,7 @@ module reset_hold_tb;
     #1 expect_mode(code, "notch_sel moved 1 ns after por_n rose");
 
     phase = $sformatf("notch_sel %b held", code);
-    drive(1'b0, 1'b1);
+    drive(1'b0, 1'b0, 1'b1);
     for (int step = 1; step <= 3; step++) begin
       #10 notch_sel = code + 2'(step);
       #1 expect_mode(code, $sformatf("notch_sel=%b with por_n high", notch_sel));
@@ -272,16 +418,17 @@ module reset_hold_tb;
 
     // bias_ok low clears the counter but must not open the latch
     phase = $sformatf("notch_sel %b across bias_ok", code);
-    drive(1'b0, 1'b0);
+    drive(1'b0, 1'b0, 1'b0);
     #1 expect_mode(code, "bias_ok fell");
     #10 notch_sel = code + 2'd1;
     #1 expect_mode(code, "notch_sel moved with bias_ok low");
     wait_edges(3);
     expect_mode(code, "bias_ok low, three edges on");
-    drive(1'b0, 1'b1);
+    drive(1'b0, 1'b0, 1'b1);
     #10 notch_sel = code + 2'd3;
     #1 expect_mode(code, "notch_sel moved as bias_ok rose");
-    expect_release_at(SYNC_STAGES + HOLD_CLOCKS, "release after bias_ok rose");
+    expect_release_at(SYNC_STAGES + HOLD_CLOCKS, SYNC_STAGES + HOLD_CLOCKS,
+                      "release after bias_ok rose");
     expect_mode(code, "after the release");
   endtask
 
@@ -309,19 +456,28 @@ module reset_hold_tb;
     int releases = 0;
     int por_pulses = 0;
     int late_restarts = 0;
+    int releases_ov = 0;
+    int late_restarts_ov = 0;
+    int both_faults = 0;
+    int crossed_faults = 0;
     int below_left = 0;
+    int above_left = 0;
     int bias_left = 0;
     int draw;
     logic last_reset_n;
+    logic last_ov_n;
 
     phase = "random";
     power_up();
     last_reset_n = reset_n;
+    last_ov_n = ov_n;
     for (int cycle = 0; cycle < RANDOM_CYCLES; cycle++) begin
       @(negedge clk);
 
       if (reset_n === 1'b1 && last_reset_n === 1'b0) releases++;
+      if (ov_n === 1'b1 && last_ov_n === 1'b0) releases_ov++;
       last_reset_n = reset_n;
+      last_ov_n = ov_n;
 
       // rail and bias
       draw = $unsigned($random(seed)) % 1000;
@@ -330,11 +486,31 @@ module reset_hold_tb;
       draw = $unsigned($random(seed)) % 1000;
       if (bias_left > 0) bias_left--;
       else if (draw < 2) bias_left = 1 + $unsigned($random(seed)) % 50;
+      // overvoltage comparator, on a seed of its own
+      draw = $unsigned($random(seed_ov)) % 1000;
+      if (above_left > 0) above_left--;
+      else if (draw < 6) above_left = 1 + $unsigned($random(seed_ov)) % 4;
+
+      // now and then both comparators trip at one edge
+      draw = $unsigned($random(seed_ov)) % 1000;
+      if (draw < 2 && below_left == 0 && above_left == 0) begin
+        below_left = 1 + $unsigned($random(seed_ov)) % 4;
+        above_left = 1 + $unsigned($random(seed_ov)) % 4;
+      end
+
       below = below_left > 0;
+      above = above_left > 0;
       bias_ok = bias_left == 0;
       if ((below || !bias_ok) && model.clean_edges >= HOLD_CLOCKS - 4 &&
           model.clean_edges < HOLD_CLOCKS)
         late_restarts++;
+      if ((above || !bias_ok) && model.clean_edges_ov >= HOLD_CLOCKS - 4 &&
+          model.clean_edges_ov < HOLD_CLOCKS)
+        late_restarts_ov++;
+      if (bias_ok && below && above) both_faults++;
+      if (bias_ok && (below && !above && model.clean_edges_ov > 0 ||
+                      above && !below && model.clean_edges > 0))
+        crossed_faults++;
 
       // por_n pulses start anywhere in the cycle except near the rising edge
       draw = $unsigned($random(seed)) % 1000;
@@ -379,6 +555,18 @@ module reset_hold_tb;
     if (releases < 10) fail($sformatf("only %0d releases in the random run", releases));
     if (por_pulses < 5) fail($sformatf("only %0d por_n pulses in the random run", por_pulses));
     if (late_restarts < 3) fail($sformatf("only %0d late restarts in the random run", late_restarts));
+    $display("INFO random: %0d ov_n releases, %0d ov_n restarts within 4 edges of release",
+             releases_ov, late_restarts_ov);
+    $display("INFO random: %0d edges with both comparators tripped, %0d with one %s",
+             both_faults, crossed_faults, "while the other channel counted");
+    if (releases_ov < 10) fail($sformatf("only %0d ov_n releases in the random run", releases_ov));
+    if (late_restarts_ov < 3)
+      fail($sformatf("only %0d late ov_n restarts in the random run", late_restarts_ov));
+    if (both_faults < 20)
+      fail($sformatf("only %0d edges with both comparators tripped", both_faults));
+    if (crossed_faults < 100)
+      fail($sformatf("only %0d edges with one comparator tripped while the other channel counted",
+                     crossed_faults));
     $display("INFO random: %0d notch_sel moves held off, %0d taken while por_n was low", notch_held,
              notch_taken);
     if (notch_held < 100) fail($sformatf("only %0d notch_sel moves held off", notch_held));
@@ -390,9 +578,18 @@ module reset_hold_tb;
     $timeformat(-9, 1, " ns", 12);
     model = new(HOLD_CLOCKS, SYNC_STAGES);
     release_case();
-    below_at_63_case();
+    late_clear_case(1'b0);
+    late_clear_case(1'b1);
+    fault_at_63_case(1'b0);
+    fault_at_63_case(1'b1);
     after_release_case();
+    restart_sweep_case(1'b0);
+    restart_sweep_case(1'b1);
     por_case();
+    for (int flag = 0; flag < 2; flag++) begin
+      clear_one_held_case(flag[0], 1'b0);
+      clear_one_held_case(flag[0], 1'b1);
+    end
     late_bias_case();
     foreach (offsets[index]) begin
       release_offset_case(1'b0, offsets[index]);

@@ -1,17 +1,20 @@
 # nag-droop
 
-nag-droop is a clocked brown-out monitor for the 1.2 V buck rail of a power-management chip, in SKY130. It pulls `reset_n` low within 1.5 us of a droop through 1.10 V, ignores the buck's 1 MHz ripple, and holds reset for 64 clocks after the rail recovers above 1.13 V. A stray-insensitive switched-capacitor lowpass-notch biquad of Fleischer-Laker form sits between the divider and the comparator, so the ripple is notched out before the decision is made. The IP runs from 1.62 to 1.98 V at -40 to 125 C, from a 10 MHz clock and a 0.6 V reference.
+nag-droop is a clocked window monitor for the 1.2 V buck rail of a power-management chip, in SKY130. It pulls `reset_n` low within 1.5 us of a droop through 1.10 V and holds it for 64 clocks after the rail recovers above 1.13 V, and it pulls `ov_n` low within 1.5 us of a rise through 1.32 V and holds it for 64 clocks after the rail falls back below 1.29 V. The buck's ripple is ignored. In each channel a stray-insensitive switched-capacitor lowpass-notch biquad of Fleischer-Laker form sits between the divider and the comparator, so the ripple is notched out before the decision is made. The two channels share the clock phases, the bias and the state machine. The IP runs from 1.62 to 1.98 V at -40 to 125 C, from a 10 MHz clock and a 0.6 V reference.
 
 ```
  vrail ── res_high_po string, 66 units ─┬─ trip tap 36/66 ─────┐
                                         └─ release tap 35/66 ──┴─ mux (hold) ── tap ══ C_aa
  tap ─┬─ G (switched) ──────► OA1 (D) ── v1 ── FA (switched) ─┐
       └─ I (unswitched) ──────────────────────────────────────┴─► OA2 (B) ── v3 ── C (switched) ─► OA1
- v3, vref ── strongarm (fire) ── sr_latch ── below ── reset_hold (SystemVerilog) ─┬─ reset_n
-                                                                                  └─ hold ─► mux
- clk ─── clock_phases ── p1, p2, early phases, fire
- bias ── op-amp currents, bias_ok ─► reset_hold
- por_n ─ clear switches across D and B, asynchronous clear of reset_hold
+ v3, vref ── strongarm (fire) ── sr_latch ── below ──┐
+                                                     ├─ reset_hold (SystemVerilog) ─┬─ reset_n, hold ─► mux
+ vref, v3_ov ── strongarm (fire) ── sr_latch ── above┘                              └─ ov_n, hold_ov ─► mux_ov
+ vrail ── res_high_po string, 198 units ─┬─ trip tap 90/198 ──┐
+                                         └─ release tap 92/198┴─ mux_ov (hold_ov) ── tap_ov ══ C_aa ── core ── v3_ov
+ clk ─── clock_phases ── p1, p2, early phases, fire (both channels)
+ bias ── op-amp currents of both cores, bias_ok ─► reset_hold
+ por_n ─ clear switches across D and B of both cores, asynchronous clear of reset_hold
 ```
 
 ## Results
@@ -93,12 +96,13 @@ You need the chip machine's tools on the path: ngspice 45 with d_cosim and Icaru
 |---|---|---|---|
 | vdd | supply | 1.62 to 1.98 V | every block, logic included |
 | vss | ground | 0 V | |
-| vrail | analog input | 0 to 1.4 V | monitored rail, 25 uA into the divider at 1.2 V |
+| vrail | analog input | 0 to 1.4 V | monitored rail, 25 uA into each of the two divider strings at 1.2 V |
 | vref | analog input | 0.6 V | comparator reference, op-amp common mode and capacitor ground |
 | clk | digital input | 10 MHz | switches, comparator and state machine |
 | por_n | digital input | | asynchronous clear from the chip's power-on reset, low asserts reset and clears the filter |
 | notch_sel1, notch_sel0 | digital inputs | | buck rate of the notch, read while por_n is low: 00 and 11 for 1 MHz, 01 for 500 kHz, 10 for 2 MHz |
-| reset_n | digital output | | low below the trip point and for 64 clocks after the rail passes the release point |
+| reset_n | digital output | | low below the undervoltage trip point (1.10 V) and for 64 clocks after the rail passes the release point (1.13 V) |
+| ov_n | digital output | | low above the overvoltage trip point (1.32 V) and for 64 clocks after the rail falls below the release point (1.29 V) |
 
 The state machine inside (`rtl/reset_hold.sv`) has these ports:
 
@@ -106,22 +110,25 @@ The state machine inside (`rtl/reset_hold.sv`) has these ports:
 |---|---|---|
 | clk | input | the IP's clock, sampled on its rising edge |
 | por_n | input | low clears the state and the synchroniser asynchronously and asserts reset |
-| below | input | SR latch output, high while the filtered rail is below the threshold |
+| below | input | undervoltage SR latch output, high while the filtered rail is below the threshold |
+| above | input | overvoltage SR latch output, high while the filtered rail is above the threshold |
 | bias_ok | input | bias ready flag of the bias block, low clears the state asynchronously like por_n |
 | notch_sel[1:0] | input | buck rate code, passed by a latch that is open while por_n is low |
 | reset_n | output | low while reset is asserted |
-| hold | output | high while reset is asserted, selects the release tap of the divider |
+| hold | output | high while reset is asserted, selects the release tap of the undervoltage divider |
+| ov_n | output | low while the overvoltage output is asserted |
+| hold_ov | output | high while ov_n is asserted, selects the release tap of the overvoltage divider |
 | slow | output | high in the 500 kHz mode (code 01), stops the gated phases of the 1 MHz and 2 MHz segments |
 | fast | output | high in the 2 MHz mode (code 10), parks the input segment Is1 at vref |
 
-reset_n falls as soon as por_n or bias_ok falls, and at any rising clk edge that samples below high, which restarts the count. por_n and bias_ok clear a two-flip-flop synchroniser, whose output releases the counter two rising edges after both are high again, so a release near a clock edge cannot split the count. reset_n rises at the 64th consecutive rising edge that samples below low after that. A bias that collapses, or a supply under the detector's trip (1.45 to 1.60 V), therefore resets the chip at once while the rail is healthy. The Icarus reset test starts every input and register unknown and counts unknown or floating values on reset_n and hold from the assertion of por_n to the end of the run.
+reset_n falls as soon as por_n or bias_ok falls, and at any rising clk edge that samples below high, which restarts the count. ov_n follows the same rules with above, on a counter of its own behind the same synchroniser. por_n and bias_ok clear a two-flip-flop synchroniser, whose output releases the counter two rising edges after both are high again, so a release near a clock edge cannot split the count. reset_n rises at the 64th consecutive rising edge that samples below low after that, and ov_n at the 64th that samples above low. A bias that collapses, or a supply under the detector's trip (1.45 to 1.60 V), therefore resets the chip at once while the rail is healthy. The Icarus reset test starts every input and register unknown and counts unknown or floating values on reset_n, hold, ov_n and hold_ov from the assertion of por_n to the end of the run.
 
 ## Files
 
 | Folder | Contents |
 |---|---|
 | `design/` | the biquad synthesis (`synthesize.py`) and its target |
-| `netlist/` | one block a file as a SPICE subcircuit, `nag_droop.spice` at the top; `biquad_network.spice` and `divider.spice` are generated by the scripts named in their first lines |
+| `netlist/` | one block a file as a SPICE subcircuit, `nag_droop.spice` at the top; `biquad_network.spice`, `divider.spice` and `divider_ov.spice` are generated by the scripts named in their first lines |
 | `layout/` | the klayout.db script that draws the biquad core, its device and op-amp cells, and the reader of phase coupling from the extracted netlist |
 | `rtl/` | the reset state machine, run in ngspice through d_cosim on Icarus |
 | `benches/` | the ngspice decks and their measurement scripts, and the crossing and mismatch configurations |
