@@ -5,7 +5,7 @@ TARGET ?= design/target.toml
 CONFIG := signoff/nag_droop.toml
 TYPICAL := tt_027C_1v80
 CORNERS := tt_027C_1v80 ss_n40C_1v62 ff_125C_1v98
-MONITOR_BENCHES := monitor droop ripple notch current mode_500k mode_2m overvoltage
+MONITOR_BENCHES := monitor droop ripple notch current dip mode_500k mode_2m overvoltage
 comma := ,
 space := $(subst ,, )
 PASSIVE_CROSSINGS := ss_n40C_1v62_rc_low,ff_125C_1v98_rc_high
@@ -25,9 +25,10 @@ build/rtl/reset_hold.vvp: rtl/reset_hold.sv
 	mkdir -p build/rtl
 	iverilog -g2012 -o $@ $<
 
-# whole monitor at typical, schematic core (its LVS copy comes with the drawn core)
+# whole monitor at typical, schematic core (its LVS copy comes with the drawn core):
+# both channels through an overshoot, a droop and the ripple
 typ: rtl layout
-	signoff sim $(CONFIG) droop ripple --corner $(TYPICAL) --schematic -j 2
+	signoff sim $(CONFIG) overvoltage --corner $(TYPICAL) --schematic
 
 # every bench at every corner, drawn core extracted, no mismatch
 corners: rtl pex

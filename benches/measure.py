@@ -319,6 +319,14 @@ def main(argv=None):
             print(f"ripple_v3_mean_v = {figures['ripple_v3_mean_v']:.5f}")
         elif args.bench == "overvoltage":
             columns = read_wrdata(data, ["v(vrail)", "v(reset_n)", "v(ov_n)", "v(clk)", "v(xdut.above)"])
+
+            # An ov_n held low at the healthy 1.25 V rail is a false overvoltage
+            # output, and the deck stops there, so the other figures are left out.
+            if sample(columns["time"], columns["v(ov_n)"], events["count_start"]) < vdd / 2:
+                print(f"measure: ov_n is low at {events['count_start'] * 1e6:.3f} us, when counting starts; "
+                      "counted as one trip, and the other figures are not measured", file=sys.stderr)
+                print("trips = 1")
+                return
             figures = overvoltage_figures(columns, vdd, events)
             print(f"trips = {figures['trips']}")
             print(f"latency_us = {figures['latency_us']:.4f}")

@@ -3,7 +3,7 @@ nag-droop overvoltage trip threshold
 
 * supplies and power-on reset
 vdd vdd 0 pwl(0 0 0.1u {vdd})
-vpor por_in 0 pwl(0 0 1u 0 1.01u {vdd})
+vpor por_in 0 pwl(0 0 0.3u 0 0.31u {vdd})
 rpor por_in por_n 1k
 
 * time since release
@@ -15,10 +15,10 @@ rsince since 0 1t
 
 * rail
 * The falling ramp of the undervoltage bench mirrored: 1.20 V until 0.2 us after
-* the release, 1.265 V 0.1 us later, then 30 mV/us up to 1.30 V and 3 mV/us from
-* there, so the step stays 35 mV below the slow ramp.
+* the release, 1.265 V 0.1 us later, then 30 mV/us up to 1.305 V and 3 mV/us from
+* there, so the step stays 40 mV below the slow ramp.
 brail vrail_in 0 v={v(since) < 0.2 ? 1.2 : v(since) < 0.3 ? 1.2 + 0.65*(v(since) - 0.2) :
-+ min(1.265 + 30m*(v(since) - 0.3), 1.30 + 3m*(v(since) - 0.3 - 35/30))}
++ min(1.265 + 30m*(v(since) - 0.3), 1.305 + 3m*(v(since) - 0.3 - 40/30))}
 
 * end of run
 * The run stops once ov_n falls after the rail has left 1.20 V.

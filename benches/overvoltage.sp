@@ -18,13 +18,19 @@ vrail vrail_base 0 pwl(0 1.2 9.5u 1.2 9.51u 1.25 20u 1.25 20.01u 1.2 21u 1.2 21.
 bripple vrail_in vrail_base v={(time > 9.75u && time < 20u) ?
 + 0.05 * (4 * abs((time - 9.75u) * 1meg - floor((time - 9.75u) * 1meg) - 0.5) - 1) : 0}
 
+* early end
+* ov_n still low when the count starts is a false overvoltage output at a healthy
+* rail, which fails the run, so the deck stops there.
+bearly early 0 v={(time > 10.5u && time < 10.6u && v(ov_n) < 0.5*vdd) ? 1 : 0}
+
 .options reltol=1e-3 method=gear
-.save v(vrail) v(reset_n) v(ov_n) v(clk) v(xdut.above)
+.save v(vrail) v(reset_n) v(ov_n) v(clk) v(xdut.above) v(early)
 * ngspice cuts trtol from 7 to 1 for the whole circuit when it holds an XSPICE device,
 * here the d_cosim logic; xtrtol keeps the default 7 (design notes, Simulation time
 * of the modes).
 .control
 set xtrtol=7
+stop when v(early) > 0.5
 tran 1n 33.6u
 set wr_singlescale
 set wr_vecnames

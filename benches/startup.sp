@@ -6,13 +6,17 @@ rsup ramp vdd 1
 
 vref vref 0 0.6
 
-* bias with both op-amps as its load
+* bias with the four op-amps of both channels as its load
 xbias ib1p ib2 ib3 ib4 bias_ok vdd 0 bias
 vprobe ib1p ib1 0
 xoa1 vref out1 out1 ib1 vdd 0 opamp
 xoa2 vref out2 out2 ib2 vdd 0 opamp
+xoa3 vref out3 out3 ib3 vdd 0 opamp
+xoa4 vref out4 out4 ib4 vdd 0 opamp
 cload1 out1 0 1p
 cload2 out2 0 1p
+cload3 out3 0 1p
+cload4 out4 0 1p
 cok bias_ok 0 5f
 
 .control

@@ -1,7 +1,8 @@
 Bias start-up on fast and slow ramps and after a supply dip
 
 * supplies
-* Three copies of the bias with both op-amps as its load, each on its own supply:
+* Three copies of the bias with the four op-amps of both channels as its load, each on
+* its own supply:
 * a 100 ns ramp, a 1 ms ramp, and a dip from the corner's supply to 1.0 V for 5 us
 * that starts 20 us after a 10 us ramp.
 vfast fast_in 0 pwl(0 0 0.1u {vdd})
@@ -19,8 +20,12 @@ xbias ib1p ib2 ib3 ib4 bias_ok vdd 0 bias
 vprobe ib1p ib1 0
 xoa1 vref out1 out1 ib1 vdd 0 opamp
 xoa2 vref out2 out2 ib2 vdd 0 opamp
+xoa3 vref out3 out3 ib3 vdd 0 opamp
+xoa4 vref out4 out4 ib4 vdd 0 opamp
 cload1 out1 0 1p
 cload2 out2 0 1p
+cload3 out3 0 1p
+cload4 out4 0 1p
 cok bias_ok 0 5f
 .ends stress_load
 

@@ -3,7 +3,7 @@ nag-droop trip threshold
 
 * supplies and power-on reset
 vdd vdd 0 pwl(0 0 0.1u {vdd})
-vpor por_in 0 pwl(0 0 1u 0 1.01u {vdd})
+vpor por_in 0 pwl(0 0 0.3u 0 0.31u {vdd})
 rpor por_in por_n 1k
 
 * time since release
@@ -15,13 +15,13 @@ rsince since 0 1t
 
 * rail
 * 1.20 V until 0.2 us after the release, 1.155 V 0.1 us later, then 30 mV/us down
-* to 1.12 V and 3 mV/us from there. A step straight to the ramp's start would
+* to 1.115 V and 3 mV/us from there. A step straight to the ramp's start would
 * ring through the filter and could trip a sample whose threshold is high early
-* (10% of the step at Q = 0.85), so the step stays 35 mV above the ramp and the
+* (10% of the step at Q = 0.85), so the step stays 40 mV above the ramp and the
 * fast segment leaves under 0.1 mV of the change of lag by the time the filtered
-* rail reaches 1.1165 V.
+* rail reaches 1.1115 V, the top of the 3 sigma band.
 brail vrail_in 0 v={v(since) < 0.2 ? 1.2 : v(since) < 0.3 ? 1.2 - 0.45*(v(since) - 0.2) :
-+ max(1.155 - 30m*(v(since) - 0.3), 1.12 - 3m*(v(since) - 0.3 - 35/30))}
++ max(1.155 - 30m*(v(since) - 0.3), 1.115 - 3m*(v(since) - 0.3 - 40/30))}
 
 * end of run
 * The run stops once reset_n falls after the rail has left 1.20 V.

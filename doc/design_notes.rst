@@ -1824,3 +1824,111 @@ reset_n. Two counters filled the 60 x 60 um die to 90%, so the die is now
 80 x 80 um with a 60 x 60 um core (41% utilisation). The routed block has no
 violation, and its worst slacks are 1.013 ns at the slow corner and 0.243 ns
 (hold, the synchroniser into the second counter) at the fast corner.
+
+Model of the overvoltage channel
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The block characterisation measures ``divider_ov`` (both tap ratios, the
+Thevenin resistance, C_aa, noise and the ratio sigma) and, in
+``model/decks/offsets_ov.sp``, that channel's op-amp on ib3 and a comparator with
+its inputs swapped, nominal and 16 seeds. The overvoltage decision sets when V3
+falls below the comparator's level, and its Monte Carlo draws only that
+channel's sigmas, from a random stream of its own derived from the same seed.
+Every undervoltage figure of the model at tt is bit-identical to the run
+before, compared in ``model.json``. The model's notch at ss moved from 54.72 to
+53.19 dB and at ff from 51.38 to 51.28 dB, which follows the clock edges of the
+doubled phase drivers that the model takes from the ``clocks`` runs.
+
+The model's overvoltage trip is 1.32057, 1.32234 and 1.31582 V at tt, ss and ff,
+with a sigma of 3.13, 3.39 and 3.07 mV (3 sigma band 1.3112 to 1.3300 V at
+tt), and the string's ratio sigma is 0.060% against 0.232% for the
+undervoltage string, whose units are smaller. The 20 transistor samples of
+``make mc`` (``signoff sim benches/mismatch.toml ov_threshold``, extracted core,
+commit 07b7ac1's netlists) lie between 1.3156 and 1.3270 V with a sigma of
+3.58 mV, a 3 sigma band of 1.3107 to 1.3322 V against the 1.29 to 1.35 V of
+the row. The model's sigma is 13% under the transistors', as the undervoltage
+one was. The nominal transistor trips are 1.3210, 1.3237 and 1.3162 V
+(``signoff sim`` of ``ov_threshold``).
+
+The agreement deck puts one overvoltage step into each wait for a release, 2 us
+after each of the first three droops' recovery: 1.20 to 1.37 V in 10 ns, held
+1 us, so the phase moves 25 ns with the droops. ov_n is released 6.8 us after a
+step ends, 0.48 us before the next step, and the undervoltage channel has 4.3 us
+at 1.20 V before its next droop. The undervoltage edges moved by under 0.05 ns
+with the steps (and the solver change below), and ``latency_error_pct`` reads
+0.38% at tt as before. The overvoltage latency agrees within 0.36, 3.96 and
+0.39% at tt, ss and ff; at ss the transistors decide one clock later than the
+model on the second edge (0.8088 against 0.7114 us).
+
+Simulation time of the window monitor
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The second channel made every whole-monitor microsecond about 1.85 times dearer.
+The droop bench cut to 12 us at tt took 70.0 s of CPU on the one-channel
+netlist and 129.8 s on the two-channel one, side by side (``signoff sim``,
+``/usr/bin/time``, extracted core). The timepoints rose by 4% only, so the cost
+follows the devices: the second core alone accounts for about 42 s, its string,
+comparator and logic outputs for the rest. A profile of the same run
+(``rusage all``) gave 65% of the time to device loading, 16% to factoring and
+5% to solving, with 3.9 Newton iterations a timepoint.
+
+The solver is the one free lever. KLU (``.options klu`` in ``benches/dut.inc``)
+took the same run to 106.2 s with the same latency to 0.1 ns. Device bypass
+(``bypass=1``) took another 17% off the notch bench but moved its notch from
+52.86 to 46.13 dB, so it was not used.
+
+A ``make check`` of the two-channel tree (the working tree that became commit
+07b7ac1, with the model of commit 5f242f5) took 48.3 minutes on 8 cores and
+283.6 minutes of CPU (``/usr/bin/time``), with every row at the corners it had
+then. Its whole-monitor runs simulated about 1,440 us in all:
+
+================================ ====== ===========
+Bench                            Runs   Simulated
+================================ ====== ===========
+threshold                        22     354 us
+monitor                          3      126 us
+agreement                        3      109 us
+dip                              2      99 us
+mode_500k, mode_2m               4      168 us
+select faults                    4      156 us
+notch, droop, ripple             9      195 us
+overvoltage                      2      67 us
+overvoltage fault                2      67 us
+ov_threshold                     3      48 us
+current, typ                     3      50 us
+================================ ====== ===========
+
+That is about 10.9 s of CPU a simulated microsecond with 8 runs side by side,
+against 8.9 s for one run alone. The run is over the 200 minutes in which the
+CI must stay, so, as the plan sets out, the project's own rows at ss moved to
+``make corners`` before any locked row: the rows of the 500 kHz and 2 MHz modes
+and of the supply dip now run in CI at tt only, and with them the two select
+faults. The overvoltage rows keep tt and ss, and their threshold's nominal at
+ff is a ``make corners`` record, like every new row at ff. The threshold decks
+release por_n at 0.3 us in place of 1 us, since the state machine waits for
+``bias_ok`` in any case, and start the slow ramp 5 mV nearer the trip (1.115 and
+1.305 V), 3.5 mV above the top of each 3 sigma band. The overvoltage deck stops
+at the start of its count when ov_n is still low there, which only a faulty
+monitor gives, so the planted comparator fault costs 10.6 us a corner in place
+of 33.6 us. The README's main command, ``make typ``, runs the ``overvoltage``
+bench, which takes both outputs through an overshoot, a droop and the ripple,
+in place of the droop and ripple benches.
+
+Failures met in the window monitor
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The first ``make check`` of the two channels failed ``startup_stress_flag`` at
+ff_125C_1v98: bias_ok was high for 13.9 ns while the bias was outside 5% of its
+final current. The bias had gained two mirror outputs for the second channel's
+op-amps, but the start-up benches still loaded only ib1 and ib2, so the new
+legs ran without their op-amps' diodes. With all four op-amps on the bias, as
+in the monitor, the ``startup``, ``startup_stress`` and ``supply_trip`` benches
+read 0 us outside the band at tt, ss and ff (``signoff sim`` of
+``startup_stress``), and the bias is ready 0.51 to 0.55 us after the supply.
+
+The same run did not count the planted swap of the overvoltage comparator's
+inputs as caught: ov_n never rose, the measurement of the false trips stopped
+with an error at the start of its count, and an error is not a failing
+figure. An ov_n that is low at a healthy 1.25 V rail when the count starts is
+a false overvoltage output, so the measurement now counts it as one trip and
+leaves the other figures of the run unmeasured.

@@ -5,11 +5,11 @@ The plan was reviewed before any circuit was designed, by working concrete
 cases through it by hand. A second reading of the plan and the specification
 added two more cases (rows 11 and 12). A review of the first cut, rerun from a
 clean clone and read as netlists and waveforms, added rows 13 to 21. A review
-of the first sign-off, rerun from a clean clone, added rows 22 to 26, and its findings on the
-selectable notch rows 27 and 28. Each finding below is kept with the
+of the first sign-off, rerun from a clean clone, added rows 22 to 26, its findings on the
+selectable notch rows 27 and 28, and its findings on the overvoltage channel rows 29 to 32. Each finding below is kept with the
 test or run that now covers it and the result of that run. Results of rows 1 to 12 are from
 schematic simulations from the sign-off run on commit 14b2316 unless the
-last column names another run. Rows 13 to 28 name their own runs. A finding whose test is not built yet is listed in ``signoff/pending``.
+last column names another run. Rows 13 to 32 name their own runs. A finding whose test is not built yet is listed in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -299,3 +299,38 @@ last column names another run. Rows 13 to 28 name their own runs. A finding whos
      - Clean-clone CI of commit 4976de7, extracted core: recovery 1.342 us at tt and
        ss in the 500 kHz mode, 0.742 and 0.842 us in the 2 MHz mode, 0.842 us
        in the default mode at tt, ss and ff; 1.342 us at ff (``signoff sim``).
+   * - 29
+     - One divider string with four taps: each channel's switched input draws
+       about 0.8 uA from its tap while the other decides, which would move the
+       undervoltage trip by -14 mV and the overvoltage trip by +21 mV at tt,
+       and the second anti-alias capacitor would slow the undervoltage tap
+       from 99 to about 180 ns (third review, finding 23).
+     - high
+     - A second string of its own, ``divider_ov``, 198 units of a third of the
+       first string's unit, taps 90 and 92, with the same Thevenin resistance
+       and anti-alias capacitor.
+     - {run29}
+   * - 30
+     - The second channel adds about 80 MOS devices to every whole-monitor
+       run, and its rows with an overvoltage ramp in every threshold sample
+       would take the CI to about 270 CPU minutes (third review, finding 24).
+     - high
+     - Each bench priced on the two-channel netlist (design notes, Simulation
+       time of the window monitor). The overvoltage spread over 20 samples is
+       a ``make mc`` record, and CI holds the nominal overvoltage trip at every
+       corner and the model's spread. KLU in place of the default solver.
+     - {run30}
+   * - 31
+     - The overvoltage channel's OA1 works at 0.7 to 1.1 V, where the switch
+       at out1 was weakest (third review, finding 26, for the second channel).
+     - medium
+     - Every switch on an op-amp output is checked over 0.3 to 1.1 V by
+       ``make design`` (row 26). The settling bench holds the second core with
+       its tap 120 mV below vref, where its OA1 steps to near 1.1 V.
+     - {run31}
+   * - 32
+     - The plan gave the second channel 0.4 mA; each op-amp draws about
+       0.5 mA at tt, so the total is about 2.2 mA (third review, finding 27).
+     - low
+     - Budget corrected; the supply current row covers both channels.
+     - {run32}

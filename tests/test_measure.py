@@ -392,3 +392,84 @@ def test_mode_command_fails_without_mode_lines(tmp_path, monkeypatch):
     with pytest.raises(SystemExit) as stop:
         measure.main(["mode", "--events", MODE_EVENTS])
     assert "no column v(xdut.slow)" in str(stop.value)
+
+
+# Overvoltage bench
+
+OV_EVENTS = "count_start=10.5e-6,count_stop=20.5e-6,step=21e-6,droop=24e-6,overshoot=32e-6"
+
+
+def write_overvoltage_run(path, latency=0.7e-6, recovery_droop=0.8e-6, recovery_overshoot=0.9e-6, trips=(),
+                          ov_low_at_start=False, hold_edges=64, end=33.6e-6):
+    """An overvoltage run with known answers on the schedule of benches/overvoltage.sp."""
+    time = np.arange(0, end, 2e-9)
+    rail = np.interp(time, [0, 21e-6, 21.01e-6, 22.5e-6, 22.51e-6, 24e-6, 24.01e-6, 25e-6, 25.01e-6, 32e-6, 32.01e-6, 40e-6],
+                     [1.2, 1.2, 1.37, 1.37, 1.4, 1.4, 1.05, 1.05, 0.7, 0.7, 1.37, 1.37])
+    up = 21e-6 + 10e-9 * (0.12 / 0.17)
+    down = 24e-6 + 10e-9 * (0.30 / 0.35)
+    again = 32e-6 + 10e-9 * (0.62 / 0.67)
+    clk = clock(time)
+    edges = measure.crossings(time, clk, VDD / 2, +1)
+
+    # above high from the latency until 0.7 us after the fall, then ov_n released at the hold_edges-th clean edge
+    above = np.where((time > up + latency - 60e-9) & (time < 24.7e-6), VDD, 0.0)
+    clean = edges[edges > 24.7e-6]
+    release = clean[hold_edges - 1] + 5e-9 if len(clean) >= hold_edges else end + 1
+    ov_n = np.where((time < 8e-6) | ((time > up + latency) & (time < release)) | (time > again + recovery_overshoot),
+                    0.0, VDD)
+    if ov_low_at_start:
+        ov_n[time < 12e-6] = 0.0
+    for start in trips:
+        ov_n[(time >= start) & (time < start + 0.3e-6)] = 0.0
+    reset_n = np.where((time < 8e-6) | (time > down + recovery_droop), 0.0, VDD)
+    rows = "\n".join(f" {t:.9e} {r:.6e} {n:.3e} {o:.3e} {c:.3e} {a:.3e}"
+                     for t, r, n, o, c, a in zip(time, rail, reset_n, ov_n, clk, above))
+    path.write_text(" time v(vrail) v(reset_n) v(ov_n) v(clk) v(xdut.above)\n" + rows + "\n")
+
+
+def overvoltage_command(tmp_path, monkeypatch, capsys, **run):
+    write_overvoltage_run(tmp_path / "overvoltage.dat", **run)
+    monkeypatch.setenv("SIGNOFF_VDD", str(VDD))
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    measure.main(["overvoltage", "--events", OV_EVENTS])
+    printed = capsys.readouterr().out
+    return {line.split(" = ")[0]: float(line.split(" = ")[1]) for line in printed.splitlines() if " = " in line}
+
+
+@pytest.mark.parametrize("latency, droop, overshoot", [(0.7e-6, 0.8e-6, 1.1e-6), (1.2e-6, 0.5e-6, 0.6e-6)])
+def test_overvoltage_command_known_answers(tmp_path, monkeypatch, capsys, latency, droop, overshoot):
+    figures = overvoltage_command(tmp_path, monkeypatch, capsys, latency=latency, recovery_droop=droop,
+                                  recovery_overshoot=overshoot)
+    print(figures)
+    assert figures["trips"] == 0
+    assert figures["latency_us"] == pytest.approx(latency * 1e6, abs=0.005)
+    assert figures["recovery_droop_us"] == pytest.approx(droop * 1e6, abs=0.005)
+    assert figures["recovery_overshoot_us"] == pytest.approx(overshoot * 1e6, abs=0.005)
+    assert figures["hold_clocks"] == 64
+
+
+def test_overvoltage_command_counts_trips_and_hold(tmp_path, monkeypatch, capsys):
+    figures = overvoltage_command(tmp_path, monkeypatch, capsys, trips=(12e-6, 15e-6, 18e-6), hold_edges=65)
+    assert figures["trips"] == 3
+    assert figures["hold_clocks"] == 65
+
+
+def test_overvoltage_command_counts_an_output_low_at_the_start(tmp_path, monkeypatch, capsys):
+    # the deck stops early in this case, so the run ends just after the count starts
+    figures = overvoltage_command(tmp_path, monkeypatch, capsys, ov_low_at_start=True, end=10.6e-6)
+    assert figures == {"trips": 1}
+
+
+def test_overvoltage_command_fails_without_its_columns(tmp_path, monkeypatch):
+    (tmp_path / "overvoltage.dat").write_text(" time v(vrail) v(reset_n) v(clk)\n 0 1.2 0 0\n 1e-9 1.2 0 1.8\n")
+    monkeypatch.setenv("SIGNOFF_VDD", str(VDD))
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    with pytest.raises(SystemExit) as stop:
+        measure.main(["overvoltage", "--events", OV_EVENTS])
+    assert "no column v(ov_n)" in str(stop.value)
+
+
+def test_overvoltage_command_fails_on_a_run_cut_short(tmp_path, monkeypatch, capsys):
+    with pytest.raises(SystemExit) as stop:
+        overvoltage_command(tmp_path, monkeypatch, capsys, end=30e-6)
+    assert "no edge after" in str(stop.value) or "never rises" in str(stop.value)
