@@ -96,13 +96,18 @@ pex: layout
 # the test command: unit tests, then the whole sign-off of every configuration
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-# The drawn core's sign-off runs beside the whole monitor's, whose simulations
-# leave cores idle while its DRC, LVS and extraction run on one; its log follows.
+# The drawn core's sign-off runs beside the whole monitor's; its log follows. The
+# two share the machine's cores, because simulations that outnumber the cores
+# each take more CPU time.
+CORES := $(shell nproc)
+CORE_JOBS := $(if $(filter 1 2 3 4,$(CORES)),1,2)
+MONITOR_JOBS := $(shell echo $$(( $(CORES) > $(CORE_JOBS) ? $(CORES) - $(CORE_JOBS) : 1 )))
+
 check: design rtl pex test
 	mkdir -p build/check
 	status=0; \
-	( signoff run signoff/biquad_core.toml > build/check/biquad_core.log 2>&1; echo $$? > build/check/biquad_core.status ) & \
-	for config in $(filter-out signoff/biquad_core.toml,$(CONFIGS)); do signoff run $$config || status=1; done; \
+	( signoff run -j $(CORE_JOBS) signoff/biquad_core.toml > build/check/biquad_core.log 2>&1; echo $$? > build/check/biquad_core.status ) & \
+	for config in $(filter-out signoff/biquad_core.toml,$(CONFIGS)); do signoff run -j $(MONITOR_JOBS) $$config || status=1; done; \
 	wait; cat build/check/biquad_core.log; \
 	[ "$$(cat build/check/biquad_core.status)" = 0 ] || status=1; \
 	exit $$status

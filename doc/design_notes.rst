@@ -1903,8 +1903,7 @@ against 8.9 s for one run alone. The run is over the 200 minutes in which the
 CI must stay, so, as the plan sets out, the project's own rows at ss moved to
 ``make corners`` before any locked row: the rows of the 500 kHz and 2 MHz modes
 and of the supply dip now run in CI at tt only, and with them the two select
-faults. The overvoltage rows keep tt and ss, and their threshold's nominal at
-ff is a ``make corners`` record, like every new row at ff. The threshold decks
+faults. The threshold decks
 release por_n at 0.3 us in place of 1 us, since the state machine waits for
 ``bias_ok`` in any case, and start the slow ramp 5 mV nearer the trip (1.115 and
 1.305 V), 3.5 mV above the top of each 3 sigma band. The overvoltage deck stops
@@ -1913,6 +1912,18 @@ monitor gives, so the planted comparator fault costs 10.6 us a corner in place
 of 33.6 us. The README's main command, ``make typ``, runs the ``overvoltage``
 bench, which takes both outputs through an overshoot, a droop and the ripple,
 in place of the droop and ripple benches.
+
+The clean-clone ``.ci/run`` of commit 5625c13, with these changes and the
+overvoltage rows still at tt and ss, passed in 38.4 minutes on 8 cores but took
+216.5 minutes of CPU (``/usr/bin/time``, user and system), still over the
+budget. Its whole-monitor runs simulated 1,085 us, 10.3 s of CPU a
+microsecond. Two more cuts followed. The overvoltage rows and the nominal
+undervoltage trip at ss moved to ``make corners`` as well, so every own row at
+ss is now a record, and CI runs the overvoltage rows at tt only. And ``make
+check`` no longer lets its two sign-off runs outnumber the cores: the drawn
+core's runs on 2 of them and the whole monitor's on the rest (1 and 1 on a
+machine of 4 cores or fewer), because every simulation that shares a core
+takes more CPU time.
 
 Failures met in the window monitor
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~

@@ -57,6 +57,19 @@ Every figure below comes from the sign-off runs that `.ci/run` made on a clean c
 
 The threshold samples have a mean of 1.0972 V and a sigma of 4.77 mV, and lie between 1.0872 and 1.1058 V. The band has less margin at its lower end than in the first sign-off, which is listed in `signoff/pending`. Both stretch goals are met at every corner. The supply dip bench runs the whole monitor through a 5 us dip to 1.0 V, the same dip with a droop inside it, and a 20 us supply ramp down to 1.0 V and back. Of the six planted faults five are caught: the open bottom plates fail LVS, the shrunken Miller capacitor fails `phase_margin_opamp1`, the late release fails `logic_bench`, the diode-connected mirror fails `model_notch`, and the swapped fast and fastb pins of the core fail `mode_2m_notch` (14.2 dB at tt). The sixth, segment phases gated by the 2 MHz line in place of the 500 kHz one, leaves the 2 MHz notch at 26.0 and 27.3 dB, so no row catches it; it is a listed miss in `signoff/pending`. The model's notch lies within 3 dB of the transistors' in one mode and corner of six (design notes, Error and noise model), which is listed too. The datasheet, `doc/datasheet.rst`, is generated from this run by `make datasheet`. Rows not yet met or not yet built are listed in `signoff/pending`, which CI prints. The mismatch records of `make mc`, the crossings of `make crossings` and the CPU of the benches are in `doc/design_notes.rst`.
 
+## Window monitor
+
+The overvoltage channel is a copy of the undervoltage channel on a divider string of its own: 198 units with the trip tap at 90 (1.320 V, rising) and the release tap at 92 (1.291 V), the same Thevenin resistance and anti-alias capacitor, a second drawn core, and a second StrongARM whose inputs are the other way round, so its latch output `above` is high while the filtered rail is over the trip. A second counter in the state machine drives `ov_n` with the rules of `reset_n`. Both channels share the clock phases, the bias, the notch select and the synchroniser, so por_n and `bias_ok` hold both outputs low and release them on the same clock edge.
+
+| Output | Asserted | Trip | Release | Hold |
+|---|---|---|---|---|
+| reset_n | rail falling through the trip | 1.100 V (tap 36/66) | 1.131 V (tap 35/66) | 64 clocks |
+| ov_n | rail rising through the trip | 1.320 V (tap 90/198) | 1.291 V (tap 92/198) | 64 clocks |
+
+The trip and release points above are the taps' ratios against the 0.6 V reference. The simulated trips are in the results table.
+
+![both outputs through an overshoot and a droop](doc/datasheet_window.png)
+
 ## Notch modes
 
 `notch_sel1` and `notch_sel0` pick the buck rate of the notch at the same 10 MHz clock: 00 and 11 give 1 MHz, 01 gives 500 kHz and 10 gives 2 MHz. The code is captured while por_n is low, so a change while the monitor runs waits for the next power-on reset and never disturbs the filter. Each mode is a lowpass notch with its zero on the rate and a DC gain of -4, so the trip and release points are the same in every mode. One capacitor array serves all three: a capacitor that differs between modes is a base plus segments, a switched segment runs on phases gated by the select and parks both plates at vref when it is off, and the unswitched segment of I reaches the input through a static switch.
@@ -75,10 +88,10 @@ The 500 kHz mode's poles sit low, so its latency is longer, still 0.36 us inside
 
 | Command | What it does |
 |---|---|
-| `make design typ` | synthesises the biquad from `design/target.toml` and runs the whole monitor at typical, schematic core, through the droop and ripple benches |
+| `make design typ` | synthesises the biquad from `design/target.toml` and runs the whole monitor at typical, schematic core, through the `overvoltage` bench: ripple on both channels, an overshoot, a droop after it and an overshoot after a droop to 0.7 V |
 | `make layout pex` | draws the biquad core into `build/layout`, writes its LVS schematic, extracts it with `signoff extract` and checks its phase coupling |
 | `make check` | the test command: synthesis, layout and extraction, unit tests of the synthesis, the layout tools and the measurements, then `signoff run` on every configuration in `signoff/` |
-| `make corners`, `make mc` | every bench at every corner with the extracted core, and the threshold over 20 mismatch samples at each corner with the notch over 20 at typical (`benches/mismatch.toml`) |
+| `make corners`, `make mc` | every bench at every corner with the extracted core, which records the rows that CI runs at typical only (the modes, the supply dip) and the overvoltage rows at ff; the undervoltage threshold over 20 mismatch samples at each corner, and the notch and the overvoltage threshold over 20 at typical (`benches/mismatch.toml`) |
 | `make crossings` | each block's shortest bench at the two passives crossings (`benches/crossings.toml`) |
 | `make review` | the design-review variants, each on a patched copy |
 | `make picture` | draws `doc/biquad_core_layout.png` from the drawn core with the kit's layer colours |
