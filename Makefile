@@ -25,14 +25,14 @@ build/rtl/reset_hold.vvp: rtl/reset_hold.sv
 	mkdir -p build/rtl
 	iverilog -g2012 -o $@ $<
 
-# whole monitor at typical, schematic core (its LVS copy comes with the drawn core):
-# both channels through an overshoot, a droop and the ripple
+# whole monitor at typical, schematic core (its LVS copy comes with the drawn core)
 typ: rtl layout
-	signoff sim $(CONFIG) overvoltage --corner $(TYPICAL) --schematic
+	signoff sim $(CONFIG) droop ripple --corner $(TYPICAL) --schematic -j 2
 
-# every bench at every corner, drawn core extracted, no mismatch
+# every bench at every corner, drawn core extracted, no mismatch, with the rows
+# that CI leaves to this record
 corners: rtl pex
-	signoff sim $(CONFIG) $(MONITOR_BENCHES) threshold ov_threshold settling loop startup --corner $(subst $(space),$(comma),$(CORNERS)) \
+	signoff sim benches/corners.toml $(MONITOR_BENCHES) threshold ov_threshold settling loop startup --corner $(subst $(space),$(comma),$(CORNERS)) \
 	  --samples 0 -j 8 --out build/corners
 
 # threshold over 20 mismatch samples at every corner, notch and overvoltage threshold over 20 at typical

@@ -1925,6 +1925,16 @@ core's runs on 2 of them and the whole monitor's on the rest (1 and 1 on a
 machine of 4 cores or fewer), because every simulation that shares a core
 takes more CPU time.
 
+The clean-clone ``.ci/run`` of commit b0f5509 passed in 43.5 minutes on 8 cores
+and took 206.4 minutes of CPU: about 1,000 us of whole-monitor time at 10.5 s
+a microsecond, so sharing the cores had saved little. The README's main
+command, which the specification sets as the droop and ripple benches, went
+back to them from the ``overvoltage`` bench, and three groups of own rows left
+CI for ``benches/corners.toml``, the configuration of ``make corners``: the
+500 kHz mode (its 2 MHz twin and the select faults stay in CI), the supply dip
+and the nominal undervoltage trip at ss and ff. Together these are about 109 us
+of simulation, some 19 minutes of CPU.
+
 Failures met in the window monitor
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 

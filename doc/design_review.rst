@@ -309,7 +309,10 @@ last column names another run. Rows 13 to 32 name their own runs. A finding whos
      - A second string of its own, ``divider_ov``, 198 units of a third of the
        first string's unit, taps 90 and 92, with the same Thevenin resistance
        and anti-alias capacitor.
-     - {run29}
+     - ``signoff sim`` of ``threshold`` at tt, nominal, extracted core: the
+       undervoltage trip reads 1.09795 V with both channels against 1.09798 V
+       with one. Clean-clone CI of commit b0f5509: latency 0.644, 0.744 and
+       0.644 us at tt, ss and ff, overvoltage latency 0.744 us at tt.
    * - 30
      - The second channel adds about 80 MOS devices to every whole-monitor
        run, and its rows with an overvoltage ramp in every threshold sample
@@ -317,9 +320,13 @@ last column names another run. Rows 13 to 32 name their own runs. A finding whos
      - high
      - Each bench priced on the two-channel netlist (design notes, Simulation
        time of the window monitor). The overvoltage spread over 20 samples is
-       a ``make mc`` record, and CI holds the nominal overvoltage trip at every
-       corner and the model's spread. KLU in place of the default solver.
-     - {run30}
+       a ``make mc`` record, and CI holds the nominal overvoltage trip at tt
+       and the model's spread at every corner. KLU in place of the default
+       solver, and every own row at ss in ``make corners``.
+     - The CPU table in the design notes (Simulation time of the window
+       monitor). Clean-clone ``.ci/run`` of commit 5625c13: 216.5 CPU
+       minutes, over the budget, so every own row at ss moved to ``make
+       corners``; the clean-clone run of commit b0f5509 is in the README.
    * - 31
      - The overvoltage channel's OA1 works at 0.7 to 1.1 V, where the switch
        at out1 was weakest (third review, finding 26, for the second channel).
@@ -327,10 +334,14 @@ last column names another run. Rows 13 to 32 name their own runs. A finding whos
      - Every switch on an op-amp output is checked over 0.3 to 1.1 V by
        ``make design`` (row 26). The settling bench holds the second core with
        its tap 120 mV below vref, where its OA1 steps to near 1.1 V.
-     - {run31}
+     - Clean-clone CI of commit b0f5509: the second channel's OA1 settles in
+       28.0, 36.6 and 25.4 ns and its OA2 in 33.7, 32.8 and 34.6 ns at tt, ss
+       and ff; ``make crossings`` (settling): 28.4 and 32.4 ns at
+       ss_n40C_1v62_rc_low, 32.4 and 35.2 ns at ff_125C_1v98_rc_high.
    * - 32
      - The plan gave the second channel 0.4 mA; each op-amp draws about
        0.5 mA at tt, so the total is about 2.2 mA (third review, finding 27).
      - low
      - Budget corrected; the supply current row covers both channels.
-     - {run32}
+     - Clean-clone CI of commit b0f5509: 2.22 mA at tt with both channels,
+       against 3.0 mA.
