@@ -1906,12 +1906,15 @@ and of the supply dip now run in CI at tt only, and with them the two select
 faults. The threshold decks
 release por_n at 0.3 us in place of 1 us, since the state machine waits for
 ``bias_ok`` in any case, and start the slow ramp 5 mV nearer the trip (1.115 and
-1.305 V), 3.5 mV above the top of each 3 sigma band. The overvoltage deck stops
+1.305 V). The lag left by the fast segment settles within 0.1 mV 3.5 mV past
+each start, which is beyond every sample so far (the highest undervoltage sample
+of the clean-clone CI of commit b0f5509 is 1.1079 V, the lowest overvoltage
+sample of ``make mc`` 1.3156 V), though the top of the undervoltage 3 sigma
+band, 1.1122 V, lies 0.7 mV inside that span. The overvoltage deck stops
 at the start of its count when ov_n is still low there, which only a faulty
 monitor gives, so the planted comparator fault costs 10.6 us a corner in place
-of 33.6 us. The README's main command, ``make typ``, runs the ``overvoltage``
-bench, which takes both outputs through an overshoot, a droop and the ripple,
-in place of the droop and ripple benches.
+of 33.6 us. The README's main command, ``make typ``, ran the ``overvoltage``
+bench in these runs, in place of the droop and ripple benches.
 
 The clean-clone ``.ci/run`` of commit 5625c13, with these changes and the
 overvoltage rows still at tt and ss, passed in 38.4 minutes on 8 cores but took
@@ -1933,7 +1936,12 @@ back to them from the ``overvoltage`` bench, and three groups of own rows left
 CI for ``benches/corners.toml``, the configuration of ``make corners``: the
 500 kHz mode (its 2 MHz twin and the select faults stay in CI), the supply dip
 and the nominal undervoltage trip at ss and ff. Together these are about 109 us
-of simulation, some 19 minutes of CPU.
+of simulation, some 19 minutes of CPU. The clean-clone ``.ci/run`` of commit
+8c5815c then passed in 40.3 minutes on 8 cores and 187.6 minutes of CPU
+(``/usr/bin/time``, user and system), within the 200 minutes, and every
+figure that it shares with the run of b0f5509 reads the same. On a 2-core
+machine it needs about 94 minutes, inside the 120 minutes in which a run must
+end.
 
 Failures met in the window monitor
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~

@@ -322,11 +322,14 @@ last column names another run. Rows 13 to 32 name their own runs. A finding whos
        time of the window monitor). The overvoltage spread over 20 samples is
        a ``make mc`` record, and CI holds the nominal overvoltage trip at tt
        and the model's spread at every corner. KLU in place of the default
-       solver, and every own row at ss in ``make corners``.
+       solver, and own rows moved to ``make corners`` before any locked row
+       was touched.
      - The CPU table in the design notes (Simulation time of the window
-       monitor). Clean-clone ``.ci/run`` of commit 5625c13: 216.5 CPU
-       minutes, over the budget, so every own row at ss moved to ``make
-       corners``; the clean-clone run of commit b0f5509 is in the README.
+       monitor). Clean-clone ``.ci/run``: 216.5 CPU minutes for commit
+       5625c13 and 206.4 for b0f5509, both over the budget, then 187.6 CPU
+       minutes in 40.3 minutes on 8 cores for commit 8c5815c, with the own
+       rows at ss, the 500 kHz mode, the supply dip and the nominal trip at
+       the extremes in ``make corners``.
    * - 31
      - The overvoltage channel's OA1 works at 0.7 to 1.1 V, where the switch
        at out1 was weakest (third review, finding 26, for the second channel).
