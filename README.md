@@ -19,7 +19,7 @@ nag-droop is a clocked window monitor for the 1.2 V buck rail of a power-managem
 
 ## Results
 
-Every figure below comes from the sign-off runs that `.ci/run` made on a clean clone of commit 8c5815c (2026-12-25): `signoff run signoff/biquad_core.toml` and `signoff run signoff/nag_droop.toml`, the first SIGNOFF PASS and the second SIGNOFF OPEN, whose one failing item is the listed planted fault `select_slip` (below), unless the cell names another run. The whole run took 40.3 minutes on 8 cores and 187.6 minutes of CPU (`/usr/bin/time`, user and system). To stay within its CPU budget, CI runs the project's own rows at tt and leaves the 500 kHz mode, the supply dip and the nominal trip at the extremes to `make corners` (`benches/corners.toml`). Those figures are records of earlier runs of the same netlists and decks: "CI b0f5509" and "CI 5625c13" are the clean-clone runs of those commits, which still held these rows (the second also the overvoltage rows at ss), "sim" is `signoff sim` of the bench on the tree of commit 5625c13, and "sim ff" is `signoff sim` at ff on the tree of commit 8c5815c, the runs that `make corners` makes for those benches. `make corners` itself was not run. The limits are the specification's, and rows marked "own row" are the project's. The source column says what was simulated. "Extracted" means the whole monitor on transistors with both biquad cores taken from the extracted layout (C only, fingers joined by `scripts/merge_fingers.py`) and every other block from its schematic. `signoff` prints these rows as "met on the schematic", because the blocks around the cores have no layout. "Core, extracted" is the extracted core alone, and "schematic" means no layout at all. Every whole-monitor deck runs with the KLU solver at ngspice's default trtol of 7 (design notes, Simulation time of the window monitor). Later commits change documents only.
+Every figure below comes from the sign-off runs that `.ci/run` made on a clean clone of commit 8c5815c (2026-12-25): `signoff run signoff/biquad_core.toml` and `signoff run signoff/nag_droop.toml`, the first SIGNOFF PASS and the second SIGNOFF OPEN, whose one failing item is the listed planted fault `select_slip` (below), unless the cell names another run. The whole run took 40.3 minutes on 8 cores and 187.6 minutes of CPU (`/usr/bin/time`, user and system). To stay within its CPU budget, CI runs the project's own rows at tt and leaves the 500 kHz mode, the supply dip and the nominal trip at the extremes to `make corners` (`benches/corners.toml`). Those figures are records of earlier runs of the same netlists and decks: "CI b0f5509" and "CI 5625c13" are the clean-clone runs of those commits, which still held these rows (the second also the overvoltage rows at ss), "sim" is `signoff sim` of the bench on the tree of commit 5625c13, and "sim ff" is `signoff sim` at ff on the tree of commit 8c5815c, the runs that `make corners` makes for those benches. `make corners` itself was not run. The limits are the specification's, and rows marked "own row" are the project's. The source column says what was simulated. "Extracted" means the whole monitor on transistors with both biquad cores taken from the extracted layout (C only, fingers joined by `scripts/merge_fingers.py`) and every other block from its schematic. `signoff` prints these rows as "met on the schematic", because the blocks around the cores have no layout. "Core, extracted" is the extracted core alone, and "schematic" means no layout at all. Every whole-monitor deck runs with the KLU solver at ngspice's default trtol of 7 (design notes, Simulation time of the window monitor). Later commits change documents and the wording of `signoff/pending` only.
 
 | Row | Limit | Source | tt 1.8 V 27 C | ss 1.62 V -40 C | ff 1.98 V 125 C |
 |---|---|---|---|---|---|
