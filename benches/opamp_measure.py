@@ -2,22 +2,27 @@
 """Op-amp settling and loop gain"""
 
 import argparse
-import os
 import pathlib
 import sys
 
 import numpy as np
 
-from measure import MeasureError, crossings, first_after, read_wrdata, run_folder, supply_volts
+from measure import MeasureError, crossings, read_wrdata, run_folder, supply_volts
 
 TOLERANCE = 1e-3
-EDGES_PER_PHASE = 8
-END_GUARD = 1e-9
-DRIFT_SPAN = 8e-9
-RELEASE = 0.27e-6
+FLOOR = 0.1
+EDGE_LEVEL = 0.5
+END_LEVEL = 0.9
+END_GUARD = 0.5e-9
+CLOCK_MATCH = 0.1e-9
+STEPS = (327.5e-9, 727.5e-9)
 
 # Settling bench outputs of both channels
 OUTPUTS = {"opamp1": "v(xcore.out1)", "opamp2": "v(out2)", "opamp1_ov": "v(xcore_ov.out1)", "opamp2_ov": "v(out2_ov)"}
+CLOCKS = ["v(p1)", "v(p2)", "v(p1e)", "v(p2e)"]
+
+# Phases as (late line, early line)
+PHASES = {"phase1": ("v(p1)", "v(p1e)"), "phase2": ("v(p2)", "v(p2e)")}
 
 # Loop bench configurations of each op-amp (OA1 and OA2, each in phase 1 and phase 2)
 CONFIGURATIONS = {"opamp1": ("a", "b"), "opamp2": ("c", "d")}
@@ -25,78 +30,101 @@ CONFIGURATIONS = {"opamp1": ("a", "b"), "opamp2": ("c", "d")}
 
 # Settling
 
-def phase_windows(time, before, early, half, start, count=EDGES_PER_PHASE):
-    """(edge, end) of the next count phases after start.
+def phase_windows(time, late, early, vdd, start, stop):
+    """(edge, end) of every phase that starts after start and ends by stop.
 
-    The edge is the fall of the previous phase's clock (before), and the phase ends
-    END_GUARD ahead of the fall of its own early clock.
+    The edge is the rise of the phase's late line through half the supply, and the phase
+    ends END_GUARD ahead of the fall of its early line through END_LEVEL of the supply.
     """
-    before_falls = crossings(time, before, half, -1)
-    early_falls = crossings(time, early, half, -1)
+    rises = crossings(time, late, EDGE_LEVEL * vdd, 1)
+    falls = crossings(time, early, END_LEVEL * vdd, -1)
     windows = []
-    search = start
-    for _ in range(count):
-        edge = first_after(before_falls, search)
-        fall = first_after(early_falls, edge)
-        windows.append((edge, fall - END_GUARD))
-        search = fall
+    for edge in rises[rises > start]:
+        later = falls[falls > edge]
+        if not len(later) or later[0] - END_GUARD > stop:
+            break
+        windows.append((edge, later[0] - END_GUARD))
     return windows
 
 
-def largest_step(time, out, windows, label=""):
-    """The window with the largest output step, its final value and its end slope."""
-    kept = None
-    for edge, end in windows:
-        at_edge, at_end, at_back = np.interp([edge, end, end - DRIFT_SPAN], time, out)
-        step = at_end - at_edge
-        print(f"{label} edge at {edge * 1e9:8.2f} ns: step {step * 1e3:+9.4f} mV", file=sys.stderr)
-        if kept is None or abs(step) > abs(kept["step"]):
-            kept = {"edge": edge, "end": end, "step": step, "final": at_end, "slope": (at_end - at_back) / DRIFT_SPAN}
-    if kept is None or kept["step"] == 0:
-        raise MeasureError(f"{label}: no output step in any phase")
-    return kept
+def step_response(step_run, flat_run, node):
+    """Output against vref of the run with the steps less that of the run without them."""
+    time = step_run["time"]
+    stepped = step_run[node] - step_run["v(vref)"]
+    flat = np.interp(time, flat_run["time"], flat_run[node] - flat_run["v(vref)"])
+    return stepped - flat
 
 
-def settle_ns(time, out, kept, band):
-    """Time from the edge until the output stays within band of its final trajectory."""
-    inside = (time >= kept["edge"]) & (time <= kept["end"])
+def check_clocks(step_run, flat_run, vdd):
+    """Both runs must cover the same time and switch their phases at the same instants."""
+    first, last = step_run["time"][[0, -1]]
+    if abs(flat_run["time"][0] - first) > CLOCK_MATCH or abs(flat_run["time"][-1] - last) > CLOCK_MATCH:
+        raise MeasureError("the runs with and without the steps cover different times")
+    for name in CLOCKS:
+        first = crossings(step_run["time"], step_run[name], vdd / 2, 1)
+        second = crossings(flat_run["time"], flat_run[name], vdd / 2, 1)
+        if len(first) != len(second) or not np.allclose(first, second, rtol=0, atol=CLOCK_MATCH):
+            raise MeasureError(f"{name} switches at other instants in the runs with and without the steps")
+
+
+def settle_ns(time, out, edge, end, final, band):
+    """Time from the edge to the last exit of the output from band around final."""
+    inside = (time >= edge) & (time <= end)
     times = time[inside]
     if len(times) < 2:
-        raise MeasureError(f"fewer than two samples in the phase from {kept['edge'] * 1e9:.2f} ns")
-    trajectory = kept["final"] + kept["slope"] * (times - kept["end"])
-    excess = np.abs(out[inside] - trajectory) - band
+        raise MeasureError(f"fewer than two samples in the phase from {edge * 1e9:.2f} ns")
+    excess = np.abs(out[inside] - final) - band
     outside = np.nonzero(excess > 0)[0]
     if not len(outside):
         return 0.0
     last = outside[-1]
     if last + 1 == len(times):
-        return (times[last] - kept["edge"]) * 1e9
+        return (times[last] - edge) * 1e9
 
     # interpolate the last entry into the band
     fraction = excess[last] / (excess[last] - excess[last + 1])
     entry = times[last] + fraction * (times[last + 1] - times[last])
-    return (entry - kept["edge"]) * 1e9
+    return (entry - edge) * 1e9
 
 
-def settling_ns(time, out, phases, half, start=RELEASE, label="opamp"):
-    """Worse settling time of two phases, each at its largest step, to TOLERANCE of the larger step.
+def settling_ns(time, out, phases, vdd, steps, label="opamp"):
+    """Worst settling over every phase after each tap step, each to TOLERANCE of its own step.
 
-    phases maps a phase name to (previous phase's clock, own early clock). The switched input
-    capacitor keeps the tap, and so the output, drifting through every phase, so the final
-    trajectory is the line through the end of the phase and DRIFT_SPAN before it.
+    phases maps a phase name to (late line, early line). The final value is the output at the
+    end of the phase. A phase whose step is under FLOOR of the largest after the same tap step
+    is one in which the op-amp holds, and it is read against the largest step instead.
     """
-    kept = {}
-    for name, (before, early) in phases.items():
-        windows = phase_windows(time, before, early, half, start)
-        kept[name] = largest_step(time, out, windows, f"{label} {name}")
-    band = TOLERANCE * max(abs(step["step"]) for step in kept.values())
     worst = 0.0
-    for name, step in kept.items():
-        value = settle_ns(time, out, step, band)
-        print(f"{label} {name}: largest step {step['step'] * 1e3:+.3f} mV at {step['edge'] * 1e9:.2f} ns, "
-              f"settles in {value:.3f} ns", file=sys.stderr)
-        worst = max(worst, value)
+    for number, start in enumerate(steps):
+        stop = steps[number + 1] if number + 1 < len(steps) else time[-1]
+        readings = []
+        for name, (late, early) in phases.items():
+            for edge, end in phase_windows(time, late, early, vdd, start, stop):
+                at_edge, final = np.interp([edge, end], time, out)
+                readings.append((name, edge, end, final, final - at_edge))
+        if not readings:
+            raise MeasureError(f"{label}: no whole phase after the step at {start * 1e9:.2f} ns")
+        largest = max(abs(reading[4]) for reading in readings)
+        if largest == 0:
+            raise MeasureError(f"{label}: no output step after the step at {start * 1e9:.2f} ns")
+        for name, edge, end, final, step in sorted(readings, key=lambda reading: reading[1]):
+            band = TOLERANCE * (abs(step) if abs(step) >= FLOOR * largest else largest)
+            value = settle_ns(time, out, edge, end, final, band)
+            print(f"{label} {name} edge at {edge * 1e9:8.2f} ns: step {step * 1e3:+9.4f} mV, "
+                  f"band {band * 1e6:8.3f} uV, settles in {value:6.3f} ns", file=sys.stderr)
+            worst = max(worst, value)
     return worst
+
+
+def settling_figures(step_run, flat_run, vdd, steps=STEPS):
+    check_clocks(step_run, flat_run, vdd)
+    time = step_run["time"]
+    phases = {name: (step_run[late], step_run[early]) for name, (late, early) in PHASES.items()}
+    figures = {}
+    for amplifier, node in OUTPUTS.items():
+        out = step_response(step_run, flat_run, node)
+        figures[f"{amplifier}_ns"] = settling_ns(time, out, phases, vdd, steps, amplifier)
+    return figures
 
 
 # Loop gain
@@ -169,23 +197,25 @@ def loop_figures(folder, configurations=CONFIGURATIONS):
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("bench", choices=["settling", "loop"])
-    parser.add_argument("--data", default=None, help="settling: wrdata file (default settling.dat in SIGNOFF_DIR); "
-                        "loop: folder of the loop_*.dat files (default SIGNOFF_DIR)")
-    parser.add_argument("--release", type=float, default=RELEASE, help="settling: seconds at which the clear is released")
+    parser.add_argument("--data", default=None, help="settling: folder of settling_step.dat and settling_flat.dat; "
+                        "loop: folder of the loop_*.dat files (default SIGNOFF_DIR for both)")
+    parser.add_argument("--steps", default=",".join(f"{step:g}" for step in STEPS),
+                        help="settling: seconds of each tap step, with commas between them")
     args = parser.parse_args(argv)
     try:
+        folder = pathlib.Path(args.data) if args.data else run_folder()
         if args.bench == "settling":
-            half = supply_volts() / 2
-            data = args.data or run_folder() / "settling.dat"
-            columns = read_wrdata(data, [node for node in OUTPUTS.values()] + ["v(vref)", "v(p1)", "v(p2)", "v(p1e)", "v(p2e)"])
-            time = columns["time"]
-            phases = {"phase1": (columns["v(p2)"], columns["v(p1e)"]), "phase2": (columns["v(p1)"], columns["v(p2e)"])}
-            figures = {}
-            for amplifier, node in OUTPUTS.items():
-                out = columns[node] - columns["v(vref)"]
-                figures[f"{amplifier}_ns"] = settling_ns(time, out, phases, half, args.release, amplifier)
+            try:
+                steps = sorted(float(step) for step in args.steps.split(","))
+            except ValueError:
+                raise MeasureError(f"steps not of the form seconds,...: {args.steps!r}") from None
+            vdd = supply_volts()
+            names = list(OUTPUTS.values()) + ["v(vref)"] + CLOCKS
+            step_run = read_wrdata(folder / "settling_step.dat", names)
+            flat_run = read_wrdata(folder / "settling_flat.dat", names)
+            figures = settling_figures(step_run, flat_run, vdd, steps)
         else:
-            figures = loop_figures(pathlib.Path(args.data) if args.data else run_folder())
+            figures = loop_figures(folder)
     except MeasureError as error:
         raise SystemExit(f"opamp_measure: {error}")
     for name, value in figures.items():

@@ -16,91 +16,112 @@ from measure import MeasureError  # noqa: E402
 VDD = 1.8
 STEP = 50e-12
 PERIOD = 100e-9
-EDGE = 0.5e-9
-DRIFT = 10e-6 / 1e-9
-RELEASE = 0.27e-6
-SETTLING_COLUMNS = ["time", "v(xcore.out1)", "v(out2)", "v(vref)", "v(p1)", "v(p2)", "v(p1e)", "v(p2e)"]
+EDGE = 1e-9
+LENGTH = 1.13e-6
+TAP_STEPS = (327.5e-9, 727.5e-9)
+NAMES = ["v(xcore.out1)", "v(out2)", "v(xcore_ov.out1)", "v(out2_ov)", "v(vref)", "v(p1)", "v(p2)", "v(p1e)", "v(p2e)"]
+
+# Each phase as (late line's 50% rise, early line's 90% fall) within the period; a
+# window runs from the first to 0.5 ns before the second.
+PHASE_TIMES = {"phase1": (55e-9, 100.5e-9), "phase2": (105e-9, 150.5e-9)}
 
 
-def phase_clock(time, rise, fall):
-    """A clock high from rise to fall in every period, crossing VDD/2 exactly at both."""
-    offset = time % PERIOD
-    rising = np.clip((offset - rise) / EDGE + 0.5, 0, 1)
-    falling = np.clip((fall - offset) / EDGE + 0.5, 0, 1)
-    return VDD * rising * falling
+def ramp_clock(time, rise_mid, fall_start, shift=0.0):
+    """A clock of EDGE-long edges, whose rise is half done at rise_mid and fall starts at fall_start."""
+    offset = (time - shift) % PERIOD
+    rising = np.clip((offset - rise_mid) / EDGE + 0.5, 0, 1)
+    falling = np.clip((fall_start + EDGE - offset) / EDGE, 0, 1)
+    return VDD * np.minimum(rising, falling)
 
 
-def clocks(time):
-    # phase 1 from 48 ns to 96 ns of each period, phase 2 from 98 ns to 146 ns
+def clocks(time, shift=0.0):
+    # the early line falls 0.1 ns after its fall starts through 90%, 0.6 ns ahead of the late line
     return {
-        "p1": phase_clock(time, 51e-9, 98e-9),
-        "p1e": phase_clock(time, 51e-9, 97e-9),
-        "p2": phase_clock(time, 1e-9, 48e-9),
-        "p2e": phase_clock(time, 1e-9, 47e-9),
+        "v(p1)": ramp_clock(time, 5e-9, 51.0e-9, shift + PERIOD / 2),
+        "v(p1e)": ramp_clock(time, 4.9e-9, 50.4e-9, shift + PERIOD / 2),
+        "v(p2)": ramp_clock(time, 5e-9, 51.0e-9, shift),
+        "v(p2e)": ramp_clock(time, 4.9e-9, 50.4e-9, shift),
     }
 
 
-def phase_starts(phase):
-    first = {"phase1": 48e-9, "phase2": 98e-9}[phase]
-    return [first + PERIOD * count for count in range(14)]
+def windows():
+    """(phase, edge, end) of every whole phase after the first tap step, in time order."""
+    found = []
+    for phase, (rise, fall) in PHASE_TIMES.items():
+        for count in range(12):
+            edge, end = rise + PERIOD * count, fall - 0.5e-9 + PERIOD * count
+            if edge > TAP_STEPS[0] and end <= LENGTH:
+                found.append((phase, edge, end))
+    return sorted(found, key=lambda window: window[1])
 
 
-def settling_output(time, amplitudes, taus, drift=DRIFT):
-    """Output against vref: from each phase edge, an exponential of the given amplitude on a drift line.
+def response(time, steps, taus):
+    """Exponential approach to each window's step, from its edge, on a continuous output.
 
-    amplitudes and taus map a phase to one value per counted edge after RELEASE. The output is
-    continuous, and each phase's line is pinned so that its exponential amplitude is exact.
+    steps and taus map (phase, edge) to a value; a window that is not named holds.
     """
-    edges = []
-    for phase in ("phase1", "phase2"):
-        counted = [start for start in phase_starts(phase) if start > RELEASE]
-        for index, start in enumerate(counted[:8]):
-            edges.append((start, amplitudes[phase][index], taus[phase][index]))
-    edges.sort()
     out = np.zeros_like(time)
     level = 0.0
-    for number, (start, amplitude, tau) in enumerate(edges):
-        stop = edges[number + 1][0] if number + 1 < len(edges) else time[-1] + 1
-        end = start + 48e-9 - 1e-9
-        final = level - amplitude + drift * (end - start)
-        inside = (time >= start) & (time < stop)
-        span = time[inside]
-        out[inside] = final + drift * (span - end) + amplitude * np.exp(-(span - start) / tau)
-        level = final + drift * (stop - end) + amplitude * math.exp(-(stop - start) / tau)
+    listed = windows()
+    for number, (phase, edge, _) in enumerate(listed):
+        stop = listed[number + 1][1] if number + 1 < len(listed) else time[-1] + 1
+        step, tau = steps.get((phase, edge), 0.0), taus.get((phase, edge), 1e-9)
+        inside = (time >= edge) & (time < stop)
+        out[inside] = level + step * (1 - np.exp(-(time[inside] - edge) / tau))
+        level += step * (1 - math.exp(-(stop - edge) / tau))
     return out
 
 
-def expected_ns(amplitudes, taus, drift=DRIFT):
-    """Settling of each phase's largest step to 0.1% of the larger one, the worse phase."""
-    steps = {phase: [-amplitude + drift * 47e-9 for amplitude in values] for phase, values in amplitudes.items()}
-    largest = {phase: int(np.argmax(np.abs(values))) for phase, values in steps.items()}
-    band = 1e-3 * max(abs(steps[phase][index]) for phase, index in largest.items())
-    times = [taus[phase][index] * math.log(abs(amplitudes[phase][index]) / band) * 1e9 for phase, index in largest.items()]
-    return max(times)
+def expected_ns(step, tau, band):
+    """Time from the edge to the band around the value at the end of the phase."""
+    length = PHASE_TIMES["phase1"][1] - 0.5e-9 - PHASE_TIMES["phase1"][0]
+    tail = math.exp(-length / tau)
+    return -tau * math.log(band / abs(step * (1 - tail)) * (1 - tail) + tail) * 1e9
+
+
+def own_band(step, tau):
+    length = PHASE_TIMES["phase1"][1] - 0.5e-9 - PHASE_TIMES["phase1"][0]
+    return 1e-3 * abs(step) * (1 - math.exp(-length / tau))
 
 
 def write_columns(path, columns):
     names = list(columns)
-    lines = [" " + " ".join(f"{name:<15}" for name in names)]
+    lines = [" " + " ".join(f"{name:<17}" for name in names)]
     for row in zip(*columns.values()):
-        lines.append(" " + " ".join(f"{value: .8e}" for value in row))
+        lines.append(" " + " ".join(f"{value: .10e}" for value in row))
     path.write_text("\n".join(lines) + "\n")
 
 
-def settling_file(path, opamp1, opamp2, opamp1_ov=None, opamp2_ov=None):
-    time = np.arange(0, 1.2e-6, STEP)
-    vref = np.full_like(time, 0.6)
-    phases = clocks(time)
-    columns = {
-        "time": time,
-        "v(xcore.out1)": vref + settling_output(time, *opamp1),
-        "v(out2)": vref + settling_output(time, *opamp2),
-        "v(xcore_ov.out1)": vref + settling_output(time, *(opamp1_ov or opamp1)),
-        "v(out2_ov)": vref + settling_output(time, *(opamp2_ov or opamp2)),
-        "v(vref)": vref,
-        "v(p1)": phases["p1"], "v(p2)": phases["p2"], "v(p1e)": phases["p1e"], "v(p2e)": phases["p2e"],
-    }
-    write_columns(path, columns)
+def disturbance(time):
+    """The clock's own kick, 5 mV decaying with 8 ns after every phase edge, the same in both runs."""
+    offset = time % (PERIOD / 2) - 5e-9
+    return np.where(offset > 0, 5e-3 * np.exp(-offset / 8e-9), 0.0)
+
+
+def settling_files(folder, outputs, shift=0.0, flat_length=LENGTH):
+    """Runs with and without the steps; outputs maps each node to its step response."""
+    for name, length, with_steps in (("settling_step.dat", LENGTH, True), ("settling_flat.dat", flat_length, False)):
+        time = np.arange(0, length + STEP / 2, STEP)
+        vref = 0.6 + 1e-3 * np.sin(2 * np.pi * 7e6 * time)
+        columns = {"time": time}
+        for node in NAMES[:4]:
+            added = np.interp(time, *outputs[node]) if with_steps else 0.0
+            columns[node] = vref + disturbance(time) + added
+        columns["v(vref)"] = vref
+        columns.update(clocks(time, shift if not with_steps else 0.0))
+        write_columns(folder / name, columns)
+
+
+def uniform(time, step1, tau1, step2=None, tau2=None, hold=0.0):
+    """Phase-1 steps of step1 with tau1 in every window, phase 2 holding with a step of hold."""
+    steps, taus = {}, {}
+    for phase, edge, _ in windows():
+        if phase == "phase1":
+            steps[(phase, edge)], taus[(phase, edge)] = step1, tau1
+        else:
+            steps[(phase, edge)] = hold if step2 is None else step2
+            taus[(phase, edge)] = tau1 if tau2 is None else tau2
+    return steps, taus
 
 
 def run(argv, monkeypatch, capsys, folder):
@@ -114,118 +135,191 @@ def run(argv, monkeypatch, capsys, folder):
     return figures
 
 
-def flat(value):
-    return [value] * 8
-
-
-def with_peak(base, index, peak):
-    values = [base] * 8
-    values[index] = peak
-    return values
+def same_everywhere(time, out):
+    return {node: (time, out) for node in NAMES[:4]}
 
 
 # Settling
 
 def test_settling_single_pole_known_answer(tmp_path, monkeypatch, capsys):
-    # a 0.2 V step in phase 1 with tau 3 ns settles to 0.1% in 6.91 tau
-    amplitudes = {"phase1": with_peak(-0.02, 2, -0.2), "phase2": flat(-0.005)}
-    taus = {"phase1": flat(3e-9), "phase2": flat(3e-9)}
-    settling_file(tmp_path / "settling.dat", (amplitudes, taus), (amplitudes, taus))
+    # a 45 mV step in every phase 1 with tau 3 ns settles to 0.1% in 6.91 tau
+    time = np.arange(0, LENGTH, STEP / 4)
+    out = response(time, *uniform(time, -0.045, 3e-9))
+    settling_files(tmp_path, same_everywhere(time, out))
     figures = run(["settling"], monkeypatch, capsys, tmp_path)
-    print(f"opamp1 {figures['opamp1_ns']:.3f} ns, expected {expected_ns(amplitudes, taus):.3f} ns")
-    assert figures["opamp1_ns"] == pytest.approx(6.91 * 3, abs=0.1)
-    assert figures["opamp1_ns"] == pytest.approx(expected_ns(amplitudes, taus), abs=0.1)
-    assert figures["opamp2_ns"] == pytest.approx(figures["opamp1_ns"], abs=1e-3)
+    expected = expected_ns(-0.045, 3e-9, own_band(-0.045, 3e-9))
+    print(f"opamp1 {figures['opamp1_ns']:.3f} ns, expected {expected:.3f} ns")
+    assert expected == pytest.approx(6.908 * 3, abs=0.01)
+    for name in ("opamp1", "opamp2", "opamp1_ov", "opamp2_ov"):
+        assert figures[f"{name}_ns"] == pytest.approx(expected, abs=0.05)
 
 
 def test_settling_reads_each_channel_from_its_own_outputs(tmp_path, monkeypatch, capsys):
-    # tau 3 ns on the undervoltage op-amps, 1.5 and 2.5 ns on the overvoltage ones
-    amplitudes = {"phase1": with_peak(-0.02, 2, -0.2), "phase2": flat(-0.005)}
-    taus = {tau: {"phase1": flat(tau * 1e-9), "phase2": flat(tau * 1e-9)} for tau in (1.5, 2.5, 3)}
-    settling_file(tmp_path / "settling.dat", (amplitudes, taus[3]), (amplitudes, taus[3]),
-                  (amplitudes, taus[1.5]), (amplitudes, taus[2.5]))
+    time = np.arange(0, LENGTH, STEP / 4)
+    taus = {"v(xcore.out1)": 3e-9, "v(out2)": 6e-9, "v(xcore_ov.out1)": 1.5e-9, "v(out2_ov)": 2.5e-9}
+    outputs = {node: (time, response(time, *uniform(time, 0.05, tau))) for node, tau in taus.items()}
+    settling_files(tmp_path, outputs)
     figures = run(["settling"], monkeypatch, capsys, tmp_path)
-    for name, tau in (("opamp1", 3), ("opamp2", 3), ("opamp1_ov", 1.5), ("opamp2_ov", 2.5)):
-        print(f"{name}: {figures[name + '_ns']:.3f} ns, expected {expected_ns(amplitudes, taus[tau]):.3f} ns")
-        assert figures[f"{name}_ns"] == pytest.approx(expected_ns(amplitudes, taus[tau]), abs=0.1)
+    for (name, node) in opamp_measure.OUTPUTS.items():
+        expected = expected_ns(0.05, taus[node], own_band(0.05, taus[node]))
+        print(f"{name}: {figures[name + '_ns']:.3f} ns, expected {expected:.3f} ns")
+        assert figures[f"{name}_ns"] == pytest.approx(expected, abs=0.05)
 
 
-@pytest.mark.parametrize("larger", ["phase1", "phase2"])
-def test_settling_band_from_the_larger_step_in_either_phase(tmp_path, monkeypatch, capsys, larger):
-    # The smaller step settles last, because its band is set by the other phase's step.
-    smaller = "phase2" if larger == "phase1" else "phase1"
-    amplitudes = {larger: with_peak(-0.05, 3, -0.2), smaller: with_peak(0.03, 5, 0.1)}
-    taus = {larger: flat(2.5e-9), smaller: flat(3.2e-9)}
-    other = ({larger: with_peak(-0.05, 3, -0.2), smaller: flat(0.001)}, {larger: flat(2.5e-9), smaller: flat(2.5e-9)})
-    settling_file(tmp_path / "settling.dat", (amplitudes, taus), other)
+def test_settling_times_each_phase_from_its_late_line(tmp_path, monkeypatch, capsys):
+    # The output starts at the late line's rise; timed from the previous phase's fall it
+    # would read about 3.5 ns longer, from the early line's rise 0.1 ns longer.
+    time = np.arange(0, LENGTH, STEP / 4)
+    out = response(time, *uniform(time, 0.08, 4e-9))
+    settling_files(tmp_path, same_everywhere(time, out))
     figures = run(["settling"], monkeypatch, capsys, tmp_path)
-    expected = 3.2 * math.log(0.1 / (1e-3 * (0.2 + DRIFT * 47e-9)))
-    print(f"larger step in {larger}: opamp1 {figures['opamp1_ns']:.3f} ns, expected {expected:.3f} ns")
-    assert expected_ns(amplitudes, taus) == pytest.approx(expected, abs=1e-9)
-    assert figures["opamp1_ns"] == pytest.approx(expected, abs=0.1)
-    assert figures["opamp2_ns"] == pytest.approx(2.5 * math.log(0.2 / (1e-3 * (0.2 + DRIFT * 47e-9))), abs=0.1)
+    data = opamp_measure.read_wrdata(tmp_path / "settling_step.dat", NAMES)
+    found = opamp_measure.phase_windows(data["time"], data["v(p1)"], data["v(p1e)"], VDD, TAP_STEPS[0], LENGTH)
+    print(f"first phase-1 window {found[0][0] * 1e9:.3f} to {found[0][1] * 1e9:.3f} ns")
+    assert found[0][0] == pytest.approx(355e-9, abs=0.01e-9)
+    assert found[0][1] == pytest.approx(400e-9, abs=0.01e-9)
+    assert figures["opamp1_ns"] == pytest.approx(expected_ns(0.08, 4e-9, own_band(0.08, 4e-9)), abs=0.05)
 
 
 @pytest.mark.parametrize("order", ["early", "late"])
-def test_settling_keeps_the_largest_step_in_either_edge_order(tmp_path, monkeypatch, capsys, order):
-    # The largest step settles fast and a smaller one slowly, early or late in the run, and
-    # the figure follows the largest step alone.
-    fast, slow = (1, 6) if order == "early" else (6, 1)
-    amplitudes = {"phase1": with_peak(-0.01, fast, 0.2), "phase2": flat(0.002)}
-    amplitudes["phase1"][slow] = -0.15
-    taus = {"phase1": flat(1.5e-9), "phase2": flat(1.5e-9)}
-    taus["phase1"][slow] = 5e-9
-    settling_file(tmp_path / "settling.dat", (amplitudes, taus), (amplitudes, taus))
+def test_settling_takes_the_slowest_phase_in_either_order(tmp_path, monkeypatch, capsys, order):
+    # One smaller step settles slowly, early or late in the run, and sets the figure.
+    time = np.arange(0, LENGTH, STEP / 4)
+    steps, taus = uniform(time, 0.1, 2e-9)
+    phase_one = [key for key in steps if key[0] == "phase1"]
+    slow = phase_one[1] if order == "early" else phase_one[-2]
+    steps[slow], taus[slow] = 0.03, 5e-9
+    settling_files(tmp_path, same_everywhere(time, response(time, steps, taus)))
     figures = run(["settling"], monkeypatch, capsys, tmp_path)
-    expected = 1.5 * math.log(0.2 / (1e-3 * abs(-0.2 + DRIFT * 47e-9)))
-    print(f"largest step {order}: {figures['opamp1_ns']:.3f} ns, expected {expected:.3f} ns")
-    assert figures["opamp1_ns"] == pytest.approx(expected, abs=0.1)
+    expected = expected_ns(0.03, 5e-9, own_band(0.03, 5e-9))
+    print(f"slow phase {order}: {figures['opamp1_ns']:.3f} ns, expected {expected:.3f} ns")
+    assert figures["opamp1_ns"] == pytest.approx(expected, abs=0.05)
 
 
-def test_settling_takes_out_the_drift(tmp_path, monkeypatch, capsys):
-    # The drift over a phase is larger than the band, so a flat final value would read late.
-    amplitudes = {"phase1": with_peak(-0.02, 2, -0.2), "phase2": flat(-0.005)}
-    taus = {"phase1": flat(3e-9), "phase2": flat(3e-9)}
-    settling_file(tmp_path / "settling.dat", (amplitudes, taus), (amplitudes, taus))
-    drifting = run(["settling"], monkeypatch, capsys, tmp_path)["opamp1_ns"]
-    columns = opamp_measure.read_wrdata(tmp_path / "settling.dat", SETTLING_COLUMNS[1:])
-    time, out = columns["time"], columns["v(xcore.out1)"] - columns["v(vref)"]
-    windows = opamp_measure.phase_windows(time, columns["v(p2)"], columns["v(p1e)"], VDD / 2, RELEASE)
-    kept = opamp_measure.largest_step(time, out, windows)
-    flat_final = opamp_measure.settle_ns(time, out, dict(kept, slope=0.0), 1e-3 * abs(kept["step"]))
-    print(f"with the drift line {drifting:.3f} ns, with a flat final value {flat_final:.3f} ns")
-    assert kept["slope"] == pytest.approx(DRIFT, rel=0.01)
-    assert drifting == pytest.approx(expected_ns(amplitudes, taus), abs=0.1)
-    assert flat_final > drifting + 3
+@pytest.mark.parametrize("held", [0.05, 0.2])
+def test_settling_reads_a_holding_phase_against_the_largest_step(tmp_path, monkeypatch, capsys, held):
+    # Phase 2 moves by a share of phase 1's step with an 8 ns tail. Under a tenth it is
+    # read against 0.1% of the largest step, from a tenth on against 0.1% of its own.
+    time = np.arange(0, LENGTH, STEP / 4)
+    steps, taus = uniform(time, 0.1, 2e-9, step2=0.1 * held, tau2=8e-9)
+    settling_files(tmp_path, same_everywhere(time, response(time, steps, taus)))
+    figures = run(["settling"], monkeypatch, capsys, tmp_path)
+    band = own_band(0.1 * held, 8e-9) if held >= 0.1 else own_band(0.1, 2e-9)
+    expected = expected_ns(0.1 * held, 8e-9, band)
+    print(f"phase 2 at {held} of phase 1: {figures['opamp1_ns']:.3f} ns, expected {expected:.3f} ns")
+    assert figures["opamp1_ns"] == pytest.approx(expected, abs=0.05)
+    assert (expected > 40) == (held >= 0.1)
 
 
-def test_settling_fails_without_steps(tmp_path, monkeypatch):
-    time = np.arange(0, 1.2e-6, STEP)
-    phases = clocks(time)
-    vref = np.full_like(time, 0.6)
-    columns = {"time": time, "v(xcore.out1)": vref, "v(out2)": vref, "v(xcore_ov.out1)": vref, "v(out2_ov)": vref,
-               "v(vref)": vref,
-               "v(p1)": phases["p1"], "v(p2)": phases["p2"], "v(p1e)": phases["p1e"], "v(p2e)": phases["p2e"]}
-    write_columns(tmp_path / "settling.dat", columns)
-    monkeypatch.setenv("SIGNOFF_VDD", str(VDD))
+def test_settling_takes_the_band_from_each_tap_step_alone(tmp_path, monkeypatch, capsys):
+    # After the large second step a phase-2 hold of 2 mV is read against that step, while the
+    # same hold after the small first step is read against its own.
+    time = np.arange(0, LENGTH, STEP / 4)
+    steps, taus = {}, {}
+    for phase, edge, _ in windows():
+        large = edge > TAP_STEPS[1]
+        if phase == "phase1":
+            steps[(phase, edge)], taus[(phase, edge)] = (0.2 if large else 0.01), 2e-9
+        else:
+            steps[(phase, edge)], taus[(phase, edge)] = 0.002, 6e-9
+    settling_files(tmp_path, same_everywhere(time, response(time, steps, taus)))
+    figures = run(["settling"], monkeypatch, capsys, tmp_path)
+    expected = expected_ns(0.002, 6e-9, own_band(0.002, 6e-9))
+    print(f"hold after the small step: {figures['opamp1_ns']:.3f} ns, expected {expected:.3f} ns")
+    assert figures["opamp1_ns"] == pytest.approx(expected, abs=0.05)
+
+
+def test_settling_subtracts_the_clock_disturbance(tmp_path, monkeypatch, capsys):
+    time = np.arange(0, LENGTH, STEP / 4)
+    out = response(time, *uniform(time, 0.045, 3e-9))
+    settling_files(tmp_path, same_everywhere(time, out))
+    subtracted = run(["settling"], monkeypatch, capsys, tmp_path)["opamp1_ns"]
+    step_run = opamp_measure.read_wrdata(tmp_path / "settling_step.dat", NAMES)
+    phases = {name: (step_run[late], step_run[early]) for name, (late, early) in opamp_measure.PHASES.items()}
+    raw = opamp_measure.settling_ns(step_run["time"], step_run["v(xcore.out1)"] - step_run["v(vref)"], phases, VDD,
+                                    TAP_STEPS, "raw")
+    print(f"with the run without steps subtracted {subtracted:.3f} ns, without {raw:.3f} ns")
+    assert subtracted == pytest.approx(expected_ns(0.045, 3e-9, own_band(0.045, 3e-9)), abs=0.05)
+    assert raw > subtracted + 10
+
+
+def test_settling_counts_a_drift_as_unsettled(tmp_path, monkeypatch, capsys):
+    # A final value on a drift line would hide a tail that never ends; a flat one does not.
+    time = np.arange(0, LENGTH, STEP / 4)
+    out = response(time, *uniform(time, 0.045, 3e-9)) + np.where(time > TAP_STEPS[0], 2e-6 * (time - TAP_STEPS[0]) / 1e-9, 0)
+    settling_files(tmp_path, same_everywhere(time, out))
+    figures = run(["settling"], monkeypatch, capsys, tmp_path)
+    print(f"with a drift of 2 uV/ns: {figures['opamp1_ns']:.3f} ns against {expected_ns(0.045, 3e-9, own_band(0.045, 3e-9)):.3f} ns")
+    assert figures["opamp1_ns"] > expected_ns(0.045, 3e-9, own_band(0.045, 3e-9)) + 5
+
+
+def test_settling_steps_in_either_order(tmp_path, monkeypatch, capsys):
+    time = np.arange(0, LENGTH, STEP / 4)
+    steps, taus = uniform(time, 0.05, 3e-9)
+    settling_files(tmp_path, same_everywhere(time, response(time, steps, taus)))
+    forward = run(["settling", "--steps", "327.5e-9,727.5e-9"], monkeypatch, capsys, tmp_path)
+    backward = run(["settling", "--steps", "727.5e-9,327.5e-9"], monkeypatch, capsys, tmp_path)
+    assert forward == backward
+
+
+def test_settling_fails_without_steps(tmp_path, monkeypatch, capsys):
+    time = np.arange(0, LENGTH, STEP / 4)
+    settling_files(tmp_path, same_everywhere(time, np.zeros_like(time)))
     with pytest.raises(SystemExit) as stop:
-        opamp_measure.main(["settling", "--data", str(tmp_path / "settling.dat")])
+        run(["settling"], monkeypatch, capsys, tmp_path)
     assert "no output step" in str(stop.value)
 
 
-def test_settling_fails_when_the_clock_stops(tmp_path, monkeypatch):
-    time = np.arange(0, 1.2e-6, STEP)
-    phases = clocks(time)
-    stopped = np.where(time < 0.6e-6, phases["p2"], 0.0)
-    vref = np.full_like(time, 0.6)
-    out = vref + 0.1 * np.sin(2 * np.pi * 3e6 * time)
-    columns = {"time": time, "v(xcore.out1)": out, "v(out2)": out, "v(xcore_ov.out1)": out, "v(out2_ov)": out, "v(vref)": vref,
-               "v(p1)": phases["p1"], "v(p2)": stopped, "v(p1e)": phases["p1e"], "v(p2e)": phases["p2e"]}
-    write_columns(tmp_path / "settling.dat", columns)
-    monkeypatch.setenv("SIGNOFF_VDD", str(VDD))
+def test_settling_fails_without_a_whole_phase_after_a_step(tmp_path, monkeypatch, capsys):
+    time = np.arange(0, LENGTH, STEP / 4)
+    settling_files(tmp_path, same_everywhere(time, response(time, *uniform(time, 0.05, 3e-9))))
     with pytest.raises(SystemExit) as stop:
-        opamp_measure.main(["settling", "--data", str(tmp_path / "settling.dat")])
-    assert "no edge after" in str(stop.value)
+        run(["settling", "--steps", "327.5e-9,1.1e-6"], monkeypatch, capsys, tmp_path)
+    assert "no whole phase" in str(stop.value)
+
+
+def test_settling_fails_when_the_runs_clock_apart(tmp_path, monkeypatch, capsys):
+    time = np.arange(0, LENGTH, STEP / 4)
+    settling_files(tmp_path, same_everywhere(time, response(time, *uniform(time, 0.05, 3e-9))), shift=0.3e-9)
+    with pytest.raises(SystemExit) as stop:
+        run(["settling"], monkeypatch, capsys, tmp_path)
+    assert "other instants" in str(stop.value)
+
+
+def test_settling_fails_when_the_runs_cover_other_times(tmp_path, monkeypatch, capsys):
+    time = np.arange(0, LENGTH, STEP / 4)
+    settling_files(tmp_path, same_everywhere(time, response(time, *uniform(time, 0.05, 3e-9))), flat_length=0.9e-6)
+    with pytest.raises(SystemExit) as stop:
+        run(["settling"], monkeypatch, capsys, tmp_path)
+    assert "different times" in str(stop.value)
+
+
+@pytest.mark.parametrize("missing", ["settling_step.dat", "settling_flat.dat"])
+def test_settling_fails_on_a_missing_run(tmp_path, monkeypatch, capsys, missing):
+    time = np.arange(0, LENGTH, STEP / 4)
+    settling_files(tmp_path, same_everywhere(time, response(time, *uniform(time, 0.05, 3e-9))))
+    (tmp_path / missing).unlink()
+    with pytest.raises(SystemExit) as stop:
+        run(["settling"], monkeypatch, capsys, tmp_path)
+    assert "no such file" in str(stop.value)
+
+
+def test_settling_fails_on_a_garbled_run(tmp_path, monkeypatch, capsys):
+    time = np.arange(0, LENGTH, STEP / 4)
+    settling_files(tmp_path, same_everywhere(time, response(time, *uniform(time, 0.05, 3e-9))))
+    path = tmp_path / "settling_flat.dat"
+    lines = path.read_text().splitlines()
+    lines[400] = lines[400].replace("e", "x", 1)
+    path.write_text("\n".join(lines) + "\n")
+    with pytest.raises(SystemExit) as stop:
+        run(["settling"], monkeypatch, capsys, tmp_path)
+    assert "not a row of numbers" in str(stop.value)
+
+
+def test_settling_fails_on_garbled_steps(tmp_path, monkeypatch, capsys):
+    with pytest.raises(SystemExit) as stop:
+        run(["settling", "--steps", "327.5n"], monkeypatch, capsys, tmp_path)
+    assert "steps not of the form" in str(stop.value)
 
 
 # Loop gain
@@ -348,16 +442,10 @@ def test_read_wrdata_rejects_garbled_frequency_data(tmp_path, text, message):
         opamp_measure.read_wrdata(path, ["real(v(in_a))"], scale="frequency")
 
 
-def test_settling_fails_on_a_missing_file(tmp_path, monkeypatch, capsys):
-    with pytest.raises(SystemExit) as stop:
-        run(["settling"], monkeypatch, capsys, tmp_path)
-    assert "no such file" in str(stop.value)
-
-
 def test_settling_fails_without_supply(tmp_path, monkeypatch):
     monkeypatch.delenv("SIGNOFF_VDD", raising=False)
     with pytest.raises(SystemExit) as stop:
-        opamp_measure.main(["settling", "--data", str(tmp_path / "settling.dat")])
+        opamp_measure.main(["settling", "--data", str(tmp_path)])
     assert "SIGNOFF_VDD" in str(stop.value)
 
 
