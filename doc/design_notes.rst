@@ -1798,7 +1798,9 @@ OA1 of the overvoltage channel 28.03 ns  36.61 ns  25.42 ns
 OA2 of the overvoltage channel 33.73 ns  32.77 ns  34.59 ns
 ============================== ========= ========= =========
 
-Every figure stays within 40 ns. The cause of the 1 to 3.5 ns at ff was not
+These figures come from the earlier reading against a drift line, which read
+OA1 at ss several ns short (OA1 settling in the transfer phase, below). The
+cause of the 1 to 3.5 ns at ff was not
 separated between the doubled charge that both cores draw from vref at each
 phase edge and the heavier phase lines. At the passives crossings (``signoff
 sim benches/crossings.toml settling``, the settling run of ``make
@@ -1961,3 +1963,66 @@ with an error at the start of its count, and an error is not a failing
 figure. An ov_n that is low at a healthy 1.25 V rail when the count starts is
 a false overvoltage output, so the measurement now counts it as one trip and
 leaves the other figures of the run unmeasured.
+
+OA1 settling in the transfer phase
+----------------------------------
+
+The settling bench now drives each tap from vref through 1 Ohm and steps it in
+the middle of a phase 2, by +50 mV on the undervoltage core and -50 mV on the
+overvoltage core, then by -200 mV and -70 mV four periods later. The deck runs
+twice, with and without the steps, and ``benches/opamp_measure.py`` subtracts
+the second run, so the disturbance that the clock repeats every period drops
+out. Every phase after a step is timed from the 50% rise of its late line to
+the last exit from 0.1% of its own step around the output's value 0.5 ns before
+the early line falls through 90%. A phase in which the op-amp moves by less
+than a tenth of the largest step after the same tap step only holds, and it is
+read against 0.1% of that largest step. The tap follows vref, so the 20 ns
+recovery of the reference behind its 200 Ohm stays common to the tap and the
+op-amps. A run at reltol 1e-4 gave the same figures within 0.01 ns at
+ss_n40C_1v62 and cost 37% more CPU, so the deck keeps the default.
+
+OA1 settling at ss, -40 C, 1.62 V
+   With the stiff tap OA1 settled to 0.1% of its 45.7 mV phase-1 step in
+   41.24 ns at ss_n40C_1v62, and the overvoltage OA1 in 39.82 ns (extracted
+   core, ``signoff sim`` of ``settling``). The error fell as one exponential
+   with a time constant of about 5.7 ns, while the loop crossover alone gives
+   about 3.5 ns, so the transfer switches' resistance in series with G and
+   Gs1 took the rest. The earlier bench read 36.5 ns there, because its tap
+   sat behind 12 kOhm and 8.3 pF and drifted, and its final value was a line
+   through the end of the phase and the point 8 ns before it, which counted
+   the op-amp's own tail as drift. OA1 of each channel now takes 1.5 times
+   the core current from the bias (``xmo1`` and ``xmo3`` at 12 um in place of
+   8 um), and reads 37.82 ns, with a time constant of 4.9 ns. Doubling the
+   four top-plate switches on sum1 as well gave 32.4 ns on the schematic core
+   against 36.5 ns for the current alone, but it would redraw the switch row
+   and double their charge injection onto sum1, so it was not taken. OA2
+   keeps its current.
+
+================================ ======== ======== ======== ======== ==========
+Figure                           tt       ss       ff       ff 1.62V ss, wider
+                                                                     switches
+================================ ======== ======== ======== ======== ==========
+OA1 settling                     19.10 ns 37.82 ns 26.47 ns 26.90 ns 32.38 ns
+OA2 settling                     25.22 ns 31.70 ns 25.07 ns 25.37 ns 28.64 ns
+Overvoltage OA1 settling         18.75 ns 35.56 ns 25.11 ns 25.23 ns 29.22 ns
+Overvoltage OA2 settling         28.33 ns 30.44 ns 29.52 ns 29.76 ns 31.25 ns
+OA1 phase margin, worse phase    84.8 deg 92.1 deg 82.1 deg 81.2 deg
+OA2 phase margin, worse phase    77.2 deg 77.7 deg 74.8 deg 73.0 deg
+Supply current, both channels    2.72 mA
+================================ ======== ======== ======== ======== ==========
+
+Each figure is a ``signoff sim`` run of ``settling`` or ``loop`` on the
+extracted core, and the current is the ``current`` bench. The last column is
+the schematic core at ss_n40C_1v62 with the current and the doubled switches
+together, against 40.29 ns for the schematic core before either.
+At the crossings of 1.62 and 1.98 V with -40 and 125 C at tt, ss and ff (12
+runs, ``--at``), OA1 reads at most 37.82 ns (ss, -40 C, 1.62 V), then
+34.94 ns (ss, 125 C, 1.62 V), and at most 26.90 ns at tt and ff. OA2 reads at
+most 31.70 ns, the overvoltage OA1 35.56 ns and its OA2 30.44 ns.
+
+The model took one op-amp's gain-bandwidth for both. Its ``opamp`` deck now
+measures OA1 on ib1 and OA2 on ib2 (258.5 and 193.3 MHz at tt), and each
+op-amp's tracking lag and noise use its own. OA2's figure is the one that both
+took before. The noise density is still OA1's, 8.4 nV per root Hz at 10 MHz,
+which puts OA2's noise, on two thirds of the current, a little low in the
+estimate.

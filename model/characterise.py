@@ -35,7 +35,8 @@ OVER_OFFSET_FIGURES = ("divider_ov_trip_ratio", "opamp_ov_offset_v",
 STRING_LEVELS = {"divider": (1.1, 1.131), "divider_ov": (1.32, 1.2913)}
 DIVIDER_FIGURES = ("divider_trip_ratio", "divider_release_ratio", "divider_r_thevenin_ohm",
                    "divider_c_aa_f", "divider_noise_density_v_rthz")
-OPAMP_FIGURES = ("opamp_dc_gain_db", "opamp_unity_gain_hz", "opamp_gain_bandwidth_hz", "opamp_noise_rms_v")
+OPAMP_FIGURES = ("opamp_dc_gain_db", "opamp_unity_gain_hz", "opamp_gain_bandwidth_hz", "opamp2_gain_bandwidth_hz",
+                 "opamp_noise_rms_v")
 CLOCK_FIGURES = ("clock_open_1_s", "clock_open_2_s", "clock_fire_s", "clock_segment_s")
 SWITCH_CELLS = {"tgate": "tgate", "tgate_lvt": "clocks_tgate_lvt"}
 SWITCH_SIZE_CELLS = {"tgate": "tgate", "tgate_lvt": "switches_tgate_lvt"}
@@ -469,6 +470,7 @@ def characterise(samples, jobs, design):
             "dc_gain_db": opamp["opamp_dc_gain_db"],
             "unity_gain_hz": opamp["opamp_unity_gain_hz"],
             "gain_bandwidth_hz": opamp["opamp_gain_bandwidth_hz"],
+            "gain_bandwidth_oa2_hz": opamp["opamp2_gain_bandwidth_hz"],
             "offset_v": nominal["opamp_offset_v"],
             "offset_sigma_v": sigma([run["opamp_offset_v"] for run in offsets], "op-amp offset"),
             "noise_density_v_rthz": opamp_density,

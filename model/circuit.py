@@ -138,8 +138,9 @@ class Circuit:
     """One instance of the monitor: capacitors, divider, op-amps, comparator and clock edges.
 
     Node voltages are taken relative to vref. The op-amps settle within each phase, and
-    op-amp j holds its summing node at offset_j - out_j / gain_j - out_j' / (2 pi bandwidth),
-    the last term being its tracking error while the tap moves. A capacitor charged through
+    op-amp j holds its summing node at offset_j - out_j / gain_j - out_j' / (2 pi bandwidth_j),
+    the last term being its tracking error while the tap moves. bandwidth is one gain-bandwidth
+    for both op-amps or a pair (OA1, OA2). A capacitor charged through
     its phase-1 switches holds the voltage across it plate_lags[name] late. The state is taken
     where p1e falls, and V3 is read where fire rises.
     """
@@ -154,9 +155,12 @@ class Circuit:
         for name, value, _ in self.capacitors:
             if not value > 0:
                 raise ModelError(f"capacitor {name} must be positive, got {value}")
+        bandwidths = tuple(bandwidth) if isinstance(bandwidth, (tuple, list)) else (bandwidth, bandwidth)
+        if len(bandwidths) != 2:
+            raise ModelError(f"give one gain-bandwidth or one for each op-amp, got {bandwidth!r}")
         for label, value in (("C_aa", c_aa), ("R_thevenin", r_thevenin), ("divider ratio", ratio),
                              ("gain of OA1", gains[0]), ("gain of OA2", gains[1]),
-                             ("op-amp gain-bandwidth", bandwidth)):
+                             ("gain-bandwidth of OA1", bandwidths[0]), ("gain-bandwidth of OA2", bandwidths[1])):
             if not value > 0:
                 raise ModelError(f"{label} must be positive, got {value}")
         self.parasitics = {(amplifier, phase): 0.0 for amplifier in (0, 1) for phase in (PHASE1, PHASE2)}
@@ -178,7 +182,7 @@ class Circuit:
         self.gains = tuple(float(gain) for gain in gains)
         self.offsets = tuple(float(value) for value in offsets)
         self.comparator_offset = float(comparator_offset)
-        self.bandwidth = float(bandwidth)
+        self.bandwidths = tuple(float(value) for value in bandwidths)
         self.timing = timing or Timing()
         self.scale = max(value for _, value, _ in self.capacitors)
         lengths = {PHASE1: PERIOD / 2 + self.timing.open_1 - self.timing.open_2,
@@ -187,10 +191,10 @@ class Circuit:
         first, second = self.phases[PHASE1], self.phases[PHASE2]
 
         # Add each op-amp's tracking error where p1e falls, per volt a second of tap
-        omega = 2 * math.pi * self.bandwidth
+        omegas = [2 * math.pi * value for value in self.bandwidths]
         error = np.zeros(5)
-        for output, _, _ in AMPLIFIER_ROWS:
-            error[output] = -first.direction[output] / omega
+        for output, _, index in AMPLIFIER_ROWS:
+            error[output] = -first.direction[output] / omegas[index]
 
         # Add the charge that each capacitor lags through its switches
         for name, value, plates in self.capacitors:
@@ -212,8 +216,8 @@ class Circuit:
         delay = self.timing.fire - self.timing.open_1
         gap_slope = second.direction[OUT2] * first.tau / second.tau
         self.read_gain = gap_slope * delay
-        if math.isfinite(omega):
-            gap_tau = 1.0 / (omega * second.beta[1])
+        if math.isfinite(omegas[1]):
+            gap_tau = 1.0 / (omegas[1] * second.beta[1])
             self.read_gain += gap_tau * (first.direction[OUT2] - gap_slope) * (1.0 - math.exp(-delay / gap_tau))
 
         # Add the charge that a segment's later top-plate switch lets through

@@ -94,6 +94,7 @@ PARAMETER_SCHEMA = {
                 "c_aa_f": "positive", "ratio_sigma": "non-negative", "noise_density_v_rthz": "positive",
                 "resistor_noise_ratio": "non-negative"},
     "opamp": {"dc_gain_db": "positive", "unity_gain_hz": "positive", "gain_bandwidth_hz": "positive",
+              "gain_bandwidth_oa2_hz": "positive",
               "offset_v": "any", "offset_sigma_v": "non-negative", "noise_density_v_rthz": "non-negative",
               "noise_rms_v": "non-negative"},
     "comparator": {"offset_v": "any", "offset_sigma_v": "non-negative", "noise_rms_v": "non-negative"},

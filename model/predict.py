@@ -37,7 +37,7 @@ def overvoltage(params):
     """The parameters as the overvoltage channel sees them.
 
     The channel has its own string, and its own op-amps and comparator with their offsets; the
-    op-amp's gain, bandwidth and noise, the capacitors, the clock and the switches are shared.
+    op-amps' gain, bandwidths and noise, the capacitors, the clock and the switches are shared.
     """
     missing = [section for section in OVER_SECTIONS if section not in params]
     if missing:
@@ -118,7 +118,7 @@ def build_circuit(design, params, hold=False, offsets=None, comparator_offset=No
         plate_lags = switch_lags(design, params)
     return Circuit(capacitors, divider["c_aa_f"], divider["r_thevenin_ohm"], ratio, (gain, gain),
                    offsets, comparator_offset, parasitics=parasitics,
-                   bandwidth=opamp["gain_bandwidth_hz"] if bandwidth is None else bandwidth,
+                   bandwidth=(opamp["gain_bandwidth_hz"], opamp["gain_bandwidth_oa2_hz"]) if bandwidth is None else bandwidth,
                    timing=timing_of(params) if timing is None else timing, segments=segments,
                    plate_lags=plate_lags, sense=params.get("sense", BELOW))
 
@@ -270,11 +270,12 @@ def noise(circuit, params):
 
     # Sample each op-amp's input noise over its closed-loop bandwidth in every phase
     amplifier = []
-    density, bandwidth = params["opamp"]["noise_density_v_rthz"], params["opamp"]["gain_bandwidth_hz"]
+    density = params["opamp"]["noise_density_v_rthz"]
+    bandwidths = (params["opamp"]["gain_bandwidth_hz"], params["opamp"]["gain_bandwidth_oa2_hz"])
     for phase in (PHASE1, PHASE2):
         record = circuit.phases[phase]
         for index, row in enumerate((OUT1, OUT2)):
-            variance = opamp_noise_variance(density, record.beta[index], bandwidth)
+            variance = opamp_noise_variance(density, record.beta[index], bandwidths[index])
             amplifier.append((phase, (record.relax @ record.inverse[:, row])[:, None], np.array([variance])))
 
     # Integrate the divider noise, filtered by the tap and the network and aliased by the sampling

@@ -12,10 +12,13 @@ xmp2 pb pb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=8 nf=4 ad=4.64 as=6.96 pd=
 xrs rs vss vss sky130_fd_pr__res_high_po w=1.41 l=31.8
 
 * reference outputs
-xmo1 ib1 nb vss vss sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* OA1 of each channel takes 1.5 times the core current. Its loop is the slower one in
+* the transfer phase, and at ss, -40 C, 1.62 V it needs the wider crossover to settle
+* to 0.1% within 40 ns.
+xmo1 ib1 nb vss vss sky130_fd_pr__nfet_01v8 w=12 l=4 ad=3.48 as=3.48 pd=24.58 ps=24.58
 xmo2 ib2 nb vss vss sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
 * the overvoltage channel's op-amps
-xmo3 ib3 nb vss vss sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmo3 ib3 nb vss vss sky130_fd_pr__nfet_01v8 w=12 l=4 ad=3.48 as=3.48 pd=24.58 ps=24.58
 xmo4 ib4 nb vss vss sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * start-up

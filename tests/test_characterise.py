@@ -196,8 +196,9 @@ def test_comparator_spectrum_noise():
 
 def test_opamp_log_known_answer():
     figures = characterise.parse_figures(case("opamp.log"), characterise.OPAMP_FIGURES, "opamp")
-    assert figures["opamp_gain_bandwidth_hz"] == pytest.approx(193.34136224e6, rel=1e-9)
-    assert figures["opamp_unity_gain_hz"] == pytest.approx(198.4919e6, rel=1e-9)
+    assert figures["opamp_gain_bandwidth_hz"] == pytest.approx(258.46539504e6, rel=1e-9)
+    assert figures["opamp2_gain_bandwidth_hz"] == pytest.approx(193.34135168e6, rel=1e-9)
+    assert figures["opamp_unity_gain_hz"] == pytest.approx(324.3342e6, rel=1e-9)
 
 
 def test_clock_log_known_answer():

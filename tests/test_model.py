@@ -100,7 +100,7 @@ def reference_v3(circuit, level, amplitude, frequency, periods, gap=2e-9):
     """V3 at fire in every period of a continuous-time run: single-pole op-amps and switches whose
     resistance gives each capacitor its plate lag in phase 1."""
     timing = circuit.timing
-    omega_u = 2 * math.pi * circuit.bandwidth
+    omega_u = [2 * math.pi * value for value in circuit.bandwidths]
     omega = 2 * math.pi * frequency
 
     # Split every switched capacitor into its base and its later segment
@@ -149,9 +149,9 @@ def reference_v3(circuit, level, amplitude, frequency, periods, gap=2e-9):
         force[TAP, size - 3] = circuit.ratio * amplitude / circuit.r_thevenin
         force[TAP, size - 1] = (circuit.ratio * level - VREF) / circuit.r_thevenin
         for index, (output, summing) in enumerate(((OUT1, SUM1), (OUT2, SUM2))):
-            force[output, summing] = -omega_u
-            force[output, output] = -omega_u / circuit.gains[index]
-            force[output, size - 1] = omega_u * circuit.offsets[index]
+            force[output, summing] = -omega_u[index]
+            force[output, output] = -omega_u[index] / circuit.gains[index]
+            force[output, size - 1] = omega_u[index] * circuit.offsets[index]
         full = np.zeros((size, size))
         for slot, number in enumerate(resistive, start=5):
             piece, where = pieces[number], place(pieces[number], kind)
@@ -427,6 +427,19 @@ def test_switch_lags_by_hand(design, typical):
     assert lags["G"] == pytest.approx(expected, rel=1e-9)
     assert 0.5e-9 < lags["G"] < 2e-9
     assert set(lags) == {"G", "C", "FA"}
+
+
+@pytest.mark.parametrize("bandwidths", [(1.8e8, 1.2e8), (1.2e8, 1.8e8)])
+def test_model_takes_each_op_amps_own_bandwidth(design, typical, bandwidths, capsys):
+    circuit = build_circuit(design, typical, bandwidth=bandwidths)
+    swapped = build_circuit(design, typical, bandwidth=bandwidths[::-1])
+    model, other = (notch(item, design.notch_hz)["attenuation_db"] for item in (circuit, swapped))
+    reference = reference_notch(circuit, design.notch_hz)
+    report(capsys, f"OA1 {bandwidths[0] / 1e6:.0f} MHz, OA2 {bandwidths[1] / 1e6:.0f} MHz: model {model:.2f} dB, "
+                   f"continuous-time reference {reference:.2f} dB, bandwidths swapped {other:.2f} dB")
+    # The deeper notch of the slower OA1 leaves a residual of about 0.05%, where the two differ by 1.5 dB.
+    assert model == pytest.approx(reference, abs=2.0)
+    assert abs(model - other) > 10.0
 
 
 @pytest.mark.parametrize("mode", ["1m", "500k", "2m"])
@@ -763,14 +776,15 @@ def test_sampling_noise_of_a_lossy_integrator(ideal, capsys):
     b, s, f = 4 * unit, unit, unit
     pole = b / (b + f)
     expected = math.sqrt(BOLTZMANN * kelvin * (s + f) / (b + f) ** 2 / (1 - pole ** 2))
-    params = with_changes(ideal, "opamp", gain_bandwidth_hz=100e6)
+    params = with_changes(ideal, "opamp", gain_bandwidth_oa2_hz=100e6)
     found = noise(circuit, params)["v3"]["sampling_ktc"]
     report(capsys, f"lossy integrator: kT/C at V3 {found * 1e6:.2f} uV, recursion {expected * 1e6:.2f} uV")
     assert found == pytest.approx(expected, rel=1e-6)
     assert dc_gain(circuit) == pytest.approx(-ideal["divider"]["trip_ratio"] * s / f, rel=1e-6)
 
-    # OA2 noise e[n], sampled at beta (B + F) / (B + F + S) = 5/6 in phase 1, gives
-    # V3[n] = a V3[n-1] + c0 e[n] - a e[n-1]. Its phase-2 noise leaves no charge and OA1 never reaches V3.
+    # OA2 noise e[n], sampled at beta (B + F) / (B + F + S) = 5/6 in phase 1 over OA2's own
+    # bandwidth, gives V3[n] = a V3[n-1] + c0 e[n] - a e[n-1]. Its phase-2 noise leaves no charge
+    # and OA1, whose bandwidth stays ideal, never reaches V3.
     first = (b + f + s) / (b + f)
     rms = math.sqrt(opamp_noise_variance(ideal["opamp"]["noise_density_v_rthz"], 5 / 6, 100e6))
     expected = rms * math.sqrt(first ** 2 + (pole * first - pole) ** 2 / (1 - pole ** 2))
@@ -786,8 +800,12 @@ def test_noise_scales_with_its_sources(design, typical, capsys):
     doubled = noise(circuit, with_changes(typical, "opamp", noise_density_v_rthz=2 * 2e-8))["rail"]
     assert doubled["opamps"] == pytest.approx(2 * base["opamps"], rel=1e-9)
     assert doubled["sampling_ktc"] == pytest.approx(base["sampling_ktc"], rel=1e-12)
-    wider = noise(circuit, with_changes(typical, "opamp", gain_bandwidth_hz=4 * 1.2e8))["rail"]
+    wider = noise(circuit, with_changes(typical, "opamp", gain_bandwidth_hz=4 * 1.2e8, gain_bandwidth_oa2_hz=4 * 1.2e8))["rail"]
     assert wider["opamps"] == pytest.approx(2 * base["opamps"], rel=1e-9)
+    first = noise(circuit, with_changes(typical, "opamp", gain_bandwidth_hz=4 * 1.2e8))["rail"]["opamps"]
+    second = noise(circuit, with_changes(typical, "opamp", gain_bandwidth_oa2_hz=4 * 1.2e8))["rail"]["opamps"]
+    assert base["opamps"] < first < wider["opamps"] and base["opamps"] < second < wider["opamps"]
+    assert first ** 2 + second ** 2 == pytest.approx(base["opamps"] ** 2 + wider["opamps"] ** 2, rel=1e-9)
     hot = noise(circuit, {**typical, "temp": 4 * (typical["temp"] + 273.15) - 273.15})["rail"]
     assert hot["sampling_ktc"] == pytest.approx(2 * base["sampling_ktc"], rel=1e-9)
     report(capsys, "rail noise " + ", ".join(f"{name} {value * 1e6:.1f} uV" for name, value in base.items()))
