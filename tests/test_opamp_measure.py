@@ -262,58 +262,38 @@ def test_settling_steps_in_either_order(tmp_path, monkeypatch, capsys):
     assert forward == backward
 
 
-def test_settling_fails_without_steps(tmp_path, monkeypatch, capsys):
+def settling_failure(folder, monkeypatch, capsys, argv=("settling",), still=False, change=None, **files):
+    """The message with which the measurement stops on runs written with files' options."""
     time = np.arange(0, LENGTH, STEP / 4)
-    settling_files(tmp_path, same_everywhere(time, np.zeros_like(time)))
+    out = np.zeros_like(time) if still else response(time, *uniform(time, 0.05, 3e-9))
+    settling_files(folder, same_everywhere(time, out), **files)
+    if change:
+        change(folder)
     with pytest.raises(SystemExit) as stop:
-        run(["settling"], monkeypatch, capsys, tmp_path)
-    assert "no output step" in str(stop.value)
+        run(list(argv), monkeypatch, capsys, folder)
+    return str(stop.value)
 
 
-def test_settling_fails_without_a_whole_phase_after_a_step(tmp_path, monkeypatch, capsys):
-    time = np.arange(0, LENGTH, STEP / 4)
-    settling_files(tmp_path, same_everywhere(time, response(time, *uniform(time, 0.05, 3e-9))))
-    with pytest.raises(SystemExit) as stop:
-        run(["settling", "--steps", "327.5e-9,1.1e-6"], monkeypatch, capsys, tmp_path)
-    assert "no whole phase" in str(stop.value)
-
-
-def test_settling_fails_when_the_runs_clock_apart(tmp_path, monkeypatch, capsys):
-    time = np.arange(0, LENGTH, STEP / 4)
-    settling_files(tmp_path, same_everywhere(time, response(time, *uniform(time, 0.05, 3e-9))), shift=0.3e-9)
-    with pytest.raises(SystemExit) as stop:
-        run(["settling"], monkeypatch, capsys, tmp_path)
-    assert "other instants" in str(stop.value)
-
-
-def test_settling_fails_when_the_runs_cover_other_times(tmp_path, monkeypatch, capsys):
-    time = np.arange(0, LENGTH, STEP / 4)
-    settling_files(tmp_path, same_everywhere(time, response(time, *uniform(time, 0.05, 3e-9))), flat_length=0.9e-6)
-    with pytest.raises(SystemExit) as stop:
-        run(["settling"], monkeypatch, capsys, tmp_path)
-    assert "different times" in str(stop.value)
-
-
-@pytest.mark.parametrize("missing", ["settling_step.dat", "settling_flat.dat"])
-def test_settling_fails_on_a_missing_run(tmp_path, monkeypatch, capsys, missing):
-    time = np.arange(0, LENGTH, STEP / 4)
-    settling_files(tmp_path, same_everywhere(time, response(time, *uniform(time, 0.05, 3e-9))))
-    (tmp_path / missing).unlink()
-    with pytest.raises(SystemExit) as stop:
-        run(["settling"], monkeypatch, capsys, tmp_path)
-    assert "no such file" in str(stop.value)
-
-
-def test_settling_fails_on_a_garbled_run(tmp_path, monkeypatch, capsys):
-    time = np.arange(0, LENGTH, STEP / 4)
-    settling_files(tmp_path, same_everywhere(time, response(time, *uniform(time, 0.05, 3e-9))))
-    path = tmp_path / "settling_flat.dat"
+def garble(folder):
+    path = folder / "settling_flat.dat"
     lines = path.read_text().splitlines()
     lines[400] = lines[400].replace("e", "x", 1)
     path.write_text("\n".join(lines) + "\n")
-    with pytest.raises(SystemExit) as stop:
-        run(["settling"], monkeypatch, capsys, tmp_path)
-    assert "not a row of numbers" in str(stop.value)
+
+
+@pytest.mark.parametrize("case, options, message", [
+    ("no step", {"still": True}, "no output step"),
+    ("a step with no whole phase after it", {"argv": ("settling", "--steps", "327.5e-9,1.1e-6")}, "no whole phase"),
+    ("the run without steps clocked 0.3 ns late", {"shift": 0.3e-9}, "other instants"),
+    ("the run without steps cut short", {"flat_length": 0.9e-6}, "different times"),
+    ("no run with steps", {"change": lambda folder: (folder / "settling_step.dat").unlink()}, "no such file"),
+    ("no run without steps", {"change": lambda folder: (folder / "settling_flat.dat").unlink()}, "no such file"),
+    ("a garbled run", {"change": garble}, "not a row of numbers"),
+])
+def test_settling_fails_on_bad_runs(tmp_path, monkeypatch, capsys, case, options, message):
+    found = settling_failure(tmp_path, monkeypatch, capsys, **options)
+    print(f"{case}: {found}")
+    assert message in found
 
 
 def test_settling_fails_on_garbled_steps(tmp_path, monkeypatch, capsys):
