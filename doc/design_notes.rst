@@ -2026,3 +2026,14 @@ op-amp's tracking lag and noise use its own. OA2's figure is the one that both
 took before. The noise density is still OA1's, 8.4 nV per root Hz at 10 MHz,
 which puts OA2's noise, on two thirds of the current, a little low in the
 estimate.
+
+Bias flag after a dip with the larger OA1 current
+   The first clean-clone CI with OA1 on 1.5 times the core current failed
+   ``startup_stress_flag`` at ff_125C_1v98: after the 5 us dip to 1.0 V,
+   bias_ok rose 17 ns before ib1 was back within 5%, with ib1 at 94.96% of
+   its final value. The larger ``xmo1`` and ``xmo3`` add gate capacitance on
+   the core's gate node, which recovers more slowly after the dip. The
+   release capacitor ``xcdet`` grew from 11 to 13 um square, so bias_ok now
+   rises with ib1 at 97.0% (12 um gave 95.9%), and both start-up stress runs
+   read 0 us outside the band at ss and ff (``signoff sim`` of
+   ``startup_stress``).
