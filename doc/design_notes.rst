@@ -2037,3 +2037,28 @@ Bias flag after a dip with the larger OA1 current
    rises with ib1 at 97.0% (12 um gave 95.9%), and both start-up stress runs
    read 0 us outside the band at ss and ff (``signoff sim`` of
    ``startup_stress``).
+
+The clean-clone ``.ci/run`` of commit 3e6e90b passed (the core SIGNOFF PASS,
+the monitor SIGNOFF OPEN on the listed ``select_slip``) in 64.3 minutes on 8
+cores and 310.1 minutes of CPU (``/usr/bin/time``, user and system), against
+187.6 for commit 8c5815c. The machine was slow that day. The droop bench at tt
+took 329 and 365 s of CPU on the tree of commit 9941dce and 332 and 358 s on
+this tree, in two pairs of runs side by side, so OA1's larger current costs no
+simulation time that the runs can resolve, and the second settling run adds
+about 1.1 us of a two-core run a corner. The overrun is listed in
+``signoff/pending``. With the larger current, the notch at ff fell from 43.1
+to 40.5 dB (the 40 dB stretch goal still holds), the undervoltage latency at ff
+rose by one clock to 0.744 us, and the model's latency agreement at ff reads
+3.05%. The 500 kHz mode's recovery at ff rose by one clock as well, to
+1.442 us against the 1.5 us limit (``signoff sim`` of ``mode_500k`` on the
+tree of commit 3e6e90b).
+
+The larger current moves the nominal trips at ff. ``signoff sim`` of
+``threshold`` and ``ov_threshold`` on the tree of commit 3e6e90b read 1.0890 V
+and 1.3099 V at ff_125C_1v98, against 1.0944 V and 1.3162 V before, and 1.0998
+and 1.3232 V at ss_n40C_1v62. The model, whose OA1 offset comes from the
+``offsets`` deck on ib1, moves its nominal trip at ff from 1.0965 to 1.0920 V
+as well, so the shift is OA1's systematic offset at the higher current and
+125 C. Both own rows hold (1.082 to 1.118 V and 1.301 to 1.339 V), and the
+model's 3 sigma band at ff stays inside the specification's 1.07 to 1.13 V.
+Which device of OA1 sets that offset was not found.

@@ -9,7 +9,7 @@ of the first sign-off, rerun from a clean clone, added rows 22 to 26, its findin
 selectable notch rows 27 and 28, and its findings on the overvoltage channel rows 29 to 32. Each finding below is kept with the
 test or run that now covers it and the result of that run. Results of rows 1 to 12 are from
 schematic simulations from the sign-off run on commit 14b2316 unless the
-last column names another run. Rows 13 to 32 name their own runs. A finding whose test is not built yet is listed in ``signoff/pending``.
+last column names another run. Rows 13 to 33 name their own runs. A finding whose test is not built yet is listed in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -335,8 +335,8 @@ last column names another run. Rows 13 to 32 name their own runs. A finding whos
        at out1 was weakest (third review, finding 26, for the second channel).
      - medium
      - Every switch on an op-amp output is checked over 0.3 to 1.1 V by
-       ``make design`` (row 26). The settling bench holds the second core with
-       its tap 120 mV below vref, where its OA1 steps to near 1.1 V.
+       ``make design`` (row 26). The settling bench steps the second core's
+       tap to 120 mV below vref, where its OA1 heads for 1.1 V.
      - Clean-clone CI of commit b0f5509: the second channel's OA1 settles in
        28.0, 36.6 and 25.4 ns and its OA2 in 33.7, 32.8 and 34.6 ns at tt, ss
        and ff; ``make crossings`` (settling): 28.4 and 32.4 ns at
@@ -348,3 +348,9 @@ last column names another run. Rows 13 to 32 name their own runs. A finding whos
      - Budget corrected; the supply current row covers both channels.
      - Clean-clone CI of commit b0f5509: 2.22 mA at tt with both channels,
        against 3.0 mA.
+   * - 33
+     - A stiff tap stepped mid-phase showed OA1 settling in 41.2 ns at ss;
+       the drift-line reading showed 36.5 ns.
+     - high
+     - OA1 on 1.5 times the current; each phase read against its end value.
+     - ``settling``, clean-clone CI of 3e6e90b: 37.8 ns at ss.

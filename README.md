@@ -19,53 +19,53 @@ nag-droop is a clocked window monitor for the 1.2 V buck rail of a power-managem
 
 ## Results
 
-Every figure below comes from the sign-off runs that `.ci/run` made on a clean clone of commit 8c5815c (2026-12-25): `signoff run signoff/biquad_core.toml` and `signoff run signoff/nag_droop.toml`, the first SIGNOFF PASS and the second SIGNOFF OPEN, whose one failing item is the listed planted fault `select_slip` (below), unless the cell names another run. The whole run took 40.3 minutes on 8 cores and 187.6 minutes of CPU (`/usr/bin/time`, user and system). To stay within its CPU budget, CI runs the project's own rows at tt and leaves the 500 kHz mode, the supply dip and the nominal trip at the extremes to `make corners` (`benches/corners.toml`). Those figures are records of earlier runs of the same netlists and decks: "CI b0f5509" and "CI 5625c13" are the clean-clone runs of those commits, which still held these rows (the second also the overvoltage rows at ss), "sim" is `signoff sim` of the bench on the tree of commit 5625c13, and "sim ff" is `signoff sim` at ff on the tree of commit 8c5815c, the runs that `make corners` makes for those benches. `make corners` itself was not run. The limits are the specification's, and rows marked "own row" are the project's. The source column says what was simulated. "Extracted" means the whole monitor on transistors with both biquad cores taken from the extracted layout (C only, fingers joined by `scripts/merge_fingers.py`) and every other block from its schematic. `signoff` prints these rows as "met on the schematic", because the blocks around the cores have no layout. "Core, extracted" is the extracted core alone, and "schematic" means no layout at all. Every whole-monitor deck runs with the KLU solver at ngspice's default trtol of 7 (design notes, Simulation time of the window monitor). Later commits change documents and the wording of `signoff/pending` only.
+Every figure below comes from the sign-off runs that `.ci/run` made on a clean clone of commit 3e6e90b (2026-12-25): `signoff run signoff/biquad_core.toml` and `signoff run signoff/nag_droop.toml`, the first SIGNOFF PASS and the second SIGNOFF OPEN, whose one failing item is the listed planted fault `select_slip` (below), unless the cell names another run. The whole run took 64.3 minutes on 8 cores and 310.1 minutes of CPU (`/usr/bin/time`, user and system), over the 200 minutes that CI must stay within. The machine ran slow that day: the droop bench of the tree before this change took 329 and 365 s of CPU there, against 332 and 358 s for this tree, so the overrun is not the circuit's, and it is listed in `signoff/pending` (design notes, OA1 settling in the transfer phase). To stay within its CPU budget, CI runs the project's own rows at tt and leaves the 500 kHz mode, the supply dip and the nominal trip at the extremes to `make corners` (`benches/corners.toml`). Those figures, and the own rows at ss and ff, are `signoff sim` runs of the benches of `benches/corners.toml` on the tree of commit 3e6e90b ("sim"), the runs that `make corners` makes for them; `make corners` itself was not run. The overvoltage spread of `make mc` is a record of the netlists of commit 07b7ac1, before OA1 took 1.5 times the core current. The limits are the specification's, and rows marked "own row" are the project's. The source column says what was simulated. "Extracted" means the whole monitor on transistors with both biquad cores taken from the extracted layout (C only, fingers joined by `scripts/merge_fingers.py`) and every other block from its schematic. `signoff` prints these rows as "met on the schematic", because the blocks around the cores have no layout. "Core, extracted" is the extracted core alone, and "schematic" means no layout at all. Every whole-monitor deck runs with the KLU solver at ngspice's default trtol of 7 (design notes, Simulation time of the window monitor). Later commits change documents and the wording of `signoff/pending` only.
 
 | Row | Limit | Source | tt 1.8 V 27 C | ss 1.62 V -40 C | ff 1.98 V 125 C |
 |---|---|---|---|---|---|
-| Trip threshold, 3 sigma of 20 samples at tt | 1.07 to 1.13 V | extracted | 1.0857 to 1.1122 V | | |
-| Trip threshold, nominal at the extremes (own row) | 1.082 to 1.118 V | extracted | | 1.1001 V (CI 5625c13) | 1.0944 V (CI b0f5509) |
-| Latency, 1.20 to 1.05 V in 10 ns | at most 1.5 us (0.8 stretch) | extracted | 0.644 us | 0.744 us | 0.644 us |
+| Trip threshold, 3 sigma of 20 samples at tt | 1.07 to 1.13 V | extracted | 1.0855 to 1.1115 V | | |
+| Trip threshold, nominal at the extremes (own row) | 1.082 to 1.118 V | extracted | | 1.0998 V (sim) | 1.0890 V (sim) |
+| Latency, 1.20 to 1.05 V in 10 ns | at most 1.5 us (0.8 stretch) | extracted | 0.644 us | 0.744 us | 0.744 us |
 | Recovery, 1.40 to 1.05 V after the rail was held at 1.40 V (own row) | at most 1.5 us | extracted | 0.842 us | 0.842 us | 0.842 us |
 | False trips, 1.15 V with 100 mV p-p ripple | 0 | extracted | 0 | 0 | 0 |
-| Notch at 1 MHz | at least 26 dB (40 stretch) | extracted | 52.9 dB | 50.2 dB | 43.1 dB |
-| Notch of the core alone (`core_notch`) | at least 26 dB | core, extracted | 51.0 dB | 48.8 dB | 42.9 dB |
-| OA1 settling to 0.1% | at most 40 ns | schematic | 27.6 ns | 36.5 ns | 23.1 ns |
-| OA2 settling to 0.1% | at most 40 ns | schematic | 33.4 ns | 32.9 ns | 34.1 ns |
-| OA1 phase margin, worse phase | at least 55 deg | schematic | 81.0 deg | 85.9 deg | 77.0 deg |
-| OA2 phase margin, worse phase | at least 55 deg | schematic | 77.0 deg | 77.5 deg | 74.7 deg |
-| Supply current with both channels, dividers excluded | at most 3.0 mA | extracted | 2.22 mA | | |
+| Notch at 1 MHz | at least 26 dB (40 stretch) | extracted | 52.4 dB | 53.1 dB | 40.5 dB |
+| Notch of the core alone (`core_notch`) | at least 26 dB | core, extracted | 50.8 dB | 51.6 dB | 40.6 dB |
+| OA1 settling to 0.1% | at most 40 ns | extracted core | 19.1 ns | 37.8 ns | 26.5 ns |
+| OA2 settling to 0.1% | at most 40 ns | extracted core | 25.2 ns | 31.7 ns | 25.1 ns |
+| OA1 phase margin, worse phase | at least 55 deg | schematic | 84.8 deg | 92.1 deg | 82.1 deg |
+| OA2 phase margin, worse phase | at least 55 deg | schematic | 77.2 deg | 77.7 deg | 74.8 deg |
+| Supply current with both channels, dividers excluded | at most 3.0 mA | extracted | 2.72 mA | | |
 | Main function (monitor bench) | works | extracted | 1 | 1 | 1 |
 | Reset hold | 64 clocks | extracted | 64 | 64 | 64 |
 | Bias start-up after a 10 us ramp | at most 5 us | schematic | 0 us | 0 us | 0 us |
-| ff at 1.62 V (own rows): settling OA1, OA2, margin OA1, OA2 | 40 ns, 55 deg | schematic | | | 23.8 ns, 33.0 ns, 76.4 deg, 72.9 deg |
-| Start-up stress, bias ready (own row) | at most 5 us | schematic | | 0.555 us | 0.510 us |
+| ff at 1.62 V (own rows): settling OA1, OA2 (extracted core), margin OA1, OA2 (schematic) | 40 ns, 55 deg | as named | | | 26.9 ns, 25.4 ns, 81.2 deg, 73.0 deg |
+| Start-up stress, bias ready (own row) | at most 5 us | schematic | | 0.491 us | 0.505 us |
 | Start-up stress, bias_ok outside 5% (own row) | 0 us | schematic | | 0 us | 0 us |
-| Supply dip, unsafe time (own row) | 0 us | extracted | 0 us (CI b0f5509) | 0 us (sim) | |
-| Supply dip, release after vdd returns (own row) | 6.4 to 8 us | extracted | 6.97 us (CI b0f5509) | 7.25 us (sim) | |
+| Supply dip, unsafe time (own row) | 0 us | extracted | 0 us (sim) | 0 us (sim) | |
+| Supply dip, release after vdd returns (own row) | 6.4 to 8 us | extracted | 7.07 us (sim) | 7.45 us (sim) | |
 | Supply detector trip, 20 samples a corner (own row) | 1.45 to 1.60 V | schematic | 1.477 to 1.501 V | 1.514 to 1.538 V | 1.492 to 1.519 V |
-| Bias at the detector trip, 20 samples a corner (own row) | at most 5% off | schematic | 3.47% | 1.54% | 4.48% |
-| 500 kHz mode: notch, false trips (own rows) | at least 26 dB, 0 | extracted | 56.1 dB, 0 (CI b0f5509) | 50.1 dB, 0 (sim) | 42.7 dB, 0 (sim ff) |
-| 500 kHz mode: latency, recovery (own rows) | at most 1.5 us | extracted | 1.144 us, 1.342 us (CI b0f5509) | 1.144 us, 1.342 us (sim) | 1.144 us, 1.342 us (sim ff) |
-| 2 MHz mode: notch, false trips (own rows) | at least 26 dB, 0 | extracted | 58.6 dB, 0 | 51.7 dB, 0 (sim) | 56.7 dB, 0 (sim ff) |
-| 2 MHz mode: latency, recovery (own rows) | at most 1.5 us | extracted | 0.644 us, 0.742 us | 0.644 us, 0.842 us (sim) | 0.644 us, 0.742 us (sim ff) |
-| Overvoltage threshold, 3 sigma of 20 samples at tt (own row, `make mc`) | 1.29 to 1.35 V | extracted | 1.3107 to 1.3322 V | | |
-| Overvoltage threshold, nominal (own row) | 1.301 to 1.339 V | extracted | 1.3210 V | 1.3235 V (CI 5625c13) | 1.3162 V (sim ff) |
-| Overvoltage latency, 1.20 to 1.37 V in 10 ns (own row) | at most 1.5 us | extracted | 0.744 us | 0.744 us (CI 5625c13) | 0.644 us (sim ff) |
-| False overvoltage trips, 1.25 V with 100 mV p-p ripple (own row) | 0 | extracted | 0 | 0 (CI 5625c13) | 0 (sim ff) |
-| Droop to 1.05 V after an overshoot to 1.40 V (own row) | at most 1.5 us | extracted | 0.842 us | 0.842 us (CI 5625c13) | 0.842 us (sim ff) |
-| Overshoot to 1.37 V after a droop to 0.7 V (own row) | at most 1.5 us | extracted | 0.942 us | 0.942 us (CI 5625c13) | 0.842 us (sim ff) |
-| ov_n hold (own row) | 64 clocks | extracted | 64 | 64 (CI 5625c13) | 64 (sim ff) |
-| Overvoltage channel OA1, OA2 settling to 0.1% (own rows) | at most 40 ns | schematic | 28.0 ns, 33.7 ns | 36.6 ns, 32.8 ns | 25.4 ns, 34.6 ns |
+| Bias at the detector trip, 20 samples a corner (own row) | at most 5% off | schematic | 3.49% | 1.55% | 4.52% |
+| 500 kHz mode: notch, false trips (own rows) | at least 26 dB, 0 | extracted | 55.0 dB, 0 (sim) | 49.5 dB, 0 (sim) | 41.5 dB, 0 (sim) |
+| 500 kHz mode: latency, recovery (own rows) | at most 1.5 us | extracted | 1.144 us, 1.342 us (sim) | 1.144 us, 1.342 us (sim) | 1.144 us, 1.442 us (sim) |
+| 2 MHz mode: notch, false trips (own rows) | at least 26 dB, 0 | extracted | 62.1 dB, 0 | 53.7 dB, 0 (sim) | 61.2 dB, 0 (sim) |
+| 2 MHz mode: latency, recovery (own rows) | at most 1.5 us | extracted | 0.644 us, 0.742 us | 0.644 us, 0.842 us (sim) | 0.644 us, 0.742 us (sim) |
+| Overvoltage threshold, 3 sigma of 20 samples at tt (own row, `make mc`) | 1.29 to 1.35 V | extracted | 1.3107 to 1.3322 V (07b7ac1) | | |
+| Overvoltage threshold, nominal (own row) | 1.301 to 1.339 V | extracted | 1.3204 V | 1.3232 V (sim) | 1.3099 V (sim) |
+| Overvoltage latency, 1.20 to 1.37 V in 10 ns (own row) | at most 1.5 us | extracted | 0.744 us | 0.744 us (sim) | 0.644 us (sim) |
+| False overvoltage trips, 1.25 V with 100 mV p-p ripple (own row) | 0 | extracted | 0 | 0 (sim) | 0 (sim) |
+| Droop to 1.05 V after an overshoot to 1.40 V (own row) | at most 1.5 us | extracted | 0.842 us | 0.842 us (sim) | 0.842 us (sim) |
+| Overshoot to 1.37 V after a droop to 0.7 V (own row) | at most 1.5 us | extracted | 0.942 us | 0.942 us (sim) | 0.842 us (sim) |
+| ov_n hold (own row) | 64 clocks | extracted | 64 | 64 (sim) | 64 (sim) |
+| Overvoltage channel OA1, OA2 settling to 0.1% (own rows) | at most 40 ns | extracted core | 18.7 ns, 28.3 ns | 35.6 ns, 30.4 ns | 25.1 ns, 29.5 ns |
 | Core DRC, LVS | 0 errors, match | core layout | 0, match | | |
-| Model agreement, four droop edges | at most 15% | model, extracted | 0.38% | 0.37% | 0.39% |
-| Model agreement, overvoltage latency, three edges (own row) | at most 15% | model, extracted | 0.36% | 3.96% | 0.39% |
-| Model notch (own row) | at least 26 dB | model | 55.9 dB | 53.2 dB | 51.3 dB |
-| Model overvoltage threshold, 3 sigma (own rows) | 1.29 to 1.35 V | model | 1.3112 to 1.3300 V | 1.3122 to 1.3325 V | 1.3066 to 1.3250 V |
+| Model agreement, four droop edges | at most 15% | model, extracted | 0.38% | 0.36% | 3.05% |
+| Model agreement, overvoltage latency, three edges (own row) | at most 15% | model, extracted | 0.37% | 0.35% | 0.42% |
+| Model notch (own row) | at least 26 dB | model | 53.4 dB | 54.8 dB | 48.1 dB |
+| Model overvoltage threshold, 3 sigma (own rows) | 1.29 to 1.35 V | model | 1.3109 to 1.3290 V | 1.3122 to 1.3318 V | 1.3011 to 1.3198 V |
 | Logic bench, reset test | 0 failures, 0 unknowns | RTL | 0, 0 | | |
 | OpenROAD flow on sky130hd | 0 violations, slack at least 0 | routed layout | 0 violations, worst slack 1.01 ns slow, 0.24 ns fast (hold) | | |
 
-The undervoltage threshold samples have a mean of 1.0990 V and a sigma of 4.42 mV, and lie between 1.0902 and 1.1079 V. The band has 1.4 mV less margin at its lower end than in the first sign-off, which is listed in `signoff/pending`. The overvoltage samples (`make mc`, extracted core) have a sigma of 3.58 mV and lie between 1.3156 and 1.3270 V. Both stretch goals are met at every corner. The supply dip bench runs the whole monitor through a 5 us dip to 1.0 V, the same dip with a droop inside it, and a 20 us supply ramp down to 1.0 V and back. Of the seven planted faults six are caught: the open bottom plates fail LVS, the shrunken Miller capacitor fails `phase_margin_opamp1`, the late release fails `logic_bench`, the diode-connected mirror fails `model_notch`, the swapped fast and fastb pins of the undervoltage core fail `mode_2m_notch` (14.1 dB at tt), and the swapped inputs of the overvoltage comparator fail `ov_no_false_trip` (ov_n held low at the healthy rail, one trip). The seventh, segment phases gated by the 2 MHz line in place of the 500 kHz one, leaves the 2 MHz notch at 26.0 dB at tt, so no row catches it; it is a listed miss in `signoff/pending`. The model's notch lies within 3 dB of the transistors' in two modes and corners of six (design notes, Error and noise model), which is listed too. The datasheet, `doc/datasheet.rst`, is generated by `make datasheet` from the clean-clone run of commit b0f5509, the last that held every row at tt, with the same netlists and decks. Rows not yet met or not yet built are listed in `signoff/pending`, which CI prints. The mismatch records of `make mc`, the crossings of `make crossings` and the CPU of the benches are in `doc/design_notes.rst`.
+The undervoltage threshold samples have a mean of 1.0985 V and a sigma of 4.33 mV, and lie between 1.0896 and 1.1070 V. The band has 1.6 mV less margin at its lower end than in the first sign-off, which is listed in `signoff/pending`. The overvoltage samples (`make mc`, extracted core, netlists of commit 07b7ac1) have a sigma of 3.58 mV and lie between 1.3156 and 1.3270 V. Both stretch goals are met at every corner. The supply dip bench runs the whole monitor through a 5 us dip to 1.0 V, the same dip with a droop inside it, and a 20 us supply ramp down to 1.0 V and back. Of the seven planted faults six are caught: the open bottom plates fail LVS, the shrunken Miller capacitor fails `phase_margin_opamp1`, the late release fails `logic_bench`, the diode-connected mirror fails `model_notch`, the swapped fast and fastb pins of the undervoltage core fail `mode_2m_notch` (14.2 dB at tt), and the swapped inputs of the overvoltage comparator fail `ov_no_false_trip` (ov_n held low at the healthy rail, one trip). The seventh, segment phases gated by the 2 MHz line in place of the 500 kHz one, leaves the 2 MHz notch at 26.0 dB at tt, so no row catches it; it is a listed miss in `signoff/pending`. The model's notch lies within 3 dB of the transistors' in three modes and corners of six (`signoff/pending`, design notes, Error and noise model), which is listed too. The datasheet, `doc/datasheet.rst`, is generated by `make datasheet` from the clean-clone run of commit 3e6e90b. Rows not yet met or not yet built are listed in `signoff/pending`, which CI prints. The mismatch records of `make mc`, the crossings of `make crossings` and the CPU of the benches are in `doc/design_notes.rst`.
 
 ## Window monitor
 
@@ -86,11 +86,11 @@ The trip and release points above are the taps' ratios against the 0.6 V referen
 
 | Mode | Code | Poles | Notch tt, ss | Latency tt, ss | Recovery tt, ss |
 |---|---|---|---|---|---|
-| 1 MHz | 00, 11 | 650 kHz, Q 0.85 | 52.9, 50.2 dB | 0.644, 0.744 us | 0.842, 0.842 us |
-| 500 kHz | 01 | 351.8 kHz, Q 0.95 | 56.1, 50.1 dB | 1.144, 1.144 us | 1.342, 1.342 us |
-| 2 MHz | 10 | 650 kHz, Q 0.85 | 58.6, 51.7 dB | 0.644, 0.644 us | 0.742, 0.842 us |
+| 1 MHz | 00, 11 | 650 kHz, Q 0.85 | 52.4, 53.1 dB | 0.644, 0.744 us | 0.842, 0.842 us |
+| 500 kHz | 01 | 351.8 kHz, Q 0.95 | 55.0, 49.5 dB | 1.144, 1.144 us | 1.342, 1.342 us |
+| 2 MHz | 10 | 650 kHz, Q 0.85 | 62.1, 53.7 dB | 0.644, 0.644 us | 0.742, 0.842 us |
 
-The tt figures come from the clean-clone CI runs named in the results table, and the ss figures of the 500 kHz and 2 MHz modes from the `signoff sim` records named there. The 500 kHz mode's poles sit low, so its latency is longer, still 0.36 us inside the 1.5 us limit. At 2 MHz the fifth harmonic of a triangular ripple lies on the clock and aliases to DC; `make ripple-phase` on the one-channel monitor of commit 4976de7 moved the ripple half a clock against the clock and V3's mean moved by 0.19 mV, about 0.1 mV at the rail.
+The figures come from the clean-clone CI of commit 3e6e90b and the `signoff sim` records named in the results table. The 500 kHz mode's poles sit low, so its latency is longer, still 0.36 us inside the 1.5 us limit. Its recovery at ff reads 1.442 us, 58 ns inside the limit and one clock later than before OA1 took its larger current. At 2 MHz the fifth harmonic of a triangular ripple lies on the clock and aliases to DC; `make ripple-phase` on the one-channel monitor of commit 4976de7 moved the ripple half a clock against the clock and V3's mean moved by 0.19 mV, about 0.1 mV at the rail.
 
 ![biquad core layout](doc/biquad_core_layout.png)
 
