@@ -144,7 +144,7 @@ The state machine inside (`rtl/reset_hold.sv`) has these ports:
 | slow | output | high in the 500 kHz mode (code 01), stops the gated phases of the 1 MHz and 2 MHz segments |
 | fast | output | high in the 2 MHz mode (code 10), parks the input segment Is1 at vref |
 
-reset_n falls as soon as por_n or bias_ok falls, and at any rising clk edge that samples below high, which restarts the count. ov_n follows the same rules with above, on a counter of its own behind the same synchroniser. por_n and bias_ok clear a two-flip-flop synchroniser, whose output releases the counter two rising edges after both are high again, so a release near a clock edge cannot split the count. reset_n rises at the 64th consecutive rising edge that samples below low after that, and ov_n at the 64th that samples above low. A bias that collapses, or a supply under the detector's trip (1.45 to 1.60 V), therefore resets the chip at once while the rail is healthy. The Icarus reset test starts every input and register unknown and counts unknown or floating values on reset_n, hold, ov_n and hold_ov from the assertion of por_n to the end of the run.
+reset_n falls as soon as por_n or bias_ok falls, and at any rising clk edge that samples below high, which restarts the count. ov_n follows the same rules with above, on a counter of its own behind the same synchroniser. por_n and bias_ok clear a two-flip-flop synchroniser, whose output releases the counter two rising edges after both are high again, so a release near a clock edge cannot split the count. reset_n rises at the 64th consecutive rising edge that samples below low after that, and ov_n at the 64th that samples above low. A bias that collapses, or a supply under the detector's trip (1.45 to 1.60 V at the tt, ss and ff corners), therefore resets the chip at once while the rail is healthy. At the skewed corners the trip leaves that band. With fast NMOS and slow PMOS at 125 C it lies so close under 1.62 V that mismatch can hold both outputs low at the bottom of the supply range, and with slow NMOS and fast PMOS at -40 C it lies under 1.45 V. The Icarus reset test starts every input and register unknown and counts unknown or floating values on reset_n, hold, ov_n and hold_ov from the assertion of por_n to the end of the run.
 
 ## Files
 
