@@ -15,7 +15,6 @@ EDGE_LEVEL = 0.5
 END_LEVEL = 0.9
 END_GUARD = 0.5e-9
 CLOCK_MATCH = 0.1e-9
-STEPS = (327.5e-9, 727.5e-9)
 
 # Settling bench outputs of both channels
 OUTPUTS = {"opamp1": "v(xcore.out1)", "opamp2": "v(out2)", "opamp1_ov": "v(xcore_ov.out1)", "opamp2_ov": "v(out2_ov)"}
@@ -116,7 +115,7 @@ def settling_ns(time, out, phases, vdd, steps, label="opamp"):
     return worst
 
 
-def settling_figures(step_run, flat_run, vdd, steps=STEPS):
+def settling_figures(step_run, flat_run, vdd, steps):
     check_clocks(step_run, flat_run, vdd)
     time = step_run["time"]
     phases = {name: (step_run[late], step_run[early]) for name, (late, early) in PHASES.items()}
@@ -199,12 +198,13 @@ def main(argv=None):
     parser.add_argument("bench", choices=["settling", "loop"])
     parser.add_argument("--data", default=None, help="settling: folder of settling_step.dat and settling_flat.dat; "
                         "loop: folder of the loop_*.dat files (default SIGNOFF_DIR for both)")
-    parser.add_argument("--steps", default=",".join(f"{step:g}" for step in STEPS),
-                        help="settling: seconds of each tap step, with commas between them")
+    parser.add_argument("--steps", help="settling: seconds of each tap step in the deck, with commas between them")
     args = parser.parse_args(argv)
     try:
         folder = pathlib.Path(args.data) if args.data else run_folder()
         if args.bench == "settling":
+            if args.steps is None:
+                raise MeasureError("settling needs --steps, the instants of the deck's tap steps")
             try:
                 steps = sorted(float(step) for step in args.steps.split(","))
             except ValueError:

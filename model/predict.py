@@ -97,6 +97,11 @@ def switch_lags(design, params, level=RAIL_HIGH):
     return lags
 
 
+def opamp_bandwidths(params):
+    """Gain-bandwidth of OA1 and of OA2, each from its own block run."""
+    return params["opamp"]["gain_bandwidth_hz"], params["opamp"]["gain_bandwidth_oa2_hz"]
+
+
 def build_circuit(design, params, hold=False, offsets=None, comparator_offset=None,
                   ratio=None, capacitor_errors=None, gain_db=None, timing=None, bandwidth=None, plate_lags=None):
     """Circuit of one mode at the parameters' corner; offsets default to the systematic ones, no mismatch."""
@@ -118,7 +123,7 @@ def build_circuit(design, params, hold=False, offsets=None, comparator_offset=No
         plate_lags = switch_lags(design, params)
     return Circuit(capacitors, divider["c_aa_f"], divider["r_thevenin_ohm"], ratio, (gain, gain),
                    offsets, comparator_offset, parasitics=parasitics,
-                   bandwidth=(opamp["gain_bandwidth_hz"], opamp["gain_bandwidth_oa2_hz"]) if bandwidth is None else bandwidth,
+                   bandwidth=opamp_bandwidths(params) if bandwidth is None else bandwidth,
                    timing=timing_of(params) if timing is None else timing, segments=segments,
                    plate_lags=plate_lags, sense=params.get("sense", BELOW))
 
@@ -270,8 +275,7 @@ def noise(circuit, params):
 
     # Sample each op-amp's input noise over its closed-loop bandwidth in every phase
     amplifier = []
-    density = params["opamp"]["noise_density_v_rthz"]
-    bandwidths = (params["opamp"]["gain_bandwidth_hz"], params["opamp"]["gain_bandwidth_oa2_hz"])
+    density, bandwidths = params["opamp"]["noise_density_v_rthz"], opamp_bandwidths(params)
     for phase in (PHASE1, PHASE2):
         record = circuit.phases[phase]
         for index, row in enumerate((OUT1, OUT2)):

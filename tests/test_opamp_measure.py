@@ -125,6 +125,9 @@ def uniform(time, step1, tau1, step2=None, tau2=None, hold=0.0):
 
 
 def run(argv, monkeypatch, capsys, folder):
+    """Figures printed by the measurement; a settling run gets the deck's steps unless argv names others."""
+    if argv[0] == "settling" and "--steps" not in argv:
+        argv = [*argv, "--steps", ",".join(f"{step:g}" for step in TAP_STEPS)]
     monkeypatch.setenv("SIGNOFF_VDD", str(VDD))
     monkeypatch.setenv("SIGNOFF_DIR", str(folder))
     opamp_measure.main(argv)
@@ -296,6 +299,13 @@ def test_settling_fails_on_bad_runs(tmp_path, monkeypatch, capsys, case, options
     assert message in found
 
 
+def test_settling_fails_without_steps_given(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_VDD", str(VDD))
+    with pytest.raises(SystemExit) as stop:
+        opamp_measure.main(["settling", "--data", str(tmp_path)])
+    assert "needs --steps" in str(stop.value)
+
+
 def test_settling_fails_on_garbled_steps(tmp_path, monkeypatch, capsys):
     with pytest.raises(SystemExit) as stop:
         run(["settling", "--steps", "327.5n"], monkeypatch, capsys, tmp_path)
@@ -425,7 +435,7 @@ def test_read_wrdata_rejects_garbled_frequency_data(tmp_path, text, message):
 def test_settling_fails_without_supply(tmp_path, monkeypatch):
     monkeypatch.delenv("SIGNOFF_VDD", raising=False)
     with pytest.raises(SystemExit) as stop:
-        opamp_measure.main(["settling", "--data", str(tmp_path)])
+        opamp_measure.main(["settling", "--data", str(tmp_path), "--steps", "327.5e-9,727.5e-9"])
     assert "SIGNOFF_VDD" in str(stop.value)
 
 
