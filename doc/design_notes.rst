@@ -2045,7 +2045,7 @@ cores and 310.1 minutes of CPU (``/usr/bin/time``, user and system), against
 took 329 and 365 s of CPU on the tree of commit 9941dce and 332 and 358 s on
 this tree, in two pairs of runs side by side, so OA1's larger current costs no
 simulation time that the runs can resolve, and the second settling run adds
-about 1.1 us of a two-core run a corner. The droop bench cut to 12 us at tt,
+about 0.9 us of a two-core run a corner (two runs of 1.13 us in place of one of 1.4 us). The droop bench cut to 12 us at tt,
 timed at 106.2 s of CPU above, took 183.0 s alone on this tree that day, 1.72
 times as long. The overrun is listed in ``signoff/pending``. With the larger current, the notch at ff fell from 43.1
 to 40.5 dB (the 40 dB stretch goal still holds), the undervoltage latency at ff
