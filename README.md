@@ -19,7 +19,7 @@ nag-droop is a clocked window monitor for the 1.2 V buck rail of a power-managem
 
 ## Results
 
-Every figure below comes from the sign-off runs that `.ci/run` made on a clean clone of commit 3e6e90b (2026-12-25): `signoff run signoff/biquad_core.toml` and `signoff run signoff/nag_droop.toml`, the first SIGNOFF PASS and the second SIGNOFF OPEN, whose one failing item is the listed planted fault `select_slip` (below), unless the cell names another run. The whole run took 64.3 minutes on 8 cores and 310.1 minutes of CPU (`/usr/bin/time`, user and system), over the 200 minutes that CI must stay within. The machine ran slow that day: the droop bench of the tree before this change took 329 and 365 s of CPU there, against 332 and 358 s for this tree, so the overrun is not the circuit's, and it is listed in `signoff/pending` (design notes, OA1 settling in the transfer phase). To stay within its CPU budget, CI runs the project's own rows at tt and leaves the 500 kHz mode, the supply dip and the nominal trip at the extremes to `make corners` (`benches/corners.toml`). Those figures, and the own rows at ss and ff, are `signoff sim` runs of the benches of `benches/corners.toml` on the tree of commit 3e6e90b ("sim"), the runs that `make corners` makes for them; `make corners` itself was not run. The overvoltage spread of `make mc` is a record of the netlists of commit 07b7ac1, before OA1 took 1.5 times the core current. The limits are the specification's, and rows marked "own row" are the project's. The source column says what was simulated. "Extracted" means the whole monitor on transistors with both biquad cores taken from the extracted layout (C only, fingers joined by `scripts/merge_fingers.py`) and every other block from its schematic. `signoff` prints these rows as "met on the schematic", because the blocks around the cores have no layout. "Core, extracted" is the extracted core alone, and "schematic" means no layout at all. Every whole-monitor deck runs with the KLU solver at ngspice's default trtol of 7 (design notes, Simulation time of the window monitor). Later commits change documents and the wording of `signoff/pending` only.
+Every figure below comes from the sign-off runs that `.ci/run` made on a clean clone of commit 3e6e90b (2026-12-25): `signoff run signoff/biquad_core.toml` and `signoff run signoff/nag_droop.toml`, the first SIGNOFF PASS and the second SIGNOFF OPEN, whose one failing item is the listed planted fault `select_slip` (below), unless the cell names another run. The whole run took 64.3 minutes on 8 cores and 310.1 minutes of CPU (`/usr/bin/time`, user and system), over the 200 minutes that CI must stay within. The machine ran slow that day: the droop bench of the tree before this change took 329 and 365 s of CPU there, against 332 and 358 s for this tree, so the overrun is not the circuit's, and it is listed in `signoff/pending` (design notes, OA1 settling in the transfer phase). The clean-clone run of commit d51b28c, with the locked limits beside the clone, gave every figure again, with LOCK PASS, in 68.2 minutes and 315.6 minutes of CPU. To stay within its CPU budget, CI runs the project's own rows at tt and leaves the 500 kHz mode, the supply dip and the nominal trip at the extremes to `make corners` (`benches/corners.toml`). Those figures, and the own rows at ss and ff, are `signoff sim` runs of the benches of `benches/corners.toml` on the tree of commit 3e6e90b ("sim"), the runs that `make corners` makes for them; `make corners` itself was not run. The overvoltage spread of `make mc` is a record of the netlists of commit 07b7ac1, before OA1 took 1.5 times the core current. The limits are the specification's, and rows marked "own row" are the project's. The source column says what was simulated. "Extracted" means the whole monitor on transistors with both biquad cores taken from the extracted layout (C only, fingers joined by `scripts/merge_fingers.py`) and every other block from its schematic. `signoff` prints these rows as "met on the schematic", because the blocks around the cores have no layout. "Core, extracted" is the extracted core alone, and "schematic" means no layout at all. Every whole-monitor deck runs with the KLU solver at ngspice's default trtol of 7 (design notes, Simulation time of the window monitor). Later commits change documents and the wording of `signoff/pending` only.
 
 | Row | Limit | Source | tt 1.8 V 27 C | ss 1.62 V -40 C | ff 1.98 V 125 C |
 |---|---|---|---|---|---|
